@@ -3,7 +3,7 @@
 #   make main            held error, SFDR and calibration at tt, with plots
 #   make test            sizing and logic tests, then `signoff run` on each
 #                        configuration in signoff/, then signoff/pending
-#   make r3 / make r4    design review R3 and R4 runs (recorded in docs/review.md)
+#   make r3 / make r4    design review R3 and R4 runs (recorded in doc/review.md)
 # CORNER=name picks another corner of the locked limits for `make main`.
 PYTHON ?= python3
 CORNER ?= tt
@@ -47,12 +47,12 @@ pending:
 test: preflight pytest signoff pending
 
 r3: logic
-	@mkdir -p docs/runs
-	signoff sim signoff/tempo_hold.toml offset_r3 --corner tt --samples 2 2>&1 | tee docs/runs/r3.txt
+	@mkdir -p doc/runs
+	signoff sim signoff/tempo_hold.toml offset_r3 --corner tt --samples 2 2>&1 | tee doc/runs/r3.txt
 
 r4: logic
-	@mkdir -p docs/runs
-	signoff sim signoff/tempo_hold.toml offset_r4 --corner ss_cold --samples 2 2>&1 | tee docs/runs/r4.txt
+	@mkdir -p doc/runs
+	signoff sim signoff/tempo_hold.toml offset_r4 --corner ss_cold --samples 2 2>&1 | tee doc/runs/r4.txt
 
 clean:
 	rm -rf build

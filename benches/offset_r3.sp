@@ -8,7 +8,7 @@ tempo-hold offset_r3: calibration residual against an injected offset over two t
 * a user's recalibration would). Separate transients, one a value, are not
 * used: the logic's d_cosim view keeps its state across analyses while
 * time restarts at zero, and every search after the first returned code 31
-* whatever v was (docs/failures.md). Then one servo sweep of the 64 codes
+* whatever v was (doc/failures.md). Then one servo sweep of the 64 codes
 * at v = 0 gives Vos(c), and the residual of run v is Vos(found code) + v.
 * Prints r3_residual_max_over_step = max |residual| / s, with s the local
 * step from the code found to its neighbour on the other side of zero

@@ -3,7 +3,7 @@
 * transient, over the window [vox_from, vox_to] that the deck sets. It needs
 * the deck to save v(vdd), v(inp), v(inn), v(xdut.xcore.s1), .s1b, .s1bd and
 * the nodes g cbt cbb x xs gm gs of xdut.xcore.xs.xbsp and .xbsn and the
-* plates xdut.xcore.xs.csp, .csn.
+* plates xdut.xcore.csp, .csn.
 * Prints vox_margin_mv: supply minus the largest |Vgs| or |Vgd| of the
 * devices that touch the nodes rising above VDD (G, CBT): MS, MIN, MX2, MCHG,
 * MTOP, MG1 of both sides (the invariant); and vox_rail_margin_mv, the same
@@ -22,7 +22,7 @@ let pxs = v(xdut.xcore.xs.xbsp.xs)
 let pgm = v(xdut.xcore.xs.xbsp.gm)
 let pgs = v(xdut.xcore.xs.xbsp.gs)
 let pvi = v(inp)
-let pvo = v(xdut.xcore.xs.csp)
+let pvo = v(xdut.xcore.csp)
 let ng = v(xdut.xcore.xs.xbsn.g)
 let ncbt = v(xdut.xcore.xs.xbsn.cbt)
 let ncbb = v(xdut.xcore.xs.xbsn.cbb)
@@ -31,7 +31,7 @@ let nxs = v(xdut.xcore.xs.xbsn.xs)
 let ngm = v(xdut.xcore.xs.xbsn.gm)
 let ngs = v(xdut.xcore.xs.xbsn.gs)
 let nvi = v(inn)
-let nvo = v(xdut.xcore.xs.csn)
+let nvo = v(xdut.xcore.csn)
 let wst = 0*time
 foreach st pg-pvi pg-pvo pg-pcbb pg-kvd pg-pcbt px-pg px-pcbt kvd-pgm ng-nvi ng-nvo ng-ncbb ng-kvd ng-ncbt nx-ng nx-ncbt kvd-ngm
   let est = abs($st)

@@ -31,9 +31,11 @@ XCAL VDDL VSS LCLK CAL_START PD COMP CAL_EN CAL_FIRST TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 CAL_DONE tempo_cal
 * bias lines, VCMI, VCMO, the trim DAC's current
 XBIAS VDDA VSS IBIAS PDA PDBA VCMI VCMO ITRIM VBN VBP VPC VNC VCMR tempo_bias
-* sampler: bootstrapped switches, Cs, summing-node and flip switches
-XS VDDA VSS INP INN SUMP SUMN OUTP OUTN VCMI VCMO S1 S1B S1BD S1E S1EB S2 S2B PREI PREIB
-+ PREC PRECB tempo_sampler
+* sampler: bootstrapped switches and Cs (the drawn core)
+XS VDDA VSS INP INN SUMP SUMN CSP CSN S1 S1B S1BD tempo_sampler
+* summing-node, flip-around and plate switches
+XF VDDA VSS SUMP SUMN CSP CSN OUTP OUTN VCMI VCMO S1E S1EB S2 S2B PREI PREIB
++ PREC PRECB tempo_flip
 * folded-cascode OTA with resistive CM sensing
 XOTA VDDA VSS SUMP SUMN OUTP OUTN FOLDP FOLDN VCMO RST RSTB PDA PDBA VBN VBP
 + VPC VNC VCMR tempo_ota

@@ -1,18 +1,4 @@
-* tempo_sampler: the two bootstrapped NMOS input switches with their boost
-* capacitors, the sampling capacitors Cs (cap_mim_m3_1 units), the PH1E
-* summing-node switches and the PH2 flip-around switches.
-* Budgets (architecture, tempo_sampler row): Cs = 1 pF a side; Ron <= 150 ohm,
-* varying <= 30 ohm over 0.65..1.15 V; every device's Vgs and Vgd <= VDD;
-* summing-node switches matched side to side.
-* Clocks come from tempo_clocks, already gated: S1/S1B (track, drives the
-* bootstraps), S1E/S1EB (summing nodes on VCMI; on through calibration),
-* S2/S2B (flip: each Cs input plate to its output). In power-down and in
-* calibration S1 and S2 rest low: input and flip switches open, boost
-* capacitors on their charging path.
-* Polarity: the OTA's OUTP falls when SUMP rises, so Cs of side P sits from
-* SUMP to OUTP in hold (flip-around, gain +1 from INP to OUTP).
-* Schematic wire loads (CWIRE_*) stand for routing and the MIM bottom plate
-* until the core is drawn.
+* tempo_sampler: two bootstrapped NMOS input switches and their Cs
 
 * One bootstrapped switch (after Abo and Gray): CB is charged to VDD in hold
 * and put between the input and the main switch's gate in track, so the gate
@@ -76,56 +62,14 @@ XC3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 .ends tempo_cs
 
-.subckt tempo_sampler VDD VSS INP INN SUMP SUMN OUTP OUTN VCMI VCMO S1 S1B S1BD S1E S1EB S2 S2B
-+ PREI PREIB PREC PRECB
+.subckt tempo_sampler VDD VSS INP INN SUMP SUMN CSP CSN S1 S1B S1BD
 XBSP VDD VSS INP CSP S1 S1B S1BD tempo_bootstrap
 XBSN VDD VSS INN CSN S1 S1B S1BD tempo_bootstrap
 XCSP SUMP CSP tempo_cs
 XCSN SUMN CSN tempo_cs
-* summing-node switches on VCMI (11/16 VDD: 1.11 V at 1.62 V, 1.36 V at
-* 1.98 V): transmission gates whose PMOS is a low-threshold device, since at
-* ss_cold a standard pfet (|Vth| ~1.1 V) with |Vgs| = 1.11 V stayed off and
-* the summing nodes never reached VCMI. W = 5 um (~2.5 kohm at ss_cold): in
-* track the plates' current (Cs dVin/dt, ~3 uA a side for the full-scale
-* tone) drops across it, and the OTA, driven by that difference against its
-* reset switches, left a signal-dependent charge on the summing nodes
-* through the pair's Miller capacitance (SFDR 56 dB at ss_cold with W = 2,
-* 64.7 dB with 5). Their injection is common-mode (both sides alike)
-XSEN1 SUMP S1E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XSEP1 SUMP S1EB VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.5 as=1.5 pd=10.6 ps=10.6
-XSEN2 SUMN S1E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XSEP2 SUMN S1EB VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.5 as=1.5 pd=10.6 ps=10.6
-* flip switches, input plate to output over 0.56..1.24 V (VCMO +- 0.25 V
-* at the supply ends): transmission gates. At ss_cold (1.62 V, -40 C) a
-* standard pair has a dead band at mid-scale (NMOS Vgs 0.81 V and PMOS |Vgs|
-* 0.81 V, both under threshold), which cost 44 dB of SFDR there; both are
-* low-threshold devices (|Vth| ~0.5 to 0.65 V at ss_cold). In power-down
-* the plates sit on their outputs (below), so no voltage stands across these
-* switches and their off leakage costs nothing. ~300 ohm at tt against 1 pF:
-* a 0.3 ns zero, far above the loop's unity gain
-XFN1 CSP S2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.6 as=0.6 pd=5 ps=5
-XFP1 CSP S2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.2 as=1.2 pd=10 ps=10
-XFN2 CSN S2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.6 as=0.6 pd=5 ps=5
-XFP2 CSN S2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.2 as=1.2 pd=10 ps=10
-* plate precharge (review case: oxide at the first track after a power-down
-* or a calibration, when the plates floated): in power-down each plate is
-* tied to its output, which the OTA holds near VDD there (off flip switches
-* would otherwise leak from the output to a plate at a lower level, ~0.35 uA
-* each at ff_hot); in calibration it sits on VCMO. A plate at or above its
-* input puts less than k VDD across the main switch at the first track; one
-* on VCMO, within 0.25 V of the input, as in steady clocking. Minimum
-* devices: ~20 kohm, 20 ns against Cs.
-XPIN1 CSP PREI OUTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPIP1 CSP PREIB OUTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPIN2 CSN PREI OUTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPIP2 CSN PREIB OUTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPCN1 CSP PREC VCMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPCP1 CSP PRECB VCMO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPCN2 CSN PREC VCMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
-XPCP2 CSN PRECB VCMO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
 * schematic wire loads until the core is drawn: summing node (top plates,
-* switch and OTA gate routing), input plate (MIM bottom plate ~0.04 fF/um2
-* over 484 um2, plus routing)
+* routing to the switches and the OTA's gates), input plate (MIM bottom
+* plate ~0.04 fF/um2 over 484 um2, plus routing)
 CWIRE_SUMP SUMP VSS 30f
 CWIRE_SUMN SUMN VSS 30f
 CWIRE_CSP CSP VSS 50f

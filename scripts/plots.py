@@ -2,7 +2,7 @@
 """Plots of the main job (make main): the held output of the settle bench
 and the spectrum of the sfdr bench, from the run folders that
 `signoff sim signoff/tempo_hold.toml BENCH --corner CORNER` leaves.
-Writes docs/plots/held_output.png and docs/plots/spectrum.png, each titled
+Writes doc/plots/held_output.png and doc/plots/spectrum.png, each titled
 with the run that made it."""
 import argparse
 import os
@@ -22,7 +22,7 @@ WHOLE = "build/signoff/tempo_hold/spec/{bench}/{corner}"
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="docs/plots")
+    parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--commit", default="",
                         help="the commit of the run, named in the titles")
     parser.add_argument("--whole", action="store_true",

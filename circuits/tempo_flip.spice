@@ -1,0 +1,45 @@
+* tempo_flip: summing-node, flip-around and plate switches of the sampler
+.subckt tempo_flip VDD VSS SUMP SUMN CSP CSN OUTP OUTN VCMI VCMO S1E S1EB S2 S2B
++ PREI PREIB PREC PRECB
+* summing-node switches on VCMI (11/16 VDD: 1.11 V at 1.62 V, 1.36 V at
+* 1.98 V): transmission gates whose PMOS is a low-threshold device, since at
+* ss_cold a standard pfet (|Vth| ~1.1 V) with |Vgs| = 1.11 V stayed off and
+* the summing nodes never reached VCMI. W = 5 um (~2.5 kohm at ss_cold): in
+* track the plates' current (Cs dVin/dt, ~3 uA a side for the full-scale
+* tone) drops across it, and the OTA, driven by that difference against its
+* reset switches, left a signal-dependent charge on the summing nodes
+* through the pair's Miller capacitance (SFDR 56 dB at ss_cold with W = 2,
+* 64.7 dB with 5). Their injection is common-mode (both sides alike)
+XSEN1 SUMP S1E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XSEP1 SUMP S1EB VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.5 as=1.5 pd=10.6 ps=10.6
+XSEN2 SUMN S1E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XSEP2 SUMN S1EB VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.5 as=1.5 pd=10.6 ps=10.6
+* flip switches, input plate to output over 0.56..1.24 V (VCMO +- 0.25 V
+* at the supply ends): transmission gates. At ss_cold (1.62 V, -40 C) a
+* standard pair has a dead band at mid-scale (NMOS Vgs 0.81 V and PMOS |Vgs|
+* 0.81 V, both under threshold), which cost 44 dB of SFDR there; both are
+* low-threshold devices (|Vth| ~0.5 to 0.65 V at ss_cold). In power-down
+* the plates sit on their outputs (below), so no voltage stands across these
+* switches and their off leakage costs nothing. ~300 ohm at tt against 1 pF:
+* a 0.3 ns zero, far above the loop's unity gain
+XFN1 CSP S2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.6 as=0.6 pd=5 ps=5
+XFP1 CSP S2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.2 as=1.2 pd=10 ps=10
+XFN2 CSN S2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.6 as=0.6 pd=5 ps=5
+XFP2 CSN S2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.2 as=1.2 pd=10 ps=10
+* plate precharge (review case: oxide at the first track after a power-down
+* or a calibration, when the plates floated): in power-down each plate is
+* tied to its output, which the OTA holds near VDD there (off flip switches
+* would otherwise leak from the output to a plate at a lower level, ~0.35 uA
+* each at ff_hot); in calibration it sits on VCMO. A plate at or above its
+* input puts less than k VDD across the main switch at the first track; one
+* on VCMO, within 0.25 V of the input, as in steady clocking. Minimum
+* devices: ~20 kohm, 20 ns against Cs.
+XPIN1 CSP PREI OUTP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPIP1 CSP PREIB OUTP VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPIN2 CSN PREI OUTN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPIP2 CSN PREIB OUTN VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPCN1 CSP PREC VCMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPCP1 CSP PRECB VCMO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPCN2 CSN PREC VCMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
+XPCP2 CSN PRECB VCMO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
+.ends tempo_flip

@@ -79,8 +79,8 @@ own row (the offset at 105 C with the code found at -40 C, second review
 of the plan, case 1). What is not met or not built yet, the plan's
 budgets among it, stands in `signoff/pending`, which CI prints.
 
-![held output at tt](docs/plots/held_output.png)
-![spectrum of 64 held samples at tt](docs/plots/spectrum.png)
+![held output at tt](doc/plots/held_output.png)
+![spectrum of 64 held samples at tt](doc/plots/spectrum.png)
 
 Both plots are of the same run (`python3 scripts/plots.py --whole --corner
 tt --commit 42ec3d4`); `make main` draws them again from its own run.
@@ -99,7 +99,7 @@ tt --commit 42ec3d4`); `make main` draws them again from its own run.
 ## Two commands on a fresh machine
 
     make main     # the main job: held error, SFDR and calibration at tt,
-                  # with docs/plots/held_output.png and docs/plots/spectrum.png
+                  # with doc/plots/held_output.png and doc/plots/spectrum.png
     make test     # the tests: sizing and logic tests (pytest), `signoff run`
                   # on each configuration in signoff/, then signoff/pending
 
@@ -111,7 +111,7 @@ corner or bench, `PDK_ROOT` unset or holding no sky130A, a missing tool.
 Other targets: `make logic` (both logic views), `make tables` (gm/ID tables
 into build/sizing), `python3 sizing/budget.py` (the error budget, trim step
 and reach at the five corners), `make r3` and `make r4` (design review runs,
-recorded in docs/runs/).
+recorded in doc/runs/).
 
 ## Benches (benches/, plain ngspice decks; figures printed `name = value`)
 
@@ -134,5 +134,5 @@ recorded in docs/runs/).
 unit listing), `rtl/` logic and its Makefile, `benches/`, `sizing/` (gm/ID
 tables, the budget script, `design.toml` with the chosen sizes), `signoff/`
 (configuration, locked limits, pending list), `tests/` (pytest, cases,
-planted faults), `docs/` (review table, design failures, plots, recorded
+planted faults), `doc/` (review table, design failures, plots, recorded
 runs), `scripts/`.

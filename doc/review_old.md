@@ -14,8 +14,8 @@ run (commit 42ec3d4)" is the whole run of 2026-12-25 at that commit.
 |---|---|---|---|
 | R1 comparator read stale at the edge that reset it | offset bench prints comp_margin_ns (capture edge minus latched COMP valid, least of the six decisions, > 0) and code_err_lsb (<= 1) | comp_margin_ns 123.06 to 123.49 over 20 seeds at tt; code_err_lsb -1 to 0 | signoff run (commit 42ec3d4) |
 | R2 trim-step window narrower than the gm spread | `python3 sizing/budget.py` prints step and reach at the five corners; trim_step and trim_cover rows with 20 seeds | budget.py: nominal step 0.272 (ss_hot) to 0.369 mV (ff_cold), reach >= 8.43 mV against 7.02 mV needed; benches: trim_step 0.345 mV worst of 20 seeds at tt; trim_cover -0.483 (3 sigma about the mean) | signoff run (commit 42ec3d4); `python3 sizing/budget.py` |
-| R3 one-sided residual; 100000 not zero trim | half-step cell in tempo_trimdac; `make r3` (offset_r3: a DC source in series with one input, 0 to 0.7 mV in 0.05 mV increments, one search each in one transient, each on its own CAL_START; residual over the local step to the neighbour code across zero; tt, two seeds; recorded in docs/runs/r3.txt) | largest residual 0.498 of the local step (two seeds; 0.493 and 0.503 of the mean step of the codes found); codes follow the injected offset one step each ~0.3 mV | `make r3` |
-| R4 offset measured in unity feedback at the wrong CM | offset bench uses the nulling servo at VCMI; `make r4` compares both methods at ss_cold (docs/runs/r4.txt) | servo and unity feedback differ by -0.009 and +0.005 mV (two seeds, ss_cold) while their CM differs (1.10 against 0.81 to 0.83 V) | `make r4` |
+| R3 one-sided residual; 100000 not zero trim | half-step cell in tempo_trimdac; `make r3` (offset_r3: a DC source in series with one input, 0 to 0.7 mV in 0.05 mV increments, one search each in one transient, each on its own CAL_START; residual over the local step to the neighbour code across zero; tt, two seeds; recorded in doc/runs/r3.txt) | largest residual 0.498 of the local step (two seeds; 0.493 and 0.503 of the mean step of the codes found); codes follow the injected offset one step each ~0.3 mV | `make r3` |
+| R4 offset measured in unity feedback at the wrong CM | offset bench uses the nulling servo at VCMI; `make r4` compares both methods at ss_cold (doc/runs/r4.txt) | servo and unity feedback differ by -0.009 and +0.005 mV (two seeds, ss_cold) while their CM differs (1.10 against 0.81 to 0.83 V) | `make r4` |
 | R5 summing nodes in hold are not at VCMI | settle prints sum_cm_v at every corner | sum_cm_v 1.201 V tt (VCMI 1.24 V), 0.984 ss_hot to 1.431 ff_cold | signoff run |
 | R6 wake: fourth sample too late; one release phase | wake bench releases at four phases (one 2 ns after a hold edge) and prints the worst wake_us; clock gates reopen only while their phase is low (tempo_clocks) | wake_us 0.436 us worst (ss_cold, release phase 0), 0.366 elsewhere; all four phases measured at every corner | signoff run |
 | R7 CM sense memory after power-down | outputs and CM sense node tied to VCMO in PD and each PH1 (tempo_ota); wake prints the output CM at the first three samples | output CM at the first three samples after wake within -81 to +67 mV of VCMO (first sample), -28 to -10 mV by the third | signoff run |
@@ -54,4 +54,4 @@ run (commit 42ec3d4)" is the whole run of 2026-12-25 at that commit.
   offset_cal_drift) are run by `signoff run` with 20 seeds at the typical
   corner only (the tool runs samples at its typical corner), not at all
   five; 20 seeds at ss_cold were run by `signoff sim` (offset_drift, this
-  issue) and recorded in docs/failures.md.
+  issue) and recorded in doc/failures.md.

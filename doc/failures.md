@@ -336,4 +336,4 @@ by the mean step of the codes found, which read 0.503 where the search had
 ended on the nearer code (a larger local step); it now divides by the local
 step to the neighbour across zero (0.498 and 0.498), the mean-step ratio
 printed beside it.
-Run: make r3 (docs/runs/r3.txt).
+Run: make r3 (doc/runs/r3.txt).
