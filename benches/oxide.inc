@@ -1,51 +1,68 @@
 * The oxide invariant of the bootstrapped switches, for the settle and wake
 * benches: a .control block that runs after the including deck's own, on its
 * transient, over the window [vox_from, vox_to] that the deck sets. It needs
-* the deck to save v(vdd), v(inp), v(inn), v(xdut.xcore.s1), .s1b, .s1bd and
-* the nodes g cbt cbb x xs gm gs of xdut.xcore.xs.xbsp and .xbsn and the
-* plates xdut.xcore.csp, .csn.
-* Prints vox_margin_mv: supply minus the largest |Vgs| or |Vgd| of the
-* devices that touch the nodes rising above VDD (G, CBT): MS, MIN, MX2, MCHG,
-* MTOP, MG1 of both sides (the invariant); and vox_rail_margin_mv, the same
-* for the rail-bound devices (MCBB, MX1, MXP, MG2 and the two diodes), whose
-* nodes lie between the rails, reported apart.
+* the deck to save v(vdd), v(inp), v(inn), v(xdut.xcore.s1n), .s1p, .s1b, .s1bd,
+* the plates v(xdut.xcore.csp), .csn, and the nodes g cbt cbb x xs gm gs of
+* xdut.xcore.xs.xbsp and .xbsn.
+* Every MOS device of both switches and each of its gate's pairs: |Vgs|,
+* |Vgd| and |Vgb|. Gate to bulk:
+* where an NMOS gate stands above its source or drain (a PMOS gate below),
+* the channel or depletion layer tied to them takes the gate-bulk voltage,
+* so the oxide sees the larger of |Vgs| and |Vgd|; elsewhere |Vgb| counts
+* whole (the main switch's gate-bulk is shielded by its channel while on).
+* Prints vox_margin_mv, supply minus the largest of all these over the
+* window (the oxide row), each device's own margin over both sides
+* (vox_DEVICE_mv), and vox_mim_mv, the supply minus the largest
+* plate-to-plate voltage of the MIM capacitors XCX and XCB (no gate oxide:
+* CB holds the supply by design, and its dielectric is rated above it).
 .control
-let ks1 = v(xdut.xcore.s1)
+define mx(pa,pb) ((pa)+(pb)+abs((pa)-(pb)))/2
+define mn(pa,pb) ((pa)+(pb)-abs((pa)-(pb)))/2
+define vn(td,tg,ts,tb) mx(mx(abs((tg)-(ts)),abs((tg)-(td))), (((tg) gt (ts)) | ((tg) gt (td)))*mn(abs((tg)-(tb)),mx(abs((tg)-(ts)),abs((tg)-(td)))) + (1-(((tg) gt (ts)) | ((tg) gt (td))))*abs((tg)-(tb)))
+define vp(td,tg,ts,tb) mx(mx(abs((tg)-(ts)),abs((tg)-(td))), (((ts) gt (tg)) | ((td) gt (tg)))*mn(abs((tg)-(tb)),mx(abs((tg)-(ts)),abs((tg)-(td)))) + (1-(((ts) gt (tg)) | ((td) gt (tg))))*abs((tg)-(tb)))
+let z0 = 0*time
+let kvd = v(vdd)
+let ks1n = v(xdut.xcore.s1n)
+let ks1p = v(xdut.xcore.s1p)
 let ks1b = v(xdut.xcore.s1b)
 let ks1bd = v(xdut.xcore.s1bd)
-let kvd = v(vdd)[0] + 0*time
-let pg = v(xdut.xcore.xs.xbsp.g)
-let pcbt = v(xdut.xcore.xs.xbsp.cbt)
-let pcbb = v(xdut.xcore.xs.xbsp.cbb)
-let px = v(xdut.xcore.xs.xbsp.x)
-let pxs = v(xdut.xcore.xs.xbsp.xs)
-let pgm = v(xdut.xcore.xs.xbsp.gm)
-let pgs = v(xdut.xcore.xs.xbsp.gs)
 let pvi = v(inp)
 let pvo = v(xdut.xcore.csp)
-let ng = v(xdut.xcore.xs.xbsn.g)
-let ncbt = v(xdut.xcore.xs.xbsn.cbt)
-let ncbb = v(xdut.xcore.xs.xbsn.cbb)
-let nx = v(xdut.xcore.xs.xbsn.x)
-let nxs = v(xdut.xcore.xs.xbsn.xs)
-let ngm = v(xdut.xcore.xs.xbsn.gm)
-let ngs = v(xdut.xcore.xs.xbsn.gs)
 let nvi = v(inn)
 let nvo = v(xdut.xcore.csn)
-let wst = 0*time
-foreach st pg-pvi pg-pvo pg-pcbb pg-kvd pg-pcbt px-pg px-pcbt kvd-pgm ng-nvi ng-nvo ng-ncbb ng-kvd ng-ncbt nx-ng nx-ncbt kvd-ngm
-  let est = abs($st)
-  let wst = (wst + est + abs(wst - est))/2
+foreach nd g cbt cbb x xs gm gs
+  let p$nd = v(xdut.xcore.xs.xbsp.$nd)
+  let n$nd = v(xdut.xcore.xs.xbsn.$nd)
 end
-let wrl = 0*time
-foreach st ks1bd-pcbb ks1bd ks1-pxs ks1-pcbb ks1-px ks1-kvd ks1b-pgm ks1b-pgs px-pxs pgs ks1bd-ncbb ks1-nxs ks1-ncbb ks1-nx ks1b-ngm ks1b-ngs nx-nxs ngs
-  let est = abs($st)
-  let wrl = (wrl + est + abs(wrl - est))/2
+* each MOS: drain, gate, source, bulk
+let e_ms = mx(vn(pvi,pg,pvo,z0),vn(nvi,ng,nvo,z0))
+let e_min = mx(vn(pvi,pg,pcbb,z0),vn(nvi,ng,ncbb,z0))
+let e_mcbb = mx(vn(pcbb,ks1bd,z0,z0),vn(ncbb,ks1bd,z0,z0))
+let e_mchg = mx(vp(pcbt,pg,kvd,pcbt),vp(ncbt,ng,kvd,ncbt))
+let e_mtop = mx(vp(pg,px,pcbt,pcbt),vp(ng,nx,ncbt,ncbt))
+let e_mxd = mx(vn(px,px,pxs,z0),vn(nx,nx,nxs,z0))
+let e_mx1 = mx(vn(pxs,ks1n,pcbb,z0),vn(nxs,ks1n,ncbb,z0))
+let e_mx2 = mx(vn(px,pg,pcbb,z0),vn(nx,ng,ncbb,z0))
+let e_mxp = mx(vp(px,ks1p,kvd,kvd),vp(nx,ks1p,kvd,kvd))
+let e_mg1 = mx(vn(pg,kvd,pgm,z0),vn(ng,kvd,ngm,z0))
+let e_mg2 = mx(vn(pgm,ks1b,pgs,z0),vn(ngm,ks1b,ngs,z0))
+let e_mgd = mx(vn(pgs,pgs,z0,z0),vn(ngs,ngs,z0,z0))
+let e_cx = mx(abs(px-z0),abs(nx-z0))
+let e_cb = mx(abs(pcbt-pcbb),abs(ncbt-ncbb))
+let vox_worst = 0
+foreach dv ms min mcbb mchg mtop mxd mx1 mx2 mxp mg1 mg2 mgd
+  let e_dev = e_{$dv}
+  meas tran w_dev max e_dev from=$&vox_from to=$&vox_to
+  let m_dev = 1e3*(v(vdd)[0] - w_dev)
+  echo "vox_{$dv}_mv = $&m_dev"
+  if w_dev > vox_worst
+    let vox_worst = w_dev
+  end
 end
-meas tran vox_max max wst from=$&vox_from to=$&vox_to
-meas tran vox_rail max wrl from=$&vox_from to=$&vox_to
-let vox_margin_mv = 1e3*(v(vdd)[0] - vox_max)
-let vox_rail_margin_mv = 1e3*(v(vdd)[0] - vox_rail)
+let vox_margin_mv = 1e3*(v(vdd)[0] - vox_worst)
 echo "vox_margin_mv = $&vox_margin_mv"
-echo "vox_rail_margin_mv = $&vox_rail_margin_mv"
+let e_mim = mx(e_cx, e_cb)
+meas tran w_mim max e_mim from=$&vox_from to=$&vox_to
+let vox_mim_mv = 1e3*(v(vdd)[0] - w_mim)
+echo "vox_mim_mv = $&vox_mim_mv"
 .endc

@@ -3,9 +3,9 @@ tempo-hold settle: held error 55 ns after the hold edge, full-scale steps
 * (1 Vpp differential: +-0.5 V, +-0.25 V a side); each measured hold is
 * stretched to 500 ns so that the same sample's settled value can be read
 * (architecture, Benches: settle). Also the oxide invariant from the first
-* track after calibration to the end: supply minus the largest |Vgs| or
-* |Vgd| of the bootstrap devices on the boosted nodes (vox_margin_mv; the
-* rail-bound ones in vox_rail_margin_mv), the summing nodes' hold CM
+* track after calibration to the end: supply minus the largest gate
+* voltage on any device of both bootstrapped switches (vox_margin_mv, by
+* benches/oxide.inc), the summing nodes' hold CM
 * (sum_cm_v, design review R5) and the static gain error (gain_error_pct).
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
@@ -32,7 +32,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1) v(xdut.xcore.s1b)
+save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
 save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp.g) v(xdut.xcore.xs.xbsp.cbt) v(xdut.xcore.xs.xbsp.cbb) v(xdut.xcore.xs.xbsp.x) v(xdut.xcore.xs.xbsp.xs) v(xdut.xcore.xs.xbsp.gm) v(xdut.xcore.xs.xbsp.gs)
 save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn.g) v(xdut.xcore.xs.xbsn.cbt) v(xdut.xcore.xs.xbsn.cbb) v(xdut.xcore.xs.xbsn.x) v(xdut.xcore.xs.xbsn.xs) v(xdut.xcore.xs.xbsn.gm) v(xdut.xcore.xs.xbsn.gs)
 tran 1n 6.5u

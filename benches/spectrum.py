@@ -7,7 +7,8 @@ each read 55 ns after its hold edge. The tone is 31 cycles in 64 samples
 (1.9375 MHz at 4 MS/s), so no window is needed: every spur falls on a bin.
 
 SFDR = power of the fundamental bin over the largest other bin (DC left
-out), in dB. Printed as 'sfdr_db = X'; a missing or short record exits 1.
+out), in dB. Printed as 'sfdr_db = X'; a missing, short or unreadable
+record, or one with a value that is not a finite number, exits 1.
 """
 import os
 import sys
@@ -21,7 +22,9 @@ TONE_BIN = 31
 def sfdr_db(samples, tone_bin=TONE_BIN):
     """SFDR of a coherent record: fundamental over the largest spur."""
     x = np.asarray(samples, dtype=float)
+    # one-sided power: every bin but DC and the Nyquist bin stands for two
     spec = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    spec[1:(len(x) + 1) // 2] *= 2
     fund = spec[tone_bin]
     others = np.delete(spec[1:], tone_bin - 1)
     spur = others.max()
@@ -31,10 +34,14 @@ def sfdr_db(samples, tone_bin=TONE_BIN):
 
 
 def read_samples(path):
+    """The value column of ngspice's wrdata; anything unread is an error."""
     rows = np.loadtxt(path, ndmin=2)
     if rows.shape[1] < 2:
         raise ValueError(f"{path}: expected 'index value' columns")
-    return rows[:, 1]
+    values = rows[:, 1]
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: a sample is not a finite number")
+    return values
 
 
 def main():
@@ -43,7 +50,11 @@ def main():
     if not os.path.exists(path):
         print(f"spectrum.py: no samples file {path}", file=sys.stderr)
         return 1
-    samples = read_samples(path)
+    try:
+        samples = read_samples(path)
+    except ValueError as err:
+        print(f"spectrum.py: {err}", file=sys.stderr)
+        return 1
     if len(samples) != N_SAMPLES:
         print(f"spectrum.py: {len(samples)} samples in {path}, expected {N_SAMPLES}",
               file=sys.stderr)

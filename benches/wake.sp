@@ -42,7 +42,7 @@ set num_threads=1
 option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * for the oxide margin through the power-downs and wakes (benches/oxide.inc)
-save v(inp) v(inn) v(xdut.xcore.s1) v(xdut.xcore.s1b) v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.csn)
+save v(inp) v(inn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b) v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.csn)
 save v(xdut.xcore.xs.xbsp.g) v(xdut.xcore.xs.xbsp.cbt) v(xdut.xcore.xs.xbsp.cbb) v(xdut.xcore.xs.xbsp.x) v(xdut.xcore.xs.xbsp.xs) v(xdut.xcore.xs.xbsp.gm) v(xdut.xcore.xs.xbsp.gs)
 save v(xdut.xcore.xs.xbsn.g) v(xdut.xcore.xs.xbsn.cbt) v(xdut.xcore.xs.xbsn.cbb) v(xdut.xcore.xs.xbsn.x) v(xdut.xcore.xs.xbsn.xs) v(xdut.xcore.xs.xbsn.gm) v(xdut.xcore.xs.xbsn.gs)
 tran 1n 14.95u

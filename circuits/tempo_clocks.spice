@@ -9,9 +9,9 @@
 * is low, then an AND): PD and CAL_EN close and reopen a gate only while its
 * phase is low, so no runt pulse reaches a switch (design review R6).
 * Outputs:
-*   S1/S1B   = PH1 gated by !PD & !CAL_EN       (bootstraps: track)
-*   S1BD     = S1B delayed ~2 ns (both edges): the bootstraps' bottom-plate
-*              switch, which must wait for the gate to discharge in hold
+*   S1N/S1P/S1B/S1BD = PH1 gated by !PD & !CAL_EN, for the bootstraps
+*              (tc_bsdrv below: reduced-swing levels for their rail-bound
+*              devices; S1BD is S1B delayed ~2 ns on both edges, low in PD)
 *   S1E/S1EB = (PH1E gated by !PD) | (CAL_EN & !PD)  (summing nodes on VCMI)
 *   S2/S2B   = PH2 gated by !PD & !CAL_EN       (flip switches)
 *   RST/RSTB = PD | PH1g & (!CAL_EN | CAL_FIRST) (OTA outputs to VCMO, R7)
@@ -30,25 +30,26 @@
 * Devices: NMOS nfet_01v8 L = 0.15 um (0.1 nA/um off at ff_hot); PMOS
 * pfet_01v8_hvt L = 0.15 um (0.36 nA/um off at ff_hot, where a 0.15 um
 * pfet_01v8 leaks 0.12 uA/um): leakage checked with a scratch op at ff_hot.
+* Junctions: ad/as = W x 0.29 um, pd/ps = 2 (W + 0.29 um) on every device.
 
 * inverter, size by W of the NMOS (PMOS twice as wide)
 .subckt tc_inv VDD VSS A Y wn=0.5 wp=1
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W={wp} L=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends tc_inv
 
 .subckt tc_nand2 VDD VSS A B Y
-XN1 Y A M VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
-XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
+XN1 Y A M VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tc_nand2
 
 .subckt tc_nor2 VDD VSS A B Y
-XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-XP1 Y A M VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15
-XP2 M B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1 Y A M VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 M B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tc_nor2
 
 * clock gate: latch transparent while CK is low (clocked inverters), then
@@ -56,16 +57,16 @@ XP2 M B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15
 .subckt tc_icg VDD VSS CK EN GCK
 XI0 VDD VSS CK CKB tc_inv
 * forward clocked inverter, on while CK = 0
-XP1 P1 EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
-XP2 NB CK P1 VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15
-XN2 NB CKB N1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-XN1 N1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XP1 P1 EN VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 NB CK P1 VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 NB CKB N1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1 N1 EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1 VDD VSS NB Q tc_inv
 * feedback clocked inverter, on while CK = 1
-XP3 P3 Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XP4 NB CKB P3 VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15
-XN4 NB CK N3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XN3 N3 Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XP3 P3 Q VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP4 NB CKB P3 VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN4 NB CK N3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN3 N3 Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XA VDD VSS CK Q GN tc_nand2
 XI2 VDD VSS GN GCK tc_inv
 .ends tc_icg
@@ -80,8 +81,64 @@ XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
 XI5 VDD VSS B2 YB tc_inv wn=3 wp=6
 .ends tc_drv
 
-.subckt tempo_clocks VDD VSS PH1 PH1E PH2 PD CAL_EN CAL_FIRST S1 S1B S1E S1EB S2 S2B RST RSTB STROBE LCLK PDO PDBO
-+ PREI PREIB PREC PRECB S1BD
+* bootstrap drivers from A (gated PH1, high = track). Every gate of the
+* bootstraps' rail-bound devices swings a diode drop short of one rail, so
+* that none sees the whole supply and a driver's edge kick has margin:
+*   S1N  0 .. VDD - Vsg of a PMOS diode   (XMX1: on at the track start)
+*   S1P  Vgs of an NMOS diode .. VDD      (XMXP: X to VDD in hold)
+*   S1B  0 .. VDD                         (XMG2: gate discharge in hold)
+*   S1BD 0 .. VDD - Vsg of a PMOS diode   (XMCBB: plate to ground in hold),
+*        rising ~2 ns after S1B (the gate must be discharged first) and
+*        falling with S1B at the track start
+.subckt tc_bsdrv VDD VSS A PD S1N S1P S1B S1BD
+XI1 VDD VSS A AB tc_inv wn=2 wp=4
+* S1N: inverter whose PMOS source hangs under a low-threshold diode (high
+* ~0.5 V under VDD at ss_cold, ~0.1 V at ff_hot after a track); low in PD
+XDN VHN VHN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 S1N AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1 S1N AB VHN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* S1P: inverter whose NMOS source stands on a low-threshold diode; low (XMXP
+* on, X at VDD) in hold and in PD, where the leaky low-threshold PMOS XLP
+* keeps it ~0.1 V up at ff_hot. XN2 and the diode are wide so that X rises
+* within ~2 ns of the hold edge at ss_cold; 18 fF and a small pull-up keep
+* the kick at its rise small
+XDP VLP VLP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN2 S1P AB VLP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 S1P AB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLP S1P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+* S1B: three stages, as the other drivers' complement
+XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
+XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
+XI5 VDD VSS B2 S1B tc_inv wn=2 wp=4
+* S1BD: S1B delayed ~2 ns on both edges (res_high_po 30 kohm at 0.995
+* kohm/um, 80 fF MIM): at the hold start the gate must be discharged before
+* the plate is grounded, at the track start the plate stays grounded until
+* the gate has begun to rise
+XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
+* body capacitance of XRD, which the kit's model leaves out: poly over field,
+* 106 aF/um2 x 0.35 um + 2 x 55 aF/um of edge = 0.148 fF/um (Magic's
+* sky130A.tech), 4.4 fF over 30 um, half at each end
+CBODY_RD1 S1B VSS 2.2f
+CBODY_RD2 DLY VSS 2.2f
+XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XID1 VDD VSS DLY DLYB tc_inv
+* S1BD = !DLYB & !PD: a NOR whose PMOS stack hangs under a low-threshold
+* diode, so that its high level stays under VDD (the leaky XLD holds it
+* ~50 mV down at ff_hot through a hold, and draws nothing in PD, where
+* S1BD is low and the plate floats); 100 fF and small pull-downs keep the
+* kick at its fall small
+XDD VHD VHD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 PM3 PD VHD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP4 S1BD DLYB PM3 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 S1BD DLYB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN4 S1BD PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLD S1BD VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCDD S1BD VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+.ends tc_bsdrv
+
+.subckt tempo_clocks VDD VSS PH1 PH1E PH2 PD CAL_EN CAL_FIRST S1N S1P S1B S1E S1EB S2 S2B RST RSTB STROBE
++ LCLK PDO PDBO PREI PREIB PREC PRECB S1BD
 XIPD VDD VSS PD PDB tc_inv
 XICE VDD VSS CAL_EN CALB tc_inv
 XIF VDD VSS CAL_FIRST FIRSTB tc_inv
@@ -111,12 +168,7 @@ XI6 VDD VSS STBN STROBE tc_inv wn=1 wp=2
 * LCLK = !PH2G
 XI7 VDD VSS PH2G LCLK tc_inv wn=1 wp=2
 * drivers (equal chains for S1 and S1E keep PH1E ahead of PH1)
-XD1 VDD VSS S1G S1 S1B tc_drv
-* S1BD: RC delay of ~2 ns (res_high_po 30 kohm at 0.995 kohm/um, 80 fF MIM) and two stages
-XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
-XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
-XID1 VDD VSS DLY DLYB tc_inv
-XID2 VDD VSS DLYB S1BD tc_inv wn=2 wp=4
+XBS VDD VSS S1G PD S1N S1P S1B S1BD tc_bsdrv
 XD1E VDD VSS S1ER S1E S1EB tc_drv
 XD2 VDD VSS S2G S2 S2B tc_drv
 XDR VDD VSS RSTR RST RSTB tc_drv

@@ -24,15 +24,15 @@
 .subckt tempo_hold_core VDDA VDDL VDDC VSS INP INN OUTP OUTN PH1 PH1E PH2 IBIAS PD
 + CAL_START CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 * clock gating and drivers, strobe, output reset, logic clock, PD buffers
-XCLK VDDC VSS PH1 PH1E PH2 PD CAL_EN CAL_FIRST S1 S1B S1E S1EB S2 S2B RST RSTB
-+ STROBE LCLK PDA PDBA PREI PREIB PREC PRECB S1BD tempo_clocks
+XCLK VDDC VSS PH1 PH1E PH2 PD CAL_EN CAL_FIRST S1N S1P S1B S1E S1EB S2 S2B RST
++ RSTB STROBE LCLK PDA PDBA PREI PREIB PREC PRECB S1BD tempo_clocks
 * calibration logic: SAR search and trim register (one of its two views)
 XCAL VDDL VSS LCLK CAL_START PD COMP CAL_EN CAL_FIRST TRIM5 TRIM4 TRIM3 TRIM2
 + TRIM1 TRIM0 CAL_DONE tempo_cal
 * bias lines, VCMI, VCMO, the trim DAC's current
 XBIAS VDDA VSS IBIAS PDA PDBA VCMI VCMO ITRIM VBN VBP VPC VNC VCMR tempo_bias
 * sampler: bootstrapped switches and Cs (the drawn core)
-XS VDDA VSS INP INN SUMP SUMN CSP CSN S1 S1B S1BD tempo_sampler
+XS VDDA VSS INP INN SUMP SUMN CSP CSN S1N S1P S1B S1BD tempo_sampler
 * summing-node, flip-around and plate switches
 XF VDDA VSS SUMP SUMN CSP CSN OUTP OUTN VCMI VCMO S1E S1EB S2 S2B PREI PREIB
 + PREC PRECB tempo_flip

@@ -3,24 +3,21 @@
 * One bootstrapped switch (after Abo and Gray): CB is charged to VDD in hold
 * and put between the input and the main switch's gate in track, so the gate
 * sits at VIN + k VDD with k = CB/(CB + Cgate) ~ 0.88.
-* Oxide (invariant): the nodes that rise above VDD are G and CBT. Each device
-* with a terminal on them keeps every |Vgs|, |Vgd| at least ~0.2 V under the
-* supply: the gate's low level is a diode drop (XMGD) above ground, and the
-* top PMOS's gate X is first pulled down only to a diode drop (XMXD) above
-* CBB.
-* The other devices (XMCBB, XMX1, XMXP, XMG2, and the diodes) lie between
-* the rails and see the supply at most, as any clocked gate.
-* S1BD is S1B delayed ~0.4 ns: CB's bottom plate stays grounded until the
-* gate has begun to rise, so it does not dip below ground at the track start.
-.subckt tempo_bootstrap VDD VSS VIN VOUT S1 S1B S1BD
+* Oxide: G and CBT rise above VDD; every device on them keeps |Vgs|, |Vgd|
+* ~0.2 V under the supply (G's low level is a diode, XMGD, above ground). The
+* gates of the rail-bound devices (XMX1, XMXP, XMCBB) swing a diode drop
+* short of one rail (S1N, S1P, S1BD from tempo_clocks), so that none of them
+* holds the whole supply and a clock edge's kick has margin.
+.subckt tempo_bootstrap VDD VSS VIN VOUT S1N S1P S1B S1BD
 * main switch: Ron <= 150 ohm at Vgs ~ 0.88 VDD = 1.43 V (ss_cold) and
 * Vsb up to 1.15 V (Vth ~ 0.75 V): W/L ~ 1/(150 ohm x 230 uA/V2 x 0.6 V) ~ 50;
 * W = 10 um gives 120 ohm at ss_cold (scratch op, ron.sp)
 XMS VIN G VOUT VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=5 ad=1.5 as=1.5 pd=15 ps=15
 * CB bottom plate to VIN in track; carries CB's charge, 1/5 of MS
 XMIN VIN G CBB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* CB bottom plate to ground in hold (delayed clock, see above); W = 2 holds
-* CBB against CB's top plate sharing charge into G at the track start
+* CB bottom plate to ground in hold (S1BD: S1B delayed ~2 ns, high a diode
+* under VDD); W = 2 holds CBB against CB's top plate sharing charge into G
+* at the track start
 XMCBB CBB S1BD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * CB top plate to VDD in hold; well on CBT so that no junction opens above VDD;
 * L = 0.35 um: a 0.15 um pfet leaks ~0.1 uA at ff_hot (power-down budget)
@@ -35,18 +32,24 @@ XMTOP G X CBT CBT sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=0.6 as=0.6 pd=4.6 ps=4.
 * |Vgs| of XMTOP = G - CBB = k VDD in track. The diode is a low-threshold
 * device (~0.4 V): enough oxide margin, and XMTOP still turns on at ss_cold
 XMXD X X XS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XMX1 XS S1 CBB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XMX2 X G CBB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
-* X to VDD in hold: XMTOP off
-XMXP X S1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.35 ad=0.45 as=0.45 pd=3.6 ps=3.6
-* ~40 fF on X: S1's edge, coupled through XMXP and XMX1, would lift X ~0.15 V
-* above VDD at the track start without it (scratch bench, ff_hot)
+* S1N's high level is a diode under VDD: CBB is still at ground when it rises
+XMX1 XS S1N CBB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* W = 1: it only holds X at CBB in track; a wider one (4 um) won against
+* XMXP at the hold edge at ss_cold and kept XMTOP, and the gate, on
+XMX2 X G CBB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* X to VDD in hold: XMTOP off. S1P's low level is a diode above ground, so
+* a low-threshold PMOS (|Vgs| = VDD - 0.5 V at ss_cold still turns it on)
+XMXP X S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* ~40 fF on X: the clock edges, coupled through XMXP and XMX1, lifted X
+* ~0.15 V above VDD at the track start without it (ff_hot)
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 * gate discharge in hold to a diode drop (XMGD) above ground; XMG1 (gate at
-* VDD) keeps XMG2's drain below VDD while the gate is boosted
-XMG1 G VDD GM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMG2 GM S1B GS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-XMGD GS GS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* VDD) keeps XMG2's drain below VDD while the gate is boosted. W = 6 and 8:
+* at ss_cold the gate (with CBT, until X is up) falls below VIN + Vt within
+* ~7 ns of the hold edge; with 2 and 4 it took over 25 ns
+XMG1 G VDD GM VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMG2 GM S1B GS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMGD GS GS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * boost capacitor: 0.24 pF against ~35 fF on G and CBT: k ~ 0.88 (Vgs of MS
 * ~1.6 V at tt: Ron ~100 ohm, and 0.2 V of oxide margin for a 0.5 V step)
 XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -62,9 +65,9 @@ XC3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 .ends tempo_cs
 
-.subckt tempo_sampler VDD VSS INP INN SUMP SUMN CSP CSN S1 S1B S1BD
-XBSP VDD VSS INP CSP S1 S1B S1BD tempo_bootstrap
-XBSN VDD VSS INN CSN S1 S1B S1BD tempo_bootstrap
+.subckt tempo_sampler VDD VSS INP INN SUMP SUMN CSP CSN S1N S1P S1B S1BD
+XBSP VDD VSS INP CSP S1N S1P S1B S1BD tempo_bootstrap
+XBSN VDD VSS INN CSN S1N S1P S1B S1BD tempo_bootstrap
 XCSP SUMP CSP tempo_cs
 XCSN SUMN CSN tempo_cs
 * schematic wire loads until the core is drawn: summing node (top plates,

@@ -46,11 +46,16 @@ def table(values_csv, limits_toml, run, config=None):
     rows = limits(limits_toml, config)
     found = {}
     with open(values_csv) as f:
-        for rec in csv.DictReader(f):
+        reader = csv.DictReader(f)
+        missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or ())
+        if missing:
+            raise ValueError(f"{values_csv}: no column {', '.join(sorted(missing))}")
+        for n, rec in enumerate(reader, start=2):
             try:
-                found.setdefault(rec["row"], []).append((rec["where"], float(rec["value"]), rec["unit"]))
-            except ValueError:
-                continue
+                value = float(rec["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{values_csv}, line {n}: value {rec['value']!r} is not a number")
+            found.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
     out = [f"Figures of `{run}` (schematic; nothing is drawn yet). "
            "Worst is over the corners the row names, and over the 20 mismatch seeds where it has them.", "",
            "| row | limit | at tt | worst | where | all met |", "|---|---|---|---|---|---|"]
@@ -90,7 +95,11 @@ def main():
     if BEGIN not in text or END not in text:
         print(f"results_table.py: {args.readme} has no results markers", file=sys.stderr)
         return 1
-    block = BEGIN + "\n" + table(args.values, args.limits, args.run, args.config) + "\n" + END
+    try:
+        block = BEGIN + "\n" + table(args.values, args.limits, args.run, args.config) + "\n" + END
+    except (OSError, ValueError) as err:
+        print(f"results_table.py: {err}", file=sys.stderr)
+        return 1
     text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: block, text, flags=re.S)
     open(args.readme, "w").write(text)
     return 0
