@@ -46,10 +46,17 @@ XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 * gate discharge in hold to a diode drop (XMGD) above ground; XMG1 (gate at
 * VDD) keeps XMG2's drain below VDD while the gate is boosted. W = 6 and 8:
 * at ss_cold the gate (with CBT, until X is up) falls below VIN + Vt within
-* ~7 ns of the hold edge; with 2 and 4 it took over 25 ns
+* ~7 ns of the hold edge; with 2 it took over 25 ns
 XMG1 G VDD GM VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMG2 GM S1B GS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMGD GS GS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMGD GS GS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* XCG (~8 fF from S1N, which rises one stage before S1B falls) cancels the
+* downward kick that XMG2's gate gives GM, and through XMG1 the gate, at the
+* track start
+XCG S1N GM sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* leaky low-threshold PMOS: keeps the gate's low level ~0.15 V up through a
+* long power-down, where the diode alone creeps to ground (~40 nA at ff_hot)
+XLG GS VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * boost capacitor: 0.24 pF against ~35 fF on G and CBT: k ~ 0.88 (Vgs of MS
 * ~1.6 V at tt: Ron ~100 ohm, and 0.2 V of oxide margin for a 0.5 V step)
 XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=11 L=11
