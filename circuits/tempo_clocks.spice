@@ -94,7 +94,7 @@ XI5 VDD VSS B2 YB tc_inv wn=3 wp=6
 XI1 VDD VSS A AB tc_inv wn=2 wp=4
 * S1N: inverter whose PMOS source hangs under a low-threshold diode (high
 * ~0.5 V under VDD at ss_cold, ~0.1 V at ff_hot after a track); low in PD
-XDN VHN VHN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN VHN VHN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN1 S1N AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP1 S1N AB VHN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S1P: inverter whose NMOS source stands on a low-threshold diode; low (XMXP
@@ -102,13 +102,13 @@ XP1 S1N AB VHN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58
 * keeps it ~0.1 V up at ff_hot. XN2 and the diode are wide so that X rises
 * within ~2 ns of the hold edge at ss_cold. XCC (~20 fF from A, which rises
 * one stage before AB falls) cancels the downward kick that XN2's and XP2's
-* gate capacitance give S1P at the track start; 72 fF steady it
+* gate capacitance give S1P at the track start; 18 fF steady it
 XDP VLP VLP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN2 S1P AB VLP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 S1P AB VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP2 S1P AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP S1P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC A S1P sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 * S1B: three stages, as the other drivers' complement
 XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
 XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2

@@ -34,21 +34,19 @@ XMTOP G X CBT CBT sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=0.6 as=0.6 pd=4.6 ps=4.
 XMXD X X XS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
 * S1N's high level is a diode under VDD: CBB is still at ground when it rises
 XMX1 XS S1N CBB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-* W = 1: it only holds X at CBB in track; a wider one (4 um) won against
+* minimum: it only holds X at CBB in track; a wider one (4 um) won against
 * XMXP at the hold edge at ss_cold and kept XMTOP, and the gate, on
-XMX2 X G CBB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
+XMX2 X G CBB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * X to VDD in hold: XMTOP off. S1P's low level is a diode above ground, so
 * a low-threshold PMOS (|Vgs| = VDD - 0.5 V at ss_cold still turns it on)
-XMXP X S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMXP X S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * ~40 fF on X: the clock edges, coupled through XMXP and XMX1, lifted X
 * ~0.15 V above VDD at the track start without it (ff_hot)
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 * gate discharge in hold to a diode drop (XMGD) above ground; XMG1 (gate at
-* VDD) keeps XMG2's drain below VDD while the gate is boosted. W = 6 and 8:
-* at ss_cold the gate (with CBT, until X is up) falls below VIN + Vt within
-* ~7 ns of the hold edge; with 2 it took over 25 ns
-XMG1 G VDD GM VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMG2 GM S1B GS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+* VDD) keeps XMG2's drain below VDD while the gate is boosted
+XMG1 G VDD GM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XMG2 GM S1B GS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMGD GS GS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * XCG (~8 fF from S1N, which rises one stage before S1B falls) cancels the
 * downward kick that XMG2's gate gives GM, and through XMG1 the gate, at the

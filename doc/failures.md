@@ -337,3 +337,46 @@ ended on the nearer code (a larger local step); it now divides by the local
 step to the neighbour across zero (0.498 and 0.498), the mean-step ratio
 printed beside it.
 Run: make r3 (doc/runs/r3.txt).
+
+## 2026-12-25 Oxide: rail-bound bootstrap devices past the supply by clock-edge kicks
+What: counted over every device of both switches, the oxide margin was
+-96 mV at ss_cold and -46 mV at ff_hot (settle bench): XMXP's gate S1 dipped
+96 mV below ground as it rose, S1BD overshot 47 mV above VDD as it fell,
+and XMX1 held exactly the supply while CBB was still grounded.
+Cause: each of these devices holds the whole supply in one phase (a clock
+rail on the gate, the other rail on a terminal), and a driver's own input
+edge kicks its output through the final stage's gate-drain capacitance
+before it switches. Junction areas on tempo_clocks (first attempt) only
+took the worst case from -115 to -96 mV.
+Fix: their gates now swing a diode drop short of the rail that they would
+otherwise hold against the other (S1N for XMX1, S1P for XMXP, S1BD for
+XMCBB, tempo_clocks' tc_bsdrv); a capacitor from the driver's own input
+(XCC, XCG) cancels the kick at the edge that starts from the diode level;
+leaky low-threshold holders keep the diode levels up through a power-down
+of any length (S1P, the gate's low level); S1BD rests low in power-down.
+Oxide margin over every gate pair of both switches: 118 mV at ss_cold
+(settle), and positive at all five corners from a power-down operating
+point (scratch bench of clocks and sampler). The MIM capacitors hold the
+supply by design and are reported apart (vox_mim_mv).
+Run: signoff sim signoff/tempo_hold.toml settle --corner ss_cold.
+
+## 2026-12-25 Held error 13.7 mV at ss_cold: the bootstrap latched on at the hold edge
+What: with the first reduced-swing drivers the held error at ss_cold was
+13.7 mV; the gate stayed boosted for over 25 ns after the hold edge.
+Cause: XMX2 (gate G, W = 4 um) pulled X down harder than XMXP, whose gate
+S1P fell slowly through its diode, so XMTOP stayed on and fed CBT into the
+gate: a latch that only the slow discharge path broke.
+Fix: XMX2 minimum (0.42/0.5 um; it only holds X in track), XMXP a
+low-threshold device, S1P's pull-down and diode wide. Held error 0.004 mV
+at ss_cold.
+Run: signoff sim signoff/tempo_hold.toml settle --corner ss_cold.
+
+## 2026-12-25 Bootstrap slow to turn on at ss_cold with the diode-limited S1N
+What: after the reduced-swing drivers the gate rose 59 ns after the track
+start at ss_cold (SFDR 57 to 60 dB).
+Cause: the low-threshold diode under S1N's PMOS (1/0.5 um) collapsed to
+0.86 V when S1N charged XMX1's gates and XCG, and the S1P pull-up was a
+high-threshold PMOS that barely conducted at ss_cold, so XMXP kept X up.
+Fix: the diode 4/0.35 um, the S1P pull-up a standard PMOS 2/0.35 um; the
+gate is up 6 to 7 ns after the track start at ss_cold.
+Run: scratch bench of clocks and sampler at ss_cold (not kept).
