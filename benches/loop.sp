@@ -1,49 +1,126 @@
-tempo-hold loop: OTA in its hold configuration, differential and CM loop gain by double injection
-* The OTA (tempo_ota_core + tempo_ota_cmfb, wired as tempo_ota wires them)
-* with its bias (tempo_bias, 10 uA IBIAS) in the hold phase: Cs = 1 pF from
-* each output back to its summing node, 0.25 pF of summing-node parasitic
-* a side (MIM bottom plate, switches, wire), 1 pF + 10 fF (comparator) of
-* load a side, R_CM inside the OTA.
-* Loop gains by Middlebrook's double injection (Tian's form): a 0 V probe
-* with a series voltage injection and a shunt current injection; two AC
-* runs each, T = (Tv Ti - 1)/(Tv + Ti + 2), exact with loading both ways.
-*   differential loop: probes between each summing node (driver) and the
-*   pair's gate (receiver), driven in antiphase;
-*   CM loop: probe on VTC, between the CM amplifier's output (driver) and
+tempo-hold loop: hold loop and CM loop of the blocks themselves, loop gains by double injection
+* The hold network is built of the project's blocks, with nothing ideal
+* between them: tempo_sampler in hold (input switches open, the bench's
+* 0.9 V through 200 ohm on INP/INN), tempo_flip in hold (flip switches on,
+* summing-node and plate switches off), tempo_ota (its core and its CM
+* amplifier as two instances, so that the CM loop can be broken between
+* them), tempo_trimdac at 100000 with CAL_EN = 0, tempo_comp with STROBE
+* low on the outputs, tempo_bias with the 10 uA IBIAS, 1 pF on each output
+* and the top's 20 fF output wire load (CWIRE_OUT*, as in tempo_hold_core).
+* Static controls come from DC sources at the phase's levels.
+* Instruments, one line each:
+*   loop-gain probes: Middlebrook double injection in Tian's form (a 0 V
+*   source with a series voltage injection and a shunt current injection,
+*   two AC runs, T = (Tv Ti - 1)/(Tv + Ti + 2)); differential probes
+*   between each summing node (driver) and its pair gate (receiver), in
+*   antiphase; the CM probe between the CM amplifier's VTC (driver) and
 *   the controlled tail's gate (receiver).
-* DC: each summing node sits at the hold common mode VCMI + 0.75 (VCMO -
-* 0.9 V) (design review R5) through 10 Gohm, plus half of a differential
-* input that a DC-only servo (filtered at 1e-7 Hz) sets so that the
-* differential output is 0 (mid) or +-0.5 V (+-0.25 V a side, edge).
+*   DC operating-point servo: the floating summing nodes sit at the hold CM
+*   VCMI + 0.75 (VCMO - 0.9 V) through 10 Gohm, plus half of a differential
+*   level that a DC-only loop (filtered at 1e-7 Hz) sets so that the
+*   differential output is 0 (mid) or +-0.5 V (+-0.25 V a side, edges);
+*   its gain is zero in track and calibration.
+*   What-if: CX_* add the drawn sampler's expected wiring (+20 fF on each
+*   summing node, +50 fF on each input plate), in one extra run only.
+*   Bias-loop probes: AC currents into VBP and into ITRIM.
+* Phases: hold (flip on: the loop of the rows); track (S1E and RST on:
+* outputs and CM sense on VCMO, summing nodes on VCMI, flip off);
+* calibration integration (CAL_EN = 1: S1E on, plates on VCMO, flip and
+* RST off, outputs free, half-step cell on).
+* The feedback loops of the circuit and where each is shown:
+*   hold loop (OTA, flip switches, Cs): pm_diff_deg, at mid-swing and at
+*   +-0.25 V a side (the least of the three);
+*   CM loop (tempo_ota_cmfb through the tail): pm_cm_deg in hold,
+*   pm_cm_track_deg, pm_cm_cal_deg;
+*   VBP diode through its replica cascode (tempo_bias: VBP and BY): no
+*   peaking of the line's impedance (vbp_peak_db), and its overshoot after
+*   PD release in benches/startup.sp;
+*   the trim DAC's diode through its transmission gate (G and ITRIM):
+*   pm_trim_loop_deg.
+* Paths that are not loops: VBN, VPC, VNC and VCMR are diodes or divider
+* taps of one node each, feeding forward; the ladder is resistive; the
+* ITRIM replica (XMRA, XMRB, diodes XMPB, XMPO) closes only through output
+* conductances, with a gain far below one; the comparator's latch, the
+* clock gates' latches and the bootstrap's turn-on (XMX2, XMTOP) are
+* regenerative by design and reset every period.
 * Figures: pm_diff_deg, pm_cm_deg (rows hold_loop_pm, cmfb_pm);
-* gain_mid_db, gain_edge_db (open-loop DC gain V(out)/V(gate), 100 Hz, at
-* 0 and at +-0.25 V a side; edge = the lower of the two); tau_ns =
-* 1/(2 pi f_unity) of the differential loop; gm_ms (one pair device);
-* iq_ua (OTA supply current); ibias_ua (tempo_bias: VDD and IBIAS);
-* fu_cm_mhz, gain_drop_pct (edge against mid), loop_dc_db and
-* cm_loop_dc_db (loop gains at 100 Hz), vocm_mid_mv (output CM - VCMR).
-* A servo that misses its point, or a failed measure, prints
+* pm_cm_track_deg, pm_cm_cal_deg (project rows cmfb_pm_track,
+* cmfb_pm_cal); pm_diff_mid_deg, pm_diff_edge_deg; pm_diff_wire_deg (mid,
+* with the what-if wiring); gain_mid_db, gain_edge_db (V(out)/V(gate) at
+* 100 Hz at 0 and at +-0.25 V a side; edge = the lower), gain_drop_pct;
+* tau_ns = 1/(2 pi f_unity) of the hold loop at mid-swing; gm_ms (one pair
+* device); iq_ua (OTA supply); ibias_ua (tempo_bias: VDD and IBIAS);
+* fu_cm_mhz, fu_cm_track_mhz; loop_dc_db, cm_loop_dc_db, cm_track_dc_db
+* (loop gains at 100 Hz); vbp_peak_db, pm_trim_loop_deg (equivalent
+* two-pole margin, below); vocm_mid_mv (output
+* CM - VCMR). A servo that misses its point or a failed measure prints
 * "pm_diff_deg = failed" and exits 1.
 .include circuits/tempo_bias.spice
+.include circuits/tempo_sampler.spice
+.include circuits/tempo_flip.spice
 .include circuits/tempo_ota.spice
+.include circuits/tempo_trimdac.spice
+.include circuits/tempo_comp.spice
 
-.param vtarget=0
+* phase: hold (ph=0), track (ph=1), calibration integration (ph=2)
+.param ph=0 vtarget=0 cxs=0 cxp=0
+.param ktrk={ph==1 ? 1 : 0} kcal={ph==2 ? 1 : 0} khold={ph==0 ? 1 : 0}
+.param kservo={ph==0 ? 100 : 0}
 
-* --- supplies and controls (hold phase: RST=0, PD=0)
+* --- supplies: OTA, bias, the other blocks
 VDDO vddo 0 {vdd}
 VDDB vddb 0 {vdd}
+VDDX vddx 0 {vdd}
 IBB vddb ib 10u
+
+* --- static controls at the phase's levels
 VPD pd 0 0
 VPDB pdb 0 {vdd}
-VRST rst 0 0
-VRSTB rstb 0 {vdd}
-* ITRIM into a stand-in for the trim DAC's diode
-VITR itrim 0 0.6
+VS1 s1 0 {vdd*ktrk}
+VS1B s1b 0 {vdd*(1 - ktrk)}
+VS1E s1e 0 {vdd*(1 - khold)}
+VS1EB s1eb 0 {vdd*khold}
+VS2 s2 0 {vdd*khold}
+VS2B s2b 0 {vdd*(1 - khold)}
+VRST rst 0 {vdd*ktrk}
+VRSTB rstb 0 {vdd*(1 - ktrk)}
+VPREI prei 0 0
+VPREIB preib 0 {vdd}
+VPREC prec 0 {vdd*kcal}
+VPRECB precb 0 {vdd*(1 - kcal)}
+VCAL cal_en 0 {vdd*kcal}
+VSTB strobe 0 0
+VT5 t5 0 {vdd}
+VT4 t4 0 0
+VT3 t3 0 0
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
 
+* --- source: 0.9 V through 200 ohm a side
+VIN vin 0 0.9
+RSP vin inp 200
+RSN vin inn 200
+
+* --- the blocks
 XB vddb 0 ib pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XS vddx 0 inp inn sump sumn csp csn s1 s1b s1b tempo_sampler
+XF vddx 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
++ prec precb tempo_flip
 XCORE vddo 0 gp gn outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc
 + cms vtcr tempo_ota_core
 XCMFB vddo 0 cms vcmr vtcd vbn pd pdb tempo_ota_cmfb
+XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn tempo_trimdac
+XCOMP vddx 0 outp outn strobe comp tempo_comp
+CLP outp 0 1p
+CLN outn 0 1p
+CWIRE_OUTP outp 0 20f
+CWIRE_OUTN outn 0 20f
+* what-if wiring of the drawn sampler (zero but in the what-if run)
+CX_SUMP sump 0 {cxs}
+CX_SUMN sumn 0 {cxs}
+CX_CSP csp 0 {cxp}
+CX_CSN csn 0 {cxp}
 
 * --- probes (0 V at DC; AC magnitudes set by alter in .control)
 VPP gp sump dc 0 ac 0
@@ -52,22 +129,15 @@ VPN gn sumn dc 0 ac 0
 IPN 0 gn dc 0 ac 0
 VPCM vtcr vtcd dc 0 ac 0
 IPCM 0 vtcr dc 0 ac 0
+IZB 0 vbp dc 0 ac 0
+IZT 0 itrim dc 0 ac 0
 
-* --- hold-phase network
-CSP outp sump 1p
-CSN outn sumn 1p
-CPP sump 0 0.25p
-CPN sumn 0 0.25p
-CLP outp 0 1.01p
-CLN outn 0 1.01p
-
-* --- DC bias of the summing nodes and the DC-only differential servo
-* (SUMP up lowers OUTP: raising vdx lowers V(outp) - V(outn))
+* --- DC servo of the floating summing nodes (SUMP up lowers OUTP)
 RBP sump sbp 10G
 RBN sumn sbn 10G
 BSP sbp 0 v = v(vcmi) + 0.75*(v(vcmo) - 0.9) + 0.5*v(vdxf)
 BSN sbn 0 v = v(vcmi) + 0.75*(v(vcmo) - 0.9) - 0.5*v(vdxf)
-BDX vdx 0 v = 100*(v(outp,outn) - vtarget)
+BDX vdx 0 v = {kservo}*(v(outp,outn) - {vtarget})
 RDX vdx vdxf 1e6
 CDX vdxf 0 1
 
@@ -75,7 +145,7 @@ CDX vdxf 0 1
 set num_threads=1
 set fail = 0
 
-* ---------------- mid-swing operating point
+* ================= hold, mid-swing
 op
 let iq_ua = -i(vddo)*1e6
 let ibias_ua = (-i(vddb))*1e6
@@ -91,27 +161,26 @@ if ( abs(vod_mid) > 0.01 )
   set fail = 1
 end
 
-* ---------------- differential loop: voltage injection
+* ----- differential loop
 alter vpp acmag = 1
 alter vpn acmag = -1
 ac dec 20 100 10g
-let tvd = -v(sump)/v(gp)
-let adc = v(outp,outn)/v(gp,gn)
-let adc_db = db(adc)
+let tv = -v(sump)/v(gp)
+let adc_db = db(v(outp,outn)/v(gp,gn))
 let gain_mid_db = -999
 meas ac gain_mid_db find adc_db at=100
 if ( gain_mid_db < 0 )
   set fail = 1
 end
 set s_gmid = "$&gain_mid_db"
-* ---------------- differential loop: current injection
+set pv = $curplot
 alter vpp acmag = 0
 alter vpn acmag = 0
 alter ipp acmag = 1
 alter ipn acmag = -1
 ac dec 20 100 10g
-let tid = i(vpp)/(1 - i(vpp))
-let td = (ac1.tvd*tid - 1)/(ac1.tvd + tid + 2)
+let ti = i(vpp)/(1 - i(vpp))
+let td = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
 let td_db = db(td)
 let td_ph = 180/pi*cph(td)
 let fu_d = -1
@@ -126,30 +195,31 @@ meas ac ph_d find td_ph at=$&fu_d
 if ( ph_d > 0 )
   set fail = 1
 end
-let pm_diff_deg = 180 + ph_d
+let pm_mid = 180 + ph_d
 let tau_ns = 1e9/(2*pi*fu_d)
 let t0_db = td_db[0]
-set s_pmd = "$&pm_diff_deg"
+set s_pmd = "$&pm_mid"
 set s_tau = "$&tau_ns"
 set s_t0 = "$&t0_db"
-
-* ---------------- CM loop: voltage injection, then current injection
 alter ipp acmag = 0
 alter ipn acmag = 0
+
+* ----- CM loop
 alter vpcm acmag = 1
 ac dec 20 100 10g
-let tvc = -v(vtcd)/v(vtcr)
+let tv = -v(vtcd)/v(vtcr)
+set pv = $curplot
 alter vpcm acmag = 0
 alter ipcm acmag = 1
 ac dec 20 100 10g
-let tic = i(vpcm)/(1 - i(vpcm))
-let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let ti = i(vpcm)/(1 - i(vpcm))
+let tc = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
 let tc_db = db(tc)
 let tc_ph = 180/pi*cph(tc)
 let fu_c = -1
 meas ac fu_c when tc_db=0
 if ( fu_c <= 0 )
-  echo "loop: no unity crossing of the CM loop gain"
+  echo "loop: no unity crossing of the CM loop gain (hold)"
   set fail = 1
   let fu_c = 1
 end
@@ -164,9 +234,79 @@ let tc0_db = tc_db[0]
 set s_pmc = "$&pm_cm_deg"
 set s_fuc = "$&fu_cm_mhz"
 set s_tc0 = "$&tc0_db"
-alter ipcm acmag = 0
 
-* ---------------- edge of the swing: +-0.25 V a side, DC gain
+* ----- two-node bias loops. VBP: the line's impedance to a current
+* injected into it, peaking over its 100 Hz value (0 dB: no resonance; BY
+* itself is no clean observer, VBP feeds through XMB2's Cgd). Trim DAC:
+* the response of G to a current injected into ITRIM, H = v(G)/i, a
+* two-pole low-pass whose phase (from its DC value) reaches -90 deg at the
+* natural frequency, where |H| = |H(0)|/(2 zeta); the equivalent phase
+* margin of a two-pole loop with that zeta is printed.
+alter vpcm acmag = 0
+alter ipcm acmag = 0
+alter izb acmag = 1
+ac dec 40 100 10g
+let zb = abs(v(vbp))
+let vbp_peak_db = db(vecmax(zb)/zb[0])
+set s_zb = "$&vbp_peak_db"
+alter izb acmag = 0
+alter izt acmag = 1
+ac dec 40 100 10g
+let ht = v(xdac.g)
+let ht_ph = 180/pi*(cph(ht) - cph(ht)[0])
+let ht_mag = abs(ht)/abs(ht[0])
+let f90t = -1
+meas ac f90t when ht_ph=-90
+if ( f90t <= 0 )
+  echo "loop: no -90 deg point of the trim DAC loop's response"
+  set fail = 1
+  let f90t = 1e3
+end
+meas ac ht90 find ht_mag at=$&f90t
+let zt = 1/(2*ht90)
+let pm_trim_loop_deg = 180/pi*atan(2*zt/sqrt(sqrt(1 + 4*zt^4) - 2*zt^2))
+set s_pmt = "$&pm_trim_loop_deg"
+alter izt acmag = 0
+
+* ================= hold, mid-swing, with the what-if wiring
+alterparam cxs = 20f
+alterparam cxp = 50f
+reset
+op
+alter vpp acmag = 1
+alter vpn acmag = -1
+ac dec 20 100 10g
+let tv = -v(sump)/v(gp)
+set pv = $curplot
+alter vpp acmag = 0
+alter vpn acmag = 0
+alter ipp acmag = 1
+alter ipn acmag = -1
+ac dec 20 100 10g
+let ti = i(vpp)/(1 - i(vpp))
+let tw = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tw_db = db(tw)
+let tw_ph = 180/pi*cph(tw)
+let fu_w = -1
+meas ac fu_w when tw_db=0
+if ( fu_w <= 0 )
+  echo "loop: no unity crossing of the what-if loop gain"
+  set fail = 1
+  let fu_w = 1
+end
+let ph_w = 999
+meas ac ph_w find tw_ph at=$&fu_w
+if ( ph_w > 0 )
+  set fail = 1
+end
+let pm_diff_wire_deg = 180 + ph_w
+set s_pmw = "$&pm_diff_wire_deg"
+alterparam cxs = 0
+alterparam cxp = 0
+
+* ================= hold, edges of the swing: +-0.25 V a side
+* (DC gain, and the loop gain again: the flip switches' resistance and the
+* cascodes' headroom move with the level)
 alterparam vtarget = 0.5
 reset
 op
@@ -174,11 +314,36 @@ let vod_p = v(outp) - v(outn)
 set s_vodp = "$&vod_p"
 alter vpp acmag = 1
 alter vpn acmag = -1
-ac lin 3 50 150
+ac dec 20 100 10g
+let tv = -v(sump)/v(gp)
 let adcp_db = db(v(outp,outn)/v(gp,gn))
 let gain_edgep_db = -999
 meas ac gain_edgep_db find adcp_db at=100
 set s_gep = "$&gain_edgep_db"
+set pv = $curplot
+alter vpp acmag = 0
+alter vpn acmag = 0
+alter ipp acmag = 1
+alter ipn acmag = -1
+ac dec 20 100 10g
+let ti = i(vpp)/(1 - i(vpp))
+let te = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let te_db = db(te)
+let te_ph = 180/pi*cph(te)
+let fu_ep = -1
+meas ac fu_ep when te_db=0
+if ( fu_ep <= 0 )
+  echo "loop: no unity crossing of the loop gain at +0.25 V a side"
+  set fail = 1
+  let fu_ep = 1
+end
+let ph_ep = 999
+meas ac ph_ep find te_ph at=$&fu_ep
+if ( ph_ep > 0 )
+  set fail = 1
+end
+let pm_ep = 180 + ph_ep
+set s_pmep = "$&pm_ep"
 alterparam vtarget = -0.5
 reset
 op
@@ -186,11 +351,105 @@ let vod_n = v(outp) - v(outn)
 set s_vodn = "$&vod_n"
 alter vpp acmag = 1
 alter vpn acmag = -1
-ac lin 3 50 150
+ac dec 20 100 10g
+let tv = -v(sump)/v(gp)
 let adcn_db = db(v(outp,outn)/v(gp,gn))
 let gain_edgen_db = -999
 meas ac gain_edgen_db find adcn_db at=100
 set s_gen = "$&gain_edgen_db"
+set pv = $curplot
+alter vpp acmag = 0
+alter vpn acmag = 0
+alter ipp acmag = 1
+alter ipn acmag = -1
+ac dec 20 100 10g
+let ti = i(vpp)/(1 - i(vpp))
+let te = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let te_db = db(te)
+let te_ph = 180/pi*cph(te)
+let fu_en = -1
+meas ac fu_en when te_db=0
+if ( fu_en <= 0 )
+  echo "loop: no unity crossing of the loop gain at -0.25 V a side"
+  set fail = 1
+  let fu_en = 1
+end
+let ph_en = 999
+meas ac ph_en find te_ph at=$&fu_en
+if ( ph_en > 0 )
+  set fail = 1
+end
+let pm_en = 180 + ph_en
+set s_pmen = "$&pm_en"
+alterparam vtarget = 0
+
+* ================= track: CM loop with the outputs and CMS on VCMO
+alterparam ph = 1
+reset
+op
+let vtrk = (v(outp) + v(outn))/2 - v(vcmo)
+set s_vtrk = "$&vtrk"
+alter vpcm acmag = 1
+ac dec 20 100 10g
+let tv = -v(vtcd)/v(vtcr)
+set pv = $curplot
+alter vpcm acmag = 0
+alter ipcm acmag = 1
+ac dec 20 100 10g
+let ti = i(vpcm)/(1 - i(vpcm))
+let tk = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tk_db = db(tk)
+let tk_ph = 180/pi*cph(tk)
+let fu_k = -1
+meas ac fu_k when tk_db=0
+if ( fu_k <= 0 )
+  echo "loop: no unity crossing of the CM loop gain (track)"
+  set fail = 1
+  let fu_k = 1
+end
+let ph_k = 999
+meas ac ph_k find tk_ph at=$&fu_k
+if ( ph_k > 0 )
+  set fail = 1
+end
+let pm_cm_track_deg = 180 + ph_k
+let fu_cm_track_mhz = fu_k/1e6
+let tk0_db = tk_db[0]
+set s_pmk = "$&pm_cm_track_deg"
+set s_fuk = "$&fu_cm_track_mhz"
+set s_tk0 = "$&tk0_db"
+
+* ================= calibration integration: CM loop, outputs free
+alterparam ph = 2
+reset
+op
+alter vpcm acmag = 1
+ac dec 20 100 10g
+let tv = -v(vtcd)/v(vtcr)
+set pv = $curplot
+alter vpcm acmag = 0
+alter ipcm acmag = 1
+ac dec 20 100 10g
+let ti = i(vpcm)/(1 - i(vpcm))
+let tq = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tq_db = db(tq)
+let tq_ph = 180/pi*cph(tq)
+let fu_q = -1
+meas ac fu_q when tq_db=0
+if ( fu_q <= 0 )
+  echo "loop: no unity crossing of the CM loop gain (calibration)"
+  set fail = 1
+  let fu_q = 1
+end
+let ph_q = 999
+meas ac ph_q find tq_ph at=$&fu_q
+if ( ph_q > 0 )
+  set fail = 1
+end
+let pm_cm_cal_deg = 180 + ph_q
+set s_pmq = "$&pm_cm_cal_deg"
+
+* ================= figures
 let vodp = $s_vodp
 let vodn = $s_vodn
 let gep = $s_gep
@@ -214,14 +473,30 @@ if ( gen < gep )
   let gain_edge_db = gen
 end
 let gmid = $s_gmid
+let pm_diff_mid_deg = $s_pmd
+let pm_ep = $s_pmep
+let pm_en = $s_pmen
+let pm_diff_edge_deg = pm_ep
+if ( pm_en < pm_ep )
+  let pm_diff_edge_deg = pm_en
+end
+let pm_diff_deg = pm_diff_mid_deg
+if ( pm_diff_edge_deg < pm_diff_mid_deg )
+  let pm_diff_deg = pm_diff_edge_deg
+end
 let gain_drop_pct = 100*(1 - 10^((gain_edge_db - gmid)/20))
 
 if ( $fail > 0 )
   echo "pm_diff_deg = failed"
   quit 1
 end
-echo "pm_diff_deg = $s_pmd"
+echo "pm_diff_deg = $&pm_diff_deg"
+echo "pm_diff_mid_deg = $&pm_diff_mid_deg"
+echo "pm_diff_edge_deg = $&pm_diff_edge_deg"
 echo "pm_cm_deg = $s_pmc"
+echo "pm_cm_track_deg = $s_pmk"
+echo "pm_cm_cal_deg = $s_pmq"
+echo "pm_diff_wire_deg = $s_pmw"
 echo "gain_mid_db = $s_gmid"
 echo "gain_edge_db = $&gain_edge_db"
 echo "gain_drop_pct = $&gain_drop_pct"
@@ -230,8 +505,12 @@ echo "gm_ms = $s_gm"
 echo "iq_ua = $s_iq"
 echo "ibias_ua = $s_ib"
 echo "fu_cm_mhz = $s_fuc"
+echo "fu_cm_track_mhz = $s_fuk"
 echo "loop_dc_db = $s_t0"
 echo "cm_loop_dc_db = $s_tc0"
+echo "cm_track_dc_db = $s_tk0"
+echo "vbp_peak_db = $s_zb"
+echo "pm_trim_loop_deg = $s_pmt"
 echo "vocm_mid_mv = $s_vocm"
 quit 0
 .endc
