@@ -15,19 +15,22 @@ XSEP1 SUMP S1EB VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.5 as=1.5 pd
 XSEN2 SUMN S1E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XSEP2 SUMN S1EB VCMI VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.5 as=1.5 pd=10.6 ps=10.6
 * flip switches, input plate to output over 0.56..1.24 V (VCMO +- 0.25 V
-* at the supply ends): transmission gates. At ss_cold (1.62 V, -40 C) a
-* standard pair has a dead band at mid-scale (NMOS Vgs 0.81 V and PMOS |Vgs|
-* 0.81 V, both under threshold), which cost 44 dB of SFDR there; both are
-* low-threshold devices (|Vth| ~0.5 to 0.65 V at ss_cold). In power-down
-* the plates sit on their outputs (below), so no voltage stands across these
-* switches and their off leakage costs nothing. ~300 ohm at tt against 1 pF:
-* a 0.3 ns zero, far above the loop's unity gain
-XFN1 CSP S2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.6 as=0.6 pd=5 ps=5
-XFP1 CSP S2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.2 as=1.2 pd=10 ps=10
-XFN2 CSN S2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.6 as=0.6 pd=5 ps=5
-XFP2 CSN S2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=4 ad=1.2 as=1.2 pd=10 ps=10
-* plate precharge (review case: oxide at the first track after a power-down
-* or a calibration, when the plates floated): in power-down each plate is
+* at the supply ends): transmission gates of low-threshold devices, since at
+* ss_cold (1.62 V, -40 C) a standard pair has a dead band at mid-scale (NMOS
+* Vgs and PMOS |Vgs| ~0.81 V, both under threshold). Each is in series with
+* Cs inside the hold loop, where its resistance makes a pole with the
+* summing node. NMOS W = 12 um: 1.0 kohm at mid-scale at ss_cold (2.8 with
+* 4 um, which cost the loop ~16 deg there). PMOS W = 10 um only: a wider one
+* raised the third harmonic at ss_cold, ~0.7 dB for each 4 um more. At most
+* 3.3 kohm over the swing at ss_cold (at +0.14 V), 1.8 at ss_hot, 1.2 at
+* tt. In power-down the plates sit on their outputs (below), so no voltage
+* stands across these switches and their off leakage costs nothing
+XFN1 CSP S2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 nf=6 ad=1.8 as=1.8 pd=15 ps=15
+XFP1 CSP S2B OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=5 ad=1.5 as=1.5 pd=12.5 ps=12.5
+XFN2 CSN S2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 nf=6 ad=1.8 as=1.8 pd=15 ps=15
+XFP2 CSN S2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=5 ad=1.5 as=1.5 pd=12.5 ps=12.5
+* plate precharge, so that the first track after a power-down or a
+* calibration finds no floating plate (oxide): in power-down each plate is
 * tied to its output, which the OTA holds near VDD there (off flip switches
 * would otherwise leak from the output to a plate at a lower level, ~0.35 uA
 * each at ff_hot); in calibration it sits on VCMO. A plate at or above its
