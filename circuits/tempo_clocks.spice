@@ -72,13 +72,13 @@ XI2 VDD VSS GN GCK tc_inv
 .ends tc_icg
 
 * driver: Y = A through two stages, YB = !A through three (fan-out ~3 a
-* stage, into up to ~60 fF)
-.subckt tc_drv VDD VSS A Y YB
-XI1 VDD VSS A A1 tc_inv wn=1 wp=2
-XI2 VDD VSS A1 Y tc_inv wn=3 wp=6
-XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
-XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
-XI5 VDD VSS B2 YB tc_inv wn=3 wp=6
+* stage; wf = 3 into up to ~60 fF)
+.subckt tc_drv VDD VSS A Y YB wf=3
+XI1 VDD VSS A A1 tc_inv wn={wf/3} wp={2*wf/3}
+XI2 VDD VSS A1 Y tc_inv wn={wf} wp={2*wf}
+XI3 VDD VSS A B1 tc_inv wn={wf/6} wp={wf/3}
+XI4 VDD VSS B1 B2 tc_inv wn={wf/3} wp={2*wf/3}
+XI5 VDD VSS B2 YB tc_inv wn={wf} wp={2*wf}
 .ends tc_drv
 
 * bootstrap drivers from A (gated PH1, high = track). Every gate of the
@@ -172,7 +172,8 @@ XI7 VDD VSS PH2G LCLK tc_inv wn=1 wp=2
 * drivers (equal chains for S1 and S1E keep PH1E ahead of PH1)
 XBS VDD VSS S1G PD S1N S1P S1B S1BD tc_bsdrv
 XD1E VDD VSS S1ER S1E S1EB tc_drv
-XD2 VDD VSS S2G S2 S2B tc_drv
+* flip switches: ~150 fF of gates a line
+XD2 VDD VSS S2G S2 S2B tc_drv wf=6
 XDR VDD VSS RSTR RST RSTB tc_drv
 * PD for bias, OTA, trim DAC: static lines, one stage each way
 XIPO VDD VSS PDB PDO tc_inv wn=1 wp=2
