@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := settle sfdr cal
 SIM_DIR = build/signoff/tempo_hold.sim
 
-.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight
+.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight layout
 
 all: logic
 
@@ -24,6 +24,9 @@ logic:
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing
+
+layout:
+	$(PYTHON) layout/tempo_sampler.py build/gds/tempo_sampler.gds
 
 main: preflight logic
 	signoff sim signoff/tempo_hold.toml $(MAIN_BENCHES) --corner $(CORNER)
