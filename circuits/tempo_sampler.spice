@@ -67,11 +67,4 @@ XBSP VDD VSS INP CSP S1 S1B S1BD tempo_bootstrap
 XBSN VDD VSS INN CSN S1 S1B S1BD tempo_bootstrap
 XCSP SUMP CSP tempo_cs
 XCSN SUMN CSN tempo_cs
-* schematic wire loads until the core is drawn: summing node (top plates,
-* routing to the switches and the OTA's gates), input plate (MIM bottom
-* plate ~0.04 fF/um2 over 484 um2, plus routing)
-CWIRE_SUMP SUMP VSS 30f
-CWIRE_SUMN SUMN VSS 30f
-CWIRE_CSP CSP VSS 50f
-CWIRE_CSN CSN VSS 50f
 .ends tempo_sampler
