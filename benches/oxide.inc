@@ -14,22 +14,22 @@ let ks1 = v(xdut.xcore.s1)
 let ks1b = v(xdut.xcore.s1b)
 let ks1bd = v(xdut.xcore.s1bd)
 let kvd = v(vdd)[0] + 0*time
-let pg = v(xdut.xcore.xs.xbsp.g)
-let pcbt = v(xdut.xcore.xs.xbsp.cbt)
-let pcbb = v(xdut.xcore.xs.xbsp.cbb)
-let px = v(xdut.xcore.xs.xbsp.x)
-let pxs = v(xdut.xcore.xs.xbsp.xs)
-let pgm = v(xdut.xcore.xs.xbsp.gm)
-let pgs = v(xdut.xcore.xs.xbsp.gs)
+let pg = v(xdut.xcore.xs.xbsp_g)
+let pcbt = v(xdut.xcore.xs.xbsp_cbt)
+let pcbb = v(xdut.xcore.xs.xbsp_cbb)
+let px = v(xdut.xcore.xs.xbsp_x)
+let pxs = v(xdut.xcore.xs.xbsp_xs)
+let pgm = v(xdut.xcore.xs.xbsp_gm)
+let pgs = v(xdut.xcore.xs.xbsp_gs)
 let pvi = v(inp)
 let pvo = v(xdut.xcore.csp)
-let ng = v(xdut.xcore.xs.xbsn.g)
-let ncbt = v(xdut.xcore.xs.xbsn.cbt)
-let ncbb = v(xdut.xcore.xs.xbsn.cbb)
-let nx = v(xdut.xcore.xs.xbsn.x)
-let nxs = v(xdut.xcore.xs.xbsn.xs)
-let ngm = v(xdut.xcore.xs.xbsn.gm)
-let ngs = v(xdut.xcore.xs.xbsn.gs)
+let ng = v(xdut.xcore.xs.xbsn_g)
+let ncbt = v(xdut.xcore.xs.xbsn_cbt)
+let ncbb = v(xdut.xcore.xs.xbsn_cbb)
+let nx = v(xdut.xcore.xs.xbsn_x)
+let nxs = v(xdut.xcore.xs.xbsn_xs)
+let ngm = v(xdut.xcore.xs.xbsn_gm)
+let ngs = v(xdut.xcore.xs.xbsn_gs)
 let nvi = v(inn)
 let nvo = v(xdut.xcore.csn)
 let wst = 0*time

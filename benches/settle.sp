@@ -33,8 +33,8 @@ COUTN outn 0 1p
 set num_threads=1
 option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1) v(xdut.xcore.s1b)
-save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp.g) v(xdut.xcore.xs.xbsp.cbt) v(xdut.xcore.xs.xbsp.cbb) v(xdut.xcore.xs.xbsp.x) v(xdut.xcore.xs.xbsp.xs) v(xdut.xcore.xs.xbsp.gm) v(xdut.xcore.xs.xbsp.gs)
-save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn.g) v(xdut.xcore.xs.xbsn.cbt) v(xdut.xcore.xs.xbsn.cbb) v(xdut.xcore.xs.xbsn.x) v(xdut.xcore.xs.xbsn.xs) v(xdut.xcore.xs.xbsn.gm) v(xdut.xcore.xs.xbsn.gs)
+save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
+save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
 tran 1n 6.5u
 let vddv = v(vdd)[0]
 let half = vddv/2

@@ -43,8 +43,8 @@ option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * for the oxide margin through the power-downs and wakes (benches/oxide.inc)
 save v(inp) v(inn) v(xdut.xcore.s1) v(xdut.xcore.s1b) v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.csn)
-save v(xdut.xcore.xs.xbsp.g) v(xdut.xcore.xs.xbsp.cbt) v(xdut.xcore.xs.xbsp.cbb) v(xdut.xcore.xs.xbsp.x) v(xdut.xcore.xs.xbsp.xs) v(xdut.xcore.xs.xbsp.gm) v(xdut.xcore.xs.xbsp.gs)
-save v(xdut.xcore.xs.xbsn.g) v(xdut.xcore.xs.xbsn.cbt) v(xdut.xcore.xs.xbsn.cbb) v(xdut.xcore.xs.xbsn.x) v(xdut.xcore.xs.xbsn.xs) v(xdut.xcore.xs.xbsn.gm) v(xdut.xcore.xs.xbsn.gs)
+save v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
+save v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
 tran 1n 14.95u
 let vddv = v(vdd)[0]
 let half = vddv/2
