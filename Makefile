@@ -28,7 +28,7 @@ tables:
 layout:
 	$(PYTHON) layout/tempo_sampler.py build/gds/tempo_sampler.gds
 
-main: preflight logic
+main: preflight logic layout
 	signoff sim signoff/tempo_hold.toml $(MAIN_BENCHES) --corner $(CORNER)
 	$(PYTHON) scripts/plots.py --corner $(CORNER)
 
@@ -38,7 +38,7 @@ plots:
 pytest: logic tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c; \
