@@ -284,8 +284,8 @@ ACTIVE = {("L", 1): "P", ("L", 2): "N", ("L", 3): "N", ("L", 4): "P",
           ("R", 1): "N", ("R", 2): "P", ("R", 3): "P", ("R", 4): "N"}
 GAP = 1.8        # capm to capm: 1.34 from a unit to an unrelated met3 plate
 HALF = 5.6       # channel half-width at the capm edges
-SUM_X = 1.8      # summing-node buses (met5, 2 um wide), at -SUM_X (P), +SUM_X (N)
-CS_X = 3.6       # input-plate buses (met2), at -CS_X (P), +CS_X (N)
+SUM_X = 3.6      # summing-node buses (met5, 2 um wide), at -SUM_X (P), +SUM_X (N)
+CS_X = 1.8       # input-plate buses (met2), at -CS_X (P), +CS_X (N)
 CROSS = 2.5      # offset of the crossing tabs from a row's centre
 
 
