@@ -11,7 +11,7 @@ LAYER = {
     "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
-    "capm": (89, 44), "boundary": (235, 4),
+    "capm": (89, 44),
 }
 # label and pin purposes of each routing layer
 LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
@@ -183,7 +183,6 @@ def mim(sh, x0, y0, side, margin=0.2):
     return (x0, y0, x1, y1)
 
 
-
 def bootstrap(lib):
     """One bootstrapped switch, its input at the left (outer) end and VOUT at
     the right (inner) end, its two MIMs over the inner part of the row."""
@@ -257,11 +256,11 @@ def bootstrap(lib):
         ups[net].append(xt)
 
     # tracks: VIN to the outer edge (INP), VOUT and the shared ones to the
-    # inner edge, VSS also to the outer edge (the Cs array's dummies)
+    # inner edge
     left = -1.0
     for net, xs in ups.items():
         x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-        if net in ("VIN", "VSS"):
+        if net == "VIN":
             x0 = left
         if net == "VOUT":
             x1 = right
@@ -312,7 +311,7 @@ def cs_array(sh, ya):
         sh.via(sum_x, yc, "m4", "m5")
         sh.hwire("m3", edge - inward * 0.2, cs_x + inward * 0.25, yc, 0.5)
         sh.via(cs_x, yc, "m2", "m3")
-    # dummies on the ring, both plates on one VSS sheet a half
+    # dummies on the ring: both plates of each on VSS, one met3 sheet a half
     dummies = [(c, j) for c in ("LD", "RD") for j in range(6)] + \
               [(c, j) for c in ("L", "R") for j in (0, 5)]
     for c, j in dummies:
