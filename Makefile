@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := settle sfdr cal
 SIM_DIR = build/signoff/tempo_hold.sim
 
-.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight
+.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight layout
 
 all: logic
 
@@ -25,7 +25,10 @@ logic:
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 
-main: preflight logic
+layout:
+	$(PYTHON) layout/tempo_sampler.py build/gds/tempo_sampler.gds
+
+main: preflight logic layout
 	signoff sim signoff/tempo_hold.toml $(MAIN_BENCHES) --corner $(CORNER)
 	$(PYTHON) scripts/plots.py --corner $(CORNER)
 
@@ -35,7 +38,7 @@ plots:
 pytest: logic tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c; \

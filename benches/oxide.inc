@@ -3,7 +3,7 @@
 * transient, over the window [vox_from, vox_to] that the deck sets. It needs
 * the deck to save v(vdd), v(inp), v(inn), v(xdut.xcore.s1n), .s1p, .s1b, .s1bd,
 * the plates v(xdut.xcore.csp), .csn, and the nodes g cbt cbb x xs gm gs of
-* xdut.xcore.xs.xbsp and .xbsn.
+* xdut.xcore.xs.xbsp_* and xbsn_* (the extracted core's flat names).
 * Every MOS device of both switches and each of its gate's pairs: |Vgs|,
 * |Vgd| and |Vgb|. Gate to bulk:
 * where an NMOS gate stands above its source or drain (a PMOS gate below),
@@ -31,8 +31,8 @@ let pvo = v(xdut.xcore.csp)
 let nvi = v(inn)
 let nvo = v(xdut.xcore.csn)
 foreach nd g cbt cbb x xs gm gs
-  let p$nd = v(xdut.xcore.xs.xbsp.$nd)
-  let n$nd = v(xdut.xcore.xs.xbsn.$nd)
+  let p$nd = v(xdut.xcore.xs.xbsp_$nd)
+  let n$nd = v(xdut.xcore.xs.xbsn_$nd)
 end
 * each MOS: drain, gate, source, bulk
 let e_ms = mx(vn(pvi,pg,pvo,z0),vn(nvi,ng,nvo,z0))
