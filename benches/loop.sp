@@ -104,7 +104,7 @@ RSN vin inn 200
 
 * --- the blocks
 XB vddb 0 ib pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
-XS vddx 0 inp inn sump sumn csp csn s1 s1b s1b tempo_sampler
+XS vddx 0 inp inn sump sumn csp csn s1 s1 s1b s1b tempo_sampler
 XF vddx 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
 + prec precb tempo_flip
 XCORE vddo 0 gp gn outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc
