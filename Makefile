@@ -3,7 +3,9 @@
 #   make main            held error, SFDR and calibration at tt, with plots
 #   make test            sizing and logic tests, then `signoff run` on each
 #                        configuration in signoff/, then signoff/pending
-#   make r3 / make r4    design review R3 and R4 runs (recorded in doc/review.md)
+#   make r3 / make r4    design review R3 and R4 runs (recorded in doc/runs/)
+#   make crossings       each block's shortest bench at the crossings that the
+#                        specification's ranges allow (doc/runs/crossings.txt)
 # CORNER=name picks another corner of the locked limits for `make main`.
 PYTHON ?= python3
 CORNER ?= tt
@@ -12,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := settle sfdr cal
 SIM_DIR = build/signoff/tempo_hold.sim
 
-.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight layout
+.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight layout crossings
 
 all: logic
 
@@ -56,6 +58,16 @@ r3: logic
 r4: logic
 	@mkdir -p doc/runs
 	signoff sim signoff/tempo_hold.toml offset_r4 --corner ss_cold --samples 2 2>&1 | tee doc/runs/r4.txt
+
+CROSSINGS := x_ss_cold_198 x_ff_hot_162 x_ff_cold_162 x_ss_hot_lowrc x_ff_cold_highrc
+CROSS_BENCHES := loop startup offset settle
+
+crossings: logic layout
+	@mkdir -p doc/runs
+	@{ for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	    echo "== signoff sim crossings/tempo_hold.toml $$b --corner $$c --samples 0"; \
+	    signoff sim crossings/tempo_hold.toml $$b --corner $$c --samples 0 --out build/signoff/crossings || echo "== FAILED: $$b at $$c"; \
+	  done; done; } 2>&1 | tee doc/runs/crossings.txt
 
 clean:
 	rm -rf build

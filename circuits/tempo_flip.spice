@@ -45,4 +45,10 @@ XPCN1 CSP PREC VCMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd
 XPCP1 CSP PRECB VCMO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
 XPCN2 CSN PREC VCMO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.13 as=0.13 pd=1.5 ps=1.5
 XPCP2 CSN PRECB VCMO VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.35 ad=0.13 as=0.13 pd=1.5 ps=1.5
+* schematic wire loads of the routing between the drawn core, these switches
+* and the OTA's gates (~80 um of metal 2 a line, ~0.12 fF/um), until drawn
+CWIRE_SUMP SUMP VSS 10f
+CWIRE_SUMN SUMN VSS 10f
+CWIRE_CSP CSP VSS 10f
+CWIRE_CSN CSN VSS 10f
 .ends tempo_flip
