@@ -24,7 +24,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 save v(vdd) v(cal_done) v(cal_start) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-tran 1n 9.6u
+tran 1n 9.6u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 meas tran tstart1 when v(cal_start)=half rise=1

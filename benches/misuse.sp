@@ -33,7 +33,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 save v(vdd) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.xcore.strobe)
-tran 2n 15.3u
+tran 2n 15.3u 0 5n
 let half = v(vdd)[0]/2
 let fails = 0
 * the code at time tc, from the trim outputs

@@ -24,7 +24,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 save v(vdd) i(vba) i(vbl) i(vbc) v(cal_done)
-tran 1n 7.25u
+tran 1n 7.25u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 meas tran tdone when v(cal_done)=half rise=1

@@ -23,7 +23,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(vph1) i(vph1e) i(vph2) v(ph1) v(ph1e) v(ph2) v(cal_done)
-tran 1n 5.75u
+tran 1n 5.75u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 meas tran tdone when v(cal_done)=half rise=1

@@ -35,7 +35,7 @@ option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
 save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
 save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
-tran 1n 6.5u
+tran 1n 6.5u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)

@@ -25,7 +25,7 @@ set num_threads=1
 option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(cal_done)
 * calibration done by ~4.4 us; samples from the period at 4.75 us
-tran 1n 20.75u
+tran 1n 20.75u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)

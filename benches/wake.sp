@@ -45,7 +45,7 @@ save v(vdd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 save v(inp) v(inn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b) v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.csn)
 save v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
 save v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
-tran 1n 14.95u
+tran 1n 14.95u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)
