@@ -380,3 +380,52 @@ high-threshold PMOS that barely conducted at ss_cold, so XMXP kept X up.
 Fix: the diode 4/0.35 um, the S1P pull-up a standard PMOS 2/0.35 um; the
 gate is up 6 to 7 ns after the track start at ss_cold.
 Run: scratch bench of clocks and sampler at ss_cold (not kept).
+
+## 2026-12-25 Hold-loop margin 49.6 deg at ss_cold on the real network (D1)
+What: built of the blocks themselves (flip transmission gates in series,
+MIM units with their bottom plate on the driven side, the off switches,
+comparator and trim DAC), the hold loop's differential margin was 55.5 deg
+at tt and 49.6 deg at ss_cold against 60 deg; the old bench closed the
+loop through ideal capacitors.
+Cause: the flip switches' 2.8 to 5.3 kohm across the swing at ss_cold, in
+series with Cs, and the folding-node pole (the PMOS cascodes' gate
+capacitance), only ~1.7 times above the crossover.
+Fix: flip NMOS three times wider (12 um), PMOS cascodes 93/0.5 um at the
+same W/L; 66.0 deg at ss_cold, 71.1 deg at tt.
+Run: signoff sim signoff/tempo_hold.toml loop --corner ss_cold.
+
+## 2026-12-25 A wider flip PMOS raised the third harmonic at ss_cold
+What: with the flip PMOS at 24/0.35 um the third harmonic at ss_cold rose
+from -65.7 to -62.1 dBc (sfdr 62.1 dB).
+Cause: not proven; it tracked the PMOS W/L. The reset switches' dead band
+(next note) may have been the mechanism.
+Fix: flip PMOS 10/0.5 um.
+Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
+
+## 2026-12-25 Output reset switches dead at mid-supply at ss_cold
+What: at ss_cold the output reset's standard PMOS was off and its NMOS
+alone measured 31 kohm at 0.8 V and 370 kohm at 0.9 V (the comment said
+~4 kohm); the outputs were not reset to VCMO within the track.
+Cause: VCMO = 0.81 V against a standard PMOS threshold of ~1.1 V and an
+NMOS one of ~0.7 V at 1.62 V, -40 C.
+Fix: low-threshold PMOS (pfet_01v8_lvt 4/0.35 um), at most 11 kohm over
+the range; sfdr at ss_cold 64.8 dB to 70.6 dB (81.5 dB with the present
+bootstrap).
+Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
+
+## 2026-12-25 Slow tail from the CM sense string's body capacitance (D4)
+What: with the body-capacitance estimate on R_CM (0.148 fF/um, 34.6 fF a
+313 um segment) the held error was 0.32 mV at tt and 0.40 mV at ss_hot.
+Cause: the string's taps charge through 313 kohm segments (~90 ns), and
+the OTA's CM follows them into the held output.
+Fix: a MIM from each tap to its output, sized C_tap (8 - k)/k, so that each
+tap steps to its final level; 0.009 mV at tt.
+Run: signoff sim signoff/tempo_hold.toml settle --corner tt.
+
+## 2026-12-25 Start-up bench started from the operating point
+What: the first start-up bench showed every line settled at once.
+Cause: its sources had DC values, so the transient started from the
+operating point instead of from the ramp; a far trim code then drove the
+open outputs to a rail.
+Fix: uic and a supply ramp from 0 V; a code near the middle.
+Run: signoff sim signoff/tempo_hold.toml startup --corner ss_cold.
