@@ -1,33 +1,33 @@
 tempo-hold offset: calibration search, then each trim code's offset by a nulling servo
-* Architecture (Benches, offset row); design review R1, R3, R4.
 * One run = one mismatch sample (signoff keeps it across both analyses).
-* 1. Transient (~4.2 us): OTA, comparator, trim DAC, bias and the logic's
-*    d_cosim view run the search with both summing nodes on VCMI (inputs
-*    shorted, VSERVO = 0). The bench makes the gated signals from PH1, PH2
-*    and the logic's CAL_FIRST as tempo_clocks does: logic CLK = !PH2 (it
-*    rises at each PH2 fall, 2 ns before PH1); output reset RST = PH1 &
-*    CAL_FIRST; STROBE = PH2 & !CAL_FIRST & CAL_EN (from 2 ns after the PH1
-*    fall that ends the integration up to the PH2 fall, R1).
-* 2. DC sweep of the 64 codes (trim inputs taken from VCODE instead of the
-*    logic, CAL_EN = 0 as after calibration): VSERVO in series with the
+* 1. Transient (3.56 us: it ends in the output reset of the period after
+*    CAL_DONE): tempo_clocks, OTA, comparator, trim DAC, bias and the
+*    logic's d_cosim view run the search with both summing nodes on VCMI
+*    (inputs shorted, VSERVO = 0), clocked by the bench's phases.
+* 2. DC sweep of the 64 codes (instrument: the trim inputs forced from
+*    VCODE, CAL_EN = 0 as after calibration): VSERVO in series with the
 *    inputs is driven by a high-gain loop that zeroes OUTP - OUTN (an ideal
 *    integrator's steady state, R4); input CM at VCMI, output CM by the CMFB.
 *    Offset of code c: Vos(c) = -VSERVO(c).
 * Figures: offset_cal_mv |Vos(found code)|; trim_step_max_mv largest
 * |Vos(c+1) - Vos(c)|; raw_over_reach Vos(32) over the trim reach on the
 * side that cancels it (signed as Vos(32)); offset_raw_mv Vos(32);
-* comp_margin_ns least (capture edge - latched COMP valid) over the six
-* decisions; code_err_lsb found code - argmin |Vos(c)|; trim_code;
-* offset_cal_at_105c_mv |Vos(found code)| with the die then at 105 C.
+* trim_step_mean_mv (Vos(63) - Vos(0)) / 63; comp_margin_ns least (capture
+* edge - latched COMP valid) over the six decisions (R1); code_err_lsb found
+* code - argmin |Vos(c)|; trim_code; offset_cal_at_105c_mv |Vos(found
+* code)| with the die then at 105 C.
 * A measure that fails ends the run with exit status 1 and no figure.
+.include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice
 .include circuits/tempo_trimdac.spice
 .include circuits/tempo_comp.spice
 .include build/logic/tempo_cal_cosim.spice
+.include benches/phases.inc
 
-* ---- the deck's own sources: CAL_START and SUMP (the rest of the circuit,
-* sources and servo in benches/offset_setup.inc)
+* ---- the deck's own sources: clock, CAL_START and SUMP (the rest of the
+* circuit, its sources and the instruments in benches/offset_setup.inc)
+XPH ph1 ph1e ph2 bench_phases
 * CAL_START: one period, from 10 ns
 VCS cal_start 0 pulse(0 {vdd} 10n 100p 100p 250n 10u)
 BSP sump 0 v=v(vcmi)+v(vserv)/2
@@ -37,14 +37,14 @@ BSP sump 0 v=v(vcmi)+v(vserv)/2
 set num_threads=1
 let half = vddc/2
 * ------------------------------------------------ 1. the search
-save v(vserv) v(outp) v(outn) v(ph1) v(lclk) v(strobe) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xc.p1) v(xc.p2)
-tran 2n 4.2u
-let tend = 4.15u
+save v(vserv) v(lclk) v(strobe) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xc.p1) v(xc.p2)
+tran 5n 3.56u
+let tend = 3.55u
 let fails = 0
 let done = -1
 meas tran done find v(cal_done) at=$&tend
 if done < half
-  echo "offset: CAL_DONE not high at 4.15 us"
+  echo "offset: CAL_DONE not high at 3.55 us"
   let fails = fails + 1
 end
 * the found code from the logic's outputs
@@ -144,11 +144,13 @@ let cerr = code_found - best
 let ocal_mv = ocal * 1e3
 let step_mv = step_max * 1e3
 let raw_mv = vraw * 1e3
+let mean_mv = abs(vos[63] - vos[0]) / 63 * 1e3
 let margin_ns = margin * 1e9
 echo "offset_cal_mv = $&ocal_mv"
 echo "trim_step_max_mv = $&step_mv"
 echo "raw_over_reach = $&rr"
 echo "offset_raw_mv = $&raw_mv"
+echo "trim_step_mean_mv = $&mean_mv"
 echo "comp_margin_ns = $&margin_ns"
 echo "code_err_lsb = $&cerr"
 echo "trim_code = $&code_found"

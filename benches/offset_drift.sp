@@ -1,8 +1,7 @@
 tempo-hold offset drift: calibrate at -40 C, then the found code's offset at 105 C
-* Second review of the plan, case 1: the block calibrates once at power-up
-* and must hold its offset from -40 to 105 C without recalibrating; the
-* trim is a current from the fixed IBIAS, so its input-referred value I/gm
-* grows as the pair's gm falls with temperature.
+* The block calibrates once at power-up and must hold its offset from -40
+* to 105 C without recalibrating; the trim step is I/gm, and gm falls with
+* temperature, so the trim current must fall with it.
 * One run = one mismatch sample, at the corner's process and supply; the
 * bench sets the die temperature itself (the corner's temperature is not
 * used): the search runs at -40 C, then the nulling servo of the offset
@@ -13,14 +12,17 @@ tempo-hold offset drift: calibrate at -40 C, then the found code's offset at 105
 * code) at -40 C (the search's own residue); drift_code, the code found.
 * Signed, so that the project's row can judge mean and sigma over samples.
 * A measure that fails ends the run with exit status 1 and no figure.
+.include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice
 .include circuits/tempo_trimdac.spice
 .include circuits/tempo_comp.spice
 .include build/logic/tempo_cal_cosim.spice
+.include benches/phases.inc
 
-* ---- the deck's own sources: CAL_START and SUMP (the rest of the circuit,
-* sources and servo in benches/offset_setup.inc)
+* ---- the deck's own sources: clock, CAL_START and SUMP (the rest of the
+* circuit, its sources and the instruments in benches/offset_setup.inc)
+XPH ph1 ph1e ph2 bench_phases
 VCS cal_start 0 pulse(0 {vdd} 10n 100p 100p 250n 10u)
 BSP sump 0 v=v(vcmi)+v(vserv)/2
 .include benches/offset_setup.inc
@@ -31,13 +33,13 @@ let half = vddc/2
 * ------------------------------------------------ 1. the search at -40 C
 option temp=-40
 save v(vserv) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 2n 4.2u
-let tend = 4.15u
+tran 5n 3.56u
+let tend = 3.55u
 let fails = 0
 let done = -1
 meas tran done find v(cal_done) at=$&tend
 if done < half
-  echo "offset_drift: CAL_DONE not high at 4.15 us"
+  echo "offset_drift: CAL_DONE not high at 3.55 us"
   let fails = fails + 1
 end
 let code_found = 0

@@ -17,14 +17,17 @@ tempo-hold offset_r3: calibration residual against an injected offset over two t
 * the mean step around the codes found (the steps differ by their DNL, so
 * this one can read a little over 0.5 where the local one does not); and
 * r3_step_mv, that mean step.
+.include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice
 .include circuits/tempo_trimdac.spice
 .include circuits/tempo_comp.spice
 .include build/logic/tempo_cal_cosim.spice
+.include benches/phases.inc
 
-* ---- the deck's own sources: CAL_START and SUMP (the rest of the circuit,
-* sources and servo in benches/offset_setup.inc)
+* ---- the deck's own sources: clock, CAL_START and SUMP (the rest of the
+* circuit, its sources and the instruments in benches/offset_setup.inc)
+XPH ph1 ph1e ph2 bench_phases
 * CAL_START: one period, from 10 ns, every 4.5 us (one search each)
 VCS cal_start 0 pulse(0 {vdd} 10n 100p 100p 250n 4.5u)
 * the injected offset, in series with SUMP (adds to the input-referred
@@ -45,7 +48,7 @@ let nv = 15
 let vinj_v = vector(nv) * 0.05m
 set nv_t = "$&nv"
 set codelist = ( )
-tran 2n 67.2u
+tran 5n 67.2u
 let i = 0
 while i < nv
   let tend = i * 4.5u + 4.15u
