@@ -1,0 +1,50 @@
+tempo-hold trimbuf_loop: loop gain of the trim DAC's gate-line buffer, AC
+* The buffer (tempo_trimdac_buf) in its own loop, its load the DAC's real
+* unit array (tempo_trimdac_core) with its steering switches on the OTA's
+* folding nodes, ITRIM from tempo_bias; the OTA's inputs on VCMI. The loop
+* is opened at the buffer's inverting input GF by a series source VINJ (DC
+* 0, so the operating point is the closed loop's): T = -v(g)/v(gf). GF is
+* one gate (~0.2 pF) against the ~10 pF of G, so the injection reads T to
+* ~2% at the unity-gain frequency. Code 100000, CAL_EN = 0; the load (the
+* units' gates) is the same at every code.
+* Figures: trimbuf_pm_deg (phase margin), trimbuf_ugf_mhz, trimbuf_dc_db
+* (loop gain at 10 Hz), trimbuf_tau_ns = 1/(2 pi UGF), the closed loop's
+* time constant for small steps at G.
+.include circuits/tempo_bias.spice
+.include circuits/tempo_ota.spice
+.include circuits/tempo_trimdac.spice
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 10u
+VPD pd 0 0
+VPDB pdb 0 {vdd}
+VRST rst 0 0
+VRSTB rstb 0 {vdd}
+VT5 t5 0 {vdd}
+VT0 t0 0 0
+VCE ce 0 0
+XB vdd 0 ibias pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XO vdd 0 vcmi vcmi outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc vcmr tempo_ota
+XCORE vdd 0 itrim g t5 t0 t0 t0 t0 t0 ce pd pdb foldp foldn tempo_trimdac_core
+XBUF vdd 0 itrim gf g pd pdb tempo_trimdac_buf
+VINJ gf g dc 0 ac 1
+CLP outp 0 1p
+CLN outn 0 1p
+.control
+set num_threads=1
+save v(g) v(gf)
+ac dec 40 10 1g
+let t = -v(g)/v(gf)
+let tdb = db(t)
+let tph = 180*cph(t)/pi
+meas ac ugf when tdb=0 fall=1
+meas ac ph find tph at=$&ugf
+meas ac dc find tdb at=10
+let pm = 180 + ph
+let ugf_mhz = ugf/1e6
+let tau_ns = 1e9/(2*pi*ugf)
+echo "trimbuf_pm_deg = $&pm"
+echo "trimbuf_ugf_mhz = $&ugf_mhz"
+echo "trimbuf_dc_db = $&dc"
+echo "trimbuf_tau_ns = $&tau_ns"
+.endc
+.end

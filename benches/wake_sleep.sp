@@ -1,0 +1,152 @@
+tempo-hold wake_sleep: wake after a power-down of any length, on a die calibrated far from zero trim
+* Whole circuit. Instrument (a declared offset): a current of 0.9 x IBIAS
+* sunk from the OTA's folding node FOLDN, as a mismatch of the folding
+* sources would, so that the calibration lands ~25 codes below 100000 (its
+* correction is then ~25 steps, ~7 mV at the input); it follows IBIAS, off
+* in power-down and back at release.
+* Sleep: in power-down every node that the trim and the bias need is held
+* (the trim DAC's gate line G and ITRIM on ground, the bias lines and the
+* ladder on a rail), so the state at release no longer depends on the
+* sleep's length once G has reached ground (~0.3 us). Each sleep here is
+* ~1.3 us; the bench checks that G is on ground at each release
+* (g_release_mv, the largest, <= 1 mV or the run fails), so that a wake
+* here is the wake after a sleep of any length.
+* Sequence: calibration (CAL_START at 0.3 us), two held samples as the
+* settled value (read 55 ns after their hold edges at 4.121 and 4.371 us),
+* then two power-downs released at two phases of the period: 10 ns before
+* a PH1 rise and just after a hold edge (123 ns); IBIAS is 0 in power-down
+* and restored at release. DC input +0.4 V differential. After each
+* release the next five held samples are read; wake_us is, at the worse
+* phase, the release-to-read time of the first sample from which on all
+* read samples lie within 0.5 mV of the settled value. trim_kept = 1 when
+* the code and CAL_DONE after the last wake equal those before the first
+* power-down; sleep_code is that code (32 = zero trim).
+* Integration by gear: with the trapezoidal rule the trim current of the
+* DAC's long units drifted by up to 5% for microseconds after a wake (a
+* charge error of the integration, gone with gear or a 100 times tighter
+* reltol).
+.include circuits/tempo_hold.spice
+.include build/logic/tempo_cal_cosim.spice
+.include benches/phases.inc
+.param tp1=4.45u tr1=5.74u tp2=7.0u tr2=8.373u
+VDD vdd 0 {vdd}
+VPD pd 0 pwl(0 0 {tp1} 0 {tp1+0.1n} {vdd} {tr1} {vdd} {tr1+0.1n} 0
++ {tp2} 0 {tp2+0.1n} {vdd} {tr2} {vdd} {tr2+0.1n} 0)
+* 10 uA bias, off while PD is high (VIBS senses it for the instrument)
+IBIAS vdd ibs pwl(0 10u {tp1} 10u {tp1+0.1n} 0 {tr1} 0 {tr1+0.1n} 10u
++ {tp2} 10u {tp2+0.1n} 0 {tr2} 0 {tr2+0.1n} 10u)
+VIBS ibs ibias 0
+* instrument: the declared offset, 0.9 x IBIAS out of FOLDN
+FOFF xdut.xcore.foldn 0 VIBS 0.9
+VINP sp 0 1.1
+VINN sn 0 0.7
+RSP sp inp 200
+RSN sn inn 200
+XPH ph1 ph1e ph2 bench_phases
+VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0)
+XDUT vdd 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 tempo_hold
+COUTP outp 0 1p
+COUTN outn 0 1p
+.control
+set num_threads=1
+option reltol=1e-4 method=gear
+save v(vdd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.xcore.xdac.g)
+tran 1n 9.7u
+let half = v(vdd)[0]/2
+let fails = 0
+let vdo = v(outp) - v(outn)
+let r1 = -99
+let r2 = -99
+meas tran r1 find vdo at=4.176u
+meas tran r2 find vdo at=4.426u
+let vref = (r1 + r2)/2
+* trim code and CAL_DONE before the first power-down and after the last wake
+let codea = 0
+let codeb = 0
+let w = 1
+foreach b t0 t1 t2 t3 t4 t5
+  let xa = -1
+  let xb = -1
+  meas tran xa find v($b) at=4.4u
+  meas tran xb find v($b) at=9.65u
+  if (xa < 0) | (xb < 0)
+    let fails = fails + 1
+  end
+  let codea = codea + w*(xa gt half)
+  let codeb = codeb + w*(xb gt half)
+  let w = w * 2
+end
+let da = -1
+let db = -1
+meas tran da find v(cal_done) at=4.4u
+meas tran db find v(cal_done) at=9.65u
+let trim_kept = (codea eq codeb) * (da gt half) * (db gt half)
+* G at each release: the long-sleep state (ground)
+let g1 = 9
+let g2 = 9
+meas tran g1 find v(xdut.xcore.xdac.g) at=5.74u
+meas tran g2 find v(xdut.xcore.xdac.g) at=8.373u
+let g_release_mv = 1e3*max(abs(g1), abs(g2))
+if g_release_mv > 1
+  echo "wake_sleep: G not on ground at a release ($&g_release_mv mV): the sleep is too short to stand for a long one"
+  let fails = fails + 1
+end
+* each release: the five hold edges after it
+let worst = 0
+let j = 0
+while j lt 2
+  if j eq 0
+    let trel = 5.74u
+  end
+  if j eq 1
+    let trel = 8.373u
+  end
+  let p0 = 250n*ceil(trel/250n + 1e-6)
+  let good_from = 5
+  let n = 4
+  while n ge 0
+    let tk = p0 + n*250n + 176n
+    let hk = -99
+    meas tran hk find vdo at=$&tk
+    if hk < -9
+      let fails = fails + 1
+    end
+    if abs(hk - vref) gt 0.5m
+      break
+    end
+    let good_from = n
+    let n = n - 1
+  end
+  if good_from gt 4
+    let wk = 99
+  else
+    let wk = (p0 + good_from*250n + 176n - trel)*1e6
+  end
+  if wk gt worst
+    let worst = wk
+  end
+  if j eq 0
+    let wake_phase0_us = wk
+  end
+  if j eq 1
+    let wake_phase1_us = wk
+  end
+  let j = j + 1
+end
+if (r1 < -9) | (r2 < -9)
+  let fails = fails + 1
+end
+if fails > 0
+  echo "wake_sleep: $&fails measure(s) failed"
+  quit 1
+end
+let ref_mv = vref*1e3
+echo "wake_ref_mv = $&ref_mv"
+echo "g_release_mv = $&g_release_mv"
+echo "wake_phase0_us = $&wake_phase0_us"
+echo "wake_phase1_us = $&wake_phase1_us"
+echo "wake_us = $&worst"
+echo "trim_kept = $&trim_kept"
+echo "sleep_code = $&codea"
+.endc
+.end
