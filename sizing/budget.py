@@ -19,16 +19,18 @@ the reach on each side, 31 s (code 63) and 32 s (code 0), against the
 budget: s <= 0.42 mV at ss_hot, s >= 0.23 mV at ff_cold, reach >= 1.3 x 3
 sigma of the raw offset.
 
-With a [trimdac.replica] table, ITRIM follows the pair's gm (second review
-of the plan, case 1): ITRIM = gm_r x dV, gm_r that of a replica device at
-its own current density (the same tables), dV = dv_ratio x VDD of the
-corner, and Iu = iu_per_itrim x iu_scale x ITRIM, so
+With a [trimdac.replica] table, ITRIM follows the pair's gm: ITRIM =
+gm_r x dV, gm_r that of a replica device at its own current density (the
+same tables), and Iu = iu_per_itrim x iu_scale x ITRIM, so
 
-    s = 2 iu_per_itrim iu_scale gm_r dv_ratio VDD / gm
+    s = 2 iu_per_itrim iu_scale gm_r dV / gm
 
 in which the temperature law of gm/ID cancels when the replica sits at the
 pair's inversion level (compression of the replica's large-signal dV is
-left out).
+left out). dV is either dv_ratio x VDD of the corner (a tap of a divider
+across the supply), or dv_mv at tt and 27 C from a current of the IBIAS
+family through res_high_po (D5): then dV scales with the corner's sheet
+resistance and with the body's temperature coefficient, and not with VDD.
 
     python3 sizing/budget.py [--corners tt,ss_hot] [--design sizing/design.toml]
                              [--tables build/sizing]
@@ -37,7 +39,7 @@ Sizes come from sizing/design.toml ([pair] device, L, W, id_ua; [load]
 cs_pf; [trimdac] iu_ua, raw_sigma_mv, and optionally units (the DAC's
 common current, which the CM loop takes out of the pair) and iu_scale (Iu
 at each corner over tt); [trimdac.replica] device, L, W, id_ua,
-dv_ratio, iu_per_itrim). A missing table, a missing
+dv_ratio or dv_mv, iu_per_itrim). A missing table, a missing
 key or an unknown corner stops with a message and exit status 2.
 """
 
@@ -79,6 +81,13 @@ TRACK_ERR_V = 0.1e-3         # tracked to 0.1 mV of a 1 V step
 STEP_MAX_SS_HOT_V = 0.42e-3  # R2
 STEP_MIN_FF_COLD_V = 0.23e-3
 REACH_MARGIN = 1.3
+# the kit's res_high_po (parameters_res_*.spice, models_resistors.spice):
+# body sheet 325 ohm/sq, +45 at the high corner and -48 at the low one;
+# body temperature coefficients tc1, tc2 about tnom
+RES_HIGH_PO_SHEET = 325.0
+RES_HIGH_PO_CORNER = {"high": 45.0, "low": -48.0}
+RES_HIGH_PO_TC = (0.514e-3, 1.22e-6, 30.0)
+DV_REF_TEMP = 27.0
 
 
 class BudgetError(Exception):
@@ -221,22 +230,48 @@ def budget_lines(design):
     return rows
 
 
-def replica_itrim(rep, corner, vdd, tables):
+def res_high_po_factor(res, temp):
+    """res_high_po body resistance at a corner's res setting (None, "high",
+    "low") and temperature (C), over its value at the typical corner, 27 C."""
+    tc1, tc2, tnom = RES_HIGH_PO_TC
+
+    def tc(t):
+        return 1 + tc1 * (t - tnom) + tc2 * (t - tnom) ** 2
+    sheet = (RES_HIGH_PO_SHEET + RES_HIGH_PO_CORNER.get(res, 0.0)) / RES_HIGH_PO_SHEET
+    return sheet * tc(temp) / tc(DV_REF_TEMP)
+
+
+def replica_dv(rep, vdd, res=None, temp=DV_REF_TEMP):
+    """dV of the replica pair (V): dv_ratio x VDD, or dv_mv through
+    res_high_po (the corner's res setting and temperature)."""
+    if "dv_ratio" in rep and "dv_mv" in rep:
+        raise BudgetError("[trimdac.replica] gives both dv_ratio and dv_mv")
+    if "dv_ratio" in rep:
+        return float(rep["dv_ratio"]) * vdd
+    if "dv_mv" in rep:
+        return float(rep["dv_mv"]) * 1e-3 * res_high_po_factor(res, temp)
+    raise BudgetError("[trimdac.replica] dv_ratio or dv_mv missing")
+
+
+def replica_itrim(rep, corner, vdd, tables, res=None, temp=DV_REF_TEMP):
     """ITRIM = gm_r x dV of the replica pair at this corner (A)."""
-    for k in ("device", "L", "W", "id_ua", "dv_ratio"):
+    for k in ("device", "L", "W", "id_ua"):
         if k not in rep:
             raise BudgetError(f"[trimdac.replica] {k} missing")
+    dv = replica_dv(rep, vdd, res, temp)
     try:
         t = gmid.load(rep["device"], corner, float(rep["L"]), root=tables)
     except gmid.GmidError as e:
         raise BudgetError(str(e)) from None
     gm_r = pair_gm(t, float(rep["id_ua"]) * 1e-6, float(rep["W"]), float(rep["L"]))
-    return gm_r * float(rep["dv_ratio"]) * vdd
+    return gm_r * dv
 
 
-def trim_table(design, corners, tables, vdd=None):
+def trim_table(design, corners, tables, vdd=None, res_temp=None):
     """Step and reach at each corner. vdd: corner name -> supply (V), needed
-    only with a [trimdac.replica] table."""
+    only with a [trimdac.replica] table; res_temp: corner name -> (res
+    setting, temperature in C), for a dV through res_high_po (typical and
+    27 C where it is not given)."""
     pair = design["pair"]
     tr = design["trimdac"]
     rep = tr.get("replica")
@@ -256,8 +291,9 @@ def trim_table(design, corners, tables, vdd=None):
                 raise BudgetError(f"no supply known for corner {c}")
             if "iu_per_itrim" not in rep:
                 raise BudgetError("[trimdac.replica] iu_per_itrim missing")
+            res, temp = (res_temp or {}).get(c, (None, DV_REF_TEMP))
             iu = (float(rep["iu_per_itrim"]) * float(scale.get(c, 1.0))
-                  * replica_itrim(rep, c, float(vdd[c]), tables))
+                  * replica_itrim(rep, c, float(vdd[c]), tables, res, temp))
         try:
             t = gmid.load(pair["device"], c, float(pair["L"]), root=tables)
         except gmid.GmidError as e:
@@ -285,7 +321,8 @@ def main(argv=None):
         for name, val, unit, why in budget_lines(design):
             print(f"{name:20s} {val:9.3f} {unit:6s}  {why}")
         rows = trim_table(design, corners, a.tables,
-                          vdd={n: c["vdd"] for n, c in known_c.items()})
+                          vdd={n: c["vdd"] for n, c in known_c.items()},
+                          res_temp={n: (c.get("res"), c["temp"]) for n, c in known_c.items()})
     except (BudgetError, gmid.GmidError) as e:
         print(f"budget.py: {e}", file=sys.stderr)
         return 2
@@ -294,9 +331,11 @@ def main(argv=None):
     print(f"# trim step and reach (R2): pair {p['device']} W={p['W']} L={p['L']} "
           f"at {p['id_ua']} uA less the DAC's {tr.get('units', 0)} x Iu / 2; "
           + (f"Iu = {tr['iu_ua']} uA at tt" if "replica" not in tr else
-             "Iu from a gm-tracking ITRIM (replica %s W=%s L=%s at %s uA, dV = %.4f VDD)"
+             "Iu from a gm-tracking ITRIM (replica %s W=%s L=%s at %s uA, dV = %s)"
              % (tr["replica"]["device"], tr["replica"]["W"], tr["replica"]["L"],
-                tr["replica"]["id_ua"], tr["replica"]["dv_ratio"])))
+                tr["replica"]["id_ua"],
+                ("%.4f VDD" % tr["replica"]["dv_ratio"]) if "dv_ratio" in tr["replica"]
+                else ("%s mV through res_high_po" % tr["replica"].get("dv_mv")))))
     print(f"{'corner':8s} {'gm_mS':>7s} {'Iu_uA':>7s} {'step_mV':>8s} {'reach+_mV':>10s} "
           f"{'reach-_mV':>10s} {'need_mV':>8s}  verdict")
     bad = 0

@@ -117,6 +117,37 @@ def test_trim_table_gm_tracking_replica(tmp_path):
     assert rows[0]["step"] == pytest.approx(2 * 0.1 * (2.5 / 80) * 0.025 * 1.8, rel=0.01)
 
 
+def test_dv_through_res_high_po_ignores_the_supply(tmp_path):
+    # dV = dv_mv through res_high_po: the same step at 1.62 and 1.98 V
+    design = replica_design(tmp_path)
+    rep = design["trimdac"]["replica"]
+    del rep["dv_ratio"]
+    rep["dv_mv"] = 45.0
+    lo = budget.trim_table(design, ["tt"], str(tmp_path), vdd={"tt": 1.62})
+    hi = budget.trim_table(design, ["tt"], str(tmp_path), vdd={"tt": 1.98})
+    assert lo[0]["step"] == pytest.approx(hi[0]["step"], rel=1e-12)
+    # 2 x 0.1 x (2.5 / 80) x 45 mV = 0.28125 mV at the typical corner, 27 C
+    assert lo[0]["step"] == pytest.approx(2 * 0.1 * (2.5 / 80) * 0.045, rel=0.01)
+
+
+def test_res_high_po_factor_hand_worked():
+    # typical, 27 C: 1; high corner at 27 C: 370 / 325
+    assert budget.res_high_po_factor(None, 27.0) == pytest.approx(1.0)
+    assert budget.res_high_po_factor("high", 27.0) == pytest.approx(370 / 325)
+    # 105 C against 27 C: (1 + 0.514e-3 x 75 + 1.22e-6 x 75^2) / (1 - 0.514e-3 x 3
+    # + 1.22e-6 x 9) = 1.045413 / 0.998469 = 1.047016
+    assert budget.res_high_po_factor(None, 105.0) == pytest.approx(1.047016, rel=1e-5)
+    assert budget.res_high_po_factor("low", -40.0) == pytest.approx(
+        277 / 325 * (1 - 0.514e-3 * 70 + 1.22e-6 * 4900) / 0.998469, rel=1e-5)
+
+
+def test_dv_given_twice_is_refused(tmp_path):
+    design = replica_design(tmp_path)
+    design["trimdac"]["replica"]["dv_mv"] = 45.0
+    with pytest.raises(budget.BudgetError, match="both dv_ratio and dv_mv"):
+        budget.trim_table(design, ["tt"], str(tmp_path), vdd={"tt": 1.8})
+
+
 def test_replica_needs_the_supply(tmp_path):
     design = replica_design(tmp_path)
     with pytest.raises(budget.BudgetError, match="no supply"):
