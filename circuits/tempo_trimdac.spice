@@ -47,50 +47,43 @@ XBPG G PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * DAC: 6 binary cells, a fixed cell and a half-step cell (R3); code 32 is
 * zero trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu while CAL_EN = 1
 .subckt tempo_trimdac_core VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
-* reference diode: ITRIM (1.90 uA at tt) into W/L = 0.55/4, 11 x the units'
-* 0.5/40 less a short-channel ratio: Iu = 0.175 uA at tt
+* reference diode: ITRIM (1.92 uA at tt) into W/L = 0.55/4, 11 x the units'
+* 0.5/40 less a short-channel ratio: Iu = 0.18 uA at tt
 XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=4
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 * power-down: ITRIM to ground (the source in tempo_bias is open then)
 XDIP ITRIM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* steering controls (low = on), each a NAND with PDB so that PD = 1 opens
-* every switch: GNk = !(TRIMk & !PD) (cell k to FOLDN), GPk = !(!TRIMk &
-* !PD) (to FOLDP), GHP = !(CAL_EN & !PD) (half cell to FOLDP), GHD =
-* !(!CAL_EN & !PD) (to VDD); the fixed cell's switch is on PD itself
-XIT0 TB0 TRIM0 VDD VSS tempo_trimdac_inv
-XGN0 GN0 TRIM0 PDB VDD VSS tempo_trimdac_nand2
-XGP0 GP0 TB0 PDB VDD VSS tempo_trimdac_nand2
-XIT1 TB1 TRIM1 VDD VSS tempo_trimdac_inv
-XGN1 GN1 TRIM1 PDB VDD VSS tempo_trimdac_nand2
-XGP1 GP1 TB1 PDB VDD VSS tempo_trimdac_nand2
-XIT2 TB2 TRIM2 VDD VSS tempo_trimdac_inv
-XGN2 GN2 TRIM2 PDB VDD VSS tempo_trimdac_nand2
-XGP2 GP2 TB2 PDB VDD VSS tempo_trimdac_nand2
-XIT3 TB3 TRIM3 VDD VSS tempo_trimdac_inv
-XGN3 GN3 TRIM3 PDB VDD VSS tempo_trimdac_nand2
-XGP3 GP3 TB3 PDB VDD VSS tempo_trimdac_nand2
-XIT4 TB4 TRIM4 VDD VSS tempo_trimdac_inv
-XGN4 GN4 TRIM4 PDB VDD VSS tempo_trimdac_nand2
-XGP4 GP4 TB4 PDB VDD VSS tempo_trimdac_nand2
-XIT5 TB5 TRIM5 VDD VSS tempo_trimdac_inv
-XGN5 GN5 TRIM5 PDB VDD VSS tempo_trimdac_nand2
-XGP5 GP5 TB5 PDB VDD VSS tempo_trimdac_nand2
-XIC CALB CAL_EN VDD VSS tempo_trimdac_inv
-XGHP GHP CAL_EN PDB VDD VSS tempo_trimdac_nand2
-XGHD GHD CALB PDB VDD VSS tempo_trimdac_nand2
+* steering controls (low = on): GNk = !TRIMk (cell k to FOLDN), GPk =
+* TRIMk (to FOLDP), GHP = !CAL_EN (half cell to FOLDP), GHD = CAL_EN (to
+* VDD); the fixed cell's switch is always on. Not gated by PD: with G on
+* ground no unit conducts in power-down, and each cell's drain stays on its
+* folding node (at VDD then) through its switch, held at wake too. Plain
+* inverters: with NAND gating (PD forcing every switch open) the offset
+* bench's DC servo sweep needed gmin stepping at every code at ff_cold
+XIT0 GN0 TRIM0 VDD VSS tempo_trimdac_inv
+XIP0 GP0 GN0 VDD VSS tempo_trimdac_inv
+XIT1 GN1 TRIM1 VDD VSS tempo_trimdac_inv
+XIP1 GP1 GN1 VDD VSS tempo_trimdac_inv
+XIT2 GN2 TRIM2 VDD VSS tempo_trimdac_inv
+XIP2 GP2 GN2 VDD VSS tempo_trimdac_inv
+XIT3 GN3 TRIM3 VDD VSS tempo_trimdac_inv
+XIP3 GP3 GN3 VDD VSS tempo_trimdac_inv
+XIT4 GN4 TRIM4 VDD VSS tempo_trimdac_inv
+XIP4 GP4 GN4 VDD VSS tempo_trimdac_inv
+XIT5 GN5 TRIM5 VDD VSS tempo_trimdac_inv
+XIP5 GP5 GN5 VDD VSS tempo_trimdac_inv
+XIC GHP CAL_EN VDD VSS tempo_trimdac_inv
+XICP GHD GHP VDD VSS tempo_trimdac_inv
 
-* units: two W = 0.5 um L = 20 um in series (gm/ID ~4.7 at 0.175 uA):
+* units: two W = 0.5 um L = 20 um in series (gm/ID ~4.7 at 0.18 uA):
 * sigma(I)/I 0.54% at tt; each its own instance pair for its own mismatch.
 * Steering switches: low-threshold PMOS (L = 0.5 um, gate on ground when
-* on), which hold the unit drains on their folding node (~VDD - 0.35 V) in
-* both directions; NMOS switches (gate at VDD) cascoded the units but could
-* not pull a drain down: left near VDD - Vt with the units off, it was
-* pumped far above the supply by the units' channel charge as G rose at
-* wake (to 11 V at ss_hot in the kit's 40/60 charge model), and the cell
-* stayed off ~150 ns. Each cell's drain node is tied to VDD in power-down
-* (no voltage across its open switches then)
+* on); they hold each cell's drain on its folding node in both directions,
+* also while the units are off as G rises at wake (an NMOS switch cannot
+* pull the drain down, and the units' channel charge pumped it far above
+* the supply)
 
 * binary cell 0: 1 unit; switches W = 0.5 um
 XU0_0A N0 G MU0_0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
@@ -99,8 +92,6 @@ XU0_0B MU0_0 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XS0N FOLDN GN0 N0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTN0 N0 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 XS0P FOLDP GP0 N0 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -115,8 +106,6 @@ XU1_1B MU1_1 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XS1N FOLDN GN1 N1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTN1 N1 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 XS1P FOLDP GP1 N1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -139,8 +128,6 @@ XU2_3B MU2_3 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XS2N FOLDN GN2 N2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTN2 N2 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 XS2P FOLDP GP2 N2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -179,8 +166,6 @@ XU3_7B MU3_7 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XS3N FOLDN GN3 N3 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTN3 N3 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 XS3P FOLDP GP3 N3 VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -251,8 +236,6 @@ XU4_15B MU4_15 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XS4N FOLDN GN4 N4 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTN4 N4 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 XS4P FOLDP GP4 N4 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -387,21 +370,17 @@ XU5_31B MU5_31 G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XS5N FOLDN GN5 N5 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTN5 N5 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 XS5P FOLDP GP5 N5 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed cell: 1 unit, always from FOLDP (through a switch, so that its drain
-* sits as the others'; open in power-down)
+* sits as the others')
 XUFA NF G MUF VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 XUFB MUF G VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
-XSF FOLDP PD NF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
+XSF FOLDP VSS NF VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTNF NF PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * half-step cell: 1 unit, from FOLDP while CAL_EN = 1, into VDD while 0
 XUHA NH G MUH VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
@@ -412,8 +391,6 @@ XSHP FOLDP GHP NH VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSHD VDD GHD NH VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTNH NH PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-+ ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends tempo_trimdac_core
 
 .subckt tempo_trimdac VDD VSS ITRIM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
@@ -428,17 +405,5 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends tempo_trimdac_inv
-
-* two-input NAND, minimum length, high-threshold PMOS
-.subckt tempo_trimdac_nand2 Y A B VDD VSS
-XN1 Y A M VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends tempo_trimdac_nand2
 
 * (this listing is written by circuits/gen/gen_trimdac.py)

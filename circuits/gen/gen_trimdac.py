@@ -59,35 +59,32 @@ XBPG G PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 A('''* DAC: 6 binary cells, a fixed cell and a half-step cell (R3); code 32 is
 * zero trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu while CAL_EN = 1
 .subckt tempo_trimdac_core VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
-* reference diode: ITRIM (1.90 uA at tt) into W/L = 0.55/4, 11 x the units'
-* 0.5/40 less a short-channel ratio: Iu = 0.175 uA at tt
+* reference diode: ITRIM (1.92 uA at tt) into W/L = 0.55/4, 11 x the units'
+* 0.5/40 less a short-channel ratio: Iu = 0.18 uA at tt
 XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=4
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
 * power-down: ITRIM to ground (the source in tempo_bias is open then)
 XDIP ITRIM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* steering controls (low = on), each a NAND with PDB so that PD = 1 opens
-* every switch: GNk = !(TRIMk & !PD) (cell k to FOLDN), GPk = !(!TRIMk &
-* !PD) (to FOLDP), GHP = !(CAL_EN & !PD) (half cell to FOLDP), GHD =
-* !(!CAL_EN & !PD) (to VDD); the fixed cell's switch is on PD itself''')
+* steering controls (low = on): GNk = !TRIMk (cell k to FOLDN), GPk =
+* TRIMk (to FOLDP), GHP = !CAL_EN (half cell to FOLDP), GHD = CAL_EN (to
+* VDD); the fixed cell's switch is always on. Not gated by PD: with G on
+* ground no unit conducts in power-down, and each cell's drain stays on its
+* folding node (at VDD then) through its switch, held at wake too. Plain
+* inverters: with NAND gating (PD forcing every switch open) the offset
+* bench's DC servo sweep needed gmin stepping at every code at ff_cold''')
 for k in range(6):
-    A(f'XIT{k} TB{k} TRIM{k} VDD VSS tempo_trimdac_inv')
-    A(f'XGN{k} GN{k} TRIM{k} PDB VDD VSS tempo_trimdac_nand2')
-    A(f'XGP{k} GP{k} TB{k} PDB VDD VSS tempo_trimdac_nand2')
-A('XIC CALB CAL_EN VDD VSS tempo_trimdac_inv')
-A('XGHP GHP CAL_EN PDB VDD VSS tempo_trimdac_nand2')
-A('XGHD GHD CALB PDB VDD VSS tempo_trimdac_nand2')
+    A(f'XIT{k} GN{k} TRIM{k} VDD VSS tempo_trimdac_inv')
+    A(f'XIP{k} GP{k} GN{k} VDD VSS tempo_trimdac_inv')
+A('XIC GHP CAL_EN VDD VSS tempo_trimdac_inv')
+A('XICP GHD GHP VDD VSS tempo_trimdac_inv')
 sw = {0: 0.5, 1: 0.5, 2: 0.5, 3: 0.5, 4: 1, 5: 2}
 
 
 def unit(name, drain):
     A(f'X{name}A {drain} G M{name} VSS {U}\n{UJ}')
     A(f'X{name}B M{name} G VSS VSS {U}\n{UJ}')
-
-
-def tie(node):
-    A(f'XT{node} {node} PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5\n+ ad=0.12 as=0.12 pd=1.4 ps=1.4')
 
 
 def switch(name, d, g, s, w):
@@ -97,16 +94,13 @@ def switch(name, d, g, s, w):
 
 
 A('''
-* units: two W = 0.5 um L = 20 um in series (gm/ID ~4.7 at 0.175 uA):
+* units: two W = 0.5 um L = 20 um in series (gm/ID ~4.7 at 0.18 uA):
 * sigma(I)/I 0.54% at tt; each its own instance pair for its own mismatch.
 * Steering switches: low-threshold PMOS (L = 0.5 um, gate on ground when
-* on), which hold the unit drains on their folding node (~VDD - 0.35 V) in
-* both directions; NMOS switches (gate at VDD) cascoded the units but could
-* not pull a drain down: left near VDD - Vt with the units off, it was
-* pumped far above the supply by the units' channel charge as G rose at
-* wake (to 11 V at ss_hot in the kit's 40/60 charge model), and the cell
-* stayed off ~150 ns. Each cell's drain node is tied to VDD in power-down
-* (no voltage across its open switches then)''')
+* on); they hold each cell's drain on its folding node in both directions,
+* also while the units are off as G rises at wake (an NMOS switch cannot
+* pull the drain down, and the units' channel charge pumped it far above
+* the supply)''')
 for k in range(6):
     n = 2 ** k
     A(f'''
@@ -114,20 +108,17 @@ for k in range(6):
     for u in range(n):
         unit(f'U{k}_{u}', f'N{k}')
     switch(f'XS{k}N', 'FOLDN', f'GN{k}', f'N{k}', sw[k])
-    tie(f'N{k}')
     switch(f'XS{k}P', 'FOLDP', f'GP{k}', f'N{k}', sw[k])
 A('''
 * fixed cell: 1 unit, always from FOLDP (through a switch, so that its drain
-* sits as the others'; open in power-down)''')
+* sits as the others')''')
 unit('UF', 'NF')
-switch('XSF', 'FOLDP', 'PD', 'NF', 0.5)
-tie('NF')
+switch('XSF', 'FOLDP', 'VSS', 'NF', 0.5)
 A('''
 * half-step cell: 1 unit, from FOLDP while CAL_EN = 1, into VDD while 0''')
 unit('UH', 'NH')
 switch('XSHP', 'FOLDP', 'GHP', 'NH', 0.5)
 switch('XSHD', 'VDD', 'GHD', 'NH', 0.5)
-tie('NH')
 A('.ends tempo_trimdac_core\n')
 
 A('''.subckt tempo_trimdac VDD VSS ITRIM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
@@ -142,18 +133,6 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends tempo_trimdac_inv
-
-* two-input NAND, minimum length, high-threshold PMOS
-.subckt tempo_trimdac_nand2 Y A B VDD VSS
-XN1 Y A M VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XN2 M B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends tempo_trimdac_nand2
 
 * (this listing is written by circuits/gen/gen_trimdac.py)
 ''')
