@@ -36,9 +36,20 @@ ac dec 40 10 1g
 let t = -v(g)/v(gf)
 let tdb = db(t)
 let tph = 180*cph(t)/pi
+let ugf = -1
+let ph = 999
+let dc = -999
 meas ac ugf when tdb=0 fall=1
+if ugf < 0
+  echo "trimbuf_loop: the loop gain does not cross unity"
+  quit 1
+end
 meas ac ph find tph at=$&ugf
 meas ac dc find tdb at=10
+if (ph > 900) | (dc < -900)
+  echo "trimbuf_loop: a measure failed"
+  quit 1
+end
 let pm = 180 + ph
 let ugf_mhz = ugf/1e6
 let tau_ns = 1e9/(2*pi*ugf)
