@@ -9,22 +9,23 @@
 * the rise is needed at wake. GF is the inverting input (tied to G in
 * tempo_trimdac; apart so that a bench can open the loop there).
 .subckt tempo_trimdac_buf VDD VSS VGD GF G PD PDB
-* tail: 6 x the reference diode (same L and current density), 11.4 uA at
-* tt, 6 x ITRIM at every corner
-XBT TAIL VGD VSS VSS sky130_fd_pr__nfet_01v8 W=3.3 L=4
-+ ad=0.96 as=0.96 pd=7.2 ps=7.2
+* tail: 5.5 x the reference diode (same L and current density), 10.5 uA at
+* tt, 5.5 x ITRIM at every corner (the block's 25 uA budget at tt: units
+* 12 uA, ITRIM in tempo_bias)
+XBT TAIL VGD VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=4
++ ad=0.87 as=0.87 pd=6.6 ps=6.6
 * pair: low threshold, so that the tail keeps ~0.4 V over its Vdsat with the
 * inputs at ~0.95 V (ss_cold); both sides at one current density (input
-* side 1/8 of the output side), so no systematic offset; with the tail at
-* 6 x ITRIM the loop's unity gain is at 4.2 to 8.6 MHz over the corners
-* (tau 18 to 38 ns on G), its margin 96 deg and its gain 34 dB
+* side 1/8 of the output side), so no systematic offset; the loop's unity
+* gain is at 3.8 to 7.7 MHz over the corners (tau 21 to 42 ns on G), its
+* margin 95 to 98 deg and its gain 34 dB
 XBM1 PM VGD TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
 XBM2 G GF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 nf=8
 + ad=4.64 as=4.64 pd=40 ps=40
 * mirror 1:8, low-threshold PMOS so that the input side's drain stays
 * ~0.3 V above the tail at ss_cold; the output side sources up to 8 x the
-* tail (~90 uA at tt) while the input side takes it all (G far below VGD)
+* tail (~85 uA at tt) while the input side takes it all (G far below VGD)
 XBP1 PM PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1
 + ad=0.58 as=0.58 pd=4.6 ps=4.6
 XBP2 G PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=8
