@@ -29,7 +29,7 @@
 *              and flip switches open), away from the input's motion
 * Devices: NMOS nfet_01v8 L = 0.15 um (0.1 nA/um off at ff_hot); PMOS
 * pfet_01v8_hvt L = 0.15 um (0.36 nA/um off at ff_hot, where a 0.15 um
-* pfet_01v8 leaks 0.12 uA/um): leakage checked with a scratch op at ff_hot.
+* pfet_01v8 leaks 0.12 uA/um): leakage from an operating point at ff_hot.
 * Junctions: ad/as = W x 0.29 um, pd/ps = 2 (W + 0.29 um) on every device.
 
 * inverter, size by W of the NMOS (PMOS twice as wide)
@@ -118,11 +118,11 @@ XI5 VDD VSS B2 S1B tc_inv wn=2 wp=4
 * the plate is grounded, at the track start the plate stays grounded until
 * the gate has begun to rise
 XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
-* body capacitance of XRD, which the kit's model leaves out: poly over field,
-* 106 aF/um2 x 0.35 um + 2 x 55 aF/um of edge = 0.148 fF/um (Magic's
-* sky130A.tech), 4.4 fF over 30 um, half at each end
-CBODY_RD1 S1B VSS 2.2f
-CBODY_RD2 DLY VSS 2.2f
+* edge capacitance of XRD, which the kit's model leaves out (it carries the
+* area part): 2 x 55 aF/um of poly edge over field (Magic's sky130A.tech)
+* = 0.111 fF/um, 3.3 fF over 30 um, half at each end
+CBODY_RD1 S1B VSS 1.65f
+CBODY_RD2 DLY VSS 1.65f
 XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 XID1 VDD VSS DLY DLYB tc_inv
 * S1BD = !DLYB & !PD: a NOR whose PMOS stack hangs under a low-threshold

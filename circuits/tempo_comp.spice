@@ -9,14 +9,14 @@
 * no static current (every path is clocked or CMOS logic; STROBE rests low in
 * power-down and outside calibration); input capacitance ~10 fF a side.
 * Inputs sit near VCMO = VDD/2 (0.81 to 0.99 V).
-* Scratch benches (helper 3): offset sigma 3.4 mV over 20 instances at tt
+* The comparator alone: offset sigma 3.4 mV over 20 instances at tt
 * (slow ramp, both directions, hysteresis < 0.2 mV); strobe to COMP 0.93 ns
 * at 1 mV at tt, 2.4 ns at ss_cold; idle supply current (STROBE low) 5.6 nA
 * at tt, 6.9 nA at ff_hot (leakage only); input capacitance 6.4 fF a side
 * while precharged (hold and integration), 18 fF while evaluating.
 * Logic PMOS are pfet_01v8_hvt: a 0.15 um pfet_01v8 leaks ~0.1 uA/um at
 * ff_hot, and the latch and buffers hold one off PMOS each across the supply
-* (334 nA idle at ff_hot with pfet_01v8, scratch delay bench).
+* (334 nA idle at ff_hot with pfet_01v8, delay bench, not kept).
 * Junctions: ad/as = W x 0.29 um, pd/ps = 2 (W + 0.29 um) on every device.
 .subckt tempo_comp VDD VSS INP INN STROBE COMP
 * tail switch: W = 2 um so that the tail is not the slow device at ss_cold
@@ -24,7 +24,7 @@
 XMT TAIL STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input pair: W*L = 2.25 um2 for sigma(Vos) ~ 3 mV against the 6 mV budget
-* (sky130 nfet ~4.5 mV um for a pair from scratch mismatch runs; 3.4 mV
+* (sky130 nfet ~4.5 mV um for a pair from mismatch runs of the pair alone; 3.4 mV
 * measured); L = 0.5 um, W = 4.5 um in 3 fingers; 6.4 fF a side precharged
 XM1 X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=3
 + ad=0.87 as=0.87 pd=6.2 ps=6.2
@@ -54,7 +54,7 @@ XMR4 X2 STROBE VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15
 * at tt) so that the losing output's dip does not reach the latch; they also
 * keep the latch's state-dependent input capacitance off the StrongARM
 * outputs (a NAND latch wired directly gave +-7.9 mV of hysteresis at tt,
-* scratch ramp bench)
+* ramp bench, not kept)
 XI1 P1 OUT1 VDD VSS tempo_comp_invlo
 XI2 P2 OUT2 VDD VSS tempo_comp_invlo
 * NOR SR latch: P2 high (OUT2 fell: INN > INP) sets Q = 1, P1 high clears it,

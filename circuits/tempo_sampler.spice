@@ -11,7 +11,7 @@
 .subckt tempo_bootstrap VDD VSS VIN VOUT S1N S1P S1B S1BD
 * main switch: Ron <= 150 ohm at Vgs ~ 0.88 VDD = 1.43 V (ss_cold) and
 * Vsb up to 1.15 V (Vth ~ 0.75 V): W/L ~ 1/(150 ohm x 230 uA/V2 x 0.6 V) ~ 50;
-* W = 10 um gives 120 ohm at ss_cold (scratch op, ron.sp)
+* W = 10 um gives 120 ohm at ss_cold (benches/ron.sp)
 XMS VIN G VOUT VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=5 ad=1.5 as=1.5 pd=15 ps=15
 * CB bottom plate to VIN in track; carries CB's charge, 1/5 of MS
 XMIN VIN G CBB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6

@@ -4,14 +4,14 @@ Each design failure met while building tempo-hold: what failed, its cause,
 its fix, and the run that showed it. Newest last.
 
 ## 2026-12-25 Bootstrap PMOS leaking 0.12 uA at ff_hot
-What: a scratch operating point at ff_hot (1.98 V, 105 C) gave 116 nA through
+What: an operating point at ff_hot (1.98 V, 105 C) gave 116 nA through
 an off pfet_01v8 of W = 1 um, L = 0.15 um; the sampler has four PMOS between
 VDD or a boosted node and ground in power-down.
 Cause: the 0.15 um pfet_01v8 has a low threshold at the fast corner; at
 0.25 um it leaks 10 pA, and pfet_01v8_hvt at 0.15 um leaks 0.36 nA.
 Fix: XMCHG, XMTOP and XMXP of the bootstrap at L = 0.35 um; the clock gates
 and drivers of tempo_clocks on pfet_01v8_hvt.
-Run: scratch ngspice op at ff_hot, one pfet_01v8 at L = 0.15, 0.25, 0.35 and 1 um.
+Run: ngspice operating points at ff_hot of one pfet_01v8 at L = 0.15, 0.25, 0.35 and 1 um.
 
 ## 2026-12-25 gm/ID lookup returned a sub-threshold point for the PMOS (gm/ID tables, tempo_bias, tempo_ota, loop bench)
 What: lookup(pfet_01v8, gm_id=18) gave Vsg = 0.86 V, 10 nA/sq.
@@ -98,7 +98,7 @@ Cause: vectors belong to the plot of their analysis; after `reset`/`op`
 the current plot changed; `meas ... at=` at the sweep's end point fails.
 Fix: figures copied into control variables (`set s_x = "$&x"`) when made;
 edge AC runs span 50-150 Hz.
-Run: signoff sim a scratch configuration loop --corner tt.
+Run: signoff sim loop --corner tt on a copy of the configuration (not kept).
 
 ## 2026-12-25 Logic over its cell budget with a binary pair counter (calibration logic and its views)
 What: the first RTL (pair counter k counting up 0..7, done at 7) mapped to 12
@@ -108,14 +108,14 @@ Cause: abc's mapping of the up-count and its decode; the constant D input.
 Fix: k counts down from 7 (settling) through b+1 (decides TRIM[b]) to 0
 (done), saturating: 23 logic cells + 1 conb = 24. The edge store keeps its
 value inverted (req_n) so that hold_n's D needs no inverter.
-Run: yosys script of rtl/Makefile (make -C rtl cells), scratch variants in
-(scratch, not in the project) (gen.py, search.py: 1600 random state orders, best 24).
+Run: yosys script of rtl/Makefile (make -C rtl cells), variants of the RTL
+(not kept) (gen.py, search.py: 1600 random state orders, best 24).
 
 ## 2026-12-25 Yosys re-encoded a case-written state register as one-hot (calibration logic and its views)
 What: a next-state case table for k mapped to 17 flip-flops.
 Cause: synth's fsm pass recodes what it recognises as a state machine.
 Fix: synth -nofsm in the mapping script.
-Run: (scratch, not in the project), first pass (all variants 44 cells).
+Run: (not kept), first pass (all variants 44 cells).
 
 ## 2026-12-25 vlnggen wrote ".so" (calibration logic and its views)
 What: ngspice vlnggen given only rtl/tempo_cal.sv wrote a library named ".so"
@@ -139,7 +139,7 @@ Cause: a queue declared in an automatic task, and variables of automatic
 tasks initialised in their declarations (queues of structs are refused too).
 Fix: samples are packed 9-bit vectors, the expected record is a module-level
 queue, declarations carry no initialiser.
-Run: iverilog -g2012 in (scratch, not in the project) (bisected with p.sv).
+Run: iverilog -g2012 in (not kept) (bisected with p.sv).
 
 ## 2026-12-25 Netlist bench: outputs stayed unknown after CAL_START (calibration logic and its views)
 What: on the Yosys netlist with the kit's Verilog models, every output stayed
@@ -150,14 +150,14 @@ up 0 or 1, and every such state reaches a search after a CAL_START (checked by
 hand, and by the kit-cell view in ngspice, whose operating point picks one).
 Fix: the bench (GATES only) forces hold_n to 1 from just before the first
 CAL_START edge to just after the next CLK fall. No design change.
-Run: iverilog -DGATES ... in (scratch, not in the project)
+Run: iverilog -DGATES ... in (not kept)
 
 ## 2026-12-25 Cosim deck found code 50 for 49 (calibration logic and its views)
 What: tests/cases/cosim_tempo_cal.sp ended on 50.
 Cause: the behavioural comparator's offset (37 half steps) equalled the
 trim of code 50 exactly (2c - 63), so u(0) put COMP at vdd/2.
 Fix: an even offset (36 half steps), which no code's trim equals.
-Run: ngspice -b cosim_tempo_cal.sp in (scratch, not in the project)
+Run: ngspice -b cosim_tempo_cal.sp in (not kept)
 
 ## 2026-12-25 ngspice let with ">" (calibration logic and its views)
 What: "ambiguous output redirect", and the vector code was missing.
@@ -169,37 +169,37 @@ Run: same deck.
 What: the first tempo_comp (StrongARM outputs straight into a NAND SR latch) showed +7.9 mV offset on a rising ramp and -7.9 mV on a falling one, with no mismatch.
 Cause: the NAND whose other input held it transparent toggled with its StrongARM output, so the Miller capacitance on the two StrongARM outputs depended on the latch state: a memory of the last decision.
 Fix: low-threshold inverters between the StrongARM and the latch (now a NOR SR latch); hysteresis < 0.2 mV, offset sigma 3.4 mV over 20 instances.
-Run: scratch deck (not in the project) tt 1 1 nomm +-1 (ramp.sp), tt.
+Run: an ngspice deck (not kept) tt 1 1 nomm +-1 (ramp.sp), tt.
 
 ## 2026-12-25 Comparator idle leakage 334 nA at ff_hot (tempo_comp, tempo_trimdac, offset bench)
 What: supply current with STROBE low was 334 nA at ff_hot (5.6 nA at tt), against 0.25 uA for all analog leakage in power-down.
 Cause: each inverter and NOR of the latch holds one off pfet_01v8 (L = 0.15 um) across the supply; it leaks ~0.1 uA/um at 1.98 V, 105 C.
 Fix: logic PMOS are pfet_01v8_hvt; 6.9 nA at ff_hot.
-Run: scratch deck (not in the project) ff_hot (delay.sp).
+Run: an ngspice deck (not kept) ff_hot (delay.sp).
 
 ## 2026-12-25 Trim DAC gate line too slow to wake (first cut, not kept) (tempo_comp, tempo_trimdac, offset bench)
 What: with the units' gate line G tied to the ITRIM diode and pulled to VSS in power-down, the trim current would take ~5 us to return after PD release (2 uA of ITRIM slewing ~10 pF of unit gates to 0.95 V), against a 1 us wake.
 Cause: 1% unit matching at 0.2 uA needs long, narrow units (W = 0.5 um, L = 40 um: 20 um2 each, 65 of them); their gate charge is far larger than ITRIM can deliver quickly.
 Fix: PD opens every steering switch and a transmission gate between the diode's drain (ITRIM) and G; G keeps its charge through power-down. Trim current -5.5% at 200 ns, -1.8% at 1 us after release (code 63).
-Run: scratch deck (not in the project) tt (pd.sp).
+Run: an ngspice deck (not kept) tt (pd.sp).
 
 ## 2026-12-25 Trim DAC hold variants that lost the gate charge (tempo_comp, tempo_trimdac, offset bench)
 What: (a) diode of 10 unit instances with its gate on G: -9% at 200 ns after wake; (b) a switch in the common source of all units instead of the gate: -31% at 200 ns.
 Cause: (a) the diode's large channel, at 0 V in PD, was shorted to G at wake and took ~1 pF x 0.8 V from it; (b) the floating sources let the diode (drain = gate = G) conduct G's charge away at PD entry and at wake.
 Fix: one small diode device (W = 0.55 um, L = 4 um; ratio error +-5% over corners, a global step error only) behind the transmission gate.
-Run: scratch deck (not in the project) tt, earlier versions of gen_trimdac.py.
+Run: an ngspice deck (not kept) tt, earlier versions of gen_trimdac.py.
 
 ## 2026-12-25 Trim step 0.424 mV at ss_hot, nominal (limit 0.42) (tempo_comp, tempo_trimdac, offset bench)
 What: benches/offset.sp gave a 0.424 mV step at ss_hot with Iu = ITRIM/10.
 Cause: the OTA's CM loop takes the DAC's 13 uA common current out of the pair (gm ~8% below the table value), and Iu/ITRIM is 0.97 at ss_hot.
 Fix: diode W/L 0.55/4 (11 units' worth): Iu 0.184 uA at tt; step 0.374 mV at ss_hot, 0.258 mV at ff_cold.
-Run: signoff sim a scratch configuration offset --corner ss_hot --samples 0.
+Run: signoff sim offset on a copy of the configuration (not kept), --corner ss_hot --samples 0.
 
 ## 2026-12-25 Offset bench: DC sweep failed at some seeds (tempo_comp, tempo_trimdac, offset bench)
 What: the 64-code servo sweep stopped with "Too many analog/event-driven solution alternations" at node xl.d_comp (tt, seed 2).
 Cause: in the DC sweep the comparator's idle latch has no defined state and its output toggled the logic's input bridge.
 Fix: the logic's COMP input comes through a B-source that holds it at 0 in the servo mode. The sweep still needs gmin stepping at up to ~40 of its 64 points when the comparator is instanced (even unpowered); it converges, ~10 s.
-Run: scratch deck (not in the project)
+Run: an ngspice deck (not kept)
 
 ## 2026-12-25 Oxide: 2.2 V across the bootstrap at the first track after calibration
 What: settle at tt gave vox_margin_mv = -409: 2.21 V at the first PH1 after
@@ -215,7 +215,7 @@ or above its input puts less than k VDD across the main switch.
 Run: signoff sim signoff/tempo_hold.toml settle --corner tt.
 
 ## 2026-12-25 Oxide: boost nodes below ground at each track start
-What: a scratch bench of one bootstrap (steady clocking, 0.5 V steps) gave
+What: a bench of one bootstrap (steady clocking, 0.5 V steps) gave
 |Vgs| up to 2.2 V at the PH1 rise: CBB dipped to -0.4 V and X, G with it.
 Cause: when the top PMOS opens, CB shares charge into the gate before the
 bottom plate is tied to the input, so the floating pair falls; X, pulled to
@@ -224,8 +224,8 @@ Fix: the bottom-plate switch on a delayed clock (S1BD, ~2 ns, both edges);
 the gate discharged to a diode drop (XMGD) above ground; X pulled first to a
 diode (XMXD) above CBB, then to CBB by XMX2 (W = 4 um so that X follows CBB
 up); 40 fF on X against S1's coupling. Margin 108 to 263 mV at the five
-corners in the scratch bench.
-Run: scratch bench of one tempo_bootstrap with 0.5 V steps (not in the
+corners in that bench.
+Run: a bench of one tempo_bootstrap with 0.5 V steps (not in the
 project); then signoff sim ... settle at the five corners.
 
 ## 2026-12-25 Oxide figure counted a device that no longer existed
@@ -242,7 +242,7 @@ Cause: with X a diode (~0.7 V at -40 C) above CBB, the standard top PMOS
 (|Vth| ~1 V at ss_cold) had ~0.1 V of overdrive.
 Fix: XMXD and XMTOP as low-threshold devices (XMTOP L = 1 um: 17 nA off at
 ff_hot); 4.5 ns at ss_cold.
-Run: scratch bench of one tempo_bootstrap at ss_cold (not in the project).
+Run: a bench of one tempo_bootstrap at ss_cold (not in the project).
 
 ## 2026-12-25 Held error 89 mV and SFDR 10 dB at ss_cold
 What: settle at ss_cold: held_error_mv = 89.4, gain error -79%; sfdr 10 dB.
@@ -277,7 +277,7 @@ VCMO = 0.81 V: NMOS Vgs 0.81 V and PMOS |Vgs| 0.81 V, both under threshold,
 so the plate reached its output only slowly.
 Fix: the flip PMOS is pfet_01v8_lvt (W = 8, L = 0.5 um); the held error at
 ss_cold fell from 0.47 to 0.10 mV.
-Run: a scratch probe of the sfdr deck at ss_cold (not in the project), then
+Run: a probe of the sfdr deck at ss_cold (not in the project), then
 signoff sim signoff/tempo_hold.toml settle --corner ss_cold.
 
 ## 2026-12-25 Power-down current 1.15 uA at ff_hot after the flip fix
@@ -356,7 +356,7 @@ leaky low-threshold holders keep the diode levels up through a power-down
 of any length (S1P, the gate's low level); S1BD rests low in power-down.
 Oxide margin over every gate pair of both switches: 118 mV at ss_cold
 (settle), and positive at all five corners from a power-down operating
-point (scratch bench of clocks and sampler). The MIM capacitors hold the
+point (a bench of tempo_clocks and tempo_sampler alone, not kept). The MIM capacitors hold the
 supply by design and are reported apart (vox_mim_mv).
 Run: signoff sim signoff/tempo_hold.toml settle --corner ss_cold.
 
@@ -379,7 +379,7 @@ Cause: the low-threshold diode under S1N's PMOS (1/0.5 um) collapsed to
 high-threshold PMOS that barely conducted at ss_cold, so XMXP kept X up.
 Fix: the diode 4/0.35 um, the S1P pull-up a standard PMOS 2/0.35 um; the
 gate is up 6 to 7 ns after the track start at ss_cold.
-Run: scratch bench of clocks and sampler at ss_cold (not kept).
+Run: a bench of tempo_clocks and tempo_sampler alone at ss_cold (not kept).
 
 ## 2026-12-25 Hold-loop margin 49.6 deg at ss_cold on the real network (D1)
 What: built of the blocks themselves (flip transmission gates in series,
