@@ -1,8 +1,10 @@
 tempo-hold ron: on-resistance of the bootstrapped input switches over the input range
 * The drawn core alone (tempo_sampler). Each 1.1 us period holds for 1 us
-* (S1 low, S1B and S1BD high), long enough that the boost capacitors are
-* fully charged at every corner, then tracks for 100 ns (S1 high, S1B low,
-* S1BD low 0.4 ns after S1B). After a first period at 0.9 V the input takes
+* (S1N and S1P low, S1B and S1BD high), long enough that the boost
+* capacitors are fully charged at every corner, then tracks for 100 ns (S1N
+* and S1P high, S1B low, S1BD low 0.4 ns after S1B). S1N and S1BD rise to
+* 0.4 V under VDD and S1P falls to 0.4 V, a diode drop short of the rail as
+* tempo_clocks drives them. After a first period at 0.9 V the input takes
 * five levels, 0.65 to 1.15 V; INN is INP's mirror about 0.9 V. Each input
 * plate is held 5 mV below its input by an ideal source, and the
 * on-resistance is 5 mV over that source's mean current in the last 45 to
@@ -23,10 +25,11 @@ VOFP xp 0 -5m
 ECSN csn xn inn 0 1
 VOFN xn 0 -5m
 * phases with 100 ps edges: track from 1 us to 1.1 us in each period
-VS1 s1 0 pulse(0 {vdd} 1u 0.1n 0.1n 99.9n 1.1u)
+VS1N s1n 0 pulse(0 {vdd-0.4} 1u 0.1n 0.1n 99.9n 1.1u)
+VS1P s1p 0 pulse(0.4 {vdd} 1u 0.1n 0.1n 99.9n 1.1u)
 VS1B s1b 0 pulse({vdd} 0 1u 0.1n 0.1n 99.9n 1.1u)
-VS1BD s1bd 0 pulse({vdd} 0 1.0004u 0.1n 0.1n 99.9n 1.1u)
-XDUT vdd 0 inp inn sump sumn csp csn s1 s1b s1bd tempo_sampler
+VS1BD s1bd 0 pulse({vdd-0.4} 0 1.0004u 0.1n 0.1n 99.9n 1.1u)
+XDUT vdd 0 inp inn sump sumn csp csn s1n s1p s1b s1bd tempo_sampler
 .control
 set num_threads=1
 * gear: the trapezoidal rule rings on the plates' current between ideal sources

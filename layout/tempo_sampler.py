@@ -28,31 +28,34 @@ BOOT = {
     "MCHG": dict(kind="p", w=2, l=0.35, nf=1, d="CBT", g="G", s="VDD"),
     "MTOP": dict(kind="p", w=4, l=1, nf=2, lvt=True, d="G", g="X", s="CBT", outer="s"),
     "MXD":  dict(kind="n", w=1, l=0.35, nf=1, lvt=True, d="X", g="X", s="XS"),
-    "MX1":  dict(kind="n", w=1, l=0.15, nf=1, d="XS", g="S1", s="CBB"),
-    "MX2":  dict(kind="n", w=4, l=0.15, nf=2, d="X", g="G", s="CBB"),
-    "MXP":  dict(kind="p", w=1.5, l=0.35, nf=1, d="X", g="S1", s="VDD"),
+    "MX1":  dict(kind="n", w=1, l=0.15, nf=1, d="XS", g="S1N", s="CBB"),
+    "MX2":  dict(kind="n", w=0.42, l=0.5, nf=1, d="X", g="G", s="CBB"),
+    "MXP":  dict(kind="p", w=2, l=0.35, nf=1, lvt=True, d="X", g="S1P", s="VDD"),
     "MG1":  dict(kind="n", w=2, l=0.15, nf=1, d="G", g="VDD", s="GM"),
     "MG2":  dict(kind="n", w=2, l=0.15, nf=1, d="GM", g="S1B", s="GS"),
     "MGD":  dict(kind="n", w=4, l=0.15, nf=2, d="GS", g="GS", s="VSS"),
+    "MLG":  dict(kind="p", w=0.42, l=4, nf=1, lvt=True, d="GS", g="VDD", s="VDD"),
 }
 CB = 11.0        # boost capacitor XCB, square side (um)
 CX = 4.5         # XCX on the top PMOS's gate
+CG = 2.0         # XCG from S1N to GM
 CS_UNIT = 11.0   # one of the four Cs units a side
 # Row from the outer edge inwards: the VDD well with its n-tap, the NMOS with
 # substrate taps ("T") between groups, then the floating (CBT) well and MIN
 # and MS innermost, next to the Cs array, so that G and CBT stay short (their
 # capacitance lowers the boost). "J:NET" is a met3 jumper between the net's
 # two tracks; "|" closes a well.
-ROW = ["nT:VDD", "MXP", "|", "T", "J:X", "MXD", "MX1", "MGD", "J:GS", "MG2",
-       "T", "MCBB", "J:VSS", "J:VDD", "MX2", "nT:CBT", "MCHG", "MTOP", "|",
-       "MG1", "J:G", "MIN", "MS", "T"]
+ROW = ["nT:VDD", "MXP", "MLG", "|", "T", "J:X", "MXD", "MX1", "J:S1N", "MGD",
+       "J:GS", "MG2", "T", "MCBB", "J:VSS", "J:VDD", "MX2", "nT:CBT", "MCHG",
+       "MTOP", "|", "MG1", "J:G", "MIN", "MS", "T"]
 # Horizontal tracks (met2) above the row (drains and sources) and below it
 # (gates), nearest first; G lies between quiet or co-moving tracks, and an
 # empty slot ("") keeps its long lower track away from the next one. The
-# SHARED ones run on to the other switch.
-UPPER = ["VIN", "VOUT", "G", "CBT", "CBB", "X", "XS", "GM", "GS", "VDD", "VSS"]
-LOWER = ["G", "", "VDD", "GS", "X", "VSS", "S1", "S1B", "S1BD"]
-SHARED = ["VDD", "VSS", "S1", "S1B", "S1BD"]
+# SHARED ones run on to the other switch. S1N's upper track only takes it
+# from its jumper to XCG.
+UPPER = ["VIN", "VOUT", "G", "CBT", "CBB", "X", "XS", "GM", "GS", "VDD", "VSS", "S1N"]
+LOWER = ["G", "", "VDD", "GS", "X", "VSS", "S1N", "S1P", "S1B", "S1BD"]
+SHARED = ["VDD", "VSS", "S1N", "S1P", "S1B", "S1BD"]
 
 SD = 0.29        # source/drain strip: contact 0.17 and 0.06 to gate and edge
 PITCH = 0.6      # met2 track pitch
@@ -172,12 +175,13 @@ def tap(sh, x, height, kind):
     sd_column(sh, x, 0, height, end=0.12)
 
 
-def mim(sh, x0, y0, side, margin=0.2):
-    """One cap_mim_m3_1 unit: capm on a met3 plate, via3 array to the met4
-    top plate; returns the capm box."""
+def mim(sh, x0, y0, side, margin=0.2, grow=0.0):
+    """One cap_mim_m3_1 unit: capm on a met3 plate (grown by `grow` to the
+    left, for a contact beside a small unit), via3 array to the met4 top
+    plate; returns the capm box."""
     x1, y1 = x0 + side, y0 + side
     sh.box("capm", x0, y0, x1, y1)
-    sh.box("m3", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    sh.box("m3", x0 - margin - grow, y0 - margin, x1 + margin, y1 + margin)
     sh.cuts("via3", x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3, 0.2, 0.2)
     sh.box("m4", x0 + 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2)
     return (x0, y0, x1, y1)
@@ -222,6 +226,11 @@ def bootstrap(lib):
             x += 0.4 + 0.6
         else:
             dev = BOOT[item]
+            prev = BOOT.get(ROW[n - 1], {})
+            if dev.get("lvt") and prev.get("lvt"):
+                # one low-threshold implant over two neighbours (its spacing)
+                h = min(dev["w"] / dev["nf"], prev["w"] / prev["nf"])
+                sh.box("lvtn", last, -0.18, x, h + 0.18)
             strips, (gx, gy), last = mos(sh, x, dev)
             for sx, net in strips:
                 strip(sx, net)
@@ -238,18 +247,26 @@ def bootstrap(lib):
         los[net].append(xj)
 
     # MIMs: CB (CBT on top, CBB the met3 plate) over the CBT well and MS, CX
-    # (X on top, the plate on VSS) beside the X jumper; each plate and top
-    # reaches its track, clear of the jumpers
+    # (X on top, the plate on VSS) beside the X jumper, CG (S1N on top, GM
+    # the plate, grown to the left for its contact) beside CX; each plate and
+    # top reaches its track, clear of the jumpers
     y_cap = snap(up[UPPER[-1]] + 1.8)
     cb_x = snap(right - 1.5 - CB)
     cx_x = snap(jumpers["X"] + 1.0)
+    cg_x = snap(cx_x + CX + 2.0)
     mim(sh, cb_x, y_cap, CB)
     mim(sh, cx_x, y_cap, CX)
+    mim(sh, cg_x, y_cap, CG, grow=0.4)
     taken = list(jumpers.values())
-    for layer, x0, side, net in [("m3", cb_x, CB, "CBB"), ("m4", cb_x, CB, "CBT"),
-                                 ("m3", cx_x, CX, "VSS"), ("m4", cx_x, CX, "X")]:
-        xt = next(snap(x0 + 0.6 + 0.1 * i) for i in range(int((side - 1.2) / 0.1))
-                  if all(abs(x0 + 0.6 + 0.1 * i - xo) > 0.85 for xo in taken))
+    # each riser somewhere in [lo, hi], 0.85 from the jumpers and the others
+    for layer, lo_x, hi_x, net in [("m3", cb_x + 0.6, cb_x + CB - 0.6, "CBB"),
+                                   ("m4", cb_x + 0.6, cb_x + CB - 0.6, "CBT"),
+                                   ("m3", cx_x + 0.6, cx_x + CX - 0.6, "VSS"),
+                                   ("m4", cx_x + 0.6, cx_x + CX - 0.6, "X"),
+                                   ("m3", cg_x - 0.35, cg_x + CG - 0.6, "GM"),
+                                   ("m4", cg_x + 0.6, cg_x + CG - 0.6, "S1N")]:
+        xt = next(snap(lo_x + 0.05 * i) for i in range(int((hi_x - lo_x) / 0.05 + 1e-6) + 1)
+                  if all(abs(lo_x + 0.05 * i - xo) > 0.85 for xo in taken))
         taken.append(xt)
         sh.vwire(layer, xt, up[net], y_cap + 1.0, 0.5)
         sh.via(xt, up[net], "m2", layer)
@@ -270,7 +287,7 @@ def bootstrap(lib):
         if net in SHARED:
             x1 = right
         sh.hwire("m2", x0, x1, lo[net], TRACK)
-    assert cx_x + CX + 1.6 < jumpers["VSS"] < cb_x - 1.6
+    assert cg_x + CG + 1.6 < jumpers["VSS"] < cb_x - 1.6
     return dict(cell=sh.cell, up=up, lo=lo, left=left, right=right, riser=jumpers["VSS"],
                 top=y_cap + CB + 0.3, bottom=lo[LOWER[-1]] - 0.5)
 
