@@ -9,11 +9,13 @@
 * short of one rail (S1N, S1P, S1BD from tempo_clocks), so that none of them
 * holds the whole supply and a clock edge's kick has margin.
 .subckt tempo_bootstrap VDD VSS VIN VOUT S1N S1P S1B S1BD
-* main switch: Ron <= 150 ohm at Vgs ~ 0.88 VDD = 1.43 V (ss_cold) and
-* Vsb up to 1.15 V (Vth ~ 0.75 V): W/L ~ 1/(150 ohm x 230 uA/V2 x 0.6 V) ~ 50;
-* W = 10 um gives 120 ohm at ss_cold (scratch op, ron.sp)
-XMS VIN G VOUT VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=5 ad=1.5 as=1.5 pd=15 ps=15
-* CB bottom plate to VIN in track; carries CB's charge, 1/5 of MS
+* main switch: Ron <= 150 ohm and varying <= 30 ohm over 0.65 to 1.15 V at
+* every corner; ss_hot is the worst (least mobility, Vsb up to 1.15 V):
+* W = 16 um gives 128 ohm there on the extracted core, 10 um gave 224
+* (ron.sp). A wider gate is slower to fall at the hold edge at ss_cold,
+* where sfdr drops from 83 dB (10 um) to 71 dB (16 um)
+XMS VIN G VOUT VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.4 as=2.4 pd=24 ps=24
+* CB bottom plate to VIN in track; carries CB's charge, 1/8 of MS
 XMIN VIN G CBB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * CB bottom plate to ground in hold (S1BD: S1B delayed ~2 ns, high a diode
 * under VDD); W = 2 holds CBB against CB's top plate sharing charge into G
@@ -55,9 +57,11 @@ XCG S1N GM sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * leaky low-threshold PMOS: keeps the gate's low level ~0.15 V up through a
 * long power-down, where the diode alone creeps to ground (~40 nA at ff_hot)
 XLG GS VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* boost capacitor: 0.24 pF against ~35 fF on G and CBT: k ~ 0.88 (Vgs of MS
-* ~1.6 V at tt: Ron ~100 ohm, and 0.2 V of oxide margin for a 0.5 V step)
-XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+* boost capacitor: 0.34 pF against ~70 fF of gates and wiring on G and CBT
+* (the 16 um switch's ~30 fF among them): Vgs of MS in track 0.79 VDD
+* (ff_hot) to 0.87 VDD (ss_cold) on the extracted core; a larger one eats
+* the oxide margin of MS, MTOP and MX2, which see ~k VDD
+XCB CBT CBB sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 .ends tempo_bootstrap
 
 * Cs: four 0.25 pF units a side (11 x 11 um each, 2 fF/um2), drawn unit by

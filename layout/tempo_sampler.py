@@ -22,7 +22,7 @@ PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72
 # low threshold, and the nets on drain, gate, source. The drain takes the
 # outer strips unless outer="s" (MTOP: G in the middle, one strip's junction).
 BOOT = {
-    "MS":   dict(kind="n", w=10, l=0.15, nf=5, d="VIN", g="G", s="VOUT"),
+    "MS":   dict(kind="n", w=16, l=0.15, nf=8, d="VIN", g="G", s="VOUT"),
     "MIN":  dict(kind="n", w=2, l=0.15, nf=1, d="VIN", g="G", s="CBB"),
     "MCBB": dict(kind="n", w=2, l=0.15, nf=1, d="CBB", g="S1BD", s="VSS"),
     "MCHG": dict(kind="p", w=2, l=0.35, nf=1, d="CBT", g="G", s="VDD"),
@@ -36,7 +36,7 @@ BOOT = {
     "MGD":  dict(kind="n", w=4, l=0.15, nf=2, d="GS", g="GS", s="VSS"),
     "MLG":  dict(kind="p", w=0.42, l=4, nf=1, lvt=True, d="GS", g="VDD", s="VDD"),
 }
-CB = 11.0        # boost capacitor XCB, square side (um)
+CB = 13.0        # boost capacitor XCB, square side (um)
 CX = 4.5         # XCX on the top PMOS's gate
 CG = 2.0         # XCG from S1N to GM
 CS_UNIT = 11.0   # one of the four Cs units a side
@@ -258,15 +258,18 @@ def bootstrap(lib):
     mim(sh, cx_x, y_cap, CX)
     mim(sh, cg_x, y_cap, CG, grow=0.4)
     taken = list(jumpers.values())
-    # each riser somewhere in [lo, hi], 0.85 from the jumpers and the others
+    # each riser somewhere in [lo, hi], 0.85 from the jumpers and the others,
+    # its via 0.5 from the strips' vias on its track or stacked on one
     for layer, lo_x, hi_x, net in [("m3", cb_x + 0.6, cb_x + CB - 0.6, "CBB"),
                                    ("m4", cb_x + 0.6, cb_x + CB - 0.6, "CBT"),
                                    ("m3", cx_x + 0.6, cx_x + CX - 0.6, "VSS"),
                                    ("m4", cx_x + 0.6, cx_x + CX - 0.6, "X"),
                                    ("m3", cg_x - 0.35, cg_x + CG - 0.6, "GM"),
                                    ("m4", cg_x + 0.6, cg_x + CG - 0.6, "S1N")]:
-        xt = next(snap(lo_x + 0.05 * i) for i in range(int((hi_x - lo_x) / 0.05 + 1e-6) + 1)
-                  if all(abs(lo_x + 0.05 * i - xo) > 0.85 for xo in taken))
+        grid = [snap(lo_x + 0.05 * i) for i in range(int((hi_x - lo_x) / 0.05 + 1e-6) + 1)]
+        xt = next(x for x in sorted(grid + [xs for xs in ups[net] if lo_x <= xs <= hi_x])
+                  if all(abs(x - xo) > 0.85 for xo in taken)
+                  and all(not 0.005 < abs(x - xs) < 0.5 for xs in ups[net]))
         taken.append(xt)
         sh.vwire(layer, xt, up[net], y_cap + 1.0, 0.5)
         sh.via(xt, up[net], "m2", layer)
