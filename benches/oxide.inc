@@ -3,7 +3,8 @@
 * transient, over the window [vox_from, vox_to] that the deck sets. It needs
 * the deck to save v(vdd), v(inp), v(inn), v(xdut.xcore.s1n), .s1p, .s1b, .s1bd,
 * the plates v(xdut.xcore.csp), .csn, and the nodes g cbt cbb x xs gm gs of
-* xdut.xcore.xs.xbsp_* and xbsn_* (the extracted core's flat names).
+* xdut.xcore.xs.xbsp_* and xbsn_* (flat names, alike in the schematic and
+* the extracted core).
 * Every MOS device of both switches and each of its gate's pairs: |Vgs|,
 * |Vgd| and |Vgb|. Gate to bulk:
 * where an NMOS gate stands above its source or drain (a PMOS gate below),
