@@ -41,7 +41,7 @@ BSN sumn 0 v=v(vcmi)-v(vserv)/2
 
 * ---- the blocks, wired as in tempo_hold_core (the sampler and flip
 * switches left out: the summing nodes are the bench's)
-XCLK vdd 0 ph1 ph1e ph2 pd cal_en cal_first s1 s1b s1e s1eb s2 s2b rst rstb
+XCLK vdd 0 ph1 ph1e ph2 pd cal_en cal_first s1n s1p s1b s1e s1eb s2 s2b rst rstb
 + strobe lclk pda pdba prei preib prec precb s1bd tempo_clocks
 XL vdd 0 lclk cal_start pd compl cal_en cal_first trim5 trim4 trim3 trim2 trim1 trim0 cal_done tempo_cal
 XB vdd 0 ibias pda pdba vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias

@@ -14,7 +14,7 @@
 * Prints vox_margin_mv, supply minus the largest of all these over the
 * window (the oxide row), each device's own margin over both sides
 * (vox_DEVICE_mv), and vox_mim_mv, the supply minus the largest
-* plate-to-plate voltage of the MIM capacitors XCX and XCB (no gate oxide:
+* plate-to-plate voltage of the MIM capacitors XCX, XCB and XCG (no gate oxide:
 * CB holds the supply by design, and its dielectric is rated above it).
 .control
 define mx(pa,pb) ((pa)+(pb)+abs((pa)-(pb)))/2
@@ -47,11 +47,12 @@ let e_mx2 = mx(vn(px,pg,pcbb,z0),vn(nx,ng,ncbb,z0))
 let e_mxp = mx(vp(px,ks1p,kvd,kvd),vp(nx,ks1p,kvd,kvd))
 let e_mg1 = mx(vn(pg,kvd,pgm,z0),vn(ng,kvd,ngm,z0))
 let e_mg2 = mx(vn(pgm,ks1b,pgs,z0),vn(ngm,ks1b,ngs,z0))
+let e_mlg = mx(vp(pgs,kvd,kvd,kvd),vp(ngs,kvd,kvd,kvd))
 let e_mgd = mx(vn(pgs,pgs,z0,z0),vn(ngs,ngs,z0,z0))
 let e_cx = mx(abs(px-z0),abs(nx-z0))
 let e_cb = mx(abs(pcbt-pcbb),abs(ncbt-ncbb))
 let vox_worst = 0
-foreach dv ms min mcbb mchg mtop mxd mx1 mx2 mxp mg1 mg2 mgd
+foreach dv ms min mcbb mchg mtop mxd mx1 mx2 mxp mg1 mg2 mgd mlg
   let e_dev = e_{$dv}
   meas tran w_dev max e_dev from=$&vox_from to=$&vox_to
   let m_dev = 1e3*(v(vdd)[0] - w_dev)
@@ -62,7 +63,8 @@ foreach dv ms min mcbb mchg mtop mxd mx1 mx2 mxp mg1 mg2 mgd
 end
 let vox_margin_mv = 1e3*(v(vdd)[0] - vox_worst)
 echo "vox_margin_mv = $&vox_margin_mv"
-let e_mim = mx(e_cx, e_cb)
+let e_cg = mx(abs(ks1n-pgm),abs(ks1n-ngm))
+let e_mim = mx(mx(e_cx, e_cb), e_cg)
 meas tran w_mim max e_mim from=$&vox_from to=$&vox_to
 let vox_mim_mv = 1e3*(v(vdd)[0] - w_mim)
 echo "vox_mim_mv = $&vox_mim_mv"

@@ -55,10 +55,10 @@ def table(values_csv, limits_toml, run, config=None):
                 value = float(rec["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{values_csv}, line {n}: value {rec['value']!r} is not a number")
-            found.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
-    out = [f"Figures of `{run}` (schematic; nothing is drawn yet). "
-           "Worst is over the corners the row names, and over the 20 mismatch seeds where it has them.", "",
-           "| row | limit | at tt | worst | where | all met |", "|---|---|---|---|---|---|"]
+            found.setdefault(rec["row"], []).append((rec["where"], value, rec.get("netlist") or ""))
+    out = [f"Figures of `{run}`. Worst is over the corners the row names, and over the 20 mismatch "
+           "seeds where it has them; the last column names the netlist that the row's runs simulated.", "",
+           "| row | limit | at tt | worst | where | all met | netlist |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         lim = " and ".join(x for x in (f">= {row['min']:g}" if "min" in row else "",
                                         f"<= {row['max']:g}" if "max" in row else "") if x)
@@ -70,15 +70,16 @@ def table(values_csv, limits_toml, run, config=None):
         if not vals:
             where = ("a stretch row, gating nothing; its bench is not built yet" if row.get("stretch")
                      else "see signoff/pending")
-            out.append(f"| {name}{tag} | {lim} {unit} | not measured | | | {where} |")
+            out.append(f"| {name}{tag} | {lim} {unit} | not measured | | | {where} | |")
             continue
         tt = [v for w, v, _ in vals if w == "tt"]
+        nets = ", ".join(sorted({n for _, _, n in vals if n}))
         w = worst(row, vals)
         ok = "yes" if all(meets(row, v) for _, v, _ in vals) else "no"
         if row.get("statistic"):
             ok = "yes" if meets(row, w[1]) else "no"
-        out.append(f"| {name}{tag} | {lim} {unit} | {tt[0]:.4g} | {w[1]:.4g} | {w[0]} | {ok} |"
-                   if tt else f"| {name}{tag} | {lim} {unit} | | {w[1]:.4g} | {w[0]} | {ok} |")
+        out.append(f"| {name}{tag} | {lim} {unit} | {tt[0]:.4g} | {w[1]:.4g} | {w[0]} | {ok} | {nets} |"
+                   if tt else f"| {name}{tag} | {lim} {unit} | | {w[1]:.4g} | {w[0]} | {ok} | {nets} |")
     return "\n".join(out)
 
 

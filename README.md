@@ -7,11 +7,13 @@ between telemetry bursts with its trim kept, and nulls its own amplifier
 offset once at power-up with a 6-bit successive-approximation trim. The
 supply is 1.62 to 1.98 V over -40 to 105 C.
 
-This is the first cut (issue: the whole track-and-hold at typical): every
-block is transistors, every row of the specification has a bench, and
-`signoff run` measures each row at the five corners of the locked limits.
-Layout, the real-number model, the logic's own bench and flow come next;
-what is not met or not built stands in `signoff/pending`.
+The whole circuit works at the five corners of the locked limits and over
+20 mismatch seeds at each, and its core, the two bootstrapped switches with
+their sampling capacitors, is drawn (`layout/tempo_sampler.py`), checked
+(DRC, LVS) and extracted: every whole-circuit bench simulates the extracted
+core. `signoff run` judges each row of the specification; what is not met or
+not built yet (the real-number model, the logic's own bench and flow) stands
+in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -23,22 +25,24 @@ what is not met or not built stands in `signoff/pending`.
           +------------+                       +--^------+---------+-----+
  PH1 PH1E PH2 --> tempo_clocks --(gated phases, CAL_EN, strobe, logic clock)
                                   |            COMP|   CAL_EN      | TRIM
-INP -200R-> +---------------------v---+  SUMP  +-----------+  +----v--------+
-INN -200R-> | tempo_sampler            |------->| tempo_ota |<-| tempo_trimdac|
-            | 2x bootstrapped switch,  |<-------| folded    |  +-------------+
-            | 2x Cs (MIM), bottom-plate|  OUTP  | cascode + |---> OUTP (1 pF)
-            | and flip-around switches |  OUTN  | R-CMFB    |---> OUTN (1 pF)
-            +--------------------------+        +-----+-----+
-                                                      v
-                                                +-----------+
-                                                | tempo_comp|--> COMP (cal only)
-                                                +-----------+
+INP -200R-> +---------------+  +--v-----------+  SUMP  +-----------+  +----v--------+
+INN -200R-> | tempo_sampler |--| tempo_flip   |------->| tempo_ota |<-| tempo_trimdac|
+            | (drawn): 2x   |  | summing-node,|<-------| folded    |  +-------------+
+            | bootstrapped  |  | flip-around  |  OUTP  | cascode + |---> OUTP (1 pF)
+            | switch, 2x Cs |  | and plate    |  OUTN  | R-CMFB    |---> OUTN (1 pF)
+            | (MIM)         |  | switches     |        +-----+-----+
+            +---------------+  +--------------+              v
+                                                       +-----------+
+                                                       | tempo_comp|--> COMP (cal only)
+                                                       +-----------+
 ```
 
 One block a file in `circuits/` (hand-written SPICE, each device's size with
 its reason beside it), the top `circuits/tempo_hold.spice`, the calibration
 logic in `rtl/tempo_cal.sv` (synthesisable SystemVerilog, two views built by
-make: a d_cosim view through Verilator and a sky130_fd_sc_hd netlist).
+make: a d_cosim view through Verilator and a sky130_fd_sc_hd netlist), and
+the drawn core in `layout/tempo_sampler.py` (gdstk; `make layout` writes
+build/gds/tempo_sampler.gds, which signoff checks and extracts).
 
 ## Results
 
@@ -90,49 +94,51 @@ tt --commit 42ec3d4`); `make main` draws them again from its own run.
 - `signoff`, the tested sign-off command of this machine (`signoff help`):
   the project's sign-off. It runs the benches at the corners of the locked
   limits (`signoff/tempo_hold.limits.toml`, a copy never edited) and judges
-  every row. Its last line is the verdict, and only **SIGNOFF PASS** is
+  every row; for the drawn core (`signoff/tempo_sampler.toml`, kind analog)
+  it also runs DRC (KLayout's deck and Magic's full rules), LVS (Magic and
+  netgen) and the capacitance extraction that the whole-circuit benches
+  simulate. Its last line is the verdict, and only **SIGNOFF PASS** is
   signed off; SIGNOFF OPEN means every miss is on `signoff/pending`.
 - ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys (read_slang
-  built in), Icarus Verilog, Python 3 with numpy, pytest and matplotlib.
+  built in), Icarus Verilog, Magic, netgen and KLayout (called by signoff),
+  Python 3 with numpy, pytest, matplotlib and gdstk.
 - The SKY130 kit under `PDK_ROOT` (sky130A: sky130_fd_pr, sky130_fd_sc_hd).
 
 ## Two commands on a fresh machine
 
     make main     # the main job: held error, SFDR and calibration at tt,
                   # with doc/plots/held_output.png and doc/plots/spectrum.png
-    make test     # the tests: sizing and logic tests (pytest), `signoff run`
-                  # on each configuration in signoff/, then signoff/pending
+    make test     # the tests: sizing, measurement and logic tests (pytest),
+                  # `signoff run` on each configuration in signoff/, then
+                  # signoff/pending
 
 `bash .ci/run` installs what they use (Debian and Python packages) and runs
 `make test`. `make main CORNER=ss_hot` runs the main job at another corner.
 A bad input stops with a clear message before anything is built: an unknown
 corner or bench, `PDK_ROOT` unset or holding no sky130A, a missing tool.
 
-Other targets: `make logic` (both logic views), `make tables` (gm/ID tables
-into build/sizing), `python3 sizing/budget.py` (the error budget, trim step
-and reach at the five corners), `make r3` and `make r4` (design review runs,
-recorded in doc/runs/).
+Other targets: `make logic` (both logic views), `make layout` (the drawn
+core's GDS), `make tables` (gm/ID tables into build/sizing), `python3
+sizing/budget.py` (the error budget, trim step and reach at the five
+corners), `make r3` and `make r4` (design review runs) and `make crossings`
+(each block's shortest bench at the crossings of the specification's
+ranges beyond the five corners), all recorded in doc/runs/.
 
 ## Benches (benches/, plain ngspice decks; figures printed `name = value`)
 
-| bench | what it measures | simulated time |
-|---|---|---|
-| settle | whole circuit after calibration; held error 55 ns after the hold edge for -FS to +FS and back, oxide margin of the bootstraps, summing-node CM, gain error | 6.5 us |
-| sfdr | whole circuit after calibration; 64 coherent held samples of a 1.9375 MHz tone, spectrum by `benches/spectrum.py` | 20.75 us |
-| offset | OTA, comparator, trim DAC, bias and logic: the search, then every code's offset by a nulling servo (design review R4); 20 mismatch seeds | 4.2 us + 64 DC points |
-| offset_drift | as offset: the search at -40 C, then the found code's offset at 105 C (second review, case 1; the project's row offset_cal_drift); 20 mismatch seeds | 4.2 us + 2 DC points |
-| cal | whole circuit: CAL_START to CAL_DONE, one-period pulse and a held CAL_START | 9.6 us |
-| wake | whole circuit: calibrate, then four power-downs released at four phases | 15 us |
-| pd | whole circuit, logic as kit cells: supply current in power-down, per branch | 7.25 us |
-| power | whole circuit, logic as kit cells: power at 4 MS/s | 5.75 us |
-| loop | OTA in its hold loop: differential and CM phase margins, gain, tau | AC |
-| offset_r3, offset_r4 | design review R3 and R4 runs (make targets, not rows): R3 runs 15 searches in one transient, each on its own CAL_START | 67.2 us + 64 DC points (R3) |
+Run times are for one run on one core (`signoff sim ... --corner C`, four
+runs at a time on an 8-core machine); the whole-circuit transients take steps
+of at most 5 ns between clock edges.
+
+@@BENCHTABLE@@
 
 ## Files
 
 `circuits/` blocks (and `circuits/gen/`, the generator of the trim DAC's
-unit listing), `rtl/` logic and its Makefile, `benches/`, `sizing/` (gm/ID
-tables, the budget script, `design.toml` with the chosen sizes), `signoff/`
-(configuration, locked limits, pending list), `tests/` (pytest, cases,
-planted faults), `doc/` (review table, design failures, plots, recorded
-runs), `scripts/`.
+unit listing), `layout/` (the drawn core and its picture), `rtl/` logic and
+its Makefile, `benches/`, `sizing/` (gm/ID tables, the budget script,
+`design.toml` with the chosen sizes), `signoff/` (configurations, locked
+limits, pending list), `crossings/` (the configuration of `make
+crossings`), `tests/` (pytest, cases, planted faults), `doc/` (review table
+`doc/design_review.rst`, design failures, plots, recorded runs),
+`scripts/`.
