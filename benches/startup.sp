@@ -24,7 +24,7 @@ tempo-hold startup: bias, OTA with its CM loop, trim DAC and comparator from a s
 * when the OTA and the bias draw their operating currents at the end (no
 * zero-current point, there or in the DC solution); and when the
 * comparator's precharged nodes sit at VDD and its latch at a definite
-* state. The times themselves are reported against the plan's budgets
+* state. The times themselves are reported against the architecture's budgets
 * (bias lines <= 300 ns after PD release, the wake row's 1 us), which the
 * wake bench judges on the whole circuit. vbp_overshoot_mv and
 * ocm_undershoot_mv after PD release (VBP rises from ground, the outputs

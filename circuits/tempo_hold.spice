@@ -8,7 +8,7 @@
 *
 * tempo_hold_core has one supply pin a branch (VDDA analog, VDDL logic,
 * VDDC clocks) so that the power-down bench can put a 0 V source in each;
-* tempo_hold is the cell of the plan, with the one VDD domain.
+* tempo_hold is the cell of the architecture, with the one VDD domain.
 *
 * Ports (architecture, Top cell):
 *   VDD, VSS       1.62 to 1.98 V, one domain, the trim register included

@@ -14,6 +14,10 @@ import sys
 import tomllib
 
 BEGIN = "<!-- results: written by scripts/results_table.py -->"
+# benches whose circuit holds the sampler, which signoff takes from the drawn
+# core's extraction; the other benches build their circuit from the blocks'
+# schematics alone
+WITH_SAMPLER = {"settle", "sfdr", "cal", "wake", "wake_sleep", "pd", "power", "misuse", "loop", "startup"}
 END = "<!-- end of results -->"
 
 
@@ -55,9 +59,10 @@ def table(values_csv, limits_toml, run, config=None):
                 value = float(rec["value"])
             except (TypeError, ValueError):
                 raise ValueError(f"{values_csv}, line {n}: value {rec['value']!r} is not a number")
-            found.setdefault(rec["row"], []).append((rec["where"], value, rec.get("netlist") or ""))
+            found.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
     out = [f"Figures of `{run}`. Worst is over the corners the row names, and over the 20 mismatch "
-           "seeds where it has them; the last column names the netlist that the row's runs simulated.", "",
+           "seeds where it has them. The last column says what the row's bench simulates: a circuit "
+           "with the sampler as its extracted layout (the other blocks as schematics), or schematics only.", "",
            "| row | limit | at tt | worst | where | all met | netlist |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         lim = " and ".join(x for x in (f">= {row['min']:g}" if "min" in row else "",
@@ -73,7 +78,8 @@ def table(values_csv, limits_toml, run, config=None):
             out.append(f"| {name}{tag} | {lim} {unit} | not measured | | | {where} | |")
             continue
         tt = [v for w, v, _ in vals if w == "tt"]
-        nets = ", ".join(sorted({n for _, _, n in vals if n}))
+        nets = ("extracted sampler" if row["figure"].split(".")[0] in WITH_SAMPLER
+                else "schematic")
         w = worst(row, vals)
         ok = "yes" if all(meets(row, v) for _, v, _ in vals) else "no"
         if row.get("statistic"):

@@ -132,7 +132,7 @@ def test_table_reads_values(tmp_path):
     write_values(values, ["sfdr,tt,95.97,dB,schematic", "sfdr,ss_cold,64.61,dB,schematic"])
     text = results_table.table(str(values), str(ROOT / "signoff" / "tempo_hold.limits.toml"), "test run")
     line = next(l for l in text.splitlines() if l.startswith("| sfdr |"))
-    assert "| 95.97 | 64.61 | ss_cold | yes | schematic |" in line
+    assert "| 95.97 | 64.61 | ss_cold | yes | extracted sampler |" in line
 
 
 @pytest.mark.parametrize("lines", [

@@ -47,47 +47,84 @@ build/gds/tempo_sampler.gds, which signoff checks and extracts).
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
-Figures of `signoff run signoff/tempo_hold.toml, commit 42ec3d4, 2026-12-25` (schematic; nothing is drawn yet). Worst is over the corners the row names, and over the 20 mismatch seeds where it has them.
+Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 90b24ce, 2026-12-25`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them. The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), or schematics only.
 
-| row | limit | at tt | worst | where | all met |
-|---|---|---|---|---|---|
-| held_error | <= 0.5 mV | 0.0483 | 0.1044 | ss_cold | yes |
-| sfdr | >= 62 dB | 95.97 | 64.61 | ss_cold | yes |
-| offset_cal | <= 1 mV | | 0.1622 | tt sample 9 | yes |
-| trim_step | <= 0.5 mV | | 0.3449 | tt sample 2 | yes |
-| trim_cover | >= -1 and <= 1  | | -0.4834 | tt, 3sigma of 20 samples | yes |
-| cal_time | <= 10 us | 3.448 | 3.448 | ss_hot | yes |
-| wake | <= 1 us | 0.366 | 0.436 | ss_cold | yes |
-| trim_kept | >= 1  | 1 | 1 | tt | yes |
-| oxide | >= 0 mV | 172.5 | 64.43 | ff_hot | yes |
-| pd_current | <= 1 uA | | 0.4126 | ff_hot | yes |
-| active_power | <= 1.6 mW | 0.6735 | 0.6735 | tt | yes |
-| hold_loop_pm | >= 60 deg | 67.88 | 66.35 | ff_cold | yes |
-| cmfb_pm | >= 45 deg | 60 | 60 | tt | yes |
-| sfdr_model | >= 62 dB | not measured | | | see signoff/pending |
-| logic_bench | <= 0  | not measured | | | see signoff/pending |
-| logic_reset | <= 0  | not measured | | | see signoff/pending |
-| flow_drc | <= 0  | not measured | | | see signoff/pending |
-| flow_setup | >= 0 ns | not measured | | | see signoff/pending |
-| flow_hold | >= 0 ns | not measured | | | see signoff/pending |
-| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1622 | tt sample 9 | yes |
-| sndr_model (stretch) | >= 58 dB | not measured | | | a stretch row, gating nothing; its bench is not built yet |
-| sfdr_tt (stretch) | >= 62  | 95.97 | 95.97 | tt | yes |
-| sfdr64_model_tt (stretch) | >= 62  | not measured | | | a stretch row, gating nothing; its bench is not built yet |
-| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.348 | tt, 3sigma of 20 samples | yes |
+| row | limit | at tt | worst | where | all met | netlist |
+|---|---|---|---|---|---|---|
+| held_error | <= 0.5 mV | 0.0026 | 0.0748 | ss_cold | yes | extracted sampler |
+| sfdr | >= 62 dB | 102 | 72.86 | ss_cold | yes | extracted sampler |
+| offset_cal | <= 1 mV | | 0.1571 | ss_hot sample 17 | yes | schematic |
+| trim_step | <= 0.5 mV | | 0.384 | ss_hot sample 4 | yes | schematic |
+| trim_cover | >= -1 and <= 1  | | -0.427 | ff_cold, 3sigma of 20 samples | yes | schematic |
+| cal_time | <= 10 us | 3.448 | 3.448 | ss_cold | yes | extracted sampler |
+| wake | <= 1 us | 0.366 | 0.436 | ss_cold | yes | extracted sampler |
+| trim_kept | >= 1  | 1 | 1 | tt | yes | extracted sampler |
+| oxide | >= 0 mV | 150.9 | 25.08 | ff_hot | yes | extracted sampler |
+| pd_current | <= 1 uA | | 0.4317 | ff_hot | yes | extracted sampler |
+| active_power | <= 1.6 mW | 0.6982 | 0.6982 | tt | yes | extracted sampler |
+| hold_loop_pm | >= 60 deg | 70.1 | 65.66 | ss_cold | yes | extracted sampler |
+| cmfb_pm | >= 45 deg | 76.74 | 76.74 | tt | yes | extracted sampler |
+| sfdr_model | >= 62 dB | not measured | | | see signoff/pending | |
+| logic_bench | <= 0  | not measured | | | see signoff/pending | |
+| logic_reset | <= 0  | not measured | | | see signoff/pending | |
+| flow_drc | <= 0  | not measured | | | see signoff/pending | |
+| flow_setup | >= 0 ns | not measured | | | see signoff/pending | |
+| flow_hold | >= 0 ns | not measured | | | see signoff/pending | |
+| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1571 | ss_hot sample 17 | yes | schematic |
+| sndr_model (stretch) | >= 58 dB | not measured | | | a stretch row, gating nothing; its bench is not built yet | |
+| sfdr_tt (stretch) | >= 62  | 102 | 102 | tt | yes | extracted sampler |
+| sfdr64_model_tt (stretch) | >= 62  | not measured | | | a stretch row, gating nothing; its bench is not built yet | |
+| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.3055 | tt, 3sigma of 20 samples | yes | schematic |
+| r8_pd_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
+| r8_pd_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
+| r8_pdstart_reset (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
+| r8_pdstart_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
+| r8_pdstart_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
+| cmfb_pm_track (project's row) | >= 45 deg | 61.02 | 61.02 | tt | yes | extracted sampler |
+| cmfb_pm_cal (project's row) | >= 45 deg | 66.62 | 65.06 | ss_hot | yes | extracted sampler |
+| startup (project's row) | >= 1  | | 1 | ss_cold | yes | extracted sampler |
+| offset_cal_supply (project's row) | >= -1 and <= 1 mV | | 0.2485 | tt, 3sigma of 20 samples | yes | schematic |
+| wake_sleep (project's row) | <= 1 us | 0.553 | 0.553 | tt | yes | extracted sampler |
+| wake_sleep_trim_kept (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
+| trim_buffer_pm (project's row) | >= 60 deg | 96.63 | 95.27 | ff_hot | yes | schematic |
 <!-- end of results -->
 
-Each row, its corners and its samples are as `signoff run` judged them;
-the mismatch rows have 20 seeds at tt. offset_cal_drift is the project's
-own row (the offset at 105 C with the code found at -40 C, second review
-of the plan, case 1). What is not met or not built yet, the plan's
-budgets among it, stands in `signoff/pending`, which CI prints.
+Each row, its corners and its samples are as `signoff run` judged them; the
+mismatch rows have 20 seeds at each corner they name. The rows marked
+"project's row" are the project's own (signoff/tempo_hold.toml): the offset
+held over temperature and over the supply, the misuse runs of design review
+R8, the CM loop outside the hold phase, the start-up, the wake after a sleep
+of any length on a die far from zero trim, and the trim DAC's gate-line
+buffer. The drawn core has its own configuration, `signoff/tempo_sampler.toml`
+(DRC, LVS, extraction and the switch's on-resistance: 127.7 ohm and 15.9 ohm
+of spread worst, at ss_hot, against 150 and 30), which ends in SIGNOFF PASS.
+What is not met or not built yet, the architecture's budgets among it, stands in
+`signoff/pending`, which CI prints.
+
+Held error and SFDR, schematic against extracted core (mV and dB):
+
+| corner | held error, schematic | held error, extracted | SFDR, schematic | SFDR, extracted |
+|---|---|---|---|---|
+| tt | 0.0019 | 0.0026 | 101.95 | 101.98 |
+| ss_cold | 0.0551 | 0.0748 | 80.13 | 72.86 |
+| ss_hot | 0.0087 | 0.0117 | 91.99 | 92.11 |
+| ff_cold | 0.0032 | 0.0071 | 105.42 | 105.21 |
+| ff_hot | 0.0017 | 0.0017 | 101.84 | 102.29 |
+
+Extracted: the whole run above. Schematic: `signoff sim
+signoff/tempo_hold.toml settle|sfdr --corner C --schematic`, circuits of
+commit 90b24ce. At ss_cold the extracted core's wiring slows the bootstrap's
+turn-off, so the main switch opens after the flip (doc/failures.md); the
+row holds with 10.9 dB to spare.
 
 ![held output at tt](doc/plots/held_output.png)
 ![spectrum of 64 held samples at tt](doc/plots/spectrum.png)
+![the drawn sampler](doc/plots/layout.png)
 
-Both plots are of the same run (`python3 scripts/plots.py --whole --corner
-tt --commit 42ec3d4`); `make main` draws them again from its own run.
+The first two plots are of the whole run above (`python3 scripts/plots.py
+--whole --corner tt --commit 90b24ce`, extracted core); `make main` draws
+them again from its own run. The layout's picture names its own commit and
+command.
 
 ## Tools this project needs
 
@@ -126,11 +163,32 @@ ranges beyond the five corners), all recorded in doc/runs/.
 
 ## Benches (benches/, plain ngspice decks; figures printed `name = value`)
 
-Run times are for one run on one core (`signoff sim ... --corner C`, four
-runs at a time on an 8-core machine); the whole-circuit transients take steps
-of at most 5 ns between clock edges.
+Run times are those of each run in `.ci/run` at commit 90b24ce (8 runs at a
+time on 8 cores; `.ci/run` took 17 min 23 s in all). The whole-circuit
+transients take steps of at most 5 ns between clock edges: 10 to 32% faster
+than at 1 ns, with the same figures within 1% (sfdr 99.94 against 99.76 dB at
+tt, 82.87 against 82.88 dB at ss_cold; held error 0.0068 against 0.0070 mV at
+tt, 0.0474 against 0.0479 mV at ss_cold; cal_done_us and wake_us equal;
+schematic runs of `signoff sim --schematic` on one core each).
 
-@@BENCHTABLE@@
+| bench | what it measures | simulated time | run time a corner |
+|---|---|---|---|
+| settle | whole circuit after calibration; held error 55 ns after the hold edge for -FS to +FS and back, oxide margin over every gate pair of both bootstraps (`benches/oxide.inc`), summing-node CM, gain error | 6.5 us | 64 to 72 s |
+| sfdr | whole circuit after calibration; 64 coherent held samples of a 1.9375 MHz tone, spectrum by `benches/spectrum.py` | 20.75 us | 304 to 366 s |
+| offset | OTA, comparator, trim DAC, bias, clocks and logic: the search, then every code's offset by a nulling servo (design review R4); 20 mismatch seeds at every corner | 3.56 us + 64 DC points | 15 to 37 s a seed |
+| offset_drift | as offset: the search at -40 C, then the found code's offset at 105 C (the project's row offset_cal_drift); 20 seeds at tt | 3.56 us + 2 DC points | 16 to 18 s a seed |
+| offset_supply | as offset: the search at 1.98 V, then the found code's offset at 1.62 V (design review D5; the project's row offset_cal_supply); 20 seeds at tt | 3.56 us + 2 DC points | 16 to 17 s a seed |
+| cal | whole circuit: CAL_START to CAL_DONE, one-period pulse and a held CAL_START | 9.6 us | 47 to 56 s |
+| wake | whole circuit: calibrate, then four power-downs released at four phases; oxide margin through them | 14.95 us | 175 to 199 s |
+| wake_sleep | whole circuit on a die calibrated 25 to 28 codes from zero trim (a declared offset instrument), two power-downs standing for a sleep of any length (design review D2) | 9.7 us | 138 to 149 s |
+| pd | whole circuit, logic as kit cells: supply current in power-down, per branch | 7.25 us | 61 s |
+| power | whole circuit, logic as kit cells: power at 4 MS/s | 5.75 us | 58 s |
+| misuse | whole circuit: PD in the middle of a search, CAL_START inside PD (design review R8) | 15.3 us | 71 s |
+| loop | the hold loop built of the blocks (sampler in hold, flip switches, OTA, trim DAC, comparator, bias): differential margin at mid-swing and the swing's edges, CM margin in hold, track and calibration, gain, tau, the bias loops' damping | AC | 10 to 18 s |
+| startup | bias, OTA, trim DAC and comparator from a supply ramp and from PD release: each line's settling time | 11.5 us | 11 s |
+| trimbuf_loop | the trim DAC's gate-line buffer: its loop's phase margin | AC | 1 s |
+| ron (signoff/tempo_sampler.toml) | the drawn sampler alone: on-resistance and its spread over 0.65 to 1.15 V | 6.6 us | the whole configuration, DRC and LVS included, 11 to 13 s |
+| offset_r3, offset_r4 | design review R3 and R4 runs (make targets, not rows) | 67.2 us + 64 DC points (R3) | minutes |
 
 ## Files
 

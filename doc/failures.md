@@ -429,3 +429,84 @@ operating point instead of from the ramp; a far trim code then drove the
 open outputs to a rail.
 Fix: uic and a supply ramp from 0 V; a code near the middle.
 Run: signoff sim signoff/tempo_hold.toml startup --corner ss_cold.
+
+## 2026-12-25 Trim DAC drain pumped above the supply at wake (D2)
+What: with NMOS steering switches, a cell's drain that floated near VDD - Vt
+while the gate line rose at wake was pushed to 11 V at ss_hot by the units'
+channel charge (the model's 40/60 partition), and the cell stayed off for
+~150 ns.
+Cause: the steering switches were both off in power-down, leaving the
+drain on no node.
+Fix: low-threshold PMOS steering switches driven by plain inverters and
+left as the code holds them, so each cell's drain stays on its folding
+node.
+Run: a transient of tempo_bias and tempo_trimdac alone at ss_hot (not kept).
+
+## 2026-12-25 Gate-line leakage in power-down (D2)
+What: the gate-line buffer's low-threshold output PMOS leaked 41 nA into the
+gate line's ground tie at ff_hot; once the ladder rested on VDD in
+power-down, XMB4S at L = 0.15 um leaked 52 nA.
+Fix: a supply switch on the buffer's mirror; XMB4S at L = 0.5 um.
+Run: operating points in power-down at ff_hot.
+
+## 2026-12-25 Trim reference current drifting with temperature (D5)
+What: a quarter-unit sink (W = 0.86 to 1 um) for the supply-independent
+trim reference rose 22 to 24% from -40 to 105 C.
+Cause: the narrow-width effect of the short device.
+Fix: four unit-wide devices in series (-3.7% over the range); the
+resistor's own +7.5% leaves the step +6.5% from -40 to 105 C, and the
+project's row offset_cal_drift holds (3 sigma -0.53/+0.40 mV, 20 seeds, tt).
+Run: signoff sim signoff/tempo_hold.toml offset_drift --corner tt.
+
+## 2026-12-25 Offset runs at ff_cold fell back to gmin stepping
+What: one offset sample took 130 s at ff_cold.
+Cause: NAND gating of the trim DAC's switches with PD made the DC sweep of
+the servo fall back to gmin stepping at every code.
+Fix: plain inverters, no power-down gating (the gate line on ground turns
+the units off); 32 s.
+Run: signoff sim signoff/tempo_hold.toml offset --corner ff_cold.
+
+## 2026-12-25 False trim error after wake with the trapezoidal rule
+What: after a wake the long units' current stayed 0.5 to 5% off for
+microseconds in the wake_sleep bench.
+Cause: a charge error of the trapezoidal integration on the units' long
+channels at reltol 1e-4; with gear the current returns exactly.
+Fix: the wake_sleep bench integrates with gear.
+Run: signoff sim signoff/tempo_hold.toml wake_sleep --corner ss_hot.
+
+## 2026-12-25 Gate line not on ground at release
+What: the wake_sleep bench's own check failed at ss_hot: the gate line was
+still at 3.2 mV when PD was released.
+Cause: a weak tie to ground.
+Fix: the tie W = 1 um, L = 0.5 um.
+Run: signoff sim signoff/tempo_hold.toml wake_sleep --corner ss_hot.
+
+## 2026-12-25 Drawn core: MIM and implant spacing, tap contacts
+What: Magic's full rules refused MIMs 1.3 um from the next one's plate
+(capm.11, 1.34 um), implants 0.35 um apart (nsdm.1/psdm.1, 0.38 um) and tap
+contacts 0.065 um from the tap's ends (licon.7, 0.12 um); after the main
+switch was widened, a riser's via pad landed 0.04 um from a strip's via pad
+(m2.2).
+Fix: 0.2 um plate margin and 1.8 to 2.0 um between MIMs, 0.7 um between
+devices, the tap strip redrawn, risers 0.5 um from the strips' vias.
+Run: signoff run signoff/tempo_sampler.toml (drc).
+
+## 2026-12-25 Boost lost to the drawn core's routing
+What: extracted on-resistance at ss_cold 169 ohm against 130 on the
+schematic with the first row order.
+Cause: ~30 um routes on G and CBT, ~14 fF more on the boosted nodes.
+Fix: the CBT well, XMG1, XMIN and XMS side by side, G in XMTOP's middle
+strip; 147 ohm. The main switch then went to 16 um and CB to 13 x 13 um for
+the on-resistance at ss_hot: 127.7 ohm there (was 223.7), extracted.
+Run: signoff run signoff/tempo_sampler.toml.
+
+## 2026-12-25 SFDR at ss_cold 71.3 dB on the extracted core with the 16 um switch
+What: sfdr at ss_cold fell from 83.2 dB (10 um switch) to 71.3 dB on the
+extracted core; the schematic keeps 81.3 dB.
+Cause: at ss_cold S1BD (high a diode under VDD) rises ~50 ns after S1B,
+so the gate and CB's top plate discharge through XMG1 and XMGD alone while
+XMTOP is still on; the main switch opens ~151 ns into the period, after the
+flip, and ~20 ns of settling remain before the read.
+Fix: none yet; the row (62 dB) holds with 9 dB to spare. It is listed with
+D9 (S1BD's edges).
+Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
