@@ -64,7 +64,8 @@ CROSS_BENCHES := loop startup offset settle
 
 crossings: logic layout
 	@mkdir -p doc/runs
-	@{ for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	@{ echo "# make crossings at commit $$(git rev-parse --short HEAD 2>/dev/null), $$(date +%F): each block's shortest bench at the crossings of crossings/tempo_hold.toml; output of signoff sim as printed"; \
+	  for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
 	    echo "== signoff sim crossings/tempo_hold.toml $$b --corner $$c --samples 0"; \
 	    signoff sim crossings/tempo_hold.toml $$b --corner $$c --samples 0 --out build/signoff/crossings || echo "== FAILED: $$b at $$c"; \
 	  done; done; } 2>&1 | tee doc/runs/crossings.txt
