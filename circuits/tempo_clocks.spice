@@ -91,10 +91,13 @@ XI5 VDD VSS B2 YB tc_inv wn={wf} wp={2*wf}
 *        rising ~2 ns after S1B (the gate must be discharged first) and
 *        falling with S1B at the track start
 .subckt tc_bsdrv VDD VSS A PD S1N S1P S1B S1BD
+* AB drives the S1N and S1P final stages (~25 fF of gates)
 XI1 VDD VSS A AB tc_inv wn=2 wp=4
 * S1N: inverter whose PMOS source hangs under a low-threshold diode (high
 * ~0.5 V under VDD at ss_cold, ~0.1 V at ff_hot after a track); low in PD
 XDN VHN VHN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* small final stage: two XMX1 gates and XCG, ~25 fF; the diode 4/0.35 um so
+* that its drop stays ~0.5 V while S1N charges at ss_cold
 XN1 S1N AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP1 S1N AB VHN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S1P: inverter whose NMOS source stands on a low-threshold diode; low (XMXP
@@ -109,12 +112,14 @@ XP2 S1P AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps
 XLP S1P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC A S1P sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-* S1B: three stages, as the other drivers' complement
+* S1B: three stages, as the other drivers' complement, into the two XMG2
+* gates and XRD (~20 fF)
 XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
 XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
 XI5 VDD VSS B2 S1B tc_inv wn=2 wp=4
-* S1BD: S1B delayed ~2 ns on both edges (res_high_po 30 kohm at 0.995
-* kohm/um, 80 fF MIM): at the hold start the gate must be discharged before
+* S1BD: S1B delayed on both edges, ~2 ns at tt (res_high_po 30 kohm at
+* 0.995 kohm/um, 80 fF MIM); at ss_cold its diode-limited rise takes ~50 ns
+* on the extracted core (design review D9): at the hold start the gate must be discharged before
 * the plate is grounded, at the track start the plate stays grounded until
 * the gate has begun to rise
 XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
@@ -129,7 +134,8 @@ XID1 VDD VSS DLY DLYB tc_inv
 * diode, so that its high level stays under VDD (the leaky XLD holds it
 * ~50 mV down at ff_hot through a hold, and draws nothing in PD, where
 * S1BD is low and the plate floats); 100 fF and small pull-downs keep the
-* kick at its fall small
+* kick at its fall small; minimum stack and pull-downs, 1/0.35 um PMOS
+* charge the 100 fF within ~10 ns at tt
 XDD VHD VHD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3 PM3 PD VHD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP4 S1BD DLYB PM3 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

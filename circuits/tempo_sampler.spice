@@ -29,8 +29,8 @@ XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XMSP INP XBSP_G CSP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.4 as=2.4 pd=24 ps=24
 * CB bottom plate to VIN in track; carries CB's charge, 1/8 of MS
 XMINP INP XBSP_G XBSP_CBB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* CB bottom plate to ground in hold (S1BD: S1B delayed ~2 ns, high a diode
-* under VDD); W = 2 holds CBB against CB's top plate sharing charge into G
+* CB bottom plate to ground in hold (S1BD: S1B delayed, ~2 ns at tt and
+* ~50 ns at ss_cold, high a diode under VDD); W = 2 holds CBB against CB's top plate sharing charge into G
 * at the track start
 XMCBBP XBSP_CBB S1BD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * CB top plate to VDD in hold; well on CBT so that no junction opens above VDD;
