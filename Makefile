@@ -3,7 +3,7 @@
 #   make main            held error, SFDR and calibration at tt, with plots
 #   make test            sizing and logic tests, then `signoff run` on each
 #                        configuration in signoff/, then signoff/pending
-#   make r3 / make r4    design review R3 and R4 runs (recorded in doc/runs/)
+#   make r3 / make r4    R3 and R4 runs (recorded in doc/runs/)
 #   make crossings       each block's shortest bench at the crossings that the
 #                        specification's ranges allow (doc/runs/crossings.txt)
 # CORNER=name picks another corner of the locked limits for `make main`.

@@ -1,8 +1,5 @@
 tempo-hold cal: CAL_START rising to CAL_DONE rising, whole circuit
-* Two starts in one run: a one-period CAL_START pulse (the cal_time row), then
-* CAL_START raised and held high for 8 us, as a start/done handshake that
-* holds it until CAL_DONE would (reported as cal_done_held_us): the search
-* starts on the rising edge, so a high level must not hold it in reset.
+* a one-period CAL_START pulse, then CAL_START held high for 8 us
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc

@@ -1,60 +1,8 @@
 tempo-hold loop: hold loop and CM loop of the blocks themselves, loop gains by double injection
-* The hold network is built of the project's blocks, with nothing ideal
-* between them: tempo_sampler in hold (input switches open, the bench's
-* 0.9 V through 200 ohm on INP/INN), tempo_flip in hold (flip switches on,
-* summing-node and plate switches off), tempo_ota (its core and its CM
-* amplifier as two instances, so that the CM loop can be broken between
-* them), tempo_trimdac at 100000 with CAL_EN = 0, tempo_comp with STROBE
-* low on the outputs, tempo_bias with the 10 uA IBIAS, 1 pF on each output
-* and the top's 20 fF output wire load (CWIRE_OUT*, as in tempo_hold_core).
-* Static controls come from DC sources at the phase's levels.
-* Instruments, one line each:
-*   loop-gain probes: Middlebrook double injection in Tian's form (a 0 V
-*   source with a series voltage injection and a shunt current injection,
-*   two AC runs, T = (Tv Ti - 1)/(Tv + Ti + 2)); differential probes
-*   between each summing node (driver) and its pair gate (receiver), in
-*   antiphase; the CM probe between the CM amplifier's VTC (driver) and
-*   the controlled tail's gate (receiver).
-*   DC operating-point servo: the floating summing nodes sit at the hold CM
-*   VCMI + 0.75 (VCMO - 0.9 V) through 10 Gohm, plus half of a differential
-*   level that a DC-only loop (filtered at 1e-7 Hz) sets so that the
-*   differential output is 0 (mid) or +-0.5 V (+-0.25 V a side, edges);
-*   its gain is zero in track and calibration.
-*   What-if: CX_* add the drawn sampler's expected wiring (+20 fF on each
-*   summing node, +50 fF on each input plate), in one extra run only.
-*   Bias-loop probes: AC currents into VBP and into ITRIM.
-* Phases: hold (flip on: the loop of the rows); track (S1E and RST on:
-* outputs and CM sense on VCMO, summing nodes on VCMI, flip off);
-* calibration integration (CAL_EN = 1: S1E on, plates on VCMO, flip and
-* RST off, outputs free, half-step cell on).
-* The feedback loops of the circuit and where each is shown:
-*   hold loop (OTA, flip switches, Cs): pm_diff_deg, at mid-swing and at
-*   +-0.25 V a side (the least of the three);
-*   CM loop (tempo_ota_cmfb through the tail): pm_cm_deg in hold,
-*   pm_cm_track_deg, pm_cm_cal_deg;
-*   VBP diode through its replica cascode (tempo_bias: VBP and BY): no
-*   peaking of the line's impedance (vbp_peak_db), and its overshoot after
-*   PD release in benches/startup.sp;
-*   the trim DAC's diode through its transmission gate (G and ITRIM):
-*   pm_trim_loop_deg.
-* Paths that are not loops: VBN, VPC, VNC and VCMR are diodes or divider
-* taps of one node each, feeding forward; the ladder is resistive; the
-* ITRIM replica (XMRA, XMRB, diodes XMPB, XMPO) closes only through output
-* conductances, with a gain far below one; the comparator's latch, the
-* clock gates' latches and the bootstrap's turn-on (XMX2, XMTOP) are
-* regenerative by design and reset every period.
-* Figures: pm_diff_deg, pm_cm_deg (rows hold_loop_pm, cmfb_pm);
-* pm_cm_track_deg, pm_cm_cal_deg (project rows cmfb_pm_track,
-* cmfb_pm_cal); pm_diff_mid_deg, pm_diff_edge_deg; pm_diff_wire_deg (mid,
-* with the what-if wiring); gain_mid_db, gain_edge_db (V(out)/V(gate) at
-* 100 Hz at 0 and at +-0.25 V a side; edge = the lower), gain_drop_pct;
-* tau_ns = 1/(2 pi f_unity) of the hold loop at mid-swing; gm_ms (one pair
-* device); iq_ua (OTA supply); ibias_ua (tempo_bias: VDD and IBIAS);
-* fu_cm_mhz, fu_cm_track_mhz; loop_dc_db, cm_loop_dc_db, cm_track_dc_db
-* (loop gains at 100 Hz); vbp_peak_db, pm_trim_loop_deg (equivalent
-* two-pole margin, below); vocm_mid_mv (output
-* CM - VCMR). A servo that misses its point or a failed measure prints
-* "pm_diff_deg = failed" and exits 1.
+* instrument: Middlebrook double-injection probes (Tian's form), at each pair gate and at the CM tail gate
+* instrument: DC servo of the floating summing nodes in hold (through 10 Gohm; mid-swing or +-0.25 V a side)
+* instrument: AC current probes into VBP and ITRIM (the bias loops)
+* phases: hold, track, calibration integration
 .include circuits/tempo_bias.spice
 .include circuits/tempo_sampler.spice
 .include circuits/tempo_flip.spice
@@ -235,13 +183,9 @@ set s_pmc = "$&pm_cm_deg"
 set s_fuc = "$&fu_cm_mhz"
 set s_tc0 = "$&tc0_db"
 
-* ----- two-node bias loops. VBP: the line's impedance to a current
-* injected into it, peaking over its 100 Hz value (0 dB: no resonance; BY
-* itself is no clean observer, VBP feeds through XMB2's Cgd). Trim DAC:
-* the response of G to a current injected into ITRIM, H = v(G)/i, a
-* two-pole low-pass whose phase (from its DC value) reaches -90 deg at the
-* natural frequency, where |H| = |H(0)|/(2 zeta); the equivalent phase
-* margin of a two-pole loop with that zeta is printed.
+* ----- bias loops: VBP's impedance peaking over its 100 Hz value; G over
+* ITRIM as a two-pole low-pass, |H| = |H(0)|/(2 zeta) at -90 deg, printed as
+* the equivalent two-pole phase margin
 alter vpcm acmag = 0
 alter ipcm acmag = 0
 alter izb acmag = 1

@@ -1,19 +1,7 @@
 tempo-hold misuse: power-down in the middle of a search, and CAL_START inside a power-down
-* Whole circuit at one corner (design review R8), three searches in one run:
-*  1. CAL_START at 0.3 us: an undisturbed search; its code is the reference.
-*  2. CAL_START at 4.3 us; PD from 5.6 to 6.35 us, in the middle of that
-*     search (IBIAS off with it). Expected: the search restarts from its
-*     first step after the wake, so CAL_DONE rises only after a whole search
-*     (seven comparator strobes after the release: the settling pair's and
-*     six decisions), on a code within one step of the reference.
-*  3. PD from 10.6 to 11.35 us with a CAL_START pulse inside it (10.85 us).
-*     Expected: the pulse resets the search in power-down (CAL_DONE low
-*     before the release), which then runs whole after the wake, on a code
-*     within one step of the reference.
-* Figures: r8_pd_code_err_lsb, r8_pd_strobes (case 2); r8_pdstart_done_low
-* (1 = CAL_DONE low in PD after the pulse), r8_pdstart_code_err_lsb,
-* r8_pdstart_strobes (case 3); r8_ref_code. A measure that fails ends the
-* run with exit status 1.
+* 1. undisturbed search (reference code)
+* 2. PD in the middle of a search
+* 3. CAL_START pulse inside a PD
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc

@@ -1,22 +1,7 @@
 tempo-hold offset: calibration search, then each trim code's offset by a nulling servo
-* One run = one mismatch sample (signoff keeps it across both analyses).
-* 1. Transient (3.56 us: it ends in the output reset of the period after
-*    CAL_DONE): tempo_clocks, OTA, comparator, trim DAC, bias and the
-*    logic's d_cosim view run the search with both summing nodes on VCMI
-*    (inputs shorted, VSERVO = 0), clocked by the bench's phases.
-* 2. DC sweep of the 64 codes (instrument: the trim inputs forced from
-*    VCODE, CAL_EN = 0 as after calibration): VSERVO in series with the
-*    inputs is driven by a high-gain loop that zeroes OUTP - OUTN (an ideal
-*    integrator's steady state, R4); input CM at VCMI, output CM by the CMFB.
-*    Offset of code c: Vos(c) = -VSERVO(c).
-* Figures: offset_cal_mv |Vos(found code)|; trim_step_max_mv largest
-* |Vos(c+1) - Vos(c)|; raw_over_reach Vos(32) over the trim reach on the
-* side that cancels it (signed as Vos(32)); offset_raw_mv Vos(32);
-* trim_step_mean_mv (Vos(63) - Vos(0)) / 63; comp_margin_ns least (capture
-* edge - latched COMP valid) over the six decisions (R1); code_err_lsb found
-* code - argmin |Vos(c)|; trim_code; offset_cal_at_105c_mv |Vos(found
-* code)| with the die then at 105 C.
-* A measure that fails ends the run with exit status 1 and no figure.
+* one run = one mismatch sample
+* 1. transient: the search, summing nodes on VCMI
+* 2. DC sweep of the 64 codes: forced code and nulling servo (R4), Vos(c) = -VSERVO(c)
 .include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice
@@ -62,11 +47,8 @@ foreach b trim0 trim1 trim2 trim3 trim4 trim5
   end
   let w = w * 2
 end
-* comparator margin: strobes 2..7 are the six decisions (the first falls in
-* the second settling period); capture at the next logic clock rise (PH2
-* fall); COMP valid is
-* the StrongARM decision (p1 + p2 crosses VDD/2), or COMP's own edge if
-* COMP changes in that window
+* comparator margin: strobes 2..7 against the next logic clock rise; COMP
+* valid when p1 + p2 crosses VDD/2, or at COMP's own edge in that window
 let pdec = v(xc.p1) + v(xc.p2)
 let margin = 1
 let n = 2
@@ -154,8 +136,7 @@ echo "trim_step_mean_mv = $&mean_mv"
 echo "comp_margin_ns = $&margin_ns"
 echo "code_err_lsb = $&cerr"
 echo "trim_code = $&code_found"
-* the found code at 105 C (review case: a trim found cold no longer cancels
-* the offset hot, since the step is I/gm): the same servo, one point
+* the found code at 105 C: the same servo, one point
 option temp=105
 alter VMODE dc=1
 alter VCODE dc=$&code_found

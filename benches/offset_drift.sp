@@ -1,17 +1,5 @@
 tempo-hold offset drift: calibrate at -40 C, then the found code's offset at 105 C
-* The block calibrates once at power-up and must hold its offset from -40
-* to 105 C without recalibrating; the trim step is I/gm, and gm falls with
-* temperature, so the trim current must fall with it.
-* One run = one mismatch sample, at the corner's process and supply; the
-* bench sets the die temperature itself (the corner's temperature is not
-* used): the search runs at -40 C, then the nulling servo of the offset
-* bench (design review R4) measures the offset of the code found, with the
-* die at 105 C.
-* Figures, signed (Vos = -VSERVO, as in the offset bench):
-* offset_cal_drift_mv Vos(found code) at 105 C; offset_cold_mv Vos(found
-* code) at -40 C (the search's own residue); drift_code, the code found.
-* Signed, so that the project's row can judge mean and sigma over samples.
-* A measure that fails ends the run with exit status 1 and no figure.
+* one run = one mismatch sample; the bench sets the die temperature itself
 .include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice

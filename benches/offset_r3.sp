@@ -1,22 +1,7 @@
-tempo-hold offset_r3: calibration residual against an injected offset over two trim steps (design review R3)
-* A make target, not a CI row: tt, one sample. Same circuits and sources as
-* benches/offset.sp. A DC source VINJ in series with SUMP adds v to the
-* OTA's input-referred offset; v runs from 0 to 0.70 mV in 0.05 mV steps
-* (two steps of ~0.3 mV and more), and the search runs for each: one
-* transient of 15 searches, 4.5 us apart, each started by its own CAL_START
-* pulse 10 ns after v has moved (the logic restarts on each rising edge, as
-* a user's recalibration would). Separate transients, one a value, are not
-* used: the logic's d_cosim view keeps its state across analyses while
-* time restarts at zero, and every search after the first returned code 31
-* whatever v was (doc/failures.md). Then one servo sweep of the 64 codes
-* at v = 0 gives Vos(c), and the residual of run v is Vos(found code) + v.
-* Prints r3_residual_max_over_step = max |residual| / s, with s the local
-* step from the code found to its neighbour on the other side of zero
-* (<= 0.5 when the search ends on the nearer of the two codes, R3:
-* residual within +-s/2); r3_residual_max_over_mean_step, the same over
-* the mean step around the codes found (the steps differ by their DNL, so
-* this one can read a little over 0.5 where the local one does not); and
-* r3_step_mv, that mean step.
+tempo-hold offset_r3: calibration residual against an injected offset over two trim steps (R3)
+* make r3: tt, one sample
+* instrument: VINJ in series with SUMP, 0 to 0.70 mV in 0.05 mV steps, one search each in one transient
+* then the 64 codes by the nulling servo at VINJ = 0; residual = Vos(found code) + VINJ
 .include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice

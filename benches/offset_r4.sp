@@ -1,15 +1,7 @@
-tempo-hold offset_r4: raw offset by the nulling servo against unity feedback (design review R4)
-* Same circuits as benches/offset.sp (bias, OTA, trim DAC at code 100000 with
-* CAL_EN = 0, comparator idle on the outputs); no logic. Two operating points:
-*   servo (mode 0): summing nodes at VCMI +- VSERVO/2, VSERVO = 100 (OUTP -
-*     OUTN) (an ideal integrator's steady state): Vos = -VSERVO, with the
-*     input pair at VCMI as in use;
-*   unity feedback (mode 1): SUMP = OUTP, SUMN = OUTN (the OTA inverts from
-*     SUMP to OUTP, so this is negative feedback): Vos = -(OUTP - OUTN) x
-*     (1 + 1/A), with the input pair at the output CM, VCMO = VDD/2.
-* Prints r4_diff_mv = Vos(unity) - Vos(servo), and both offsets; the review
-* asks for it at ss_cold on the first mismatch sample (a make target, not a
-* CI row).
+tempo-hold offset_r4: raw offset by the nulling servo against unity feedback (R4)
+* make r4: ss_cold, first mismatch sample
+* mode 0: nulling servo, VSERVO = 100 (OUTP - OUTN), Vos = -VSERVO
+* mode 1: unity feedback, SUMP = OUTP, SUMN = OUTN, Vos = -(OUTP - OUTN)(1 + 1/A)
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice
 .include circuits/tempo_trimdac.spice

@@ -1,16 +1,5 @@
-* The circuit of the offset benches (offset, offset_drift, offset_supply,
-* offset_r3): tempo_clocks, OTA, comparator, trim DAC, bias and the logic's
-* d_cosim view, wired as in circuits/tempo_hold.spice, with the bench's
-* supply, bias and clock. The including deck supplies the clock phases
-* (nodes ph1, ph1e, ph2), CAL_START (node cal_start) and SUMP (node sump,
-* VCMI + VSERVO/2 and whatever it injects), and .includes the blocks, the
-* logic view and benches/phases.inc.
-*   mode 0: search (the logic drives the trim, VSERVO = 0)
-*   mode 1: servo (trim inputs from the bits of VCODE, CAL_EN = 0 as after
-*           calibration, VSERVO driven by a gain of 10 on OUTP - OUTN)
-* Instruments around the circuit: the forced code (trim and CAL_EN inputs
-* of the DAC from VCODE in mode 1) and the nulling servo (design review
-* R4), both B-sources below; nothing else is ideal between the blocks.
+* offset benches' circuit: clocks, OTA, comparator, trim DAC, bias and logic
+* mode 0: search; mode 1: forced code and nulling servo (R4)
 
 * ---- bench sources: supply, 10 uA bias, power-down off
 VDD vdd 0 {vdd}
@@ -19,10 +8,8 @@ VPD pd 0 0
 VMODE mode 0 0
 VCODE vcode 0 32
 
-* ---- instrument: forced code. The DAC's trim and CAL_EN inputs are the
-* logic's outputs in mode 0, the bits of VCODE (and CAL_EN = 0) in mode 1;
-* the logic sees COMP in mode 0 only (in the DC sweep the idle latch is
-* bistable, and its operating point must not toggle the logic's input)
+* ---- instrument: forced code in mode 1 (VCODE's bits, CAL_EN = 0); COMP
+* reaches the logic in mode 0 only, since the idle latch is bistable at DC
 BT5 d5 0 v=v(mode)>0.5 ? v(vdd)*(floor(v(vcode)/32+1m)-2*floor(v(vcode)/64+1m)) : v(trim5)
 BT4 d4 0 v=v(mode)>0.5 ? v(vdd)*(floor(v(vcode)/16+1m)-2*floor(v(vcode)/32+1m)) : v(trim4)
 BT3 d3 0 v=v(mode)>0.5 ? v(vdd)*(floor(v(vcode)/8+1m)-2*floor(v(vcode)/16+1m)) : v(trim3)
@@ -32,10 +19,8 @@ BT0 d0 0 v=v(mode)>0.5 ? v(vdd)*(floor(v(vcode)+1m)-2*floor(v(vcode)/2+1m)) : v(
 BCE dce 0 v=v(mode)>0.5 ? 0 : v(cal_en)
 BCL compl 0 v=v(mode)>0.5 ? 0 : v(comp)
 
-* ---- instrument: nulling servo. Summing nodes on VCMI through VSERVO (0 in
-* mode 0; in mode 1 a gain of 10 on OUTP - OUTN: SUMP up moves OUTP down,
-* so this is negative feedback around the OTA's ~70 dB; the residual at the
-* input is VSERVO / (10 A) < 1 uV). SUMP is the including deck's.
+* ---- instrument: nulling servo in mode 1, VSERVO = 10 (OUTP - OUTN), < 1 uV
+* residual at the input; SUMP is the including deck's
 BSERV vserv 0 v=v(mode)>0.5 ? 10*(v(outp)-v(outn)) : 0
 BSN sumn 0 v=v(vcmi)-v(vserv)/2
 

@@ -1,18 +1,5 @@
 tempo-hold offset supply: calibrate at 1.98 V, then the found code's offset at 1.62 V
-* Design review D5: the block calibrates once at power-up and must hold its
-* offset over the supply's whole range without recalibrating; the trim
-* step follows ITRIM / gm, and ITRIM must not follow the supply.
-* One run = one mismatch sample, at the corner's process and temperature;
-* the bench sets the supply itself (the corner's is not used): the search
-* runs at 1.98 V, then the nulling servo of the offset bench (R4) measures
-* the offset of the code found, with the supply at 1.62 V, and again at
-* 1.98 V (the search's own residue). The bench's clock and CAL_START swing
-* to the bench's supply; the logic's d_cosim view drives its outputs to
-* the corner's 1.8 V whatever the supply (its view's fixed level).
-* Figures, signed (Vos = -VSERVO, as in the offset bench):
-* offset_cal_supply_mv Vos(found code) at 1.62 V; offset_cal_hi_mv
-* Vos(found code) at 1.98 V; supply_code, the code found.
-* A measure that fails ends the run with exit status 1 and no figure.
+* one run = one mismatch sample; the bench sets the supply itself
 .include circuits/tempo_clocks.spice
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice

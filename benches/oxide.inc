@@ -1,21 +1,6 @@
-* The oxide invariant of the bootstrapped switches, for the settle and wake
-* benches: a .control block that runs after the including deck's own, on its
-* transient, over the window [vox_from, vox_to] that the deck sets. It needs
-* the deck to save v(vdd), v(inp), v(inn), v(xdut.xcore.s1n), .s1p, .s1b, .s1bd,
-* the plates v(xdut.xcore.csp), .csn, and the nodes g cbt cbb x xs gm gs of
-* xdut.xcore.xs.xbsp_* and xbsn_* (flat names, alike in the schematic and
-* the extracted core).
-* Every MOS device of both switches and each of its gate's pairs: |Vgs|,
-* |Vgd| and |Vgb|. Gate to bulk:
-* where an NMOS gate stands above its source or drain (a PMOS gate below),
-* the channel or depletion layer tied to them takes the gate-bulk voltage,
-* so the oxide sees the larger of |Vgs| and |Vgd|; elsewhere |Vgb| counts
-* whole (the main switch's gate-bulk is shielded by its channel while on).
-* Prints vox_margin_mv, supply minus the largest of all these over the
-* window (the oxide row), each device's own margin over both sides
-* (vox_DEVICE_mv), and vox_mim_mv, the supply minus the largest
-* plate-to-plate voltage of the MIM capacitors XCX, XCB and XCG (no gate oxide:
-* CB holds the supply by design, and its dielectric is rated above it).
+* oxide margin of both bootstrapped switches over [vox_from, vox_to]
+* |Vgs|, |Vgd|, |Vgb| of every MOS; gate-bulk shielded where the gate stands beyond both terminals
+* vox_mim_mv: supply minus the largest plate voltage of XCX, XCB, XCG
 .control
 define mx(pa,pb) ((pa)+(pb)+abs((pa)-(pb)))/2
 define mn(pa,pb) ((pa)+(pb)-abs((pa)-(pb)))/2

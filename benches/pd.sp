@@ -1,8 +1,6 @@
 tempo-hold pd: supply current in power-down, logic as kit cells, bench bias off
-* Whole circuit with the logic as sky130_fd_sc_hd cells, after calibration;
-* then PD with the clocks running and IBIAS off (design review R12). The
-* supply current is averaged over four whole periods from 1.5 us after PD;
-* a 0 V source in each supply branch (analog, logic, clocks) splits it.
+* after calibration; PD with the clocks running and IBIAS off, averaged over four periods
+* a 0 V source in each supply branch: analog, logic, clocks
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cells.spice
 .include benches/phases.inc

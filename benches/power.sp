@@ -1,8 +1,5 @@
 tempo-hold power: power at 4 MS/s from the supply, clocks and bias
-* Whole circuit with the logic as sky130_fd_sc_hd cells, after calibration,
-* with a full-scale 1.9375 MHz tone. Power = VDD x its average current (the
-* 10 uA bias source hangs on VDD and is counted there) + the power that each
-* bench clock source delivers into its pin, averaged over four periods.
+* after calibration, full-scale 1.9375 MHz tone, averaged over four periods
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cells.spice
 VDD vdd 0 {vdd}

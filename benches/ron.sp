@@ -1,15 +1,6 @@
 tempo-hold ron: on-resistance of the bootstrapped input switches over the input range
-* The drawn core alone (tempo_sampler). Each 1.1 us period holds for 1 us
-* (S1N and S1P low, S1B and S1BD high), long enough that the boost
-* capacitors are fully charged at every corner, then tracks for 100 ns (S1N
-* and S1P high, S1B low, S1BD low 0.4 ns after S1B). S1N and S1BD rise to
-* 0.4 V under VDD and S1P falls to 0.4 V, a diode drop short of the rail as
-* tempo_clocks drives them. After a first period at 0.9 V the input takes
-* five levels, 0.65 to 1.15 V; INN is INP's mirror about 0.9 V. Each input
-* plate is held 5 mV below its input by an ideal source, and the
-* on-resistance is 5 mV over that source's mean current in the last 45 to
-* 5 ns of the track. Prints ron_max_ohm (the largest of both sides over the
-* range) and ron_var_ohm (the worse side's largest minus its smallest).
+* the drawn core alone; 1 us hold, then a 100 ns track at each of five input levels
+* instrument: each input plate held 5 mV below its input; Ron = 5 mV / mean current
 VDD vdd 0 {vdd}
 VSUMP sump 0 0.9
 VSUMN sumn 0 0.9

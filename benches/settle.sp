@@ -1,12 +1,5 @@
 tempo-hold settle: held error 55 ns after the hold edge, full-scale steps
-* Whole circuit, after calibration. The input steps from -FS to +FS and back
-* (1 Vpp differential: +-0.5 V, +-0.25 V a side); each measured hold is
-* stretched to 500 ns so that the same sample's settled value can be read
-* (architecture, Benches: settle). Also the oxide invariant from the first
-* track after calibration to the end: supply minus the largest gate
-* voltage on any device of both bootstrapped switches (vox_margin_mv, by
-* benches/oxide.inc), the summing nodes' hold CM
-* (sum_cm_v, design review R5) and the static gain error (gain_error_pct).
+* after calibration; -FS to +FS and back, each measured hold stretched to 500 ns
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc

@@ -1,8 +1,5 @@
 tempo-hold sfdr: 1 Vpp differential tone at 1.9375 MHz, 64 coherent held samples
-* Whole circuit, after calibration. 31 tone cycles in 64 samples at 4 MS/s;
-* each held output is read 55 ns after its hold edge (PH1E falls at 121 ns of
-* each period). The samples go to sfdr_samples.txt in the run folder, and
-* the post script benches/spectrum.py prints sfdr_db.
+* after calibration; 31 cycles in 64 samples, each read 55 ns after its hold edge
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc

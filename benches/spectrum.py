@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the sfdr bench: SFDR of the coherent held samples.
-
-The sfdr deck writes sfdr_samples.txt in its run folder ($SIGNOFF_DIR):
-ngspice wrdata columns 'index value' for the 64 differential held outputs,
-each read 55 ns after its hold edge. The tone is 31 cycles in 64 samples
-(1.9375 MHz at 4 MS/s), so no window is needed: every spur falls on a bin.
-
-SFDR = power of the fundamental bin over the largest other bin (DC left
-out), in dB. Printed as 'sfdr_db = X'; a missing, short or unreadable
-record, or one with a value that is not a finite number, exits 1.
-"""
+"""Post script of the sfdr bench: SFDR of the coherent held samples."""
 import os
 import sys
 
@@ -45,6 +35,15 @@ def read_samples(path):
 
 
 def main():
+    """The sfdr deck writes sfdr_samples.txt in its run folder ($SIGNOFF_DIR):
+    ngspice wrdata columns 'index value' for the 64 differential held outputs,
+    each read 55 ns after its hold edge. The tone is 31 cycles in 64 samples
+    (1.9375 MHz at 4 MS/s), so no window is needed: every spur falls on a bin.
+
+    SFDR = power of the fundamental bin over the largest other bin (DC left
+    out), in dB. Printed as 'sfdr_db = X'; a missing, short or unreadable
+    record, or one with a value that is not a finite number, exits 1.
+    """
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(run_dir, "sfdr_samples.txt")
     if not os.path.exists(path):

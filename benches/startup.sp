@@ -1,34 +1,7 @@
 tempo-hold startup: bias, OTA with its CM loop, trim DAC and comparator from a supply ramp and from PD release
-* The blocks that start from a zero-current state, as the top wires them:
-* tempo_bias (10 uA IBIAS), tempo_ota, tempo_trimdac at 100000 with
-* CAL_EN = 0 (no offset to cancel here, so a far code would only push the
-* outputs against the reset switches), tempo_comp with STROBE
-* low, and tempo_sampler and tempo_flip for the OTA's input and output
-* network; 1 pF and the top's 20 fF on each output.
-* Static controls from sources that follow the supply, at the track levels
-* (summing nodes on VCMI, outputs and CM sense on VCMO through the reset
-* switches, flip and input switches open: every node defined with no
-* clock); in power-down the controls take tempo_clocks' power-down levels
-* (S1E off, RST and PREI on).
-* Sequence: VDD and IBIAS ramp from 0 in 0.5 us, from all nodes at 0 V; PD
-* from 8 us to 8.5 us (IBIAS cut, as the bench does in power-down); the run
-* ends at 11.5 us. The trim DAC's gate line G (~10 pF charged by ITRIM) is
-* the slowest line, after the ramp and after PD release, so the windows are
-* long.
-* Each line's settling time is the last time it lies outside +-2 mV of its
-* operating point (a DC solution of the same circuit), counted from the end
-* of the ramp (t_*_ramp_ns) and from PD release (t_*_wake_ns); the output
-* CM (ocm) is the mean of the outputs. Pass figure startup_ok = 1 when each
-* line is back within its band at least 0.5 us before PD and 0.1 us before
-* the end of the run, so that every line has reached its operating point;
-* when the OTA and the bias draw their operating currents at the end (no
-* zero-current point, there or in the DC solution); and when the
-* comparator's precharged nodes sit at VDD and its latch at a definite
-* state. The times themselves are reported against the architecture's budgets
-* (bias lines <= 300 ns after PD release, the wake row's 1 us), which the
-* wake bench judges on the whole circuit. vbp_overshoot_mv and
-* ocm_undershoot_mv after PD release (VBP rises from ground, the outputs
-* fall from VDD) show the damping of the VBP diode loop and the CM loop.
+* supply and IBIAS ramp from 0 in 0.5 us; PD from 8 to 8.5 us; end at 11.5 us
+* static controls at the track levels, following the supply
+* settled: within 2 mV of the DC operating point of the same circuit
 .include circuits/tempo_bias.spice
 .include circuits/tempo_sampler.spice
 .include circuits/tempo_flip.spice

@@ -1,15 +1,5 @@
 tempo-hold trimbuf_loop: loop gain of the trim DAC's gate-line buffer, AC
-* The buffer (tempo_trimdac_buf) in its own loop, its load the DAC's real
-* unit array (tempo_trimdac_core) with its steering switches on the OTA's
-* folding nodes, ITRIM from tempo_bias; the OTA's inputs on VCMI. The loop
-* is opened at the buffer's inverting input GF by a series source VINJ (DC
-* 0, so the operating point is the closed loop's): T = -v(g)/v(gf). GF is
-* one gate (~0.2 pF) against the ~10 pF of G, so the injection reads T to
-* ~2% at the unity-gain frequency. Code 100000, CAL_EN = 0; the load (the
-* units' gates) is the same at every code.
-* Figures: trimbuf_pm_deg (phase margin), trimbuf_ugf_mhz, trimbuf_dc_db
-* (loop gain at 10 Hz), trimbuf_tau_ns = 1/(2 pi UGF), the closed loop's
-* time constant for small steps at G.
+* instrument: series source VINJ at the buffer's input GF, T = -v(g)/v(gf)
 .include circuits/tempo_bias.spice
 .include circuits/tempo_ota.spice
 .include circuits/tempo_trimdac.spice

@@ -1,18 +1,6 @@
 tempo-hold wake: PD release to the first held sample within 0.5 mV of its settled value
-* Whole circuit: calibrate, then four power-downs of 0.75 us, released at
-* four phases of the period (design review R6): 10 ns before a PH1 rise,
-* mid-track (60 ns), just after a hold edge (123 ns; the hold edge is at
-* 121 ns) and mid-hold (190 ns). IBIAS is 0 in power-down and restored at
-* release. DC input of +0.4 V differential; the settled value is the mean of
-* two held samples before the first power-down. After each release the next
-* five held samples are read 55 ns after their hold edges; wake_us is, at the
-* worst phase, the release-to-read time of the first sample from which on all
-* read samples lie within 0.5 mV of the settled value. trim_kept = 1 when the
-* trim code and CAL_DONE after the last wake equal those before the first
-* power-down. wake_cm*_mv: output CM against VDD/2 at the first three
-* samples after the first release (design review R7). vox_margin_mv: the
-* oxide margin of the bootstraps through the power-downs and the first
-* tracks after them (review case: oxide at wake), by benches/oxide.inc.
+* calibrate, then four power-downs of 0.75 us released at four phases (R6)
+* DC input +0.4 V differential; the settled value from two samples before the first PD
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc

@@ -1,30 +1,7 @@
 tempo-hold wake_sleep: wake after a power-down of any length, on a die calibrated far from zero trim
-* Whole circuit. Instrument (a declared offset): a current of 0.9 x IBIAS
-* sunk from the OTA's folding node FOLDN, as a mismatch of the folding
-* sources would, so that the calibration lands ~25 codes below 100000 (its
-* correction is then ~25 steps, ~7 mV at the input); it follows IBIAS, off
-* in power-down and back at release.
-* Sleep: in power-down every node that the trim and the bias need is held
-* (the trim DAC's gate line G and ITRIM on ground, the bias lines and the
-* ladder on a rail), so the state at release no longer depends on the
-* sleep's length once G has reached ground (~0.3 us). Each sleep here is
-* ~1.3 us; the bench checks that G is on ground at each release
-* (g_release_mv, the largest, <= 1 mV or the run fails), so that a wake
-* here is the wake after a sleep of any length.
-* Sequence: calibration (CAL_START at 0.3 us), two held samples as the
-* settled value (read 55 ns after their hold edges at 4.121 and 4.371 us),
-* then two power-downs released at two phases of the period: 10 ns before
-* a PH1 rise and just after a hold edge (123 ns); IBIAS is 0 in power-down
-* and restored at release. DC input +0.4 V differential. After each
-* release the next five held samples are read; wake_us is, at the worse
-* phase, the release-to-read time of the first sample from which on all
-* read samples lie within 0.5 mV of the settled value. trim_kept = 1 when
-* the code and CAL_DONE after the last wake equal those before the first
-* power-down; sleep_code is that code (32 = zero trim).
-* Integration by gear: with the trapezoidal rule the trim current of the
-* DAC's long units drifted by up to 5% for microseconds after a wake (a
-* charge error of the integration, gone with gear or a 100 times tighter
-* reltol).
+* instrument: 0.9 x IBIAS sunk from FOLDN, a declared offset (~25 codes below 100000)
+* each release checks that G is on ground (a sleep of any length)
+* integration by gear: the trapezoidal rule's charge error moves the DAC's long units
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc

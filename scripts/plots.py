@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the main job (make main): the held output of the settle bench
-and the spectrum of the sfdr bench, from the run folders that
-`signoff sim signoff/tempo_hold.toml BENCH --corner CORNER` leaves.
-Writes doc/plots/held_output.png and doc/plots/spectrum.png, each titled
-with the run that made it."""
+"""Plots of the main job (make main): held output and spectrum"""
 import argparse
 import os
 import sys
@@ -20,6 +16,12 @@ WHOLE = "build/signoff/tempo_hold/spec/{bench}/{corner}"
 
 
 def main():
+    """The held output of the settle bench and the spectrum of the sfdr bench,
+    from the run folders that
+    `signoff sim signoff/tempo_hold.toml BENCH --corner CORNER` leaves.
+    Writes doc/plots/held_output.png and doc/plots/spectrum.png, each titled
+    with the run that made it.
+    """
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc/plots")

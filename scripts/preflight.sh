@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Checks a run's inputs before anything is built or simulated, so that a bad
-# input stops with a clear message and changes nothing.
-# Usage: scripts/preflight.sh CORNER [BENCH ...]
+# preflight: a run's inputs checked before anything is built (CORNER [BENCH ...])
 set -u
 die() { echo "preflight: $*" >&2; exit 2; }
 [ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set (it must name the folder that holds sky130A)"

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the results table of README.md from one sign-off run.
-
-Reads build/signoff/tempo_hold/spec/values.csv (left by `signoff run
-signoff/tempo_hold.toml`) and the limits of signoff/tempo_hold.limits.toml,
-and replaces the block between the RESULTS markers of README.md with a table:
-each row's limit, its figure at tt, its worst figure and where, and whether
-every corner meets it. The run is named in the table's caption (--run).
-"""
+"""Writes the results table of README.md from one sign-off run."""
 import argparse
 import csv
 import re
@@ -90,6 +83,12 @@ def table(values_csv, limits_toml, run, config=None):
 
 
 def main():
+    """Reads build/signoff/tempo_hold/spec/values.csv (left by `signoff run
+    signoff/tempo_hold.toml`) and the limits of signoff/tempo_hold.limits.toml,
+    and replaces the block between the RESULTS markers of README.md with a table:
+    each row's limit, its figure at tt, its worst figure and where, and whether
+    every corner meets it. The run is named in the table's caption (--run).
+    """
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--values", default="build/signoff/tempo_hold/spec/values.csv")
     ap.add_argument("--limits", default="signoff/tempo_hold.limits.toml")

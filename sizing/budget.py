@@ -1,47 +1,5 @@
 #!/usr/bin/env python3
-"""The error budget of tempo-hold, turned into sizes (architecture, Budgets).
-
-Each figure is printed with the budget line it serves:
-
-    Cs          >= 2kT / vn^2                     (Noise: 2kT/C ~100 uVrms)
-    tau         <= 0.87 t / ln(1.27 V / e)        (Held error: envelope at PM 60)
-    gm          >= C_L / (beta tau)               (Held error, R10)
-    GBW         =  gm / (2 pi C_L)
-    A           >= 56 dB mid-swing (R9); static gain error 1/(A beta)
-    I_slew      >= SR C_L                         (Held error: 0.25 V in 5 ns)
-    dRon        <= 4 HD3 / (w Cs)                 (SFDR: tracking <= -80 dBc)
-    Ron         <= tau_track / Cs - R_source      (track settling in PH1)
-
-and then the trim DAC (design review R2): for the chosen pair and unit
-current, the pair's gm at each corner from its gm/ID at its current density
-(the tables of sizing/gmid.py), the input-referred step s = 2 Iu / gm and
-the reach on each side, 31 s (code 63) and 32 s (code 0), against the
-budget: s <= 0.42 mV at ss_hot, s >= 0.23 mV at ff_cold, reach >= 1.3 x 3
-sigma of the raw offset.
-
-With a [trimdac.replica] table, ITRIM follows the pair's gm: ITRIM =
-gm_r x dV, gm_r that of a replica device at its own current density (the
-same tables), and Iu = iu_per_itrim x iu_scale x ITRIM, so
-
-    s = 2 iu_per_itrim iu_scale gm_r dV / gm
-
-in which the temperature law of gm/ID cancels when the replica sits at the
-pair's inversion level (compression of the replica's large-signal dV is
-left out). dV is either dv_ratio x VDD of the corner (a tap of a divider
-across the supply), or dv_mv at tt and 27 C from a current of the IBIAS
-family through res_high_po (D5): then dV scales with the corner's sheet
-resistance and with the body's temperature coefficient, and not with VDD.
-
-    python3 sizing/budget.py [--corners tt,ss_hot] [--design sizing/design.toml]
-                             [--tables build/sizing]
-
-Sizes come from sizing/design.toml ([pair] device, L, W, id_ua; [load]
-cs_pf; [trimdac] iu_ua, raw_sigma_mv, and optionally units (the DAC's
-common current, which the CM loop takes out of the pair) and iu_scale (Iu
-at each corner over tt); [trimdac.replica] device, L, W, id_ua,
-dv_ratio or dv_mv, iu_per_itrim). A missing table, a missing
-key or an unknown corner stops with a message and exit status 2.
-"""
+"""The error budget of tempo-hold, turned into sizes."""
 
 import argparse
 import math
@@ -58,7 +16,7 @@ import gmid  # noqa: E402
 ROOT = HERE.parent
 K_BOLTZMANN = 1.380649e-23
 
-# Budget numbers of architecture.md (Budgets) and the design review.
+# Budget numbers
 HELD_ERROR_V = 0.5e-3        # held error at 55 ns
 SETTLE_SHARE_V = 0.2e-3      # of which linear settling (rest: CM, droop)
 FLIP_DELAY_S = 3.5e-9        # flip starts after the hold edge
@@ -307,6 +265,47 @@ def trim_table(design, corners, tables, vdd=None, res_temp=None):
 
 
 def main(argv=None):
+    """Each figure is printed with the budget line it serves:
+
+        Cs          >= 2kT / vn^2                     (Noise: 2kT/C ~100 uVrms)
+        tau         <= 0.87 t / ln(1.27 V / e)        (Held error: envelope at PM 60)
+        gm          >= C_L / (beta tau)               (Held error, R10)
+        GBW         =  gm / (2 pi C_L)
+        A           >= 56 dB mid-swing (R9); static gain error 1/(A beta)
+        I_slew      >= SR C_L                         (Held error: 0.25 V in 5 ns)
+        dRon        <= 4 HD3 / (w Cs)                 (SFDR: tracking <= -80 dBc)
+        Ron         <= tau_track / Cs - R_source      (track settling in PH1)
+
+    and then the trim DAC (R2): for the chosen pair and unit
+    current, the pair's gm at each corner from its gm/ID at its current density
+    (the tables of sizing/gmid.py), the input-referred step s = 2 Iu / gm and
+    the reach on each side, 31 s (code 63) and 32 s (code 0), against the
+    budget: s <= 0.42 mV at ss_hot, s >= 0.23 mV at ff_cold, reach >= 1.3 x 3
+    sigma of the raw offset.
+
+    With a [trimdac.replica] table, ITRIM follows the pair's gm: ITRIM =
+    gm_r x dV, gm_r that of a replica device at its own current density (the
+    same tables), and Iu = iu_per_itrim x iu_scale x ITRIM, so
+
+        s = 2 iu_per_itrim iu_scale gm_r dV / gm
+
+    in which the temperature law of gm/ID cancels when the replica sits at the
+    pair's inversion level (compression of the replica's large-signal dV is
+    left out). dV is either dv_ratio x VDD of the corner (a tap of a divider
+    across the supply), or dv_mv at tt and 27 C from a current of the IBIAS
+    family through res_high_po (D5): then dV scales with the corner's sheet
+    resistance and with the body's temperature coefficient, and not with VDD.
+
+        python3 sizing/budget.py [--corners tt,ss_hot] [--design sizing/design.toml]
+                                 [--tables build/sizing]
+
+    Sizes come from sizing/design.toml ([pair] device, L, W, id_ua; [load]
+    cs_pf; [trimdac] iu_ua, raw_sigma_mv, and optionally units (the DAC's
+    common current, which the CM loop takes out of the pair) and iu_scale (Iu
+    at each corner over tt); [trimdac.replica] device, L, W, id_ua,
+    dv_ratio or dv_mv, iu_per_itrim). A missing table, a missing
+    key or an unknown corner stops with a message and exit status 2.
+    """
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", default=None, help="comma list (default: all of the limits file)")
     ap.add_argument("--design", default=str(ROOT / "sizing" / "design.toml"))
@@ -317,7 +316,7 @@ def main(argv=None):
         known = list(known_c.keys())
         corners = check_corners(a.corners.split(",") if a.corners else known, known)
         design = read_design(a.design)
-        print("# budget (architecture.md, Budgets)")
+        print("# budget")
         for name, val, unit, why in budget_lines(design):
             print(f"{name:20s} {val:9.3f} {unit:6s}  {why}")
         rows = trim_table(design, corners, a.tables,

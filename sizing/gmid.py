@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables for tempo-hold, swept in ngspice on the SKY130 kit.
-
-For each device, corner and length the script sweeps Vgs from 0 to VDD at a
-fixed Vds (VDD/2 unless --vds is given) and writes one CSV a device and corner,
-build/sizing/gmid_<device>_<corner>.csv, with the columns
-
-    l, w, vgs, vds, id, gm, gds, cgg, gm_id, id_w, ft, gds_id
-
-(SI units; l and w in um; magnitudes, so a PMOS reads like an NMOS).
-The derived columns follow from the raw sweep by the pure functions below:
-
-    gm_id  = d ln(ID) / d Vgs          (central differences of ln ID)
-    gm     = gm_id * ID
-    id_w   = ID / (W/L)                (normalised current, A)
-    ft     = gm / (2 pi Cgg)
-    gds_id = gds / ID
-
-gds and Cgg are the model's own small-signal values at each point.
-
-Corners come from the [[corner]] tables of the locked limits file
-(signoff/tempo_hold.limits.toml): name, process, vdd, temp, res, cap. The
-model include list is built from $PDK_ROOT the way the sign-off tool builds
-its corner header.
-
-    python3 sizing/gmid.py --corners tt,ss_hot --devices nfet_01v8 --out build/sizing
-
-API for the sizing scripts:
-
-    t = load('nfet_01v8_lvt', 'tt', 0.5)          # dict of numpy columns
-    lookup(t, gm_id=14, key='id_w')                # A per square at gm/ID = 14
-"""
+"""gm/ID tables for tempo-hold, swept in ngspice on the SKY130 kit."""
 
 import argparse
 import math
@@ -308,6 +278,35 @@ def parse_list(text, known, what):
 
 
 def main(argv=None):
+    """For each device, corner and length the script sweeps Vgs from 0 to VDD at a
+    fixed Vds (VDD/2 unless --vds is given) and writes one CSV a device and corner,
+    build/sizing/gmid_<device>_<corner>.csv, with the columns
+
+        l, w, vgs, vds, id, gm, gds, cgg, gm_id, id_w, ft, gds_id
+
+    (SI units; l and w in um; magnitudes, so a PMOS reads like an NMOS).
+    The derived columns follow from the raw sweep by the pure functions below:
+
+        gm_id  = d ln(ID) / d Vgs          (central differences of ln ID)
+        gm     = gm_id * ID
+        id_w   = ID / (W/L)                (normalised current, A)
+        ft     = gm / (2 pi Cgg)
+        gds_id = gds / ID
+
+    gds and Cgg are the model's own small-signal values at each point.
+
+    Corners come from the [[corner]] tables of the locked limits file
+    (signoff/tempo_hold.limits.toml): name, process, vdd, temp, res, cap. The
+    model include list is built from $PDK_ROOT the way the sign-off tool builds
+    its corner header.
+
+        python3 sizing/gmid.py --corners tt,ss_hot --devices nfet_01v8 --out build/sizing
+
+    API for the sizing scripts:
+
+        t = load('nfet_01v8_lvt', 'tt', 0.5)          # dict of numpy columns
+        lookup(t, gm_id=14, key='id_w')                # A per square at gm/ID = 14
+    """
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", help="comma list (default: every corner)")
     ap.add_argument("--devices", help="comma list (default: " +

@@ -1,6 +1,4 @@
-"""Tests of sizing/budget.py: the budget formulas against hand-worked numbers,
-the trim step and reach against a known gm, the pair's gm read from a
-square-law table, and the refusals (missing table, unknown corner)."""
+"""Tests of sizing/budget.py."""
 
 import math
 import sys

@@ -1,5 +1,4 @@
-"""Tests of sizing/gmid.py: the table math against a square-law device with a
-known answer, the refusals, and one real sweep (marked ngspice)."""
+"""Tests of sizing/gmid.py: table math on a square-law device, refusals, one sweep."""
 
 import os
 import shutil

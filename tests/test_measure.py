@@ -1,6 +1,4 @@
-"""Tests of the measurement code that judges figures: the SFDR of the sfdr
-bench (benches/spectrum.py) and the worst-value pick of the results table
-(scripts/results_table.py), on known answers and on bad input."""
+"""Tests of the measurement code: benches/spectrum.py and scripts/results_table.py."""
 
 import os
 import subprocess
