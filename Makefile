@@ -34,8 +34,9 @@ main: preflight logic layout
 	signoff sim signoff/tempo_hold.toml $(MAIN_BENCHES) --corner $(CORNER)
 	$(PYTHON) scripts/plots.py --corner $(CORNER)
 
+# WHOLE=ROOT: the datasheet's four plots from a whole run under ROOT (a CI clone)
 plots:
-	$(PYTHON) scripts/plots.py --corner $(CORNER)
+	$(PYTHON) scripts/plots.py --corner $(CORNER) $(if $(WHOLE),--whole $(WHOLE) --only held,spectrum,trim,wake --commit $$(git -C $(WHOLE) rev-parse --short HEAD))
 
 pytest: logic tables
 	$(PYTHON) -m pytest -q tests

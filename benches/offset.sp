@@ -101,6 +101,8 @@ if fails > 0
   echo "offset: $&fails measure(s) failed"
   quit 1
 end
+* trim transfer for the datasheet's plot: code, Vos
+wrdata trim_transfer.txt vos
 let dv = vos[1,63] - vos[0,62]
 let step_max = maximum(abs(dv))
 let vraw = vos[32]

@@ -28,7 +28,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+save v(vdd) v(pd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 * for the oxide margin through the power-downs and wakes (benches/oxide.inc)
 save v(inp) v(inn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b) v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.csn)
 save v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
@@ -37,6 +37,8 @@ tran 1n 14.95u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)
+* output and PD for the datasheet's plot
+wrdata wake_wave.txt vdo v(pd)
 meas tran r1 find vdo at=4.676u
 meas tran r2 find vdo at=4.926u
 let vref = (r1 + r2)/2

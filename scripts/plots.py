@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Plots of the main job (make main): held output and spectrum"""
+"""Plots of the datasheet: held output, spectrum, trim transfer, wake"""
 import argparse
+import glob
 import os
 import sys
 
@@ -12,43 +13,26 @@ from spectrum import sfdr_db, read_samples  # noqa: E402
 # where `signoff sim ... BENCH [BENCH ...]` leaves its runs (make main), and
 # where `signoff run` leaves them (--whole)
 SIM = "build/signoff/tempo_hold.sim.{benches}/spec/{bench}/{corner}"
-WHOLE = "build/signoff/tempo_hold/spec/{bench}/{corner}"
+WHOLE = "{root}/build/signoff/tempo_hold/spec/{bench}/{corner}"
+FILES = {"held": ("settle", "settle_wave.txt"), "spectrum": ("sfdr", "sfdr_samples.txt"),
+         "trim": ("offset", "trim_transfer.txt"), "wake": ("wake", "wake_wave.txt")}
+# PD releases of the wake bench (its tr0..tr3)
+WAKE_RELEASES_US = (5.74, 8.31, 10.873, 13.44)
 
 
-def main():
-    """The held output of the settle bench and the spectrum of the sfdr bench,
-    from the run folders that
-    `signoff sim signoff/tempo_hold.toml BENCH --corner CORNER` leaves.
-    Writes doc/plots/held_output.png and doc/plots/spectrum.png, each titled
-    with the run that made it.
-    """
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--commit", default="",
-                        help="the commit of the run, named in the titles")
-    parser.add_argument("--whole", action="store_true",
-                        help="take the runs of `signoff run signoff/tempo_hold.toml`")
-    args = parser.parse_args()
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def find(place, bench, corner, name):
+    """The file that a run left, or None. Sampled runs sit one folder deeper;
+    the first sample's is taken."""
+    folder = place.format(bench=bench, corner=corner)
+    path = os.path.join(folder, name)
+    if os.path.exists(path):
+        return path
+    deeper = sorted(glob.glob(os.path.join(folder, "*", name)))
+    return deeper[0] if deeper else None
 
-    place = WHOLE if args.whole else SIM
-    benches = "settle+sfdr+cal"
-    wave = os.path.join(place.format(benches=benches, bench="settle", corner=args.corner), "settle_wave.txt")
-    samples = os.path.join(place.format(benches=benches, bench="sfdr", corner=args.corner), "sfdr_samples.txt")
-    for path in (wave, samples):
-        if not os.path.exists(path):
-            print(f"plots: {path} is missing; run make main first", file=sys.stderr)
-            return 1
-    os.makedirs(args.out, exist_ok=True)
-    run = ("signoff run signoff/tempo_hold.toml, bench {}, " + args.corner if args.whole
-           else f"signoff sim signoff/tempo_hold.toml settle sfdr cal --corner {args.corner}")
-    if args.commit:
-        run += f", commit {args.commit}"
 
-    data = np.loadtxt(wave)
+def held(plt, path, title):
+    data = np.loadtxt(path)
     t, v = data[:, 0], data[:, 1]
     keep = t >= 4.75e-6
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -57,15 +41,15 @@ def main():
         ax.axvline(edge + 0.055, color="r", lw=0.6, ls="--")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUTP - OUTN (V)")
-    ax.set_title("held output, -FS to +FS and back\n" + run.format("settle"), fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(args.out, "held_output.png"))
+    ax.set_title("held output, -FS to +FS and back; read 55 ns after the hold edge (red)\n" + title, fontsize=8)
+    return fig
 
-    x = read_samples(samples)
+
+def spectrum(plt, path, title):
+    x = read_samples(path)
     value, spec = sfdr_db(x)
     db = 10 * np.log10(spec / spec.max() + 1e-30)
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    # each bin a line up from the plot's floor (-130 dBc) to its level
     floor = -130.0
     f = np.arange(len(db)) / len(x) * 4.0
     lvl = np.maximum(db, floor)
@@ -74,10 +58,80 @@ def main():
     ax.set_xlabel("frequency (MHz), fs = 4 MS/s")
     ax.set_ylabel("dBc")
     ax.set_ylim(floor, 5)
-    ax.set_title(f"64 held samples, SFDR {value:.1f} dB\n" + run.format("sfdr"), fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(args.out, "spectrum.png"))
-    print(f"plots: wrote {args.out}/held_output.png and {args.out}/spectrum.png")
+    ax.set_title(f"64 held samples of a 1.9375 MHz tone, SFDR {value:.1f} dB\n" + title, fontsize=8)
+    return fig
+
+
+def trim(plt, path, title):
+    data = np.loadtxt(path)
+    code, vos = data[:, 0], data[:, 1] * 1e3
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    ax.plot(code, vos, ".-", lw=0.8, ms=3)
+    ax.axhline(0, color="k", lw=0.5)
+    ax.set_xlabel("trim code (32 = zero trim)")
+    ax.set_ylabel("input-referred offset (mV)")
+    step = np.abs(np.diff(vos))
+    ax.set_title(f"trim transfer, step {step.mean():.3f} mV mean, {step.max():.3f} mV largest\n" + title,
+                 fontsize=8)
+    return fig
+
+
+def wake(plt, path, title):
+    data = np.loadtxt(path)
+    t, v = data[:, 0], data[:, 1]
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    keep = t >= 4.5e-6
+    ax.plot(t[keep] * 1e6, v[keep], lw=0.6)
+    for r in WAKE_RELEASES_US:
+        ax.axvline(r, color="r", lw=0.6, ls="--")
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("OUTP - OUTN (V)")
+    ax.set_title("output through four power-downs, released at four phases (red)\n" + title, fontsize=8)
+    return fig
+
+
+def main():
+    """Reads the run folders that `signoff sim signoff/tempo_hold.toml BENCH
+    --corner CORNER` (make main) or `signoff run` (--whole ROOT, the project
+    or clone that ran it) leaves, and writes doc/plots/NAME.png, each titled
+    with the run that made it. A missing run file exits 1."""
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--commit", default="", help="the commit of the run, named in the titles")
+    parser.add_argument("--whole", metavar="ROOT", default="",
+                        help="take the runs of `signoff run signoff/tempo_hold.toml` under ROOT")
+    parser.add_argument("--only", default="held,spectrum", help="comma list of " + ",".join(FILES))
+    args = parser.parse_args()
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = [n for n in args.only.split(",") if n]
+    for n in names:
+        if n not in FILES:
+            print(f"plots: unknown plot {n}", file=sys.stderr)
+            return 1
+    place = (WHOLE.replace("{root}", args.whole) if args.whole
+             else SIM.replace("{benches}", "settle+sfdr+cal"))
+    os.makedirs(args.out, exist_ok=True)
+    for n in names:
+        bench, fname = FILES[n]
+        path = find(place, bench, args.corner, fname)
+        if path is None:
+            print(f"plots: {fname} of the {bench} bench at {args.corner} is missing", file=sys.stderr)
+            return 1
+        run = (f"signoff run signoff/tempo_hold.toml, bench {bench}, {args.corner}" if args.whole
+               else f"signoff sim signoff/tempo_hold.toml {bench} --corner {args.corner}")
+        if args.commit:
+            run += f", commit {args.commit}"
+        run += ("; extracted sampler, other blocks schematic" if bench != "offset"
+                else "; schematic (the bench has no sampler)")
+        fig = globals()[n](plt, path, run)
+        fig.tight_layout()
+        out = os.path.join(args.out, {"held": "held_output"}.get(n, n) + ".png")
+        fig.savefig(out)
+        print(f"plots: wrote {out}")
     return 0
 
 
