@@ -11,6 +11,10 @@ BEGIN = "<!-- results: written by scripts/results_table.py -->"
 # core's extraction; the other benches build their circuit from the blocks'
 # schematics alone
 WITH_SAMPLER = {"settle", "sfdr", "cal", "wake", "wake_sleep", "pd", "power", "misuse", "loop", "startup"}
+# what the other benches judge
+SOURCE = {"model": "model (block simulations, extracted sampler)",
+          "logic": "logic (RTL and routed netlist, Icarus)",
+          "flow": "routed logic (OpenROAD, OpenSTA)"}
 END = "<!-- end of results -->"
 
 
@@ -55,8 +59,9 @@ def table(values_csv, limits_toml, run, config=None):
             found.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
     out = [f"Figures of `{run}`. Worst is over the corners the row names, and over the 20 mismatch "
            "seeds where it has them. The last column says what the row's bench simulates: a circuit "
-           "with the sampler as its extracted layout (the other blocks as schematics), or schematics only.", "",
-           "| row | limit | at tt | worst | where | all met | netlist |", "|---|---|---|---|---|---|---|"]
+           "with the sampler as its extracted layout (the other blocks as schematics), schematics only, "
+           "the real-number model, or the logic.", "",
+           "| row | limit | at tt | worst | where | all met | source |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         lim = " and ".join(x for x in (f">= {row['min']:g}" if "min" in row else "",
                                         f"<= {row['max']:g}" if "max" in row else "") if x)
@@ -71,8 +76,8 @@ def table(values_csv, limits_toml, run, config=None):
             out.append(f"| {name}{tag} | {lim} {unit} | not measured | | | {where} | |")
             continue
         tt = [v for w, v, _ in vals if w == "tt"]
-        nets = ("extracted sampler" if row["figure"].split(".")[0] in WITH_SAMPLER
-                else "schematic")
+        bench = row["figure"].split(".")[0]
+        nets = ("extracted sampler" if bench in WITH_SAMPLER else SOURCE.get(bench, "schematic"))
         w = worst(row, vals)
         ok = "yes" if all(meets(row, v) for _, v, _ in vals) else "no"
         if row.get("statistic"):
@@ -85,7 +90,7 @@ def table(values_csv, limits_toml, run, config=None):
 def main():
     """Reads build/signoff/tempo_hold/spec/values.csv (left by `signoff run
     signoff/tempo_hold.toml`) and the limits of signoff/tempo_hold.limits.toml,
-    and replaces the block between the RESULTS markers of README.md with a table:
+    and replaces the block between the results markers of each file with a table:
     each row's limit, its figure at tt, its worst figure and where, and whether
     every corner meets it. The run is named in the table's caption (--run).
     """
@@ -94,20 +99,22 @@ def main():
     ap.add_argument("--limits", default="signoff/tempo_hold.limits.toml")
     ap.add_argument("--config", default="signoff/tempo_hold.toml",
                     help="the configuration, for the project's own rows")
-    ap.add_argument("--readme", default="README.md")
+    ap.add_argument("--readme", action="append",
+                    help="a file with the results markers (README.md and doc/datasheet.md by default)")
     ap.add_argument("--run", required=True, help="the run that made the figures, as it is to be cited")
     args = ap.parse_args()
-    text = open(args.readme).read()
-    if BEGIN not in text or END not in text:
-        print(f"results_table.py: {args.readme} has no results markers", file=sys.stderr)
-        return 1
     try:
         block = BEGIN + "\n" + table(args.values, args.limits, args.run, args.config) + "\n" + END
     except (OSError, ValueError) as err:
         print(f"results_table.py: {err}", file=sys.stderr)
         return 1
-    text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: block, text, flags=re.S)
-    open(args.readme, "w").write(text)
+    for path in args.readme or ["README.md", "doc/datasheet.md"]:
+        text = open(path).read()
+        if BEGIN not in text or END not in text:
+            print(f"results_table.py: {path} has no results markers", file=sys.stderr)
+            return 1
+        text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda m: block, text, flags=re.S)
+        open(path, "w").write(text)
     return 0
 
 

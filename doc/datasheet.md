@@ -1,0 +1,98 @@
+# tempo-hold datasheet
+
+tempo-hold is a differential track-and-hold for the input of a 10-bit SAR
+converter, on SKY130 with 1.8 V devices. It takes a 1 Vpp differential
+signal at 0.9 V common mode, samples it at 4 MS/s on a bootstrapped switch
+and bottom-plate flip-around capacitors, and holds it on two 1 pF loads to
+within 0.5 mV, 55 ns after the sampling edge. It nulls its own amplifier
+offset once, at power-up, with a 6-bit trim, and it keeps that trim through
+a power-down of any length, drawing under 1 uA there. Supply 1.62 to 1.98 V,
+-40 to 105 C.
+
+## Pins
+
+| pin | direction | what you connect |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; one domain, the trim register included |
+| INP, INN | in | the signal, 0.9 V common mode, 1 Vpp differential full scale (+-0.25 V a side), each side through up to 200 ohm |
+| OUTP, OUTN | out | the held signal at VDD/2 common mode, OUTP - OUTN equal to the sampled INP - INN, each into up to 1 pF |
+| PH1, PH2 | in | the two non-overlapping phases of your 4 MHz clock: PH1 tracks, PH2 holds |
+| PH1E | in | a copy of PH1 that falls 1 ns earlier: its fall is the sampling instant |
+| IBIAS | in | 10 uA into the pin (a diode-connected NMOS to VSS); you may turn it off in power-down |
+| PD | in | 1 = power-down; the trim code and CAL_DONE keep their state |
+| CAL_START | in | a rising edge starts the offset calibration |
+| CAL_DONE | out | rises when the calibration has ended; stays high through PD |
+| TRIM5..TRIM0 | out | the trim code, MSB first, offset binary (100000 = zero trim) |
+
+Each clock pin loads your clock by at most 20 fF. Logic outputs swing VSS to
+VDD.
+
+## Clocks and the held sample
+
+One period is 250 ns, counted from a PH1 rise, with 100 ps edges:
+
+| signal | high | what happens |
+|---|---|---|
+| PH1 | 0 to 122 ns | the input switches track the input; the outputs are reset to VDD/2 |
+| PH1E | 0 to 121 ns | its fall at 121 ns opens the summing-node switches: the sample is taken |
+| PH2 | 124 to 248 ns | each sampling capacitor flips across the amplifier: the outputs move to the held value |
+
+Read the held value from 176 ns (121 + 55 ns) to the end of PH2 at 248 ns.
+The outputs are not valid during PH1.
+
+## Calibration
+
+Raise CAL_START once the supply and IBIAS are up. The search starts on the
+rising edge, whether you return CAL_START low after a period or hold it high;
+CAL_DONE rises 3.45 us after a one-period pulse (3.70 us when CAL_START is
+held high), at every corner. The search takes two settling periods and two
+periods a bit, with the amplifier's inputs shorted and its outputs open:
+the outputs are not valid until CAL_DONE is high. Its result stays in the
+trim register until the next CAL_START; you need not calibrate again after
+a power-down. The residual offset is at most 1 mV over mismatch at every
+corner, and stays within 1 mV when the die then moves from -40 to 105 C or
+the supply from 1.98 to 1.62 V (the rows below).
+
+A CAL_START during power-down resets the search there (CAL_DONE falls at
+once), and the search runs after the release. A power-down in the middle of
+a search stops it; the search starts again from its first step after the
+release and runs whole.
+
+## Power-down
+
+Raise PD at any phase of the clock; you may leave the clock running and turn
+IBIAS off. The core then draws under 1 uA (0.43 uA at ff, 105 C, 1.98 V,
+logic counted). Drop PD and restore IBIAS together: the first held sample
+that lands within 0.5 mV of its settled value comes at most 1 us after the
+release, whatever its phase (0.44 us worst), with the trim code as it was.
+
+## Performance
+
+<!-- results: written by scripts/results_table.py -->
+<!-- end of results -->
+
+The kT/C and amplifier noise are an estimate from .noise (not a transient
+noise run): see the model's figures below.
+
+## Main curves
+
+![held output after a full-scale step](plots/held_output.png)
+![spectrum of 64 held samples](plots/spectrum.png)
+![trim transfer](plots/trim.png)
+![wake after four power-downs](plots/wake.png)
+![the drawn core](plots/layout.png)
+
+Each plot's title names the run that made it and its netlist (`make plots
+WHOLE=ROOT` draws the first four from a whole run under ROOT; the layout's
+picture is drawn by `layout/plot_layout.py`).
+
+## The real-number model
+
+## The calibration logic
+
+## How each figure is measured
+
+The benches are plain ngspice decks in `benches/`; the README lists each
+with its run time. Whole-circuit benches simulate the top
+(`circuits/tempo_hold.spice`) with the drawn core as its extracted layout;
+block benches build their circuit from the blocks' schematics.
