@@ -11,9 +11,12 @@ The whole circuit works at the five corners of the locked limits and over
 20 mismatch seeds at each, and its core, the two bootstrapped switches with
 their sampling capacitors, is drawn (`layout/tempo_sampler.py`), checked
 (DRC, LVS) and extracted: every whole-circuit bench simulates the extracted
-core. `signoff run` judges each row of the specification; what is not met or
-not built yet (the real-number model, the logic's own bench and flow) stands
-in `signoff/pending`, which CI prints.
+core. A real-number SystemVerilog model (`model/`), whose parameters come
+from block simulations at each corner, carries the long records; the
+calibration logic has its own bench around the model and goes through the
+kit's stock OpenROAD flow (`flow/`). `signoff run` judges each row of the
+specification; what is not met stands in `signoff/pending`, which CI
+prints. The user's guide is the datasheet, `doc/datasheet.md`.
 
 ## Block diagram
 
