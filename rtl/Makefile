@@ -44,9 +44,11 @@ $(OUT)/tempo_cal_cosim.spice: $(VIEWS)
 
 # abc needs TMPDIR=/tmp on this host. lpflow cells are power-gating cells, not
 # for a plain netlist. The constant input of the CAL_START edge store becomes a
-# conb tie cell, counted with the other cells.
+# conb tie cell, counted with the other cells. check -assert fails the build on
+# a combinational loop, a multiple driver or an undriven input.
 MAP := read_slang $(SRC) --top tempo_cal; \
        synth -top tempo_cal -flatten -nofsm; \
+       check -assert; \
        dfflibmap -liberty $(LIB) -dont_use *lpflow*; \
        abc -liberty $(LIB) -dont_use *lpflow*; \
        hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
