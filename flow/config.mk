@@ -1,0 +1,33 @@
+# tempo_cal through ORFS on sky130hd (read by flow/run.sh)
+export DESIGN_NAME     = tempo_cal
+export DESIGN_NICKNAME = tempo_cal
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(TEMPO_ROOT)/rtl/tempo_cal.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(TEMPO_ROOT)/flow/tempo_cal.sdc
+# SDC_FILE is unset after CTS; post_cts.tcl reads it under this name
+export TEMPO_SDC          = $(TEMPO_ROOT)/flow/tempo_cal.sdc
+
+# Repaired at both ends of the kit: slow for setup, fast for hold (-40 C
+# is the slower end at 1.60 V for these paths, the faster one at 1.95 V)
+HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# Repair after the tree with the SDC read again (propagated clocks)
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(TEMPO_ROOT)/flow/post_cts.tcl
+
+# 14 flip-flops and ~25 gates: a small fixed core, room for the grid
+export DIE_AREA  = 0 0 60 60
+export CORE_AREA = 5 5 55 55
+export PLACE_DENSITY = 0.5
+export EQUIVALENCE_CHECK = 0
+# The 3-bit pair count maps better without the platform's adder cells
+export ADDER_MAP_FILE :=
+# Every cell leaks in power-down: no port buffers (the loads are ~20 fF)
+export DONT_BUFFER_PORTS = 1
