@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := settle sfdr cal
 SIM_DIR = build/signoff/tempo_hold.sim
 
-.PHONY: all logic tables main test pytest signoff pending r3 r4 plots clean preflight layout crossings
+.PHONY: all logic flow tables main test pytest signoff pending r3 r4 plots clean preflight layout crossings
 
 all: logic
 
@@ -22,7 +22,11 @@ preflight:
 	@bash scripts/preflight.sh $(CORNER) $(MAIN_BENCHES)
 
 logic:
-	$(MAKE) -C rtl cosim cells
+	$(MAKE) -C rtl cosim mapped cells
+
+# the logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow)
+flow:
+	$(MAKE) -C rtl flow
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/sizing

@@ -1,12 +1,16 @@
 # tempo_cal, the calibration logic: two views of the one source, and its tests.
 #   make -C rtl cosim   build/logic/tempo_cal.so, build/logic/tempo_cal_cosim.spice
 #                       (Verilator through ngspice's vlnggen, for d_cosim)
-#   make -C rtl cells   build/logic/tempo_cal_cells.spice and tempo_cal_stat.txt
-#                       (Yosys to sky130_fd_sc_hd, for the power benches)
+#   make -C rtl mapped  build/logic/tempo_cal_mapped.v, tempo_cal_stat.txt and
+#                       tempo_cal_counts.txt (Yosys to sky130_fd_sc_hd: the
+#                       cell budget, and the netlist of the RTL tests)
+#   make -C rtl flow    build/flow: the routed netlist (flow/run.sh, ORFS)
+#   make -C rtl cells   build/logic/tempo_cal_cells.spice, the routed netlist
+#                       as kit cells, for the power benches
 #   make -C rtl test    tests/test_rtl.py (Icarus benches, cell counts)
 #   make -C rtl clean
-# Outputs go to build/logic under the project's root. JOBS bounds Verilator's
-# compile jobs. Neither view is committed.
+# Outputs go to build/logic under the project's root, the flow's to
+# build/flow. JOBS bounds Verilator's compile jobs. No view is committed.
 
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 OUT    := $(ROOT)/build/logic
@@ -18,11 +22,15 @@ PDK_ROOT ?= /opt/pdk
 HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT    := $(HD)/spice/sky130_fd_sc_hd.spice
+FLOW_RES := $(ROOT)/build/flow/results/sky130hd/tempo_cal/base
+FLOW_SRC := $(SRC) $(addprefix $(ROOT)/flow/,run.sh config.mk tempo_cal.sdc post_cts.tcl)
 
-.PHONY: all cosim cells test clean
-all: cosim cells
+.PHONY: all cosim mapped flow cells test clean
+all: cosim mapped cells
 
 cosim: $(OUT)/tempo_cal.so $(OUT)/tempo_cal_cosim.spice
+mapped: $(OUT)/tempo_cal_counts.txt
+flow: $(FLOW_RES)/6_final.v
 cells: $(OUT)/tempo_cal_cells.spice
 
 # vlnggen names its output after the first .v file that it is given, hence the
@@ -60,9 +68,17 @@ $(OUT)/tempo_cal_mapped.json: $(SRC)
 	mkdir -p $(OUT)
 	TMPDIR=/tmp yosys -q -l $(OUT)/yosys.log -p '$(MAP); write_json $@'
 
-$(OUT)/tempo_cal_cells.spice: $(OUT)/tempo_cal_mapped.json $(VIEWS)
-	$(PYTHON) $(VIEWS) cells $< $(KIT) $@ > $(OUT)/tempo_cal_counts.txt
-	cat $(OUT)/tempo_cal_counts.txt
+$(OUT)/tempo_cal_counts.txt: $(OUT)/tempo_cal_mapped.json $(VIEWS)
+	$(PYTHON) $(VIEWS) count $< > $@
+	cat $@
+
+# The flow writes 6_final.v last of its results; the DEF comes with it.
+$(FLOW_RES)/6_final.v: $(FLOW_SRC)
+	$(ROOT)/flow/run.sh
+
+$(OUT)/tempo_cal_cells.spice: $(FLOW_RES)/6_final.v $(VIEWS)
+	mkdir -p $(OUT)
+	$(PYTHON) $(VIEWS) cells $< $(FLOW_RES)/6_final.def $(KIT) $@
 
 test:
 	cd $(ROOT) && $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_rtl.py

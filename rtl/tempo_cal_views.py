@@ -4,13 +4,13 @@
     tempo_cal_views.py cosim OUT.spice
         the d_cosim view: adc_bridge inputs, the Verilator model
         $ROOT/build/logic/tempo_cal.so, dac_bridge outputs.
-    tempo_cal_views.py cells MAPPED.json KIT.spice OUT.spice
-        the kit-cell view: Yosys's sky130_fd_sc_hd netlist as instances of the
-        kit's SPICE cells, VPWR and VPB on VDD, VGND and VNB on VSS. Prints the
-        flip-flop and other-cell counts.
-
-Both subcircuits have the ports of the plan (shared/architecture.md):
-VDD VSS CLK CAL_START PD COMP CAL_EN CAL_FIRST TRIM5..TRIM0 CAL_DONE.
+    tempo_cal_views.py count MAPPED.json
+        the flip-flop and other-cell counts of Yosys's sky130_fd_sc_hd mapping.
+    tempo_cal_views.py cells FINAL.v FINAL.def KIT.spice OUT.spice
+        the kit-cell view: the routed netlist of flow/run.sh (clock, hold and
+        repair buffers as placed) and the DEF's tap cells, as instances of the
+        kit's SPICE cells, VPWR and VPB on VDD, VGND and VNB on VSS. Fill
+        cells, which hold no device, are left out. Prints the counts.
 """
 import json
 import re
@@ -20,7 +20,7 @@ INPUTS = ["CLK", "CAL_START", "PD", "COMP"]
 OUTPUTS = ["CAL_EN", "CAL_FIRST"] + [f"TRIM{b}" for b in range(5, -1, -1)] + ["CAL_DONE"]
 PORTS = ["VDD", "VSS"] + INPUTS + OUTPUTS
 HEADER = ".subckt tempo_cal " + " ".join(PORTS)
-SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dl)")
+SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dl[rx])")
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
@@ -36,10 +36,10 @@ def cosim(out):
 * 100 ps edges, starting 110 ps after the input crossing that caused them (10
 * ps bridge + 100 ps model). $ROOT is the project's root: signoff writes it
 * in; for a hand run, replace it (sed).
-* Power-up: the Verilator model starts with every register at 0 (CAL_DONE = 1,
-* the other outputs 0); its first CLK rise puts the search at its first step
-* (TRIM 100000, CAL_EN = CAL_FIRST = 1, CAL_DONE = 0) and holds it there until
-* a CAL_START edge: a bench pulses CAL_START before it uses the track-and-hold.
+* Power-up: the Verilator model starts with its edge stores idle and every
+* other register at 0: CAL_DONE = 1, TRIM 000000, CAL_EN = CAL_FIRST = 0,
+* until a CAL_START edge: a bench pulses CAL_START before it uses the
+* track-and-hold.
 {HEADER}
 ain [{' '.join(f'%vd({n} VSS)' for n in INPUTS)}]
 + [{' '.join(din)}] tempo_cal_in
@@ -73,35 +73,47 @@ def kit_pins(kit_spice):
     return pins
 
 
-def cells(mapped_json, kit_spice, out):
-    design = json.load(open(mapped_json))
-    module = design["modules"]["tempo_cal"]
+def count(mapped_json):
+    """Flip-flops and other cells of Yosys's mapping (the plan's budget)."""
+    module = json.load(open(mapped_json))["modules"]["tempo_cal"]
+    kinds = [cell["type"] for cell in module["cells"].values()]
+    flops = sum(1 for kind in kinds if SEQUENTIAL.match(kind))
+    print(f"flip_flops = {flops}")
+    print(f"other_cells = {len(kinds) - flops}")
+
+
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
+PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+
+
+def node(net):
+    """A Verilog net as a SPICE node: TRIM[5] -> TRIM5, escapes dropped."""
+    net = net.strip().lstrip("\\").strip()
+    m = re.fullmatch(r"(TRIM)\[(\d)\]", net)
+    if m:
+        return m[1] + m[2]
+    net = re.sub(r"\W", "_", net)
+    return net if net[:1].isalpha() else "n" + net
+
+
+def cells(final_v, final_def, kit_spice, out):
     pins = kit_pins(kit_spice)
-    names = {"0": "VSS", "1": "VDD"}
-    for name, port in module["ports"].items():
-        bits = port["bits"]
-        for index, bit in enumerate(bits):
-            names[bit] = name if len(bits) == 1 else f"{name}{index}"
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1]["hide_name"]):
-        for index, bit in enumerate(net["bits"]):
-            label = re.sub(r"\W", "_", name if len(net["bits"]) == 1 else f"{name}_{index}").strip("_")
-            names.setdefault(bit, label if not net["hide_name"] else f"n{bit}")
+    text = open(final_v).read()
     lines, flops, others, kinds = [], 0, 0, {}
-    for number, (name, cell) in enumerate(sorted(module["cells"].items())):
-        kind = cell["type"]
+    for number, (kind, name, body) in enumerate(INSTANCE.findall(text)):
         if kind not in pins:
-            sys.exit(f"{kind} is not in {kit_spice}")
+            sys.exit(f"{kind} ({name}) is not in {kit_spice}")
+        conn = {pin: net for pin, net in PIN.findall(body)}
         nodes = []
         for pin in pins[kind]:
             if pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
-            elif pin in cell["connections"]:
-                bit = cell["connections"][pin][0]
-                if bit == "x":
-                    sys.exit(f"{name}.{pin} is undriven (x)")
-                nodes.append(names[bit])
-            elif kind == "sky130_fd_sc_hd__conb_1":
-                nodes.append(f"unused_{pin.lower()}_{number}")  # the tie's other output
+            elif conn.get(pin):
+                if re.fullmatch(r"1'b[01x]", conn[pin]):
+                    sys.exit(f"{name}.{pin} is tied to a constant in {final_v}")
+                nodes.append(node(conn[pin]))
+            elif pin in ("HI", "LO") or kind.startswith("sky130_fd_sc_hd__clkinv") and pin == "Y":
+                nodes.append(f"unused_{pin.lower()}_{number}")  # an output left open
             else:
                 sys.exit(f"{name} ({kind}) leaves pin {pin} unconnected")
         lines.append(f"X{number} {' '.join(nodes)} {kind}")
@@ -110,11 +122,19 @@ def cells(mapped_json, kit_spice, out):
             flops += 1
         else:
             others += 1
-    tally = ", ".join(f"{count} {kind.split('__')[1]}" for kind, count in sorted(kinds.items()))
+    if not lines:
+        sys.exit(f"no kit cell in {final_v}")
+    taps = re.findall(r"^\s*-\s+(\S+)\s+(sky130_fd_sc_hd__tap\w+)", open(final_def).read(), re.M)
+    for index, (name, kind) in enumerate(taps):
+        nodes = [SUPPLY[pin] for pin in pins[kind]]
+        lines.append(f"XT{index} {' '.join(nodes)} {kind}")
+    fills = len(re.findall(r"^\s*-\s+\S+\s+sky130_fd_sc_hd__fill_\d+", open(final_def).read(), re.M))
+    tally = ", ".join(f"{n} {kind.split('__')[1]}" for kind, n in sorted(kinds.items()))
     with open(out, "w") as handle:
-        handle.write(f"""* tempo_cal, kit-cell view: rtl/tempo_cal.sv mapped by Yosys to sky130_fd_sc_hd
-* (tt Liberty), written by rtl/tempo_cal_views.py (make -C rtl cells).
-* {flops} flip-flops (limit 13), {others} other cells (limit 25): {tally}.
+        handle.write(f"""* tempo_cal, kit-cell view: the routed netlist of flow/run.sh (ORFS, sky130hd),
+* written by rtl/tempo_cal_views.py (make -C rtl cells).
+* {flops} flip-flops, {others} other cells: {tally};
+* {len(taps)} tap cells; {fills} fill cells left out (no device).
 * Power-up, before the first CAL_START: whatever state the operating point
 * leaves in the flip-flops; benches pulse CAL_START first.
 .include {kit_spice}
@@ -122,13 +142,17 @@ def cells(mapped_json, kit_spice, out):
 """ + "\n".join(lines) + "\n.ends tempo_cal\n")
     print(f"flip_flops = {flops}")
     print(f"other_cells = {others}")
+    print(f"tap_cells = {len(taps)}")
+    print(f"fill_cells_left_out = {fills}")
     print(f"cells: {tally}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "cosim":
         cosim(sys.argv[2])
-    elif len(sys.argv) == 5 and sys.argv[1] == "cells":
+    elif len(sys.argv) == 3 and sys.argv[1] == "count":
+        count(sys.argv[2])
+    elif len(sys.argv) == 6 and sys.argv[1] == "cells":
         cells(*sys.argv[2:])
     else:
         sys.exit(__doc__)

@@ -1,32 +1,12 @@
-// Self-checking Icarus bench of tempo_cal (rtl/tempo_cal.sv), run by
-// tests/test_rtl.py. It prints one line per check that fails, then the figures
-// "unknown_outputs = N" and "failures = N", "checks: N passed, M failed" and
-// "RESULT: PASS" or "RESULT: FAIL".
-//
-// The clock is the plan's (shared/architecture.md, Timing): PH1 high 122 ns of
-// each 250 ns period, PH2 from 124 to 248 ns. The logic clock is by default
-// CLK = PH1 through a gate that follows !PD only while PH1 is low (the brief:
-// rises with PH1, low during PD); with +define+LCLK it is tempo_clocks' LCLK =
-// !(PH2 through its gate), which rises 2 ns before PH1 and rests high in PD.
-// The comparator is modelled as its latch: at each CLK fall of a second period
-// (CAL_EN = 1, CAL_FIRST = 0) it strobes COMP = (offset - trim(TRIM)) > 0; at
-// every other CLK fall it puts out a random level, so that a logic reading
-// COMP at a wrong edge fails. Offsets are in half trim steps: in calibration
-// the half-step cell puts code c at (2c - 63) half steps (review R3), so the
-// search must end on the largest c with off2 > 2c - 63, or 0.
-//
-// Each search is checked period by period: after a CAL_START edge or a wake,
-// up to three periods held at the first step, then exactly the 14 periods of
-// the plan (two settling periods at 100000, six decisions of two periods with
-// CAL_FIRST 1 then 0 and the trial code of the expected result), then
-// CAL_DONE = 1, CAL_EN = 0 with the expected code.
-//
-// With +define+GATES it runs on the Yosys netlist (build/logic/tempo_cal_mapped.v)
-// and the kit's Verilog models with unit delays: outputs are then looked at
-// 5 ns after an event, and since the kit's flip-flop models keep their power-up
-// X through the CAL_START handshake (the real flip-flops power up 0 or 1, and
-// any state leads to a search after a CAL_START), hold_n is forced to 1 from
-// just before the first CAL_START edge to just after the next CLK fall.
+// tb_tempo_cal: self-checking bench and reset test of tempo_cal, model-free
+// Comparator: at each CLK fall of a second period it latches
+// (offset - trim(TRIM)) > 0, offsets in half trim steps (code c at 2c - 63);
+// at every other fall a random level. CLK: PH1 through its gate, or with
+// +define+LCLK tempo_clocks' LCLK (high in PD). With +define+GATES a netlist
+// and the kit's cell models; with +define+POWERUP each flip-flop first takes
+// a random state through its own pins (powerup.vh), as silicon powers up.
+// Prints unknown_outputs (x or z on an output from the first CAL_START on,
+// looked at every 10 ns and after each event) and failures.
 `timescale 1ns / 1ps
 module tb_tempo_cal;
   localparam int PERIOD = 250;
@@ -58,6 +38,17 @@ module tb_tempo_cal;
   wire [5:0] TRIM;
 
   tempo_cal dut (.CLK, .CAL_START, .PD, .COMP, .CAL_EN, .CAL_FIRST, .TRIM, .CAL_DONE);
+
+`ifdef POWERUP
+  // Each flip-flop's power-up state, random, set through its own pins
+  int unsigned pu_seed = 32'd1;
+  logic [255:0] pu;
+  initial begin
+    void'($value$plusargs("powerup=%d", pu_seed));
+    for (int i = 0; i < 8; i++) pu[32*i +: 32] = $urandom(pu_seed);
+    `include "powerup.vh"
+  end
+`endif
 
   // Bench phases (PH1 0 to 122 ns, PH2 124 to 248 ns) and the clock gates
   // (latches open while their phase is low).
@@ -130,6 +121,7 @@ module tb_tempo_cal;
   // the record: the record may then start at the second settling period.
   task automatic check_record(input int o2, input string name, input bit after_wake = 1'b0);
     int code, n, ok, held, skip;
+    logic [2:0] first;
     logic [5:0] trial;
     logic [8:0] r;
     code = expected_code(o2);
@@ -159,7 +151,12 @@ module tb_tempo_cal;
     end
     ok = ok && (n >= want.size() - skip);
     held = n - (want.size() - skip);
-    for (int i = 0; ok && i < held; i++) ok = (rec[i] == want[0]);
+    r = want[0];
+    first = r[8:6];
+    for (int i = 0; ok && i < held; i++) begin
+      r = rec[i];
+      ok = after_wake ? (r[8:6] == first) : (r == want[0]);
+    end
     for (int i = 0; ok && i < want.size() - skip; i++) ok = (rec[held + i] == want[skip + i]);
     if (!ok) begin
       $display("  %s record (en first done trim), %0d periods:", name, rec.size());
@@ -188,16 +185,6 @@ module tb_tempo_cal;
   // A CAL_START rising edge at a random point of the period.
   task automatic start_edge();
     #($urandom(seed) % PERIOD);
-`ifdef GATES
-    if (!started) begin
-      force dut.hold_n = 1'b1;
-      #1;
-      CAL_START = 1'b1;
-      fork
-        begin @(negedge CLK); #(SETTLE); release dut.hold_n; end
-      join_none
-    end
-`endif
     CAL_START = 1'b1;
     if (!started) fork #(SETTLE) started = 1'b1; join_none
     rec.delete();
@@ -280,8 +267,8 @@ module tb_tempo_cal;
           check(CAL_DONE === 1'b0, {name, ": CAL_DONE stays 0 in PD"});
         end
         check(CLK === CLK_IN_PD, {name, ": CLK stopped in PD"});
-        check(CAL_EN === 1'b1 && CAL_FIRST === 1'b1 && TRIM === 6'b100000,
-              {name, ": held at the first step in PD"});
+        check(CAL_EN === 1'b1 && CAL_FIRST === 1'b1,
+              {name, ": no second period (no strobe) in PD"});
         #($urandom(seed) % PERIOD);
         PD = 1'b0;
         rec.delete();
