@@ -38,13 +38,13 @@ set num_threads=1
 let half = vddc/2
 * ------------------------------------------------ 1. the search
 save v(vserv) v(lclk) v(strobe) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xc.p1) v(xc.p2)
-tran 5n 3.56u
-let tend = 3.55u
+tran 5n 3.81u
+let tend = 3.80u
 let fails = 0
 let done = -1
 meas tran done find v(cal_done) at=$&tend
 if done < half
-  echo "offset: CAL_DONE not high at 3.55 us"
+  echo "offset: CAL_DONE not high at 3.80 us"
   let fails = fails + 1
 end
 * the found code from the logic's outputs

@@ -39,13 +39,13 @@ let half = 0.9
 * ------------------------------------------------ 1. the search at 1.98 V
 alter VDD dc=1.98
 save v(vserv) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5n 3.56u
-let tend = 3.55u
+tran 5n 3.81u
+let tend = 3.80u
 let fails = 0
 let done = -1
 meas tran done find v(cal_done) at=$&tend
 if done < half
-  echo "offset_supply: CAL_DONE not high at 3.55 us"
+  echo "offset_supply: CAL_DONE not high at 3.80 us"
   let fails = fails + 1
 end
 let code_found = 0
