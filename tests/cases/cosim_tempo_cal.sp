@@ -3,11 +3,11 @@ tempo_cal d_cosim view: one search with a behavioural comparator (tests/test_rtl
 * $ROOT written in. Clock as the plan's PH1 (250 ns, high 122 ns, 100 ps edges);
 * CAL_START rises at 600 ns; the comparator says whether an offset of +36 half
 * trim steps is still above the trim of the present code, 2c - 63 half steps,
-* so the search must end on c = 49. The Verilator model powers up with every
-* register at 0, so its first CLK rise holds the search at its first step and
-* the CAL_START edge is taken at the next CLK fall, 622 ns, which releases it:
-* its first period starts at 500 ns and CAL_DONE rises at 500 + 14 x 250 =
-* 4000 ns, plus 210 ps of bridge and model delays and half the 100 ps edge.
+* so the search must end on c = 49. The Verilator model powers up idle; the
+* CAL_START edge holds the search, is taken at the CLK fall at 622 ns and the
+* search released at the next fall, 872 ns: its first period ends at the
+* rise at 1000 ns and CAL_DONE rises 13 periods later, at 4250 ns, plus 210 ps
+* of bridge and model delays and half the 100 ps edge.
 .param vdd=1.8
 .include tempo_cal_cosim.spice
 vdd vdd 0 {vdd}
