@@ -22,6 +22,7 @@ PORTS = ["VDD", "VSS"] + INPUTS + OUTPUTS
 HEADER = ".subckt tempo_cal " + " ".join(PORTS)
 SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dl[rx])")
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+OUTPUT_PINS = ("Q", "Q_N", "X", "Y", "HI", "LO", "COUT", "SUM")
 
 
 def cosim(out):
@@ -99,7 +100,14 @@ def node(net):
 def cells(final_v, final_def, kit_spice, out):
     pins = kit_pins(kit_spice)
     text = open(final_v).read()
+    # assign PORT = NET: the net takes the port's name
+    alias = {}
+    for left, right in re.findall(r"^\s*assign\s+(\S+)\s*=\s*(\S+?)\s*;", text, re.M):
+        if node(left) not in PORTS or node(right) in PORTS or "'" in right:
+            sys.exit(f"assign {left} = {right} in {final_v}: only a port named after a net is read")
+        alias[node(right)] = node(left)
     lines, flops, others, kinds = [], 0, 0, {}
+    driven = set()
     for number, (kind, name, body) in enumerate(INSTANCE.findall(text)):
         if kind not in pins:
             sys.exit(f"{kind} ({name}) is not in {kit_spice}")
@@ -111,8 +119,10 @@ def cells(final_v, final_def, kit_spice, out):
             elif conn.get(pin):
                 if re.fullmatch(r"1'b[01x]", conn[pin]):
                     sys.exit(f"{name}.{pin} is tied to a constant in {final_v}")
-                nodes.append(node(conn[pin]))
-            elif pin in ("HI", "LO") or kind.startswith("sky130_fd_sc_hd__clkinv") and pin == "Y":
+                nodes.append(alias.get(node(conn[pin]), node(conn[pin])))
+                if pin in OUTPUT_PINS:
+                    driven.add(nodes[-1])
+            elif pin in OUTPUT_PINS:
                 nodes.append(f"unused_{pin.lower()}_{number}")  # an output left open
             else:
                 sys.exit(f"{name} ({kind}) leaves pin {pin} unconnected")
@@ -124,6 +134,9 @@ def cells(final_v, final_def, kit_spice, out):
             others += 1
     if not lines:
         sys.exit(f"no kit cell in {final_v}")
+    for port in OUTPUTS:
+        if port not in driven:
+            sys.exit(f"output {port} is driven by no cell in {final_v}")
     taps = re.findall(r"^\s*-\s+(\S+)\s+(sky130_fd_sc_hd__tap\w+)", open(final_def).read(), re.M)
     for index, (name, kind) in enumerate(taps):
         nodes = [SUPPLY[pin] for pin in pins[kind]]
