@@ -15,7 +15,7 @@ module tempo_cal (
   logic       intr_n;  // 0: PD stopped an unfinished search
   logic       run_n;   // 0: the search is held at its first step
   /* verilator lint_on SYNCASYNCNET */
-  logic       ack_n;   // 0: the request has been taken
+  logic       ack_n;   // 0: a pending request is taken
   logic       ph;      // 1 in the second period of a pair
   logic       done;
   logic [2:0] k;       // pair: 7 settling, b+1 decides TRIM[b], 0 done
@@ -40,7 +40,7 @@ module tempo_cal (
     if (!req_n) run_n <= 1'b0;
     else        run_n <= intr_n;
 
-  always_ff @(negedge CLK) ack_n <= run_n;
+  always_ff @(negedge CLK) ack_n <= run_n | req_n;
 
   // Pair phase; PD's edge store ends a second period at once.
   always_ff @(posedge CLK or negedge intr_n)
