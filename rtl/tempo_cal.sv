@@ -9,9 +9,9 @@ module tempo_cal (
     output logic [5:0] TRIM,       // offset binary, 100000 = zero trim
     output logic       CAL_DONE    // 1 when the search has ended
 );
-  logic       req_n;   // 0: a CAL_START edge waits
-  // intr_n and run_n are clears of some registers and data of others.
+  // req_n, intr_n and run_n are clears of some registers and data of others.
   /* verilator lint_off SYNCASYNCNET */
+  logic       req_n;   // 0: a CAL_START edge waits
   logic       intr_n;  // 0: PD stopped an unfinished search
   logic       run_n;   // 0: the search is held at its first step
   /* verilator lint_on SYNCASYNCNET */
