@@ -23,9 +23,10 @@ set_clock_uncertainty 0.25 [all_clocks]
 set_clock_transition 0.2 [all_clocks]
 set_input_transition 0.2 [all_inputs]
 
-# COMP: the comparator's latch, valid 128 ns before the CLK rise that
-# takes it and held until the next strobe, at least 120 ns after a rise
-set_input_delay -clock clk -max 122 [get_ports COMP]
+# COMP: the comparator's latch, strobed at a PH2 rise (LCLK's fall, 124 ns
+# after its rise) and decided within 20 ns: valid 100 ns before the CLK
+# rise that takes it; it changes only at a strobe
+set_input_delay -clock clk -max 150 [get_ports COMP]
 set_input_delay -clock clk -min 120 [get_ports COMP]
 
 # Outputs, ~20 fF each. CAL_FIRST falls within 2 ns of the CLK rise that
