@@ -76,7 +76,7 @@ $(OUT)/tempo_cal_counts.txt: $(OUT)/tempo_cal_mapped.json $(VIEWS)
 $(FLOW_RES)/6_final.v: $(FLOW_SRC)
 	$(ROOT)/flow/run.sh
 
-$(OUT)/tempo_cal_cells.spice: $(FLOW_RES)/6_final.v $(VIEWS)
+$(OUT)/tempo_cal_cells.spice: $(FLOW_RES)/6_final.v $(VIEWS) | $(OUT)/tempo_cal_counts.txt
 	mkdir -p $(OUT)
 	$(PYTHON) $(VIEWS) cells $< $(FLOW_RES)/6_final.def $(KIT) $@
 
