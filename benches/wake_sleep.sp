@@ -5,7 +5,7 @@ tempo-hold wake_sleep: wake after a power-down of any length, on a die calibrate
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc
-.param tp1=4.45u tr1=5.74u tp2=7.0u tr2=8.373u
+.param tp1=4.70u tr1=5.99u tp2=7.25u tr2=8.623u
 VDD vdd 0 {vdd}
 VPD pd 0 pwl(0 0 {tp1} 0 {tp1+0.1n} {vdd} {tr1} {vdd} {tr1+0.1n} 0
 + {tp2} 0 {tp2+0.1n} {vdd} {tr2} {vdd} {tr2+0.1n} 0)
@@ -28,14 +28,14 @@ COUTN outn 0 1p
 set num_threads=1
 option reltol=1e-4 method=gear
 save v(vdd) v(outp) v(outn) v(cal_done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.xcore.xdac.g)
-tran 1n 9.7u
+tran 1n 9.95u
 let half = v(vdd)[0]/2
 let fails = 0
 let vdo = v(outp) - v(outn)
 let r1 = -99
 let r2 = -99
-meas tran r1 find vdo at=4.176u
-meas tran r2 find vdo at=4.426u
+meas tran r1 find vdo at=4.426u
+meas tran r2 find vdo at=4.676u
 let vref = (r1 + r2)/2
 * trim code and CAL_DONE before the first power-down and after the last wake
 let codea = 0
@@ -44,8 +44,8 @@ let w = 1
 foreach b t0 t1 t2 t3 t4 t5
   let xa = -1
   let xb = -1
-  meas tran xa find v($b) at=4.4u
-  meas tran xb find v($b) at=9.65u
+  meas tran xa find v($b) at=4.65u
+  meas tran xb find v($b) at=9.90u
   if (xa < 0) | (xb < 0)
     let fails = fails + 1
   end
@@ -55,14 +55,14 @@ foreach b t0 t1 t2 t3 t4 t5
 end
 let da = -1
 let db = -1
-meas tran da find v(cal_done) at=4.4u
-meas tran db find v(cal_done) at=9.65u
+meas tran da find v(cal_done) at=4.65u
+meas tran db find v(cal_done) at=9.90u
 let trim_kept = (codea eq codeb) * (da gt half) * (db gt half)
 * G at each release: the long-sleep state (ground)
 let g1 = 9
 let g2 = 9
-meas tran g1 find v(xdut.xcore.xdac.g) at=5.74u
-meas tran g2 find v(xdut.xcore.xdac.g) at=8.373u
+meas tran g1 find v(xdut.xcore.xdac.g) at=5.99u
+meas tran g2 find v(xdut.xcore.xdac.g) at=8.623u
 let g_release_mv = 1e3*max(abs(g1), abs(g2))
 if g_release_mv > 1
   echo "wake_sleep: G not on ground at a release ($&g_release_mv mV): the sleep is too short to stand for a long one"
@@ -73,10 +73,10 @@ let worst = 0
 let j = 0
 while j lt 2
   if j eq 0
-    let trel = 5.74u
+    let trel = 5.99u
   end
   if j eq 1
-    let trel = 8.373u
+    let trel = 8.623u
   end
   let p0 = 250n*ceil(trel/250n + 1e-6)
   let good_from = 5
