@@ -510,3 +510,74 @@ flip, and ~20 ns of settling remain before the read.
 Fix: none yet; the row (62 dB) holds with 9 dB to spare. It is listed with
 D9 (S1BD's edges).
 Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
+
+## 2026-12-25 Combinational loop through the power-down store
+What: Yosys's `check -assert` reported a loop in tempo_cal: PD & CAL_EN
+drove the hold register's asynchronous set, whose output cleared the search
+that makes CAL_EN.
+Cause: a gate's output used as an asynchronous control.
+Fix: edge stores for CAL_START (req_n) and PD (intr_n), each with one clear
+from a register; the search's clear (run_n) is set and released only at CLK
+falls; a one-period acknowledge (ack_n) clears req_n. `make -C rtl cells`
+runs the loop check.
+Run: make -C rtl cells.
+
+## 2026-12-25 A flip-flop with both set and reset
+What: read_slang refused a register with two asynchronous loads.
+Fix: each edge store has a single clear.
+Run: make -C rtl cells.
+
+## 2026-12-25 Outputs launched on the clock's fall failed timing
+What: the flow showed -125 ns of setup slack on outputs that change at a CLK
+fall, timed against the rise's output delay.
+Fix: the output constraints split by launching edge; CAL_FIRST must fall
+within 2 ns of a rise (the PH1 rise 2 ns later must not reset the
+integrating outputs), the others within 10 ns.
+Run: make flow; signoff sim signoff/tempo_hold.toml flow.
+
+## 2026-12-25 The flow's adder cells slowed CAL_FIRST
+What: CAL_FIRST came 2.77 ns after the rise at the slow corner, against 2 ns.
+Cause: ORFS mapped the pair counter's decrement to adder cells.
+Fix: ADDER_MAP_FILE left empty in flow/config.mk.
+Run: signoff sim signoff/tempo_hold.toml flow.
+
+## 2026-12-25 Slow corner of the flow
+What: -0.034 ns of setup slack at ss, -40 C, 1.60 V while the flow repaired
+at ss, 100 C.
+Cause: at 1.60 V the cold corner is the slower one.
+Fix: the flow's slow corner is ss, -40 C.
+Run: signoff sim signoff/tempo_hold.toml flow.
+
+## 2026-12-25 CAL_DONE left floating in the kit-cell view
+What: the pd bench stopped with "no such vector v(cal_done)".
+Cause: rtl/tempo_cal_views.py dropped the routed netlist's
+`assign CAL_DONE = ...`.
+Fix: a port assigned from a net takes that net's name; every output must be
+driven, or the view is refused.
+Run: signoff sim signoff/tempo_hold.toml pd --corner ff_hot.
+
+## 2026-12-25 Offset benches timed to a search that started early
+What: "decision 7 not measured" at 3.56 us in the offset benches.
+Cause: the old logic started its first search one period early at
+power-up; the new one acknowledges CAL_START at a CLK fall and releases the
+search at the next, one period later.
+Fix: the offset benches run to 3.81 us; wake_sleep's sequence moved one
+period later.
+Run: signoff sim signoff/tempo_hold.toml offset --samples 0.
+
+## 2026-12-25 A CAL_START lost at power-up
+What: the kit-cell view started in a state that dropped the CAL_START at
+0.3 us (CAL_DONE at 3.249 us, before a search could end).
+Cause: a stale acknowledge from power-up cleared the new request.
+Fix: the acknowledge takes only a pending request, for one period; CAL_DONE
+then at 3.999 us.
+Run: signoff sim signoff/tempo_hold.toml pd --corner ff_hot.
+
+## 2026-12-25 Unknown outputs from the kit's cell models at power-up
+What: the reset test on the routed netlist counted x outputs forever.
+Cause: the kit's Verilog models start every flip-flop at x, from which the
+edge stores' handshake cannot resolve; silicon powers up at 0 or 1.
+Fix: the reset test loads a random 0/1 state into each flip-flop through its
+own pins, from three fixed seeds, before CAL_START; a test checks that the
+count is not zero without that load.
+Run: python3 rtl/logic_bench.py.
