@@ -1,0 +1,67 @@
+// tb_model: the model's record bench: calibration, then held samples of a coherent tone
+`timescale 1ns / 1ps
+`ifdef PARAMS_FILE
+`include `PARAMS_FILE
+`endif
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS
+`endif
+module tb_model #(
+  parameter integer N = 1024,          // samples in the record
+  parameter integer CYCLES = 499,      // tone cycles in it (coherent)
+  parameter real AMP = 0.25,           // V peak a side: 1 Vpp differential
+  parameter real T_READ = 55.0,        // ns after the hold edge
+  parameter real T_START = 4750.0      // ns: first period of the record
+) ();
+  localparam real PERIOD = 250.0;
+  localparam real PI = 3.14159265358979323846;
+  real INP = 0.9, INN = 0.9;
+  logic PH1 = 1'b0, PH1E = 1'b0, PH2 = 1'b0, PD = 1'b0, CAL_START = 1'b0;
+  real OUTP, OUTN;
+  logic CAL_DONE;
+  logic [5:0] TRIM;
+
+  tempo_hold_model #(`MODEL_PARAMS) dut (.*);
+
+  // bench clock: PH1 0 to 122 ns, PH1E 0 to 121 ns, PH2 124 to 248 ns
+  initial forever begin
+    PH1 = 1'b1; PH1E = 1'b1;
+    #121 PH1E = 1'b0;
+    #1 PH1 = 1'b0;
+    #2 PH2 = 1'b1;
+    #124 PH2 = 1'b0;
+    #2;
+  end
+  // the tone, 0.9 V CM, a pin update each ns (half-way between clock edges)
+  initial begin
+    #0.5;
+    forever begin
+      INP = 0.9 + AMP * $sin(2.0 * PI * CYCLES * $realtime / (N * PERIOD));
+      INN = 1.8 - INP;
+      #1;
+    end
+  end
+
+  integer f, k;
+  string fname;
+  initial begin
+    if (!$value$plusargs("out=%s", fname)) fname = "model_samples.txt";
+    #300 CAL_START = 1'b1;
+    #250 CAL_START = 1'b0;
+    wait (CAL_DONE === 1'b1);
+    if ($realtime > T_START) begin
+      $display("tb_model: calibration not done before the record (%0.1f ns)", $realtime);
+      $finish(1);
+    end
+    $display("cal_done_us = %0.3f", $realtime / 1000.0);
+    $display("trim_code = %0d", TRIM);
+    f = $fopen(fname, "w");
+    #(T_START - $realtime + 121.0 + T_READ + 1.0);
+    for (k = 0; k < N; k++) begin
+      $fdisplay(f, "%0d %.12e", k, OUTP - OUTN);
+      #(PERIOD);
+    end
+    $fclose(f);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,226 @@
+// tempo_hold_model: real-number model of the tempo-hold track-and-hold
+`timescale 1ns / 1ps
+module tempo_hold_model #(
+  parameter real VOS_MV = 0.0,           // raw input-referred offset of the OTA (series with SUMP)
+  parameter real VDD = 1.8,              // V; VCMO = VDD/2
+  // tracking: each plate follows its pin through RS + Ron(v) into CS_PF
+  parameter real RS_OHM = 200.0,         // the bench's source, a side
+  parameter real RON_MID_OHM = 98.0,     // bootstrapped switch at 0.9 V
+  parameter real RON_SLOPE_OHM_V = 8.0,  // dRon/dv about 0.9 V
+  parameter real RON_CURV_OHM_V2 = 20.0, // d2Ron/dv2 / 2 about 0.9 V
+  parameter real CS_PF = 1.05,           // Cs with the plate's parasitic
+  // hold edge: charge left on a summing node, q(x) = Q0 + Q1 x + Q2 x^2 + Q3 x^3, x = v - 0.9 V
+  parameter real Q_PED_FC = 0.0,         // pedestal (common to both sides)
+  parameter real Q_LIN_FC_V = 0.0,
+  parameter real Q_QUAD_FC_V2 = 0.0,
+  parameter real Q_CUB_FC_V3 = 0.0,
+  // hold loop: flip-around, feedback factor BETA, open-loop gain A(v) over the output swing
+  parameter real BETA = 0.75,
+  parameter real GAIN_MID_DB = 63.0,     // at zero differential output
+  parameter real GAIN_EDGE_DB = 62.0,    // at +-0.25 V a side
+  parameter real TAU_NS = 3.0,           // hold loop, 1/(2 pi f_unity)
+  parameter real SLEW_POS_V_US = 50.0,   // a rising output side
+  parameter real SLEW_NEG_V_US = 50.0,   // a falling output side
+  parameter real FLIP_DELAY_NS = 0.5,    // flip switch on after PH2 rises
+  parameter real TAIL_FRAC = 0.0,        // slow part of the step (CM sense taps, droop)
+  parameter real TAIL_TAU_NS = 50.0,
+  parameter real TAIL_CUB = 0.0,         // its part cubic in the step, per V^2
+  // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
+  parameter real TRIM_STEP_MV = 0.30,    // 2 Iu / gm, input-referred
+  parameter real TRIM_SIGMA_PCT = 0.0,   // unit current spread, sigma(I)/I
+  parameter integer TRIM_SEED = 1,
+  // calibration: open-loop integration, comparator on the outputs
+  parameter real INT_GAIN = 80.0,        // gm x 250 ns / C_L: output V per input V over 250 ns
+  parameter real COMP_OS_MV = 0.0,       // comparator offset at the outputs
+  // kT/C and OTA noise at the held output (an estimate from .noise), differential
+  parameter real NOISE_UV_RMS = 0.0,
+  parameter integer NOISE_SEED = 1
+) (
+  input  real        INP, INN,
+  input  logic       PH1, PH1E, PH2,
+  input  logic       PD, CAL_START,
+  output real        OUTP, OUTN,
+  output logic       CAL_DONE,
+  output logic [5:0] TRIM
+);
+  localparam real VCM_IN = 0.9;
+  localparam real VCMO = VDD / 2.0;
+  localparam real A_MID = 10.0 ** (GAIN_MID_DB / 20.0);
+  localparam real A_EDGE = 10.0 ** (GAIN_EDGE_DB / 20.0);
+
+  // ---------------------------------------------------------------- clocks
+  // tempo_clocks: each phase through a latch open while the phase is low
+  logic cal_en, cal_first;
+  logic comp = 1'b0;                 // the comparator's latch
+  logic en_s1 = 1'b0, en_s1e = 1'b0, en_s2 = 1'b0, en_ph1 = 1'b0, en_ph2 = 1'b0;
+  always @* if (!PH1)  en_s1  = !PD && !cal_en;
+  always @* if (!PH1E) en_s1e = !PD;
+  always @* if (!PH2)  en_s2  = !PD && !cal_en;
+  always @* if (!PH1)  en_ph1 = !PD;
+  always @* if (!PH2)  en_ph2 = !PD;
+  wire s1g   = PH1 & en_s1;                    // input switches (track)
+  wire s1eg  = PH1E & en_s1e;                  // summing nodes on VCMI: its fall samples
+  wire s2g   = PH2 & en_s2;                    // flip switches (hold)
+  wire ph1g  = PH1 & en_ph1;
+  wire ph2g  = PH2 & en_ph2;
+  wire lclk  = !ph2g;                          // logic clock, high in PD
+  wire rst   = PD | (ph1g & (!cal_en | cal_first));   // outputs to VCMO
+  wire strobe = ph2g & cal_en & !cal_first;
+
+  // ---------------------------------------------------------------- logic
+  tempo_cal u_cal (
+      .CLK(lclk), .CAL_START(CAL_START), .PD(PD), .COMP(comp),
+      .CAL_EN(cal_en), .CAL_FIRST(cal_first), .TRIM(TRIM), .CAL_DONE(CAL_DONE)
+  );
+
+  // ---------------------------------------------------------------- trim
+  // weight of cell b in units: 2^b (1 + e_b), e_b ~ N(0, sigma / sqrt(2^b)); fixed and half cells 1 unit
+  real w[0:5];
+  real w_fix, w_half;
+  integer tseed;
+  initial begin
+    tseed = TRIM_SEED;
+    for (int b = 0; b < 6; b++)
+      w[b] = (2.0 ** b) + $sqrt(2.0 ** b) * (TRIM_SIGMA_PCT / 100.0) * ($dist_normal(tseed, 0, 1000000) / 1.0e6);
+    w_fix  = 1.0 + (TRIM_SIGMA_PCT / 100.0) * ($dist_normal(tseed, 0, 1000000) / 1.0e6);
+    w_half = 1.0 + (TRIM_SIGMA_PCT / 100.0) * ($dist_normal(tseed, 0, 1000000) / 1.0e6);
+  end
+  // input-referred trim in mV: (units into FOLDN - units into FOLDP) x Iu / gm
+  function automatic real trim_mv(input logic [5:0] code, input logic cal);
+    real u;
+    u = -w_fix - (cal ? w_half : 0.0);
+    for (int b = 0; b < 6; b++) u += (code[b] === 1'b1) ? w[b] : -w[b];
+    return u * TRIM_STEP_MV / 2.0;
+  endfunction
+  function automatic real vos_eff_v();
+    return (VOS_MV - trim_mv(TRIM, cal_en)) * 1.0e-3;
+  endfunction
+
+  // ---------------------------------------------------------------- tracking
+  // dv/dt = (vin - v) / tau(v), tau = (RS + Ron(v)) CS; the pin moves linearly between its
+  // events, so over each interval v(t) = vin(t) - s tau + (v0 - vin0 + s tau) exp(-dt / tau)
+  function automatic real ron(input real v);
+    real x;
+    x = v - VCM_IN;
+    return RON_MID_OHM + RON_SLOPE_OHM_V * x + RON_CURV_OHM_V2 * x * x;
+  endfunction
+  function automatic real track(input real v0, input real vin0, input real s, input real dt);
+    real tau;
+    tau = (RS_OHM + ron(v0)) * CS_PF * 1.0e-3;  // ns
+    return vin0 + s * dt - s * tau + (v0 - vin0 + s * tau) * $exp(-dt / tau);
+  endfunction
+
+  real vcp = 0.9, vcn = 0.9;          // plate voltages
+  real inp0 = 0.9, inn0 = 0.9;        // pins at the last event
+  real sp = 0.0, sn = 0.0;            // their slopes, V/ns
+  realtime t0 = 0;
+  always @(INP or INN) begin
+    realtime dt;
+    dt = $realtime - t0;
+    if (dt > 0) begin
+      if (s1g) begin
+        vcp = track(vcp, inp0, sp, dt);
+        vcn = track(vcn, inn0, sn, dt);
+      end
+      sp = (INP - inp0) / dt;
+      sn = (INN - inn0) / dt;
+    end
+    inp0 = INP;
+    inn0 = INN;
+    t0 = $realtime;
+  end
+
+  // ---------------------------------------------------------------- hold edge
+  // charge q(v) on the summing node: the plate reads v - q / Cs
+  function automatic real q_fc(input real v);
+    real x;
+    x = v - VCM_IN;
+    return Q_PED_FC + Q_LIN_FC_V * x + Q_QUAD_FC_V2 * x * x + Q_CUB_FC_V3 * x * x * x;
+  endfunction
+  // open-loop gain over the swing: A(v) = A_MID - (A_MID - A_EDGE) (v_side / 0.25 V)^2
+  function automatic real gain(input real vd);
+    real r;
+    r = (vd / 2.0) / 0.25;
+    return A_MID - (A_MID - A_EDGE) * r * r;
+  endfunction
+
+  real vs_d;       // sampled differential, injection and noise included
+  real vt_d;       // the value the hold settles to
+  realtime t_hold, t_flip;
+  logic holding = 1'b0;
+  integer nseed = NOISE_SEED;
+  always @(negedge s1eg) if (!PD && !cal_en) begin
+    realtime dt;
+    real vsp, vsn;
+    dt = $realtime - t0;
+    vsp = track(vcp, inp0, sp, dt);
+    vsn = track(vcn, inn0, sn, dt);
+    vsp = vsp - q_fc(vsp) / (CS_PF * 1.0e3);
+    vsn = vsn - q_fc(vsn) / (CS_PF * 1.0e3);
+    vs_d = vsp - vsn;
+    if (NOISE_UV_RMS > 0.0) vs_d += NOISE_UV_RMS * 1.0e-6 * ($dist_normal(nseed, 0, 1000000) / 1.0e6);
+    // flip-around: v_out = v_s - vos / BETA - v_out / (A(v_out) BETA)
+    vt_d = vs_d - vos_eff_v() / BETA;
+    for (int i = 0; i < 4; i++)
+      vt_d = (vs_d - vos_eff_v() / BETA) / (1.0 + 1.0 / (gain(vt_d) * BETA));
+    t_hold = $realtime;
+  end
+
+  // one side's step of height d from VCMO, t ns after the flip: slewing at sr while the
+  // error exceeds sr tau, then a single pole; and the slow tail of the step
+  function automatic real side(input real d, input real t);
+    real sr, ad, t_sl, e;
+    sr = ((d > 0.0) ? SLEW_POS_V_US : SLEW_NEG_V_US) * 1.0e-3;  // V/ns
+    ad = (d < 0.0) ? -d : d;
+    if (t <= 0.0) return 0.0;
+    if (ad <= sr * TAU_NS) e = ad * $exp(-t / TAU_NS);
+    else begin
+      t_sl = (ad - sr * TAU_NS) / sr;
+      e = (t < t_sl) ? ad - sr * t : sr * TAU_NS * $exp(-(t - t_sl) / TAU_NS);
+    end
+    e += (TAIL_FRAC + TAIL_CUB * d * d) * ad * $exp(-t / TAIL_TAU_NS);
+    return (d > 0.0) ? d - e : d + e;
+  endfunction
+
+  // ---------------------------------------------------------------- calibration
+  // open loop, inputs shorted: from the end of the output reset the outputs part at
+  // INT_GAIN x vos_eff per 250 ns (OUTN above OUTP for a positive trimmed offset), up to the rails
+  realtime t_int;
+  function automatic real vint_d(input realtime t);
+    real v;
+    v = -INT_GAIN * vos_eff_v() * (t / 250.0);
+    if (v > VCMO) v = VCMO;
+    if (v < -VCMO) v = -VCMO;
+    return v;
+  endfunction
+  always @(negedge rst) t_int = $realtime;
+  always @(posedge strobe) comp = (-vint_d($realtime - t_int) + COMP_OS_MV * 1.0e-3) > 0.0;
+
+  // ---------------------------------------------------------------- outputs
+  task automatic put(input real vd);
+    OUTP = VCMO + vd / 2.0;
+    OUTN = VCMO - vd / 2.0;
+  endtask
+  initial put(0.0);
+  always @(posedge PD) begin holding = 1'b0; OUTP = VDD; OUTN = VDD; end
+  always @(posedge rst) if (!PD) begin holding = 1'b0; put(0.0); end
+  always @(posedge strobe) put(vint_d($realtime - t_int));
+  // hold: from the flip the outputs are evaluated in closed form each ns up to the read,
+  // 55 ns after the hold edge, whose value they keep until the next track
+  always @(posedge s2g) if (!PD) begin
+    holding = 1'b1;
+    t_flip = $realtime + FLIP_DELAY_NS;
+    while (holding && ($realtime + 1.0) < (t_hold + 55.0)) begin
+      put_hold($realtime - t_flip);
+      #1;
+    end
+    if (holding) begin
+      #(t_hold + 55.0 - $realtime);
+      if (holding) put_hold($realtime - t_flip);
+    end
+  end
+  task automatic put_hold(input real t);
+    OUTP = VCMO + side(vt_d / 2.0, t);
+    OUTN = VCMO + side(-vt_d / 2.0, t);
+  endtask
+endmodule
