@@ -8,23 +8,27 @@ module tempo_hold_model #(
   parameter real RON_MID_OHM = 98.0,     // bootstrapped switch at 0.9 V
   parameter real RON_SLOPE_OHM_V = 8.0,  // dRon/dv about 0.9 V
   parameter real RON_CURV_OHM_V2 = 20.0, // d2Ron/dv2 / 2 about 0.9 V
-  parameter real CS_PF = 1.05,           // Cs with the plate's parasitic
-  // hold edge: charge left on a summing node, q(x) = Q0 + Q1 x + Q2 x^2 + Q3 x^3, x = v - 0.9 V
+  parameter real CS_PF = 1.0,            // Cs, a side
+  parameter real SAMPLE_DELAY_NS = 1.3,  // PH1E fall to the summing-node switches open (drivers)
+  // hold edge: charge left on a summing node, q(x) = Q0 + Q1 x + Q2 x^2 + Q3 x^3 + Q5 x^5,
+  // x = v - 0.9 V (the residual of the static transfer once the finite gain is taken out)
   parameter real Q_PED_FC = 0.0,         // pedestal (common to both sides)
   parameter real Q_LIN_FC_V = 0.0,
   parameter real Q_QUAD_FC_V2 = 0.0,
   parameter real Q_CUB_FC_V3 = 0.0,
+  parameter real Q_QUIN_FC_V5 = 0.0,
   // hold loop: flip-around, feedback factor BETA, open-loop gain A(v) over the output swing
   parameter real BETA = 0.75,
-  parameter real GAIN_MID_DB = 63.0,     // at zero differential output
-  parameter real GAIN_EDGE_DB = 62.0,    // at +-0.25 V a side
-  parameter real TAU_NS = 3.0,           // hold loop, 1/(2 pi f_unity)
+  parameter real GAIN_MID_DB = 64.7,     // small-signal, at zero differential output
+  parameter real GAIN_EDGE_DB = 64.1,    // small-signal, at +-0.25 V a side
+  parameter real TAU_NS = 1.6,           // hold loop, 1/(2 pi f_unity)
   parameter real SLEW_POS_V_US = 50.0,   // a rising output side
   parameter real SLEW_NEG_V_US = 50.0,   // a falling output side
   parameter real FLIP_DELAY_NS = 0.5,    // flip switch on after PH2 rises
-  parameter real TAIL_FRAC = 0.0,        // slow part of the step (CM sense taps, droop)
-  parameter real TAIL_TAU_NS = 50.0,
-  parameter real TAIL_CUB = 0.0,         // its part cubic in the step, per V^2
+  // slow tail after an overload: a side that slewed for t_ov ns is short by
+  // TAIL_PER_NS x t_ov x its step, decaying with TAIL_TAU_NS (the CM loop's recovery)
+  parameter real TAIL_PER_NS = 0.0,
+  parameter real TAIL_TAU_NS = 20.0,
   // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
   parameter real TRIM_STEP_MV = 0.30,    // 2 Iu / gm, input-referred
   parameter real TRIM_SIGMA_PCT = 0.0,   // unit current spread, sigma(I)/I
@@ -118,10 +122,10 @@ module tempo_hold_model #(
     realtime dt;
     dt = $realtime - t0;
     if (dt > 0) begin
-      if (s1g) begin
-        vcp = track(vcp, inp0, sp, dt);
-        vcn = track(vcn, inn0, sn, dt);
-      end
+      // the plates are followed through hold too: a track starts ~120 ns before its sample,
+      // hundreds of time constants, so the level they start from does not reach the sample
+      vcp = track(vcp, inp0, sp, dt);
+      vcn = track(vcn, inn0, sn, dt);
       sp = (INP - inp0) / dt;
       sn = (INN - inn0) / dt;
     end
@@ -135,13 +139,21 @@ module tempo_hold_model #(
   function automatic real q_fc(input real v);
     real x;
     x = v - VCM_IN;
-    return Q_PED_FC + Q_LIN_FC_V * x + Q_QUAD_FC_V2 * x * x + Q_CUB_FC_V3 * x * x * x;
+    return Q_PED_FC + Q_LIN_FC_V * x + Q_QUAD_FC_V2 * x * x + Q_CUB_FC_V3 * x * x * x
+           + Q_QUIN_FC_V5 * x * x * x * x * x;
   endfunction
-  // open-loop gain over the swing: A(v) = A_MID - (A_MID - A_EDGE) (v_side / 0.25 V)^2
-  function automatic real gain(input real vd);
-    real r;
-    r = (vd / 2.0) / 0.25;
-    return A_MID - (A_MID - A_EDGE) * r * r;
+  // finite gain: the small-signal gain falls over the swing, A(v) = A_MID (1 - g u^2) with
+  // u = v_d / 0.5 V (one side at +-0.25 V) and g = 1 - A_EDGE / A_MID; the OTA's input to hold
+  // v_d is x(v_d) = integral of dv / A(v) = (0.5 V / A_MID) atanh(sqrt(g) u) / sqrt(g)
+  function automatic real x_in(input real vd);
+    real g, u, z;
+    g = 1.0 - A_EDGE / A_MID;
+    u = vd / 0.5;
+    if (g < 1.0e-9) return vd / A_MID;
+    z = $sqrt(g) * u;
+    if (z > 0.999999) z = 0.999999;
+    if (z < -0.999999) z = -0.999999;
+    return (0.5 / A_MID) * 0.5 * $ln((1.0 + z) / (1.0 - z)) / $sqrt(g);
   endfunction
 
   real vs_d;       // sampled differential, injection and noise included
@@ -149,7 +161,12 @@ module tempo_hold_model #(
   realtime t_hold, t_flip;
   logic holding = 1'b0;
   integer nseed = NOISE_SEED;
+  // the sample: PH1E falls, the summing-node switches open SAMPLE_DELAY_NS later
   always @(negedge s1eg) if (!PD && !cal_en) begin
+    #(SAMPLE_DELAY_NS);
+    sample();
+  end
+  task automatic sample();
     realtime dt;
     real vsp, vsn;
     dt = $realtime - t0;
@@ -159,26 +176,23 @@ module tempo_hold_model #(
     vsn = vsn - q_fc(vsn) / (CS_PF * 1.0e3);
     vs_d = vsp - vsn;
     if (NOISE_UV_RMS > 0.0) vs_d += NOISE_UV_RMS * 1.0e-6 * ($dist_normal(nseed, 0, 1000000) / 1.0e6);
-    // flip-around: v_out = v_s - vos / BETA - v_out / (A(v_out) BETA)
-    vt_d = vs_d - vos_eff_v() / BETA;
-    for (int i = 0; i < 4; i++)
-      vt_d = (vs_d - vos_eff_v() / BETA) / (1.0 + 1.0 / (gain(vt_d) * BETA));
-    t_hold = $realtime;
-  end
+    // flip-around: the summing nodes end at -(vos + x(v_out)), which the output carries / BETA
+    vt_d = vs_d;
+    for (int i = 0; i < 6; i++) vt_d = vs_d - (vos_eff_v() + x_in(vt_d)) / BETA;
+    t_hold = $realtime - SAMPLE_DELAY_NS;
+  endtask
 
   // one side's step of height d from VCMO, t ns after the flip: slewing at sr while the
-  // error exceeds sr tau, then a single pole; and the slow tail of the step
+  // error exceeds sr tau (for t_ov ns), then a single pole; then the overload's slow tail
   function automatic real side(input real d, input real t);
-    real sr, ad, t_sl, e;
+    real sr, ad, t_ov, e;
     sr = ((d > 0.0) ? SLEW_POS_V_US : SLEW_NEG_V_US) * 1.0e-3;  // V/ns
     ad = (d < 0.0) ? -d : d;
     if (t <= 0.0) return 0.0;
-    if (ad <= sr * TAU_NS) e = ad * $exp(-t / TAU_NS);
-    else begin
-      t_sl = (ad - sr * TAU_NS) / sr;
-      e = (t < t_sl) ? ad - sr * t : sr * TAU_NS * $exp(-(t - t_sl) / TAU_NS);
-    end
-    e += (TAIL_FRAC + TAIL_CUB * d * d) * ad * $exp(-t / TAIL_TAU_NS);
+    t_ov = (ad > sr * TAU_NS) ? (ad - sr * TAU_NS) / sr : 0.0;
+    if (t < t_ov) e = ad - sr * t;
+    else e = (ad - sr * t_ov) * $exp(-(t - t_ov) / TAU_NS);
+    e += TAIL_PER_NS * t_ov * ad * $exp(-t / TAIL_TAU_NS);
     return (d > 0.0) ? d - e : d + e;
   endfunction
 

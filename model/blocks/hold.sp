@@ -1,0 +1,51 @@
+tempo-hold model block: the hold chain of the blocks over input levels and ramps
+* tempo_clocks, tempo_sampler, tempo_flip, tempo_ota, tempo_trimdac,
+* tempo_comp and tempo_bias wired as in tempo_hold_core, with the bench's
+* phases, 200 ohm a side, 10 uA IBIAS and 1 pF on each output. No logic:
+* CAL_EN and CAL_FIRST are low, as after a calibration.
+* Instrument, one line: the trim code is forced to 100000 (zero trim).
+* hold_input.inc (written by model/run_model.py) holds the input sources
+* and includes the bench phases: each period is a level, reached during the
+* previous hold and ramped at a known slope through the hold edge.
+* The waveforms of the outputs and summing nodes go to hold_wave.txt.
+.include header.spice
+.include cells.spice
+.include hold_input.inc
+VDD vdd 0 {vdd}
+IBB vdd ib 10u
+RSP sp inp 200
+RSN sn inn 200
+VPD pd 0 0
+VCAL cal_en 0 0
+VCF cal_first 0 0
+VT5 t5 0 {vdd}
+VT4 t4 0 0
+VT3 t3 0 0
+VT2 t2 0 0
+VT1 t1 0 0
+VT0 t0 0 0
+XCLK vdd 0 ph1 ph1e ph2 pd cal_en cal_first s1n s1p s1b s1e s1eb s2 s2b rst
++ rstb strobe lclk pda pdba prei preib prec precb s1bd tempo_clocks
+XB vdd 0 ib pda pdba vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XS vdd 0 inp inn sump sumn csp csn s1n s1p s1b s1bd tempo_sampler
+XF vdd 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
++ prec precb tempo_flip
+XOTA vdd 0 sump sumn outp outn foldp foldn vcmo rst rstb pda pdba vbn vbp
++ vpc vnc vcmr tempo_ota
+XDAC vdd 0 itrim t5 t4 t3 t2 t1 t0 cal_en pda pdba foldp foldn tempo_trimdac
+XCOMP vdd 0 outp outn strobe comp tempo_comp
+COUTP outp 0 1p
+COUTN outn 0 1p
+CWIRE_OUTP outp 0 20f
+CWIRE_OUTN outn 0 20f
+.control
+set num_threads=1
+option reltol=1e-4
+save v(outp) v(outn) v(sump) v(sumn) v(vcmo)
+tran 1n TSTOP 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata hold_wave.txt v(outp) v(outn) v(sump) v(sumn) v(vcmo)
+quit 0
+.endc
+.end

@@ -1,0 +1,399 @@
+#!/usr/bin/env python3
+"""tempo-hold model bench: block simulations at the corner, the model's fit, its records.
+
+Run by signoff as the command bench `model` (signoff/tempo_hold.toml), once a
+corner: it works in $SIGNOFF_DIR, where signoff leaves header.spice (models,
+corner, temperature, vdd) and cells.spice (the blocks, the sampler as its
+extraction). Three ngspice decks of model/blocks/ run there:
+  ron.sp    the sampler alone: on-resistance of each switch at five levels;
+  hold.sp   the hold chain of the blocks, clocked: per period an input level
+            ramped through the hold edge at +-SLOPE, read 55 ns and 125 ns
+            after the hold edge, with the summing nodes; two periods at each
+            of nine levels over +-0.5 V differential;
+  noise.sp  .noise of the sampling network in track and of the hold loop.
+The fit gives the model's parameters; Icarus then runs model/tb_model.sv
+three times: 1024 points with a prime number of tone cycles near fs/2, the
+same with the noise estimate, and the 64 points of the transistor sfdr bench.
+Figures are printed 'name = value'; any failed simulation, missing figure or
+fit that misses its own data exits 1.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import spectrum  # noqa: E402  (the sfdr bench's own spectrum, reused)
+
+BLOCKS = ROOT / "model" / "blocks"
+PERIOD = 250e-9
+T_EDGE = 121e-9            # hold edge (PH1E fall) in each period
+T_READ = 55e-9             # read after the hold edge
+T_SETTLED = 125e-9         # "settled" read, 2 ns before PH2 falls
+LEVELS = [-0.5 + 0.125 * i for i in range(9)]   # differential, V
+SLOPE = 6e6                # V/s differential through the hold edge (tone: 6.1e6 at mid)
+RAMP = 30e-9               # the ramp's length before the hold edge
+WARMUP = 2                 # periods at 0 V before the first level
+RS = 200.0
+N_LONG, CYCLES_LONG = 1024, 499
+N_SHORT, CYCLES_SHORT = 64, 31
+KT = 1.380649e-23
+
+
+class BenchError(Exception):
+    pass
+
+
+def ngspice(deck, run_dir, limit):
+    """Run one deck in batch mode; its log is DECK.log; a non-zero exit fails."""
+    log = run_dir / (Path(deck).stem + ".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=limit)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
+        bad = [line for line in text.splitlines() if "rror" in line][:5]
+        raise BenchError(f"{deck} failed (exit {done.returncode}): {bad}")
+    return text
+
+
+def figures(text, names):
+    """name = value lines of a deck's log."""
+    found = {}
+    for line in text.splitlines():
+        if "=" in line:
+            key, _, val = line.partition("=")
+            key = key.strip()
+            if key in names:
+                try:
+                    found[key] = float(val.split()[0])
+                except (ValueError, IndexError):
+                    pass
+    missing = [n for n in names if n not in found or not np.isfinite(found[n])]
+    if missing:
+        raise BenchError(f"missing figures {missing}")
+    return found
+
+
+def read_wave(path, columns):
+    rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    if rows.shape[1] < 1 + len(columns) or not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: unreadable waveform")
+    return rows[:, 0], {c: rows[:, i + 1] for i, c in enumerate(columns)}
+
+
+# ---------------------------------------------------------------- the decks
+def hold_schedule():
+    """(level, slope) of each measured period, after the warm-up periods."""
+    return [(v, s) for v in LEVELS for s in (SLOPE, -SLOPE)]
+
+
+def write_hold_input(run_dir):
+    """PWL of each pin: the level less its ramp from 0.5 ns into track, the ramp
+    over the last 30 ns of track through the hold edge, flat from 2 ns after it."""
+    sched = hold_schedule()
+    pts_p, pts_n = [(0.0, 0.9)], [(0.0, 0.9)]
+    for k, (vd, s) in enumerate(sched):
+        t0 = (WARMUP + k) * PERIOD
+        te = t0 + T_EDGE
+        for t, d in ((t0 + 0.5e-9, vd - s * RAMP), (te - RAMP, vd - s * RAMP),
+                     (te + 2e-9, vd + s * 2e-9)):
+            pts_p.append((t, 0.9 + d / 2))
+            pts_n.append((t, 0.9 - d / 2))
+    tstop = (WARMUP + len(sched)) * PERIOD
+
+    def pwl(pts):
+        return " ".join(f"{t:.4e} {v:.6f}" for t, v in pts)
+    (run_dir / "hold_input.inc").write_text(
+        "* input levels and ramps of model/blocks/hold.sp, and the bench phases\n"
+        f".include {ROOT / 'benches' / 'phases.inc'}\n"
+        "XPH ph1 ph1e ph2 bench_phases\n"
+        f"VINP sp 0 pwl({pwl(pts_p)})\n"
+        f"VINN sn 0 pwl({pwl(pts_n)})\n")
+    return tstop
+
+
+def deck_from(template, run_dir, subst=None):
+    text = (BLOCKS / template).read_text()
+    for key, val in (subst or {}).items():
+        text = text.replace(key, val)
+    out = run_dir / template
+    out.write_text(text)
+    return out
+
+
+def run_hold(run_dir):
+    tstop = write_hold_input(run_dir)
+    ngspice(deck_from("hold.sp", run_dir, {"TSTOP": f"{tstop:.4e}"}), run_dir, 900)
+    t, w = read_wave(run_dir / "hold_wave.txt", ["outp", "outn", "sump", "sumn", "vcmo"])
+    if t[-1] < tstop * 0.999:
+        raise BenchError("hold.sp stopped early")
+    rows = []
+    for k, (vd, s) in enumerate(hold_schedule()):
+        t0 = (WARMUP + k) * PERIOD
+        te = t0 + T_EDGE
+
+        def at(name, tt):
+            return float(np.interp(tt, t, w[name]))
+        rows.append(dict(
+            vd=vd, s=s, t0=t0,
+            h55=at("outp", te + T_READ) - at("outn", te + T_READ),
+            h75=at("outp", te + 75e-9) - at("outn", te + 75e-9),
+            hset=at("outp", te + T_SETTLED) - at("outn", te + T_SETTLED),
+            vsum=at("sump", te + T_SETTLED) - at("sumn", te + T_SETTLED),
+        ))
+    return rows, (t, w)
+
+
+def slew(wave, rows):
+    """Slew of each output side on the full-scale flip steps: mean slope between
+    30% and 70% of the side's step from VCMO to its settled level."""
+    t, w = wave
+    rising, falling = [], []
+    for r in rows:
+        if abs(abs(r["vd"]) - 0.5) > 1e-9:
+            continue
+        te = r["t0"] + T_EDGE
+        sel = (t > te + 2.5e-9) & (t < te + T_SETTLED)
+        for side in ("outp", "outn"):
+            v0 = float(np.interp(te + 2.5e-9, t, w[side]))
+            v1 = float(np.interp(te + T_SETTLED, t, w[side]))
+            ts, vs = t[sel], w[side][sel]
+            step = v1 - v0
+            if abs(step) < 0.2:
+                raise BenchError(f"flip step of {side} only {step:.3f} V")
+            frac = (vs - v0) / step
+            i30 = np.argmax(frac >= 0.3)
+            i70 = np.argmax(frac >= 0.7)
+            if not (0 < i30 < i70):
+                raise BenchError("no 30% to 70% crossing of a flip step")
+            t30 = np.interp(0.3, frac[i30 - 1:i30 + 1], ts[i30 - 1:i30 + 1])
+            t70 = np.interp(0.7, frac[i70 - 1:i70 + 1], ts[i70 - 1:i70 + 1])
+            rate = 0.4 * abs(step) / (t70 - t30) / 1e6    # V/us
+            (rising if step > 0 else falling).append(rate)
+    if not rising or not falling:
+        raise BenchError("no full-scale flip step to measure the slew on")
+    return min(rising), min(falling)
+
+
+
+def project_deck(name, run_dir):
+    """A bench of benches/ run on this corner's cells: its title, then the
+    header and the cells in place of its own .include of circuits/."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    out = [lines[0], ".include header.spice", ".include cells.spice"]
+    for line in lines[1:]:
+        low = line.strip().lower()
+        if low.startswith(".include circuits/"):
+            continue
+        if low.startswith(".include ") and not line.split()[1].startswith("/"):
+            line = f".include {ROOT / line.split()[1]}"
+        out.append(line)
+    deck = run_dir / f"bench_{name}.sp"
+    deck.write_text("\n".join(out) + "\n")
+    return deck
+
+
+def run_ron(run_dir):
+    """benches/ron.sp on the extracted sampler: Ron of each side at five levels."""
+    text = ngspice(project_deck("ron", run_dir), run_dir, 300)
+    vals = {}
+    for line in text.splitlines():
+        line = line.strip().strip('"')
+        for side in ("ron_inp_ohm", "ron_inn_ohm"):
+            if line.startswith(side + " at"):
+                vals[side] = [float(x) for x in line.split(":", 1)[1].split()]
+    if set(vals) != {"ron_inp_ohm", "ron_inn_ohm"} or any(len(v) != 5 for v in vals.values()):
+        raise BenchError("ron.sp: no Ron at five levels")
+    levels = np.array([0.65, 0.775, 0.9, 1.025, 1.15])
+    # both switches are the same device: P at its level, N mirrored about 0.9 V
+    ron = (np.array(vals["ron_inp_ohm"]) + np.array(vals["ron_inn_ohm"])[::-1]) / 2
+    c2, c1, c0 = np.polyfit(levels - 0.9, ron, 2)
+    var = max(np.ptp(vals["ron_inp_ohm"]), np.ptp(vals["ron_inn_ohm"]))
+    return dict(ron_mid=c0, ron_slope=c1, ron_curv=c2, ron_var=var, ron_max=ron.max())
+
+
+def run_loop(run_dir):
+    """benches/loop.sp: the hold loop's gain over the swing and its time constant."""
+    text = ngspice(project_deck("loop", run_dir), run_dir, 600)
+    f = figures(text, ["gain_mid_db", "gain_edge_db", "tau_ns", "loop_dc_db", "gm_ms",
+                       "pm_diff_deg"])
+    f["beta"] = 10 ** ((f["loop_dc_db"] - f["gain_mid_db"]) / 20)
+    if not 0.3 < f["beta"] < 1.0:
+        raise BenchError(f"loop: feedback factor {f['beta']:.3f} out of reach")
+    return f
+
+
+def run_noise(run_dir, ron_mid):
+    deck = deck_from("noise.sp", run_dir, {".param ph=1 ron=100": f".param ph=1 ron={ron_mid:.3f}"})
+    text = ngspice(deck, run_dir, 300)
+    return figures(text, ["ktc_uv_rms", "hold_noise_uv_rms", "trim_step_mv"])
+
+
+# ---------------------------------------------------------------- the fit
+def x_in(vd, a_mid, a_edge):
+    """The model's OTA input that holds v_d: integral of dv / A(v), A = A_mid (1 - g u^2)."""
+    g = 1 - a_edge / a_mid
+    u = np.asarray(vd) / 0.5
+    if g < 1e-9:
+        return np.asarray(vd) / a_mid
+    return (0.5 / a_mid) * np.arctanh(np.sqrt(g) * u) / np.sqrt(g)
+
+
+def fit(ron, loop, rows, slews, noise):
+    p = {}
+    p["RS_OHM"] = RS
+    p["RON_MID_OHM"] = ron["ron_mid"]
+    p["RON_SLOPE_OHM_V"] = ron["ron_slope"]
+    p["RON_CURV_OHM_V2"] = ron["ron_curv"]
+    p["CS_PF"] = 1.0
+    vd = np.array([r["vd"] for r in rows[::2]])
+    hp = {k: np.array([r[k] for r in rows[0::2]]) for k in ("h55", "hset")}
+    hm = {k: np.array([r[k] for r in rows[1::2]]) for k in ("h55", "hset")}
+    if not all(r["s"] > 0 for r in rows[0::2]) or not all(r["s"] < 0 for r in rows[1::2]):
+        raise BenchError("hold schedule out of order")
+    # tracking: the ramp's lag at each level, tau(v) = -(h(+s) - h(-s)) / 2s
+    tau_trk = -(hp["hset"] - hm["hset"]) / (2 * SLOPE)
+    t_rc = (RS + ron["ron_mid"]) * p["CS_PF"] * 1e-12
+    p["SAMPLE_DELAY_NS"] = (np.interp(0.0, vd, tau_trk) - t_rc) * 1e9
+    if not 0.0 <= p["SAMPLE_DELAY_NS"] < 2.5:
+        raise BenchError(f"sampling delay {p['SAMPLE_DELAY_NS']:.2f} ns out of reach")
+    # finite gain (small-signal, from the loop bench) and the feedback factor
+    a_mid = 10 ** (loop["gain_mid_db"] / 20)
+    a_edge = 10 ** (loop["gain_edge_db"] / 20)
+    p["GAIN_MID_DB"] = loop["gain_mid_db"]
+    p["GAIN_EDGE_DB"] = loop["gain_edge_db"]
+    p["BETA"] = loop["beta"]
+    p["TAU_NS"] = loop["tau_ns"]
+    # the static transfer, settled (mean of both ramps), less the finite gain's part:
+    # what is left is the hold edge's charge, q_d(v_d) = Q1 v + Q3 v^3 / 4 + Q5 v^5 / 16
+    hset = (hp["hset"] + hm["hset"]) / 2
+    h55 = (hp["h55"] + hm["h55"]) / 2
+    resid = hset - vd + x_in(hset, a_mid, a_edge) / loop["beta"]
+    qd = -resid * p["CS_PF"] * 1e3                      # fC
+    basis = np.vstack([np.ones_like(vd), vd, vd ** 3 / 4, vd ** 5 / 16]).T
+    coef, *_ = np.linalg.lstsq(basis, qd, rcond=None)
+    fit_err = np.max(np.abs(basis @ coef - qd)) / (p["CS_PF"] * 1e3) * 1e6   # uV
+    if fit_err > 2.0:
+        raise BenchError(f"hold edge charge: the fit misses the static transfer by {fit_err:.2f} uV")
+    p["Q_LIN_FC_V"], p["Q_CUB_FC_V3"], p["Q_QUIN_FC_V5"] = coef[1], coef[2], coef[3]
+    # slews and the overload tail on the full-scale steps
+    p["SLEW_POS_V_US"], p["SLEW_NEG_V_US"] = slews
+    p["FLIP_DELAY_NS"] = 0.5
+    t_from_flip = lambda t: t - (3e-9 + p["FLIP_DELAY_NS"] * 1e-9)   # noqa: E731
+    full = [r for r in rows if abs(abs(r["vd"]) - 0.5) < 1e-9]
+    e55 = np.mean([-(r["h55"] - r["hset"]) * np.sign(r["vd"]) for r in full])
+    e75 = np.mean([-(r["h75"] - r["hset"]) * np.sign(r["vd"]) for r in full])
+    ad = 0.25
+    t_ov = sum(max(0.0, (ad - sr * 1e-3 * loop["tau_ns"]) / (sr * 1e-3)) for sr in slews)
+    if e55 > 0 and e75 > 0 and e55 > e75 and t_ov > 0:
+        tail_tau = (20e-9 / np.log(e55 / e75)) * 1e9
+        p["TAIL_TAU_NS"] = min(tail_tau, 200.0)
+        p["TAIL_PER_NS"] = e55 / (ad * t_ov * np.exp(-t_from_flip(T_READ) * 1e9 / p["TAIL_TAU_NS"]))
+    else:
+        p["TAIL_TAU_NS"] = 20.0
+        p["TAIL_PER_NS"] = 0.0
+    p["TRIM_STEP_MV"] = noise["trim_step_mv"]
+    p["INT_GAIN"] = loop["gm_ms"] * 1e-3 * 250e-9 / 1.5e-12
+    p["NOISE_UV_RMS"] = float(np.hypot(noise["ktc_uv_rms"], noise["hold_noise_uv_rms"]))
+    p["VDD"] = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    info = dict(tau_trk=tau_trk, hset=hset, h55=h55, vd=vd, e55=e55, e75=e75, fit_err=fit_err)
+    return p, info
+
+
+def hd3_dbc(vd, err, amp=0.5):
+    """Third harmonic of a static error curve err(v_d) for a tone of amp volts (odd fit to v^5)."""
+    basis = np.vstack([vd, vd ** 3, vd ** 5]).T
+    a1, a3, a5 = np.linalg.lstsq(basis, err, rcond=None)[0]
+    h3 = a3 * amp ** 3 / 4 + a5 * 5 * amp ** 5 / 16
+    return 20 * np.log10(abs(h3) / amp)
+
+
+# ---------------------------------------------------------------- the model in Icarus
+def run_model(run_dir, params, n, cycles, noise, tag):
+    names = dict(params)
+    if not noise:
+        names["NOISE_UV_RMS"] = 0.0
+    body = ", ".join(f".{k}({v:.9g})" for k, v in names.items())
+    vh = run_dir / f"model_params_{tag}.vh"
+    vh.write_text(f"`define MODEL_PARAMS {body}\n")
+    vvp = run_dir / f"model_{tag}.vvp"
+    samples = run_dir / f"model_samples_{tag}.txt"
+    cmd = ["iverilog", "-g2012", f"-DPARAMS_FILE=\"{vh.name}\"", f"-I{run_dir}",
+           f"-Ptb_model.N={n}", f"-Ptb_model.CYCLES={cycles}", "-o", str(vvp),
+           str(ROOT / "model" / "tempo_hold_model.sv"), str(ROOT / "model" / "tb_model.sv"),
+           str(ROOT / "rtl" / "tempo_cal.sv")]
+    done = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=120)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog: {done.stdout}{done.stderr}"[-800:])
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+out={samples}"], cwd=run_dir,
+                          capture_output=True, text=True, timeout=300)
+    (run_dir / f"model_{tag}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not samples.exists():
+        raise BenchError(f"vvp ({tag}): {done.stdout}{done.stderr}"[-800:])
+    x = spectrum.read_samples(samples)
+    if len(x) != n:
+        raise BenchError(f"{tag}: {len(x)} samples, expected {n}")
+    return x
+
+
+def sndr_db(x, tone_bin):
+    _, spec = spectrum.sfdr_db(x, tone_bin)
+    other = spec[1:].sum() - spec[tone_bin]
+    return 10 * np.log10(spec[tone_bin] / other)
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        ron = run_ron(run_dir)
+        loop = run_loop(run_dir)
+        noise = run_noise(run_dir, ron["ron_mid"])
+        rows, wave = run_hold(run_dir)
+        slews = slew(wave, rows)
+        params, info = fit(ron, loop, rows, slews, noise)
+        x_long = run_model(run_dir, params, N_LONG, CYCLES_LONG, False, "long")
+        x_noisy = run_model(run_dir, params, N_LONG, CYCLES_LONG, True, "noisy")
+        x_short = run_model(run_dir, params, N_SHORT, CYCLES_SHORT, False, "short")
+        sfdr, _ = spectrum.sfdr_db(x_long, CYCLES_LONG)
+        sfdr64, _ = spectrum.sfdr_db(x_short, CYCLES_SHORT)
+        sndr = sndr_db(x_noisy, CYCLES_LONG)
+    except (BenchError, ValueError, subprocess.TimeoutExpired, OSError) as err:
+        print(f"model: {err}", file=sys.stderr)
+        return 1
+    vd = info["vd"]
+    out = [
+        ("sfdr_db", sfdr), ("sndr_db", sndr), ("sfdr64_db", sfdr64),
+        ("noise_uv_rms", params["NOISE_UV_RMS"]),
+        ("ktc_uv_rms", noise["ktc_uv_rms"]), ("hold_noise_uv_rms", noise["hold_noise_uv_rms"]),
+        ("ron_ohm_mid", ron["ron_mid"]), ("ron_var_ohm", ron["ron_var"]),
+        ("ron_slope_ohm_v", ron["ron_slope"]), ("ron_curv_ohm_v2", ron["ron_curv"]),
+        ("sample_delay_ns", params["SAMPLE_DELAY_NS"]),
+        ("tau_trk_ns", float(np.interp(0.0, vd, info["tau_trk"])) * 1e9),
+        ("tau_trk_var_ps", float(np.ptp(info["tau_trk"])) * 1e12),
+        ("q_lin_fc_v", params["Q_LIN_FC_V"]), ("q_cub_fc_v3", params["Q_CUB_FC_V3"]),
+        ("q_quin_fc_v5", params["Q_QUIN_FC_V5"]), ("q_fit_err_uv", info["fit_err"]),
+        ("gain_mid_db", params["GAIN_MID_DB"]), ("gain_edge_db", params["GAIN_EDGE_DB"]),
+        ("beta", params["BETA"]), ("tau_ns", params["TAU_NS"]),
+        ("slew_pos_v_us", params["SLEW_POS_V_US"]), ("slew_neg_v_us", params["SLEW_NEG_V_US"]),
+        ("tail_uv_55", info["e55"] * 1e6), ("tail_uv_75", info["e75"] * 1e6),
+        ("tail_per_ns", params["TAIL_PER_NS"]), ("tail_tau_ns", params["TAIL_TAU_NS"]),
+        ("trim_step_mv", params["TRIM_STEP_MV"]), ("int_gain", params["INT_GAIN"]),
+        ("hd3_static55_dbc", hd3_dbc(vd, info["h55"] - vd)),
+        ("hd3_static_settled_dbc", hd3_dbc(vd, info["hset"] - vd)),
+    ]
+    print("model: sndr_db and noise_uv_rms carry a noise estimate from .noise "
+          "(kT/C of the sampling network and the hold loop's noise), seeded")
+    for name, val in out:
+        if not np.isfinite(val):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {val:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
