@@ -4,18 +4,24 @@
 Run by signoff as the command bench `model` (signoff/tempo_hold.toml), once a
 corner: it works in $SIGNOFF_DIR, where signoff leaves header.spice (models,
 corner, temperature, vdd) and cells.spice (the blocks, the sampler as its
-extraction). Three ngspice decks of model/blocks/ run there:
-  ron.sp    the sampler alone: on-resistance of each switch at five levels;
-  hold.sp   the hold chain of the blocks, clocked: per period an input level
-            ramped through the hold edge at +-SLOPE, read 55 ns and 125 ns
-            after the hold edge, with the summing nodes; two periods at each
-            of nine levels over +-0.5 V differential;
-  noise.sp  .noise of the sampling network in track and of the hold loop.
-The fit gives the model's parameters; Icarus then runs model/tb_model.sv
-three times: 1024 points with a prime number of tone cycles near fs/2, the
-same with the noise estimate, and the 64 points of the transistor sfdr bench.
-Figures are printed 'name = value'; any failed simulation, missing figure or
-fit that misses its own data exits 1.
+extraction). Four ngspice decks run there:
+  benches/ron.sp     the sampler alone: each switch's on-resistance at five levels;
+  benches/loop.sp    the hold loop of the blocks: gain at mid-swing and at the
+                     swing's edge, tau, the loop gain (with the gain: beta);
+  model/blocks/noise.sp  .noise of the sampling network in track and of the hold
+                     loop; the trim step by the servo at two codes;
+  model/blocks/hold.sp   the hold chain of the blocks, clocked, each period the
+                     1.9375 MHz tone at one of 16 phases (7/16 of a cycle apart,
+                     as a tone near fs/2 visits them), read 55, 75 and 125 ns after
+                     the hold edge and just before it (the outputs in track).
+The fit splits each hold-chain sample into the model's terms: tracking (odd in
+the slope), finite gain (from the loop bench) and the hold edge's charge (the
+rest of the static part), the outputs' deviation in track, the flip's slews
+(full-scale phases) and the slow tail at 55 and 75 ns. Icarus then runs
+model/tb_model.sv three times: 1024 points with 499 tone cycles, the same with
+the noise estimate, and the 64 points of the transistor sfdr bench. Figures
+are printed 'name = value'; a failed simulation, a missing figure or a fit that
+misses its data exits 1.
 """
 import os
 import subprocess
@@ -33,14 +39,14 @@ PERIOD = 250e-9
 T_EDGE = 121e-9            # hold edge (PH1E fall) in each period
 T_READ = 55e-9             # read after the hold edge
 T_SETTLED = 125e-9         # "settled" read, 2 ns before PH2 falls
-LEVELS = [-0.5 + 0.125 * i for i in range(9)]   # differential, V
-SLOPE = 6e6                # V/s differential through the hold edge (tone: 6.1e6 at mid)
-RAMP = 30e-9               # the ramp's length before the hold edge
-WARMUP = 2                 # periods at 0 V before the first level
+FIN = 1.9375e6            # the sfdr bench's tone
+PHASES = 16                # hold chain: the tone's level and slope at 16 phases
+PHASE_STEP = 7             # visited 7/16 of a cycle apart, as a tone near fs/2 is
+WARMUP = 2                 # periods at 0 V before the first phase
 RS = 200.0
 N_LONG, CYCLES_LONG = 1024, 499
 N_SHORT, CYCLES_SHORT = 64, 31
-KT = 1.380649e-23
+Q_ERR_MAX_UV = 100.0       # uV: a quarter of a -62 dBc spur; a charge fit further off fails
 
 
 class BenchError(Exception):
@@ -87,28 +93,37 @@ def read_wave(path, columns):
 
 # ---------------------------------------------------------------- the decks
 def hold_schedule():
-    """(level, slope) of each measured period, after the warm-up periods."""
-    return [(v, s) for v in LEVELS for s in (SLOPE, -SLOPE)]
+    """(level, slope) of each measured period: the 1 Vpp differential tone at one of
+    PHASES phases, v = 0.5 sin(phi), dv/dt = 0.5 w cos(phi), in the tone's own order."""
+    w = 2 * np.pi * FIN
+    phis = [2 * np.pi * ((PHASE_STEP * k) % PHASES) / PHASES for k in range(PHASES)]
+    return [(0.5 * np.sin(p), 0.5 * w * np.cos(p)) for p in phis]
 
 
 def write_hold_input(run_dir):
-    """PWL of each pin: the level less its ramp from 0.5 ns into track, the ramp
-    over the last 30 ns of track through the hold edge, flat from 2 ns after it."""
+    """PWL of each pin: in each period the tone itself, shifted so that the hold edge
+    falls at the period's phase, on a 2 ns grid that holds the hold edge; the phase
+    jumps 0.5 ns after each PH1 rise, while the switches close."""
     sched = hold_schedule()
+    w = 2 * np.pi * FIN
     pts_p, pts_n = [(0.0, 0.9)], [(0.0, 0.9)]
     for k, (vd, s) in enumerate(sched):
         t0 = (WARMUP + k) * PERIOD
         te = t0 + T_EDGE
-        for t, d in ((t0 + 0.5e-9, vd - s * RAMP), (te - RAMP, vd - s * RAMP),
-                     (te + 2e-9, vd + s * 2e-9)):
-            pts_p.append((t, 0.9 + d / 2))
-            pts_n.append((t, 0.9 - d / 2))
+        phi = np.arctan2(vd / 0.5, s / (0.5 * w))
+        times = [t0 + 0.5e-9] + [te + j * 2e-9 for j in range(-60, 65)] + [t0 + PERIOD + 0.4e-9]
+        for t in times:
+            if t0 + 0.5e-9 <= t <= t0 + PERIOD + 0.4e-9:
+                d = 0.5 * np.sin(phi + w * (t - te))
+                pts_p.append((t, 0.9 + d / 2))
+                pts_n.append((t, 0.9 - d / 2))
     tstop = (WARMUP + len(sched)) * PERIOD
 
     def pwl(pts):
-        return " ".join(f"{t:.4e} {v:.6f}" for t, v in pts)
+        pairs = [f"{t:.5e} {v:.7f}" for t, v in pts]
+        return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
     (run_dir / "hold_input.inc").write_text(
-        "* input levels and ramps of model/blocks/hold.sp, and the bench phases\n"
+        "* input of model/blocks/hold.sp (the tone at one phase a period) and the bench phases\n"
         f".include {ROOT / 'benches' / 'phases.inc'}\n"
         "XPH ph1 ph1e ph2 bench_phases\n"
         f"VINP sp 0 pwl({pwl(pts_p)})\n"
@@ -144,6 +159,8 @@ def run_hold(run_dir):
             h75=at("outp", te + 75e-9) - at("outn", te + 75e-9),
             hset=at("outp", te + T_SETTLED) - at("outn", te + T_SETTLED),
             vsum=at("sump", te + T_SETTLED) - at("sumn", te + T_SETTLED),
+            dev=at("outp", te - 2e-9) - at("outn", te - 2e-9),
+            phase=(PHASE_STEP * k) % PHASES,
         ))
     return rows, (t, w)
 
@@ -243,6 +260,39 @@ def x_in(vd, a_mid, a_edge):
     return (0.5 / a_mid) * np.arctanh(np.sqrt(g) * u) / np.sqrt(g)
 
 
+def side(v0, v1, t, p):
+    """One output side t ns after the flip, from v0 to v1: the model's own equation."""
+    d = v1 - v0
+    sg = -1.0 if d < 0 else 1.0
+    sr = (p["SLEW_POS_V_US"] if d > 0 else p["SLEW_NEG_V_US"]) * 1e-3
+    ad = sg * d
+    tau = p["TAU_NS"]
+    t_ov = (ad - sr * tau) / sr if ad > sr * tau else 0.0
+    e = ad - sr * t if t < t_ov else (ad - sr * t_ov) * np.exp(-(t - t_ov) / tau)
+    return v1 - sg * e
+
+
+TAIL_TERMS = ("TAIL_S1", "TAIL_S3", "TAIL_S5", "TAIL_D1", "TAIL_D3")
+
+
+def tail_terms(v, dev):
+    """The slow tail's terms at the read: S1 v, S3 v^3, S5 v^5, D1 dev, D3 dev v^2."""
+    return [v, v ** 3, v ** 5, dev, dev * v ** 2]
+
+
+def odd_rows(rows):
+    """The part of each held value odd in the tone (phase phi against phi + pi), and the
+    largest even part: the differential model carries the odd part."""
+    by_phase = {r["phase"]: r for r in rows}
+    keys = ("vd", "s", "h55", "h75", "hset", "dev")
+    odd, even = [], 0.0
+    for i in range(PHASES // 2):
+        a, b = by_phase[i], by_phase[i + PHASES // 2]
+        odd.append({k: (a[k] - b[k]) / 2 for k in keys})
+        even = max(even, abs(a["h55"] + b["h55"]) / 2)
+    return odd, even
+
+
 def fit(ron, loop, rows, slews, noise):
     p = {}
     p["RS_OHM"] = RS
@@ -250,15 +300,21 @@ def fit(ron, loop, rows, slews, noise):
     p["RON_SLOPE_OHM_V"] = ron["ron_slope"]
     p["RON_CURV_OHM_V2"] = ron["ron_curv"]
     p["CS_PF"] = 1.0
-    vd = np.array([r["vd"] for r in rows[::2]])
-    hp = {k: np.array([r[k] for r in rows[0::2]]) for k in ("h55", "hset")}
-    hm = {k: np.array([r[k] for r in rows[1::2]]) for k in ("h55", "hset")}
-    if not all(r["s"] > 0 for r in rows[0::2]) or not all(r["s"] < 0 for r in rows[1::2]):
-        raise BenchError("hold schedule out of order")
-    # tracking: the ramp's lag at each level, tau(v) = -(h(+s) - h(-s)) / 2s
-    tau_trk = -(hp["hset"] - hm["hset"]) / (2 * SLOPE)
-    t_rc = (RS + ron["ron_mid"]) * p["CS_PF"] * 1e-12
-    p["SAMPLE_DELAY_NS"] = (np.interp(0.0, vd, tau_trk) - t_rc) * 1e9
+    odd, even = odd_rows(rows)
+    vd = np.array([r["vd"] for r in odd])
+    sl = np.array([r["s"] for r in odd]) * 1e-9          # V/ns
+    hset = np.array([r["hset"] for r in odd])
+    h55 = np.array([r["h55"] for r in odd])
+    dev = np.array([r["dev"] for r in odd])
+    w = 2 * np.pi * FIN * 1e-9                            # rad/ns
+    # the held value, settled: a static part odd in the level and a tracking lag even in
+    # it, h = a1 v + a3 v^3 + a5 v^5 - (t0 + t2 v^2) s
+    basis = np.vstack([vd, vd ** 3, vd ** 5, -sl, -sl * vd ** 2]).T
+    c_set = np.linalg.lstsq(basis, hset, rcond=None)[0]
+    c_55 = np.linalg.lstsq(basis, h55, rcond=None)[0]
+    t0, t2 = c_set[3], c_set[4]                          # ns, ns/V^2
+    t_rc = (RS + ron["ron_mid"]) * p["CS_PF"] * 1e-3      # ns
+    p["SAMPLE_DELAY_NS"] = t0 - t_rc
     if not 0.0 <= p["SAMPLE_DELAY_NS"] < 2.5:
         raise BenchError(f"sampling delay {p['SAMPLE_DELAY_NS']:.2f} ns out of reach")
     # finite gain (small-signal, from the loop bench) and the feedback factor
@@ -268,48 +324,72 @@ def fit(ron, loop, rows, slews, noise):
     p["GAIN_EDGE_DB"] = loop["gain_edge_db"]
     p["BETA"] = loop["beta"]
     p["TAU_NS"] = loop["tau_ns"]
-    # the static transfer, settled (mean of both ramps), less the finite gain's part:
-    # what is left is the hold edge's charge, q_d(v_d) = Q1 v + Q3 v^3 / 4 + Q5 v^5 / 16
-    hset = (hp["hset"] + hm["hset"]) / 2
-    h55 = (hp["h55"] + hm["h55"]) / 2
-    resid = hset - vd + x_in(hset, a_mid, a_edge) / loop["beta"]
+    # each settled sample less its tracking lag and the finite gain's part: what is left is
+    # the hold edge's charge, q_d(v_d) = Q1 v + Q3 v^3 / 4 + Q5 v^5 / 16
+    static = hset + (t0 + t2 * vd ** 2) * sl
+    resid = static - vd + x_in(static, a_mid, a_edge) / loop["beta"]
     qd = -resid * p["CS_PF"] * 1e3                      # fC
-    basis = np.vstack([np.ones_like(vd), vd, vd ** 3 / 4, vd ** 5 / 16]).T
-    coef, *_ = np.linalg.lstsq(basis, qd, rcond=None)
-    fit_err = np.max(np.abs(basis @ coef - qd)) / (p["CS_PF"] * 1e3) * 1e6   # uV
-    if fit_err > 2.0:
-        raise BenchError(f"hold edge charge: the fit misses the static transfer by {fit_err:.2f} uV")
-    p["Q_LIN_FC_V"], p["Q_CUB_FC_V3"], p["Q_QUIN_FC_V5"] = coef[1], coef[2], coef[3]
-    # slews and the overload tail on the full-scale steps
+    qb = np.vstack([vd, vd ** 3 / 4, vd ** 5 / 16]).T
+    coef = np.linalg.lstsq(qb, qd, rcond=None)[0]
+    q_err = np.max(np.abs(qb @ coef - qd)) / (p["CS_PF"] * 1e3) * 1e6   # uV
+    if not np.all(np.isfinite(coef)) or q_err > Q_ERR_MAX_UV:
+        raise BenchError(f"hold edge charge: the fit misses the static transfer by {q_err:.2f} uV")
+    p["Q_LIN_FC_V"], p["Q_CUB_FC_V3"], p["Q_QUIN_FC_V5"] = coef
+    # the outputs' deviation in track: dev = a cos(phi) + b sin(phi), the tone's slope
+    # 0.5 w cos(phi) through one pole of TRK_DEV_TAU_NS
+    cphi, sphi = sl / (0.5 * w), vd / 0.5
+    a, b = np.linalg.lstsq(np.vstack([cphi, sphi]).T, dev, rcond=None)[0]
+    theta = np.arctan2(-b, -a)
+    if not 0.0 <= theta < np.pi / 2:
+        theta = min(max(theta, 0.0), 1.5)
+    amp = np.hypot(a, b)
+    p["TRK_DEV_TAU_NS"] = max(np.tan(theta) / w, 0.05)
+    p["TRK_DEV_NS"] = amp * np.sqrt(1 + (w * p["TRK_DEV_TAU_NS"]) ** 2) / (0.5 * w)
+    # slews; then the slow tail from the reads at 55 and 75 ns, less what slewing and the
+    # loop's pole leave there: for each tail time constant on a grid the five amplitudes
+    # are a linear fit, and the best of the grid is kept
     p["SLEW_POS_V_US"], p["SLEW_NEG_V_US"] = slews
     p["FLIP_DELAY_NS"] = 0.5
-    t_from_flip = lambda t: t - (3e-9 + p["FLIP_DELAY_NS"] * 1e-9)   # noqa: E731
-    full = [r for r in rows if abs(abs(r["vd"]) - 0.5) < 1e-9]
-    e55 = np.mean([-(r["h55"] - r["hset"]) * np.sign(r["vd"]) for r in full])
-    e75 = np.mean([-(r["h75"] - r["hset"]) * np.sign(r["vd"]) for r in full])
-    ad = 0.25
-    t_ov = sum(max(0.0, (ad - sr * 1e-3 * loop["tau_ns"]) / (sr * 1e-3)) for sr in slews)
-    if e55 > 0 and e75 > 0 and e55 > e75 and t_ov > 0:
-        tail_tau = (20e-9 / np.log(e55 / e75)) * 1e9
-        p["TAIL_TAU_NS"] = min(tail_tau, 200.0)
-        p["TAIL_PER_NS"] = e55 / (ad * t_ov * np.exp(-t_from_flip(T_READ) * 1e9 / p["TAIL_TAU_NS"]))
-    else:
-        p["TAIL_TAU_NS"] = 20.0
-        p["TAIL_PER_NS"] = 0.0
+    t_flip = 3.0 + p["FLIP_DELAY_NS"]
+    best = None
+    for tail_tau in np.geomspace(3.0, 300.0, 80):
+        cols, target = [], []
+        for t_read, key in ((55.0, "h55"), (75.0, "h75")):
+            tt = t_read - t_flip
+            for r in odd:
+                fast = side(r["dev"] / 2, r["hset"] / 2, tt, p) - side(-r["dev"] / 2, -r["hset"] / 2, tt, p)
+                decay = np.exp(-(t_read - 55.0) / tail_tau)
+                cols.append([x * decay for x in tail_terms(r["hset"], r["dev"])])
+                target.append(r[key] - fast)
+        m, y = np.array(cols), np.array(target)
+        k = np.linalg.lstsq(m, y, rcond=None)[0]
+        err = np.max(np.abs(m @ k - y))
+        if best is None or err < best[0]:
+            best = (err, tail_tau, k)
+    tail_err, p["TAIL_TAU_NS"], k = best
+    p.update(dict(zip(TAIL_TERMS, k)))
     p["TRIM_STEP_MV"] = noise["trim_step_mv"]
     p["INT_GAIN"] = loop["gm_ms"] * 1e-3 * 250e-9 / 1.5e-12
     p["NOISE_UV_RMS"] = float(np.hypot(noise["ktc_uv_rms"], noise["hold_noise_uv_rms"]))
     p["VDD"] = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    info = dict(tau_trk=tau_trk, hset=hset, h55=h55, vd=vd, e55=e55, e75=e75, fit_err=fit_err)
+    info = dict(t0=t0, t2=t2, c_set=c_set, c_55=c_55, q_err=q_err, tail_err=tail_err, even=even,
+                hd3_block=block_hd3(rows))
     return p, info
 
 
-def hd3_dbc(vd, err, amp=0.5):
-    """Third harmonic of a static error curve err(v_d) for a tone of amp volts (odd fit to v^5)."""
-    basis = np.vstack([vd, vd ** 3, vd ** 5]).T
-    a1, a3, a5 = np.linalg.lstsq(basis, err, rcond=None)[0]
+def block_hd3(rows):
+    """The hold chain's own third harmonic: the 55 ns reads at the tone's 16 phases."""
+    h = np.zeros(PHASES)
+    for r in rows:
+        h[r["phase"]] = r["h55"]
+    x = np.fft.rfft(h)
+    return 20 * np.log10(abs(x[3]) / abs(x[1]))
+
+
+def hd3_dbc(a1, a3, a5, amp=0.5):
+    """Third harmonic of a static transfer a1 v + a3 v^3 + a5 v^5 for a tone of amp volts."""
     h3 = a3 * amp ** 3 / 4 + a5 * 5 * amp ** 5 / 16
-    return 20 * np.log10(abs(h3) / amp)
+    return 20 * np.log10(abs(h3) / (a1 * amp))
 
 
 # ---------------------------------------------------------------- the model in Icarus
@@ -364,7 +444,6 @@ def main():
     except (BenchError, ValueError, subprocess.TimeoutExpired, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
-    vd = info["vd"]
     out = [
         ("sfdr_db", sfdr), ("sndr_db", sndr), ("sfdr64_db", sfdr64),
         ("noise_uv_rms", params["NOISE_UV_RMS"]),
@@ -372,18 +451,23 @@ def main():
         ("ron_ohm_mid", ron["ron_mid"]), ("ron_var_ohm", ron["ron_var"]),
         ("ron_slope_ohm_v", ron["ron_slope"]), ("ron_curv_ohm_v2", ron["ron_curv"]),
         ("sample_delay_ns", params["SAMPLE_DELAY_NS"]),
-        ("tau_trk_ns", float(np.interp(0.0, vd, info["tau_trk"])) * 1e9),
-        ("tau_trk_var_ps", float(np.ptp(info["tau_trk"])) * 1e12),
+        ("tau_trk_ns", info["t0"]), ("tau_trk_var_ps", info["t2"] * 0.25 * 1e3),
         ("q_lin_fc_v", params["Q_LIN_FC_V"]), ("q_cub_fc_v3", params["Q_CUB_FC_V3"]),
-        ("q_quin_fc_v5", params["Q_QUIN_FC_V5"]), ("q_fit_err_uv", info["fit_err"]),
+        ("q_quin_fc_v5", params["Q_QUIN_FC_V5"]), ("q_fit_err_uv", info["q_err"]),
         ("gain_mid_db", params["GAIN_MID_DB"]), ("gain_edge_db", params["GAIN_EDGE_DB"]),
         ("beta", params["BETA"]), ("tau_ns", params["TAU_NS"]),
         ("slew_pos_v_us", params["SLEW_POS_V_US"]), ("slew_neg_v_us", params["SLEW_NEG_V_US"]),
-        ("tail_uv_55", info["e55"] * 1e6), ("tail_uv_75", info["e75"] * 1e6),
-        ("tail_per_ns", params["TAIL_PER_NS"]), ("tail_tau_ns", params["TAIL_TAU_NS"]),
+        ("trk_dev_ns", params["TRK_DEV_NS"]), ("trk_dev_tau_ns", params["TRK_DEV_TAU_NS"]),
+        ("tail_s1", params["TAIL_S1"]), ("tail_s3", params["TAIL_S3"]),
+        ("tail_s5", params["TAIL_S5"]), ("tail_d1", params["TAIL_D1"]),
+        ("tail_d3", params["TAIL_D3"]),
+        ("tail_tau_ns", params["TAIL_TAU_NS"]), ("tail_fit_err_uv", info["tail_err"] * 1e6),
+        ("even_part_uv", info["even"] * 1e6),
         ("trim_step_mv", params["TRIM_STEP_MV"]), ("int_gain", params["INT_GAIN"]),
-        ("hd3_static55_dbc", hd3_dbc(vd, info["h55"] - vd)),
-        ("hd3_static_settled_dbc", hd3_dbc(vd, info["hset"] - vd)),
+        ("hd3_block_dbc", info["hd3_block"]),
+        ("hd3_static55_dbc", hd3_dbc(*info["c_55"][0:3])),
+        ("hd3_static_settled_dbc", hd3_dbc(*info["c_set"][0:3])),
+        ("hd3_track_dbc", 20 * np.log10(abs(info["t2"]) * 1e-9 * 0.5 ** 2 * 2 * np.pi * FIN / 4 + 1e-30)),
     ]
     print("model: sndr_db and noise_uv_rms carry a noise estimate from .noise "
           "(kT/C of the sampling network and the hold loop's noise), seeded")

@@ -25,9 +25,20 @@ module tempo_hold_model #(
   parameter real SLEW_POS_V_US = 50.0,   // a rising output side
   parameter real SLEW_NEG_V_US = 50.0,   // a falling output side
   parameter real FLIP_DELAY_NS = 0.5,    // flip switch on after PH2 rises
-  // slow tail after an overload: a side that slewed for t_ov ns is short by
-  // TAIL_PER_NS x t_ov x its step, decaying with TAIL_TAU_NS (the CM loop's recovery)
-  parameter real TAIL_PER_NS = 0.0,
+  // in track the plates' current through the summing-node switches drives the OTA against
+  // its reset switches: the outputs leave VCMO by dev = -TRK_DEV_NS x dv_d/dt, lagging by
+  // TRK_DEV_TAU_NS; each hold starts from there
+  parameter real TRK_DEV_NS = 0.0,
+  parameter real TRK_DEV_TAU_NS = 5.0,
+  // the slow part of the hold's settling, from where it starts (dev) and ends (v), as it
+  // stands at the read (55 ns after the hold edge) and decaying with TAIL_TAU_NS (CM loop,
+  // R_CM taps, folding nodes after a kick), differential:
+  // tail = (S1 v + S3 v^3 + S5 v^5 + D1 dev + D3 dev v^2) exp(-(t - 55 ns) / TAIL_TAU_NS)
+  parameter real TAIL_S1 = 0.0,
+  parameter real TAIL_S3 = 0.0,
+  parameter real TAIL_S5 = 0.0,
+  parameter real TAIL_D1 = 0.0,
+  parameter real TAIL_D3 = 0.0,
   parameter real TAIL_TAU_NS = 20.0,
   // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
   parameter real TRIM_STEP_MV = 0.30,    // 2 Iu / gm, input-referred
@@ -117,6 +128,7 @@ module tempo_hold_model #(
   real vcp = 0.9, vcn = 0.9;          // plate voltages
   real inp0 = 0.9, inn0 = 0.9;        // pins at the last event
   real sp = 0.0, sn = 0.0;            // their slopes, V/ns
+  real dev = 0.0;                     // outputs' differential deviation in track
   realtime t0 = 0;
   always @(INP or INN) begin
     realtime dt;
@@ -126,13 +138,19 @@ module tempo_hold_model #(
       // hundreds of time constants, so the level they start from does not reach the sample
       vcp = track(vcp, inp0, sp, dt);
       vcn = track(vcn, inn0, sn, dt);
+      dev = lag(dev, sp - sn, dt);
       sp = (INP - inp0) / dt;
       sn = (INN - inn0) / dt;
     end
     inp0 = INP;
     inn0 = INN;
     t0 = $realtime;
+    if (rst && !PD && !cal_en) put(dev);
   end
+  // the track-phase deviation of the outputs follows -TRK_DEV_NS x slope through one pole
+  function automatic real lag(input real d0, input real s_d, input real dt);
+    return -TRK_DEV_NS * s_d + (d0 + TRK_DEV_NS * s_d) * $exp(-dt / TRK_DEV_TAU_NS);
+  endfunction
 
   // ---------------------------------------------------------------- hold edge
   // charge q(v) on the summing node: the plate reads v - q / Cs
@@ -158,6 +176,7 @@ module tempo_hold_model #(
 
   real vs_d;       // sampled differential, injection and noise included
   real vt_d;       // the value the hold settles to
+  real dev_s;      // the outputs' deviation when the hold starts
   realtime t_hold, t_flip;
   logic holding = 1'b0;
   integer nseed = NOISE_SEED;
@@ -175,6 +194,7 @@ module tempo_hold_model #(
     vsp = vsp - q_fc(vsp) / (CS_PF * 1.0e3);
     vsn = vsn - q_fc(vsn) / (CS_PF * 1.0e3);
     vs_d = vsp - vsn;
+    dev_s = lag(dev, sp - sn, dt);
     if (NOISE_UV_RMS > 0.0) vs_d += NOISE_UV_RMS * 1.0e-6 * ($dist_normal(nseed, 0, 1000000) / 1.0e6);
     // flip-around: the summing nodes end at -(vos + x(v_out)), which the output carries / BETA
     vt_d = vs_d;
@@ -182,18 +202,25 @@ module tempo_hold_model #(
     t_hold = $realtime - SAMPLE_DELAY_NS;
   endtask
 
-  // one side's step of height d from VCMO, t ns after the flip: slewing at sr while the
-  // error exceeds sr tau (for t_ov ns), then a single pole; then the overload's slow tail
-  function automatic real side(input real d, input real t);
-    real sr, ad, t_ov, e;
+  // one side, t ns after the flip, from v0 to v1 (from VCMO): slewing at sr while the error
+  // exceeds sr tau (for t_ov ns), then a single pole
+  function automatic real side(input real v0, input real v1, input real t);
+    real d, sr, ad, t_ov, e, sg;
+    d = v1 - v0;
+    sg = (d < 0.0) ? -1.0 : 1.0;
     sr = ((d > 0.0) ? SLEW_POS_V_US : SLEW_NEG_V_US) * 1.0e-3;  // V/ns
-    ad = (d < 0.0) ? -d : d;
-    if (t <= 0.0) return 0.0;
+    ad = sg * d;
+    if (t <= 0.0) return v0;
     t_ov = (ad > sr * TAU_NS) ? (ad - sr * TAU_NS) / sr : 0.0;
     if (t < t_ov) e = ad - sr * t;
     else e = (ad - sr * t_ov) * $exp(-(t - t_ov) / TAU_NS);
-    e += TAIL_PER_NS * t_ov * ad * $exp(-t / TAIL_TAU_NS);
-    return (d > 0.0) ? d - e : d + e;
+    return v1 - sg * e;
+  endfunction
+  // t_h: ns after the hold edge
+  function automatic real tail(input real v, input real d, input real t_h);
+    if (t_h <= 0.0) return 0.0;
+    return (TAIL_S1 * v + TAIL_S3 * v * v * v + TAIL_S5 * v * v * v * v * v + TAIL_D1 * d
+            + TAIL_D3 * d * v * v) * $exp(-(t_h - 55.0) / TAIL_TAU_NS);
   endfunction
 
   // ---------------------------------------------------------------- calibration
@@ -234,7 +261,9 @@ module tempo_hold_model #(
     end
   end
   task automatic put_hold(input real t);
-    OUTP = VCMO + side(vt_d / 2.0, t);
-    OUTN = VCMO + side(-vt_d / 2.0, t);
+    real th;
+    th = $realtime - t_hold;
+    OUTP = VCMO + side(dev_s / 2.0, vt_d / 2.0, t) + tail(vt_d, dev_s, th) / 2.0;
+    OUTN = VCMO + side(-dev_s / 2.0, -vt_d / 2.0, t) - tail(vt_d, dev_s, th) / 2.0;
   endtask
 endmodule
