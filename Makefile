@@ -72,3 +72,10 @@ crossings: logic layout
 
 clean:
 	rm -rf build
+
+# The real-number model at one corner: block simulations, the fit and the
+# model's records (1024 points, with the noise estimate, and the sfdr bench's
+# 64 points); the logic's view and the sampler's layout first.
+.PHONY: model
+model: logic layout
+	signoff sim signoff/tempo_hold.toml model --corner $(CORNER)
