@@ -1,54 +1,55 @@
 // tempo_hold_model: real-number model of the tempo-hold track-and-hold
 `timescale 1ns / 1ps
 module tempo_hold_model #(
+  // defaults: the fit at tt (model/run_model.py), which the model bench overrides at each corner
   parameter real VOS_MV = 0.0,           // raw input-referred offset of the OTA (series with SUMP)
   parameter real VDD = 1.8,              // V; VCMO = VDD/2
   // tracking: each plate follows its pin through RS + Ron(v) into CS_PF
   parameter real RS_OHM = 200.0,         // the bench's source, a side
-  parameter real RON_MID_OHM = 98.0,     // bootstrapped switch at 0.9 V
-  parameter real RON_SLOPE_OHM_V = 8.0,  // dRon/dv about 0.9 V
-  parameter real RON_CURV_OHM_V2 = 20.0, // d2Ron/dv2 / 2 about 0.9 V
+  parameter real RON_MID_OHM = 69.0,     // bootstrapped switch at 0.9 V
+  parameter real RON_SLOPE_OHM_V = 12.28,  // dRon/dv about 0.9 V
+  parameter real RON_CURV_OHM_V2 = -0.47, // d2Ron/dv2 / 2 about 0.9 V
   parameter real CS_PF = 1.0,            // Cs, a side
-  parameter real SAMPLE_DELAY_NS = 1.3,  // PH1E fall to the summing-node switches open (drivers)
+  parameter real SAMPLE_DELAY_NS = 1.366,  // PH1E fall to the summing-node switches open (drivers)
   // hold edge: charge left on a summing node, q(x) = Q0 + Q1 x + Q2 x^2 + Q3 x^3 + Q5 x^5,
   // x = v - 0.9 V (the residual of the static transfer once the finite gain is taken out)
   parameter real Q_PED_FC = 0.0,         // pedestal (common to both sides)
-  parameter real Q_LIN_FC_V = 0.0,
+  parameter real Q_LIN_FC_V = 0.396,
   parameter real Q_QUAD_FC_V2 = 0.0,
-  parameter real Q_CUB_FC_V3 = 0.0,
-  parameter real Q_QUIN_FC_V5 = 0.0,
+  parameter real Q_CUB_FC_V3 = -0.502,
+  parameter real Q_QUIN_FC_V5 = 4.21,
   // hold loop: flip-around, feedback factor BETA, open-loop gain A(v) over the output swing
-  parameter real BETA = 0.75,
-  parameter real GAIN_MID_DB = 64.7,     // small-signal, at zero differential output
-  parameter real GAIN_EDGE_DB = 64.1,    // small-signal, at +-0.25 V a side
-  parameter real TAU_NS = 1.6,           // hold loop, 1/(2 pi f_unity)
-  parameter real SLEW_POS_V_US = 50.0,   // a rising output side
-  parameter real SLEW_NEG_V_US = 50.0,   // a falling output side
+  parameter real BETA = 0.637,
+  parameter real GAIN_MID_DB = 64.74,     // small-signal, at zero differential output
+  parameter real GAIN_EDGE_DB = 64.08,    // small-signal, at +-0.25 V a side
+  parameter real TAU_NS = 1.607,           // hold loop, 1/(2 pi f_unity)
+  parameter real SLEW_POS_V_US = 47.4,   // a rising output side
+  parameter real SLEW_NEG_V_US = 38.6,   // a falling output side
   parameter real FLIP_DELAY_NS = 0.5,    // flip switch on after PH2 rises
   // in track the plates' current through the summing-node switches drives the OTA against
   // its reset switches: the outputs leave VCMO by dev = -TRK_DEV_NS x dv_d/dt, lagging by
   // TRK_DEV_TAU_NS; each hold starts from there
-  parameter real TRK_DEV_NS = 0.0,
-  parameter real TRK_DEV_TAU_NS = 5.0,
+  parameter real TRK_DEV_NS = 2.269,
+  parameter real TRK_DEV_TAU_NS = 6.15,
   // the slow part of the hold's settling, from where it starts (dev) and ends (v), as it
   // stands at the read (55 ns after the hold edge) and decaying with TAIL_TAU_NS (CM loop,
   // R_CM taps, folding nodes after a kick), differential:
   // tail = (S1 v + S3 v^3 + S5 v^5 + D1 dev + D3 dev v^2) exp(-(t - 55 ns) / TAIL_TAU_NS)
-  parameter real TAIL_S1 = 0.0,
-  parameter real TAIL_S3 = 0.0,
-  parameter real TAIL_S5 = 0.0,
-  parameter real TAIL_D1 = 0.0,
-  parameter real TAIL_D3 = 0.0,
-  parameter real TAIL_TAU_NS = 20.0,
+  parameter real TAIL_S1 = 1.126e-5,
+  parameter real TAIL_S3 = -3.966e-5,
+  parameter real TAIL_S5 = -4.629e-5,
+  parameter real TAIL_D1 = -7.516e-4,
+  parameter real TAIL_D3 = 2.208e-3,
+  parameter real TAIL_TAU_NS = 55.3,
   // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
-  parameter real TRIM_STEP_MV = 0.30,    // 2 Iu / gm, input-referred
-  parameter real TRIM_SIGMA_PCT = 0.0,   // unit current spread, sigma(I)/I
+  parameter real TRIM_STEP_MV = 0.299,    // 2 Iu / gm, input-referred
+  parameter real TRIM_SIGMA_PCT = 0.0,   // unit current spread, sigma(I)/I (tempo_trimdac: 0.54)
   parameter integer TRIM_SEED = 1,
   // calibration: open-loop integration, comparator on the outputs
-  parameter real INT_GAIN = 80.0,        // gm x 250 ns / C_L: output V per input V over 250 ns
+  parameter real INT_GAIN = 207.6,        // gm x 250 ns / C_L: output V per input V over 250 ns
   parameter real COMP_OS_MV = 0.0,       // comparator offset at the outputs
   // kT/C and OTA noise at the held output (an estimate from .noise), differential
-  parameter real NOISE_UV_RMS = 0.0,
+  parameter real NOISE_UV_RMS = 209.0,
   parameter integer NOISE_SEED = 1
 ) (
   input  real        INP, INN,
