@@ -32,7 +32,7 @@ def test_hd3_of_a_cubic_error():
     a3 = 1e-4
     # a3 v^3 with v = 0.5 sin: third harmonic a3 0.5^3 / 4 against 0.5
     expected = 20 * np.log10(a3 * 0.5 ** 2 / 4)
-    assert run_model.hd3_dbc(vd, a3 * vd ** 3) == pytest.approx(expected, abs=1e-6)
+    assert run_model.hd3_dbc(1.0, a3, 0.0) == pytest.approx(expected, abs=1e-6)
 
 
 def test_sndr_of_a_tone_and_a_spur():
