@@ -28,11 +28,17 @@ def test_x_in_is_the_integral_of_one_over_the_gain():
 
 
 def test_hd3_of_a_cubic_error():
-    vd = np.linspace(-0.5, 0.5, 9)
     a3 = 1e-4
-    # a3 v^3 with v = 0.5 sin: third harmonic a3 0.5^3 / 4 against 0.5
+    # v + a3 v^3 with v = 0.5 sin: third harmonic a3 0.5^3 / 4 against 0.5
     expected = 20 * np.log10(a3 * 0.5 ** 2 / 4)
     assert run_model.hd3_dbc(1.0, a3, 0.0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_hd3_of_a_fifth_order_error():
+    # a5 v^5 with v = 0.5 sin: third harmonic 5 a5 0.5^5 / 16 against 0.5
+    a5 = 2e-4
+    expected = 20 * np.log10(5 * a5 * 0.5 ** 4 / 16)
+    assert run_model.hd3_dbc(1.0, 0.0, a5) == pytest.approx(expected, abs=1e-6)
 
 
 def test_sndr_of_a_tone_and_a_spur():
