@@ -14,7 +14,7 @@ tempo-hold model block: noise of the sampling network in track and of the hold l
 *    summing nodes at the hold CM through 10 Gohm (zero differential output).
 * 3. Trim step: the servo's input at codes 100000 and 110000, over 16.
 * Figures: ktc_uv_rms (1), hold_noise_uv_rms (2), from 10 kHz to 10 GHz;
-* trim_step_mv (3).
+* gm_ms (one input device, hold); trim_step_mv (3).
 .include header.spice
 .include cells.spice
 .param ph=1 ron=100
@@ -88,6 +88,8 @@ if ( abs(vod) > 0.01 )
   echo "noise: servo missed the hold point, vod = $&vod"
   quit 1
 end
+let gm_ms = @m.xota.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]*1e3
+echo "gm_ms = $&gm_ms"
 noise v(outp,outn) vin dec 20 10k 10g
 setplot noise4
 let hn = onoise_total*1e6
