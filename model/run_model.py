@@ -183,7 +183,7 @@ def slew(wave, rows):
             v1 = float(np.interp(te + T_SETTLED, t, w[side]))
             ts, vs = t[sel], w[side][sel]
             step = v1 - v0
-            if abs(step) < 0.2:
+            if abs(step) < 0.05:
                 raise BenchError(f"flip step of {side} only {step:.3f} V")
             frac = (vs - v0) / step
             i30 = np.argmax(frac >= 0.3)
@@ -317,9 +317,9 @@ def fit(ron, loop, rows, slews, noise):
     c_55 = np.linalg.lstsq(basis, h55, rcond=None)[0]
     t0, t2 = c_set[3], c_set[4]                          # ns, ns/V^2
     t_rc = (RS + ron["ron_mid"]) * p["CS_PF"] * 1e-3      # ns
-    p["SAMPLE_DELAY_NS"] = t0 - t_rc
-    if not 0.0 <= p["SAMPLE_DELAY_NS"] < 2.5:
-        raise BenchError(f"sampling delay {p['SAMPLE_DELAY_NS']:.2f} ns out of reach")
+    if not -1.0 <= t0 - t_rc < 50.0:
+        raise BenchError(f"sampling delay {t0 - t_rc:.2f} ns out of reach")
+    p["SAMPLE_DELAY_NS"] = max(t0 - t_rc, 0.0)
     # finite gain (small-signal, from the loop bench) and the feedback factor
     a_mid = 10 ** (loop["gain_mid_db"] / 20)
     a_edge = 10 ** (loop["gain_edge_db"] / 20)

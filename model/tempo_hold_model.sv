@@ -180,11 +180,14 @@ module tempo_hold_model #(
   real dev_s;      // the outputs' deviation when the hold starts
   realtime t_hold, t_flip;
   logic holding = 1'b0;
+  logic sampled = 1'b0;
   integer nseed = NOISE_SEED;
   // the sample: PH1E falls, the summing-node switches open SAMPLE_DELAY_NS later
   always @(negedge s1eg) if (!PD && !cal_en) begin
+    sampled = 1'b0;
     #(SAMPLE_DELAY_NS);
     sample();
+    sampled = 1'b1;
   end
   task automatic sample();
     realtime dt;
@@ -252,6 +255,7 @@ module tempo_hold_model #(
   always @(posedge s2g) if (!PD) begin
     holding = 1'b1;
     t_flip = $realtime + FLIP_DELAY_NS;
+    wait (sampled);
     while (holding && ($realtime + 1.0) < (t_hold + 55.0)) begin
       put_hold($realtime - t_flip);
       #1;
