@@ -161,7 +161,6 @@ def run_hold(run_dir):
             h55=at("outp", te + T_READ) - at("outn", te + T_READ),
             h75=at("outp", te + 75e-9) - at("outn", te + 75e-9),
             hset=at("outp", te + T_SETTLED) - at("outn", te + T_SETTLED),
-            vsum=at("sump", te + T_SETTLED) - at("sumn", te + T_SETTLED),
             dev=at("outp", te - 2e-9) - at("outn", te - 2e-9),
             phase=(PHASE_STEP * k) % PHASES,
         ))
