@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""tempo_cal's flow bench: the routed result of flow/run.sh, timed by OpenSTA.
-
-Prints router_violations (the detailed router's last count), setup_slack_ns
-and hold_slack_ns (worst over ss and ff at 100 C and -40 C, 5% derate, with
-recovery and removal), each corner's slacks and unconstrained_endpoints.
-Exits non-zero if a tool, a file or a line it reads is missing.
-"""
+"""tempo_cal's flow bench: the routed result of flow/run.sh, timed by OpenSTA."""
 import os
 import re
 import shutil
@@ -25,6 +19,11 @@ def fail(why):
 
 
 def main():
+    """Prints router_violations (the detailed router's last count), setup_slack_ns
+    and hold_slack_ns (worst over ss and ff at 100 C and -40 C, 5% derate, with
+    recovery and removal), each corner's slacks and unconstrained_endpoints.
+    Exits non-zero if a tool, a file or a line it reads is missing.
+    """
     for path in (RESULTS / "6_final.v", RESULTS / "6_final.spef", ROUTE_LOG):
         if not path.is_file():
             fail(f"{path} is missing (make flow)")

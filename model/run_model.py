@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""tempo-hold model bench: block simulations at the corner, the model's fit, its records.
-
-Run by signoff as the command bench `model` (signoff/tempo_hold.toml), once a
-corner: it works in $SIGNOFF_DIR, where signoff leaves header.spice (models,
-corner, temperature, vdd) and cells.spice (the blocks, the sampler as its
-extraction). Four ngspice decks run there:
-  benches/ron.sp     the sampler alone: each switch's on-resistance at five levels;
-  benches/loop.sp    the hold loop of the blocks: gain at mid-swing and at the
-                     swing's edge, and tau (its margin checks are its own rows);
-  model/blocks/noise.sp  .noise of the sampling network in track and of the hold
-                     loop; the pair's gm; the trim step by the servo at two codes;
-  model/blocks/hold.sp   the hold chain of the blocks, clocked, each period the
-                     1.9375 MHz tone at one of 16 phases (7/16 of a cycle apart,
-                     as a tone near fs/2 visits them), read 55, 75 and 125 ns after
-                     the hold edge and just before it (the outputs in track).
-The fit splits each hold-chain sample into the model's terms: tracking (odd in
-the slope), finite gain (from the loop bench) and the hold edge's charge (the
-rest of the static part), the outputs' deviation in track, the flip's slews
-(full-scale phases) and the slow tail at 55 and 75 ns. Icarus then runs
-model/tb_model.sv three times: 1024 points with 499 tone cycles, the same with
-the noise estimate, and the 64 points of the transistor sfdr bench. Figures
-are printed 'name = value'; a failed simulation, a missing figure or a fit that
-misses its data exits 1.
-"""
+"""tempo-hold model bench: block simulations at the corner, the model's fit, its records."""
 import os
 import subprocess
 import sys
@@ -429,6 +406,28 @@ def sndr_db(x, tone_bin):
 
 
 def main():
+    """Run by signoff as the command bench `model` (signoff/tempo_hold.toml), once a
+    corner: it works in $SIGNOFF_DIR, where signoff leaves header.spice (models,
+    corner, temperature, vdd) and cells.spice (the blocks, the sampler as its
+    extraction). Four ngspice decks run there:
+      benches/ron.sp     the sampler alone: each switch's on-resistance at five levels;
+      benches/loop.sp    the hold loop of the blocks: gain at mid-swing and at the
+                         swing's edge, and tau (its margin checks are its own rows);
+      model/blocks/noise.sp  .noise of the sampling network in track and of the hold
+                         loop; the pair's gm; the trim step by the servo at two codes;
+      model/blocks/hold.sp   the hold chain of the blocks, clocked, each period the
+                         1.9375 MHz tone at one of 16 phases (7/16 of a cycle apart,
+                         as a tone near fs/2 visits them), read 55, 75 and 125 ns after
+                         the hold edge and just before it (the outputs in track).
+    The fit splits each hold-chain sample into the model's terms: tracking (odd in
+    the slope), finite gain (from the loop bench) and the hold edge's charge (the
+    rest of the static part), the outputs' deviation in track, the flip's slews
+    (full-scale phases) and the slow tail at 55 and 75 ns. Icarus then runs
+    model/tb_model.sv three times: 1024 points with 499 tone cycles, the same with
+    the noise estimate, and the 64 points of the transistor sfdr bench. Figures
+    are printed 'name = value'; a failed simulation, a missing figure or a fit that
+    misses its data exits 1.
+    """
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         ron = run_ron(run_dir)

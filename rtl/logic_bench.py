@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""tempo_cal's logic bench: the model bench and the reset test, in Icarus.
-
-- tests/cases/tb_logic.sv around tempo_hold_model (MODEL_ROOT/model/
-  tempo_hold_model.sv, MODEL_ROOT defaulting to the project's root) with the
-  real rtl/tempo_cal.sv: failures_model;
-- tests/cases/tb_tempo_cal.sv, the reset test, on the RTL (LCLK and the
-  PH1 clock) and on the routed netlist of flow/run.sh with the kit's Verilog
-  cell models (LCLK, three power-up states): unknown and failed counts.
-
-Prints failures (all failed checks) and unknown_outputs (x or z outputs
-after the first CAL_START, RTL and netlist), with their parts. Exits non-zero
-if a tool or a file is missing, a compile fails or an expected line is not
-printed.
-"""
+"""tempo_cal's logic bench: the model bench and the reset test, in Icarus."""
 import os
 import re
 import shutil
@@ -102,6 +89,18 @@ def powerup(netlist, out):
 
 
 def main():
+    """- tests/cases/tb_logic.sv around tempo_hold_model (MODEL_ROOT/model/
+      tempo_hold_model.sv, MODEL_ROOT defaulting to the project's root) with the
+      real rtl/tempo_cal.sv: failures_model;
+    - tests/cases/tb_tempo_cal.sv, the reset test, on the RTL (LCLK and the
+      PH1 clock) and on the routed netlist of flow/run.sh with the kit's Verilog
+      cell models (LCLK, three power-up states): unknown and failed counts.
+
+    Prints failures (all failed checks) and unknown_outputs (x or z outputs
+    after the first CAL_START, RTL and netlist), with their parts. Exits non-zero
+    if a tool or a file is missing, a compile fails or an expected line is not
+    printed.
+    """
     tool("iverilog")
     tool("vvp")
     model = Path(os.environ.get("MODEL_ROOT", ROOT)) / "model" / "tempo_hold_model.sv"

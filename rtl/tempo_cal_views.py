@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Write the two SPICE views of tempo_cal (rtl/tempo_cal.sv) for ngspice benches.
-
-    tempo_cal_views.py cosim OUT.spice
-        the d_cosim view: adc_bridge inputs, the Verilator model
-        $ROOT/build/logic/tempo_cal.so, dac_bridge outputs.
-    tempo_cal_views.py count MAPPED.json
-        the flip-flop and other-cell counts of Yosys's sky130_fd_sc_hd mapping.
-    tempo_cal_views.py cells FINAL.v FINAL.def KIT.spice OUT.spice
-        the kit-cell view: the routed netlist of flow/run.sh (clock, hold and
-        repair buffers as placed) and the DEF's tap cells, as instances of the
-        kit's SPICE cells, VPWR and VPB on VDD, VGND and VNB on VSS. Fill
-        cells, which hold no device, are left out. Prints the counts.
-"""
+"""Write the two SPICE views of tempo_cal (rtl/tempo_cal.sv) for ngspice benches."""
 import json
 import re
 import sys

@@ -1,5 +1,4 @@
-"""Tests of the model bench's own arithmetic (model/run_model.py) and of the model's
-calibration path (model/tempo_hold_model.sv in Icarus), on fixed inputs with a known answer."""
+"""Tests of the model bench's arithmetic and of the model's calibration codes."""
 import shutil
 import subprocess
 import sys

@@ -1,25 +1,4 @@
-"""Tests of the calibration logic, rtl/tempo_cal.sv, and its views.
-
-- the self-checking Icarus bench and reset test tests/cases/tb_tempo_cal.sv
-  on the RTL, with the PH1 logic clock and with tempo_clocks' LCLK: the
-  search over offsets (ends included), CAL_START held high and as an 8 us
-  pulse, PD in a search, CAL_START in PD, trim kept through PD, no unknown
-  output after the first CAL_START;
-- the same bench on Yosys's netlist and on the routed netlist of flow/run.sh
-  with the kit's Verilog cell models, from random power-up states;
-- no combinational loop (Yosys check -assert in make mapped), and every
-  flip-flop's clear and set driven by a port or a flip-flop's output;
-- the cell budget of review R12 (13 flip-flops, 25 other cells): the
-  synchroniser takes a 14th flip-flop and a 26th cell, held here as the
-  counts not to pass;
-- the kit-cell view of the routed netlist, and the d_cosim view (Verilator
-  through ngspice's vlnggen) running one search in ngspice;
-- the planted logic fault: the model bench counts failures with it.
-
-A missing tool fails its test; nothing is skipped. The views are built by
-rtl/Makefile into a temporary folder, not into build/logic; the routed
-netlist is the flow's own, in build/flow.
-"""
+"""Tests of the calibration logic, rtl/tempo_cal.sv, and its views."""
 import os
 import re
 import shutil

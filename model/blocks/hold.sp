@@ -1,13 +1,7 @@
 tempo-hold model block: the hold chain of the blocks at sixteen phases of the tone
-* tempo_clocks, tempo_sampler, tempo_flip, tempo_ota, tempo_trimdac,
-* tempo_comp and tempo_bias wired as in tempo_hold_core, with the bench's
-* phases, 200 ohm a side, 10 uA IBIAS and 1 pF on each output. No logic:
-* CAL_EN and CAL_FIRST are low, as after a calibration.
-* Instrument, one line: the trim code is forced to 100000 (zero trim).
-* hold_input.inc (written by model/run_model.py) holds the input sources
-* and includes the bench phases: in each period the 1 Vpp differential
-* 1.9375 MHz tone, its phase at the hold edge one of sixteen.
-* The waveforms of the outputs and summing nodes go to hold_wave.txt.
+* blocks wired as in tempo_hold_core; CAL_EN and CAL_FIRST low, as after a calibration
+* instrument: the trim code forced to 100000
+* hold_input.inc (written by model/run_model.py): the tone at one of sixteen phases each period
 .include header.spice
 .include cells.spice
 .include hold_input.inc

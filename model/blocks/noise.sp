@@ -1,20 +1,9 @@
 tempo-hold model block: noise of the sampling network in track and of the hold loop
-* 1. Track: tempo_sampler, tempo_flip with its summing-node switches on
-*    VCMI, tempo_ota with its outputs on VCMO (reset), tempo_bias; the
-*    bench's 200 ohm a side from 0.9 V. The noise across each Cs (summing
-*    node less input plate), differential, integrated: the charge that the
-*    hold edge freezes on Cs (kT/C and the switches' noise).
-*    Instrument, one line: each bootstrapped switch, which holds no DC state
-*    of its own, is its fitted on-resistance RON from INP to CSP (the
-*    sampler's own switch stays off).
-* 2. Hold: the hold loop of the blocks as in benches/loop.sp (flip switches
-*    on, tempo_trimdac at 100000, tempo_comp, 1 pF and the wire load on each
-*    output); the differential output noise integrated.
-*    Instrument, one line: a DC operating-point servo holds the floating
-*    summing nodes at the hold CM through 10 Gohm (zero differential output).
-* 3. Trim step: the servo's input at codes 100000 and 110000, over 16.
-* Figures: ktc_uv_rms (1), hold_noise_uv_rms (2), from 10 kHz to 10 GHz;
-* gm_ms (one input device, hold); trim_step_mv (3).
+* 1. track: noise across each Cs, integrated (kT/C and the switches')
+*    instrument: each bootstrapped switch stands as its fitted on-resistance RON
+* 2. hold: the hold loop of the blocks, differential output noise integrated
+*    instrument: DC servo of the floating summing nodes through 10 Gohm
+* 3. trim step: the servo's input at codes 100000 and 110000, over 16
 .include header.spice
 .include cells.spice
 .param ph=1 ron=100

@@ -1,13 +1,5 @@
 tempo_cal d_cosim view: one search with a behavioural comparator (tests/test_rtl.py)
-* The test copies build/logic/tempo_cal_cosim.spice next to this deck with
-* $ROOT written in. Clock as the plan's PH1 (250 ns, high 122 ns, 100 ps edges);
-* CAL_START rises at 600 ns; the comparator says whether an offset of +36 half
-* trim steps is still above the trim of the present code, 2c - 63 half steps,
-* so the search must end on c = 49. The Verilator model powers up idle; the
-* CAL_START edge holds the search, is taken at the CLK fall at 622 ns and the
-* search released at the next fall, 872 ns: its first period ends at the
-* rise at 1000 ns and CAL_DONE rises 13 periods later, at 4250 ns, plus 210 ps
-* of bridge and model delays and half the 100 ps edge.
+* the search must end on code 49 (offset +36 half steps); CAL_DONE at 4250 ns
 .param vdd=1.8
 .include tempo_cal_cosim.spice
 vdd vdd 0 {vdd}

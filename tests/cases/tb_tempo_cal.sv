@@ -1,12 +1,5 @@
 // tb_tempo_cal: self-checking bench and reset test of tempo_cal, model-free
-// Comparator: at each CLK fall of a second period it latches
-// (offset - trim(TRIM)) > 0, offsets in half trim steps (code c at 2c - 63);
-// at every other fall a random level. CLK: PH1 through its gate, or with
-// +define+LCLK tempo_clocks' LCLK (high in PD). With +define+GATES a netlist
-// and the kit's cell models; with +define+POWERUP each flip-flop first takes
-// a random state through its own pins (powerup.vh), as silicon powers up.
-// Prints unknown_outputs (x or z on an output from the first CAL_START on,
-// looked at every 10 ns and after each event) and failures.
+// +define+LCLK: tempo_clocks' clock; +define+GATES: a netlist; +define+POWERUP: random flip-flop states
 `timescale 1ns / 1ps
 module tb_tempo_cal;
   localparam int PERIOD = 250;
