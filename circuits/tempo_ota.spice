@@ -30,13 +30,13 @@ XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=27.6 L=1 nf=8
 XMTC TAIL VTC VSS VSS sky130_fd_pr__nfet_01v8 W=9.12 L=0.5 nf=8
 + ad=2.6 as=2.6 pd=20 ps=20
 
-* --- PMOS folding sources: ~14 x the VBP diode (146 uA); gm/ID = 8
-* (tables, pfet L=1.5: 1.96 uA/sq; Vdsat ~0.21 V, the headroom at 1.62 V);
-* W*L = 186 um2 -> ~0.63 mV at the input; L = 1.5 keeps VBP near 2 pF
-XMP3 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=124 L=1.5 nf=15
-+ ad=36 as=36 pd=140 ps=140
-XMP4 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=124 L=1.5 nf=15
-+ ad=36 as=36 pd=140 ps=140
+* --- PMOS folding sources: ~17 x the VBP diode (175 uA), 1.3 x the tail
+* (D8: a flip kick that steers the pair fully leaves each cascode on);
+* gm/ID = 8 (pfet L=1.5: 1.96 uA/sq; Vdsat ~0.21 V, the headroom at 1.62 V)
+XMP3 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=148.8 L=1.5 nf=18
++ ad=43 as=43 pd=168 ps=168
+XMP4 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=148.8 L=1.5 nf=18
++ ad=43 as=43 pd=168 ps=168
 
 * --- PMOS cascodes: 68 uA, gm/ID = 14 (0.38 uA/sq, Vdsat ~0.11 V for the
 * top of the swing at ss_hot). L = 0.5, not 0.75: their Cgs is most of the
@@ -45,24 +45,24 @@ XMP4 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=124 L=1.5 nf=15
 * gain (60.4 dB at +-0.25 V a side at ss_hot).
 * Body tied to source (own n-well): no body effect, so at ss_cold VPC stays
 * above ground with ~0.3 V left for the sources
-XMP5 OUTP VPC FOLDP FOLDP sky130_fd_pr__pfet_01v8 W=93 L=0.5 nf=14
-+ ad=27 as=27 pd=110 ps=110
-XMP6 OUTN VPC FOLDN FOLDN sky130_fd_pr__pfet_01v8 W=93 L=0.5 nf=14
-+ ad=27 as=27 pd=110 ps=110
+XMP5 OUTP VPC FOLDP FOLDP sky130_fd_pr__pfet_01v8 W=132.9 L=0.5 nf=20
++ ad=38.6 as=38.6 pd=157 ps=157
+XMP6 OUTN VPC FOLDN FOLDN sky130_fd_pr__pfet_01v8 W=132.9 L=0.5 nf=20
++ ad=38.6 as=38.6 pd=157 ps=157
 
 * --- NMOS cascodes: 68 uA, gm/ID = 16 (nfet L=1: ~1.2 uA/sq; Vdsat ~0.1 V
 * for ro at the bottom of the swing at ss_hot)
-XMN7 OUTP VNC NSP VSS sky130_fd_pr__nfet_01v8 W=56 L=1 nf=12
-+ ad=16 as=16 pd=70 ps=70
-XMN8 OUTN VNC NSN VSS sky130_fd_pr__nfet_01v8 W=56 L=1 nf=12
-+ ad=16 as=16 pd=70 ps=70
+XMN7 OUTP VNC NSP VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=17
++ ad=23 as=23 pd=100 ps=100
+XMN8 OUTN VNC NSN VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=17
++ ad=23 as=23 pd=100 ps=100
 
 * --- NMOS output sinks: 7 units of the VBN family (68 uA), gm/ID = 12;
 * W*L = 24 um2 -> ~0.58 mV at the input
-XMN9 NSP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=24.15 L=1 nf=7
-+ ad=7 as=7 pd=32 ps=32
-XMN10 NSN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=24.15 L=1 nf=7
-+ ad=7 as=7 pd=32 ps=32
+XMN9 NSP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=34.5 L=1 nf=10
++ ad=10 as=10 pd=46 ps=46
+XMN10 NSN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=34.5 L=1 nf=10
++ ad=10 as=10 pd=46 ps=46
 
 * --- resistive CM sensing: R_CM = 2.5 Mohm a side (8 segments of 313 um,
 * 0.995 kohm/um + 0.96 kohm heads at tt): A <= gm R_CM = 70 dB, 66 dB with
