@@ -129,6 +129,8 @@ XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
 CBODY_RD1 S1B VSS 1.65f
 CBODY_RD2 DLY VSS 1.65f
 XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+* track start: A empties XCD at once, so that S1BD falls ~2 ns sooner
+XNF DLY A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID1 VDD VSS DLY DLYB tc_inv
 * S1BD = !DLYB & !PD: a NOR whose PMOS stack hangs under a low-threshold
 * diode, so that its high level stays under VDD (the leaky XLD holds it
