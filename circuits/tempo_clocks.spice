@@ -1,38 +1,7 @@
-* tempo_clocks: power-down and calibration gating of the bench phases, the
-* local switch drivers, the comparator strobe, the output reset and the
-* logic clock.
-* Budgets (architecture, tempo_clocks row): PH1E-to-PH1 order kept at the
-* switches (>= 300 ps: both go through equal chains), side-to-side skew
-* <= 20 ps (one driver feeds both sides), <= 30 uA average, off-state
-* leakage <= 0.1 uA at ff_hot.
-* Each phase enters one clock gate (a latch transparent only while its phase
-* is low, then an AND): PD and CAL_EN close and reopen a gate only while its
-* phase is low, so no runt pulse reaches a switch (design review R6).
-* Outputs:
-*   S1N/S1P/S1B/S1BD = PH1 gated by !PD & !CAL_EN, for the bootstraps
-*              (tc_bsdrv below: reduced-swing levels for their rail-bound
-*              devices; S1BD is S1B delayed ~2 ns on both edges, low in PD)
-*   S1E/S1EB = (PH1E gated by !PD) | (CAL_EN & !PD)  (summing nodes on VCMI)
-*   S2/S2B   = PH2 gated by !PD & !CAL_EN       (flip switches)
-*   RST/RSTB = PD | PH1g & (!CAL_EN | CAL_FIRST) (OTA outputs to VCMO, R7)
-*   STROBE   = PH2g & CAL_EN & !CAL_FIRST       (comparator, second period of
-*              a decision: 2 ns after that PH1 fall, R1)
-*   LCLK     = !PH2g: the logic clocks at each PH2 fall, 2 ns before the PH1
-*              rise, so trial bit and CAL_FIRST are settled when PH1 rises;
-*              it rests high in power-down (no edge on entry or exit).
-* PH2g is PH2 gated by !PD only; PH1g is PH1 gated by !PD only.
-* PDO/PDBO: PD buffered in both polarities for the analog blocks.
-*   PREI/PREIB = PD: each Cs input plate is tied to its output (near VDD)
-*              through a weak switch in power-down, so the first track after
-*              a sleep of any length finds the plate above the input
-*   PREC/PRECB = CAL_EN & !PD: the plates sit on VCMO in calibration (input
-*              and flip switches open), away from the input's motion
-* Devices: NMOS nfet_01v8 L = 0.15 um (0.1 nA/um off at ff_hot); PMOS
-* pfet_01v8_hvt L = 0.15 um (0.36 nA/um off at ff_hot, where a 0.15 um
-* pfet_01v8 leaks 0.12 uA/um): leakage from an operating point at ff_hot.
-* Junctions: ad/as = W x 0.29 um, pd/ps = 2 (W + 0.29 um) on every device.
+* tempo_clocks clock gating and switch drivers
 
-* inverter, size by W of the NMOS (PMOS twice as wide)
+* inverter, sized by the NMOS's W (PMOS twice as wide); NMOS L = 0.15 um,
+* PMOS high-threshold here and below, for the off leakage at ff_hot
 .subckt tc_inv VDD VSS A Y wn=0.5 wp=1
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt W={wp} L=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -52,8 +21,8 @@ XP1 Y A M VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XP2 M B VDD VDD sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tc_nor2
 
-* clock gate: latch transparent while CK is low (clocked inverters), then
-* GCK = CK & Q; Q changes only while CK is low
+* clock gate: a latch transparent while CK is low, then GCK = CK & Q, so
+* that no runt pulse leaves it (R6)
 .subckt tc_icg VDD VSS CK EN GCK
 XI0 VDD VSS CK CKB tc_inv
 * forward clocked inverter, on while CK = 0
@@ -71,8 +40,8 @@ XA VDD VSS CK Q GN tc_nand2
 XI2 VDD VSS GN GCK tc_inv
 .ends tc_icg
 
-* driver: Y = A through two stages, YB = !A through three (fan-out ~3 a
-* stage; wf = 3 into up to ~60 fF)
+* driver: Y = A through two stages, YB = !A through three; fan-out ~3 a
+* stage, wf = 3 into up to ~60 fF
 .subckt tc_drv VDD VSS A Y YB wf=3
 XI1 VDD VSS A A1 tc_inv wn={wf/3} wp={2*wf/3}
 XI2 VDD VSS A1 Y tc_inv wn={wf} wp={2*wf}
@@ -81,17 +50,16 @@ XI4 VDD VSS B1 B2 tc_inv wn={wf/3} wp={2*wf/3}
 XI5 VDD VSS B2 YB tc_inv wn={wf} wp={2*wf}
 .ends tc_drv
 
-* bootstrap drivers from A (gated PH1, high = track). Every gate of the
-* bootstraps' rail-bound devices swings a diode drop short of one rail, so
-* that none sees the whole supply and a driver's edge kick has margin:
-*   S1N  0 .. VDD - Vsg of a PMOS diode   (XMX1: on at the track start)
-*   S1P  Vgs of an NMOS diode .. VDD      (XMXP: X to VDD in hold)
-*   S1B  0 .. VDD                         (XMG2: gate discharge in hold)
-*   S1BD 0 .. VDD - Vsg of a PMOS diode   (XMCBB: plate to ground in hold),
-*        rising ~2 ns after S1B (the gate must be discharged first) and
-*        falling with S1B at the track start
+* bootstrap drivers from A (gated PH1, high = track). The gates of the
+* bootstraps' rail-bound devices swing a diode drop short of one rail, so
+* that none holds the whole supply and an edge's kick has margin:
+*   S1N  0 .. VDD - a PMOS diode   (XMX1)
+*   S1P  an NMOS diode .. VDD      (XMXP)
+*   S1B  0 .. VDD                  (XMG2)
+*   S1BD 0 .. VDD - a PMOS diode   (XMCBB), rising after S1B (the gate
+*        discharged first) and falling ~1 ns after it
 .subckt tc_bsdrv VDD VSS A PD S1N S1P S1B S1BD
-* AB drives the S1N and S1P final stages (~25 fF of gates)
+* AB drives the S1N and S1P final stages, ~25 fF
 XI1 VDD VSS A AB tc_inv wn=2 wp=4
 * S1N: inverter whose PMOS source hangs under a low-threshold diode (high
 * ~0.5 V under VDD at ss_cold, ~0.1 V at ff_hot after a track); low in PD
@@ -100,44 +68,37 @@ XDN VHN VHN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.
 * that its drop stays ~0.5 V while S1N charges at ss_cold
 XN1 S1N AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP1 S1N AB VHN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* S1P: inverter whose NMOS source stands on a low-threshold diode; low (XMXP
-* on, X at VDD) in hold and in PD, where the leaky low-threshold PMOS XLP
-* keeps it ~0.1 V up at ff_hot. XN2 and the diode are wide so that X rises
-* within ~2 ns of the hold edge at ss_cold. XCC (~20 fF from A, which rises
-* one stage before AB falls) cancels the downward kick that XN2's and XP2's
-* gate capacitance give S1P at the track start; 18 fF steady it
+* S1P: inverter whose NMOS source stands on a low-threshold diode; low in
+* hold and in PD, where the leaky XLP keeps it ~0.1 V up at ff_hot. XN2 and
+* the diode wide, so that X rises promptly at the hold edge. XCC (~20 fF from
+* A, one stage ahead of AB) cancels the kick of XN2's and XP2's gates at the
+* track start; XCP (18 fF) steadies it
 XDP VLP VLP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN2 S1P AB VLP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 S1P AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP S1P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC A S1P sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-* S1B: three stages, as the other drivers' complement, into the two XMG2
-* gates and XRD (~20 fF)
+* S1B: three stages into the two XMG2 gates and XRD, ~20 fF
 XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
 XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
 XI5 VDD VSS B2 S1B tc_inv wn=2 wp=4
-* S1BD: S1B delayed on both edges, ~2 ns at tt (res_high_po 30 kohm at
-* 0.995 kohm/um, 80 fF MIM); at ss_cold its diode-limited rise takes ~50 ns
-* on the extracted core (design review D9): at the hold start the gate must be discharged before
-* the plate is grounded, at the track start the plate stays grounded until
-* the gate has begun to rise
+* S1BD: its rise delayed by XRD and XCD (30 kohm, 80 fF), since at the hold
+* start the gate must be discharged before the plate is grounded
 XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
-* edge capacitance of XRD, which the kit's model leaves out (it carries the
-* area part): 2 x 55 aF/um of poly edge over field (Magic's sky130A.tech)
-* = 0.111 fF/um, 3.3 fF over 30 um, half at each end
+* body capacitance of XRD, a parasitic estimate: the poly edge's
+* 0.111 fF/um (Magic's sky130A.tech), which the kit's model leaves out
 CBODY_RD1 S1B VSS 1.65f
 CBODY_RD2 DLY VSS 1.65f
 XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
-* track start: A empties XCD at once, so that S1BD falls ~2 ns sooner
+* track start: A empties XCD at once, so that XMCBB opens before the gate
+* rises and does not conduct the input to ground through XMIN (D9)
 XNF DLY A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID1 VDD VSS DLY DLYB tc_inv
 * S1BD = !DLYB & !PD: a NOR whose PMOS stack hangs under a low-threshold
 * diode, so that its high level stays under VDD (the leaky XLD holds it
-* ~50 mV down at ff_hot through a hold, and draws nothing in PD, where
-* S1BD is low and the plate floats); 100 fF and small pull-downs keep the
-* kick at its fall small; minimum stack and pull-downs, 1/0.35 um PMOS
-* charge the 100 fF within ~10 ns at tt
+* ~50 mV down at ff_hot); 100 fF and small pull-downs keep the kick at its
+* fall small
 XDD VHD VHD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3 PM3 PD VHD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP4 S1BD DLYB PM3 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -156,7 +117,7 @@ XIF VDD VSS CAL_FIRST FIRSTB tc_inv
 XNR VDD VSS PD CAL_EN ENS_ tc_nor2
 XIE1 VDD VSS ENS_ ENSB tc_inv
 XIE2 VDD VSS ENSB ENS tc_inv
-* the gates
+* the gates: S1G and S2G off in PD and calibration, S1EG, PH1G, PH2G in PD
 XG1 VDD VSS PH1 ENS S1G tc_icg
 XG1E VDD VSS PH1E PDB S1EG tc_icg
 XG2 VDD VSS PH2 ENS S2G tc_icg
@@ -170,12 +131,13 @@ XA2 VDD VSS S1EGB CPN S1ER tc_nand2
 XN3 VDD VSS CAL_EN FIRSTB RENB tc_nand2
 XA3 VDD VSS PH1G RENB RN tc_nand2
 XA4 VDD VSS RN PDB RSTR tc_nand2
-* STROBE = PH2G & CAL_EN & !CAL_FIRST
+* STROBE = PH2G & CAL_EN & !CAL_FIRST: the second period of a decision (R1)
 XA5 VDD VSS CAL_EN FIRSTB SEN_ tc_nand2
 XI5 VDD VSS SEN_ SEN tc_inv
 XA6 VDD VSS PH2G SEN STBN tc_nand2
 XI6 VDD VSS STBN STROBE tc_inv wn=1 wp=2
-* LCLK = !PH2G
+* LCLK = !PH2G: the logic steps at each PH2 fall, settled before PH1 rises;
+* high in PD, so no edge on entry or exit
 XI7 VDD VSS PH2G LCLK tc_inv wn=1 wp=2
 * drivers (equal chains for S1 and S1E keep PH1E ahead of PH1)
 XBS VDD VSS S1G PD S1N S1P S1B S1BD tc_bsdrv
@@ -186,7 +148,7 @@ XDR VDD VSS RSTR RST RSTB tc_drv
 * PD for bias, OTA, trim DAC: static lines, one stage each way
 XIPO VDD VSS PDB PDO tc_inv wn=1 wp=2
 XIPB VDD VSS PD PDBO tc_inv wn=1 wp=2
-* plate precharge controls (static through a power-down or a calibration)
+* plate precharge: PREI = PD, PREC = CAL_EN & !PD
 XIPI VDD VSS PDB PREI tc_inv
 XIPIB VDD VSS PD PREIB tc_inv
 XIPC VDD VSS CPN PREC tc_inv

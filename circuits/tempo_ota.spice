@@ -1,73 +1,67 @@
-* tempo_ota: fully differential folded-cascode OTA with resistive CM sensing
+* tempo_ota folded-cascode OTA with resistive CM sensing
 .subckt tempo_ota VDD VSS SUMP SUMN OUTP OUTN FOLDP FOLDN VCMO RST RSTB PD PDB
 + VBN VBP VPC VNC VCMR
-* core and CM amplifier joined at CMS (CM sense) and VTC (controlled tail
-* gate), two cells so that the loop bench can break the CM loop at VTC
+* core and CM amplifier, joined at CMS (CM sense) and VTC (controlled tail
+* gate): two cells, so that the CM loop can be broken at VTC
 XCORE VDD VSS SUMP SUMN OUTP OUTN FOLDP FOLDN VCMO RST RSTB PD PDB VBN VBP
 + VPC VNC CMS VTC tempo_ota_core
 XCMFB VDD VSS CMS VCMR VTC VBN PD PDB tempo_ota_cmfb
 .ends tempo_ota
 
-* ---------------------------------------------------------------- core
+* core
 .subckt tempo_ota_core VDD VSS SUMP SUMN OUTP OUTN FOLDP FOLDN VCMO RST RSTB
 + PD PDB VBN VBP VPC VNC CMS VTC
 
-* --- input pair: gm/ID = 16 at 80 uA (tables, nfet_01v8 L=0.5: 1.11 uA/sq)
-* -> gm 1.25 mS at tt; nfet_01v8, not lvt (A_VT 4.7 against 8.9 mV um):
-* W*L = 20 um2 for sigma(dVt) ~1.05 mV; its ~0.11 V more Vgs is paid by
-* VCMI = 11/16 VDD
+* input pair
+* gm/ID 16 at 67 uA, 1.25 mS; W*L 20 um2 for 1.05 mV sigma (nfet_01v8: lvt
+* matches half as well), its higher Vgs paid by VCMI = 11/16 VDD
 XM1 FOLDP SUMP TAIL VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8
 + ad=11.6 as=11.6 pd=50 ps=50
 XM2 FOLDN SUMN TAIL VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8
 + ad=11.6 as=11.6 pd=50 ps=50
 
-* --- tail: 8 units of the VBN family (80 uA fixed) ...
+* tail: 8 units of the VBN family, 80 uA
 XMT TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 W=27.6 L=1 nf=8
 + ad=8 as=8 pd=40 ps=40
-* ... plus 8 x XMND set by the CM loop (~75 uA, range 0 to ~160 uA), so
-* the tail is 2 (I_fold - I_sink) whatever the mirrors' errors; common to
-* both sides, so small and fast (L = 0.5, gm/ID = 10: 4.38 uA/sq)
+* plus 8 x XMND from the CM loop (~55 uA, up to ~160 uA), so that the tail
+* is 2 (I_fold - I_sink) whatever the mirrors' errors; L = 0.5, gm/ID 10
 XMTC TAIL VTC VSS VSS sky130_fd_pr__nfet_01v8 W=9.12 L=0.5 nf=8
 + ad=2.6 as=2.6 pd=20 ps=20
 
-* --- PMOS folding sources: ~17 x the VBP diode (175 uA), 1.3 x the tail
-* (D8: a flip kick that steers the pair fully leaves each cascode on);
-* gm/ID = 8 (pfet L=1.5: 1.96 uA/sq; Vdsat ~0.21 V, the headroom at 1.62 V)
+* folding sources
+* 175 uA, 1.3 x the tail (D8): a flip kick that steers the pair fully
+* leaves each cascode on; gm/ID 8, Vdsat 0.21 V for the headroom at 1.62 V
 XMP3 FOLDP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=148.8 L=1.5 nf=18
 + ad=43 as=43 pd=168 ps=168
 XMP4 FOLDN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=148.8 L=1.5 nf=18
 + ad=43 as=43 pd=168 ps=168
 
-* --- PMOS cascodes: 68 uA, gm/ID = 14 (0.38 uA/sq, Vdsat ~0.11 V for the
-* top of the swing at ss_hot). L = 0.5, not 0.75: their Cgs is most of the
-* folding node, whose pole sat ~1.7 x the hold loop's unity gain (hold loop
-* PM 50 deg at ss_cold); at the same W/L, 0.5 moves it up ~2 x for ~1 dB of
-* gain (60.4 dB at +-0.25 V a side at ss_hot).
-* Body tied to source (own n-well): no body effect, so at ss_cold VPC stays
-* above ground with ~0.3 V left for the sources
+* PMOS cascodes
+* 103 uA at gm/ID 14: Vdsat 0.11 V for the top of the swing at ss_hot;
+* L = 0.5 keeps the folding node's pole ~3 x above the hold loop's unity gain.
+* Body tied to source, so that VPC stays above ground at ss_cold
 XMP5 OUTP VPC FOLDP FOLDP sky130_fd_pr__pfet_01v8 W=132.9 L=0.5 nf=20
 + ad=38.6 as=38.6 pd=157 ps=157
 XMP6 OUTN VPC FOLDN FOLDN sky130_fd_pr__pfet_01v8 W=132.9 L=0.5 nf=20
 + ad=38.6 as=38.6 pd=157 ps=157
 
-* --- NMOS cascodes: 68 uA, gm/ID = 16 (nfet L=1: ~1.2 uA/sq; Vdsat ~0.1 V
-* for ro at the bottom of the swing at ss_hot)
+* NMOS cascodes
+* 103 uA at gm/ID 16: Vdsat 0.1 V at the bottom of the swing at ss_hot
 XMN7 OUTP VNC NSP VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=17
 + ad=23 as=23 pd=100 ps=100
 XMN8 OUTN VNC NSN VSS sky130_fd_pr__nfet_01v8 W=80 L=1 nf=17
 + ad=23 as=23 pd=100 ps=100
 
-* --- NMOS output sinks: 7 units of the VBN family (68 uA), gm/ID = 12;
-* W*L = 24 um2 -> ~0.58 mV at the input
+* output sinks
+* 10 units of the VBN family, 103 uA at gm/ID 12; W*L 34.5 um2
 XMN9 NSP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=34.5 L=1 nf=10
 + ad=10 as=10 pd=46 ps=46
 XMN10 NSN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=34.5 L=1 nf=10
 + ad=10 as=10 pd=46 ps=46
 
-* --- resistive CM sensing: R_CM = 2.5 Mohm a side (8 segments of 313 um,
-* 0.995 kohm/um + 0.96 kohm heads at tt): A <= gm R_CM = 70 dB, 66 dB with
-* Rout ~3 Mohm. C_CM = 100 fF a side (MIM 7 x 7 um) passes the CM above
-* ~0.6 MHz
+* CM sensing
+* R_CM 2.5 Mohm a side in 8 segments of 313 um, for A = gm (Rout // R_CM)
+* >= 56 dB; C_CM 100 fF (MIM 7 x 7 um) passes the CM above ~0.6 MHz
 XRCP1 OUTP CP1 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=313
 XRCP2 CP1 CP2 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=313
 XRCP3 CP2 CP3 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=313
@@ -86,12 +80,9 @@ XRCN7 CN6 CN7 VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=313
 XRCN8 CN7 CMS VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=313
 XCCP OUTP CMS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XCCN OUTN CMS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-* body capacitance of R_CM to the substrate, a named estimate: poly over
-* field 106.13 aF/um2 and 55.27 aF/um of edge (Magic's sky130A.tech), so
-* 0.35 x 106.13 + 2 x 55.27 = 148 aF/um for W = 0.35 um. The kit's model
-* carries only the area part (0.035 fF/um, half of each segment at each
-* end); the edges' 0.111 fF/um are added here: 34.6 fF a segment, half at
-* each end
+* body capacitance of R_CM, a parasitic estimate: the poly edge's
+* 0.111 fF/um (Magic's sky130A.tech), which the kit's model leaves out;
+* 34.6 fF a segment, half at each end
 CBODY_P0 OUTP VSS 17.3f
 CBODY_P1 CP1 VSS 34.6f
 CBODY_P2 CP2 VSS 34.6f
@@ -109,13 +100,9 @@ CBODY_N5 CN5 VSS 34.6f
 CBODY_N6 CN6 VSS 34.6f
 CBODY_N7 CN7 VSS 34.6f
 CBODY_CMS CMS VSS 34.6f
-* compensation of R_CM's taps: the ~45 fF of body at each tap (34.6 fF above
-* and the model's ~11 fF) charged through the string after each hold step,
-* a tail (tau ~90 ns) that the OTA follows through its gm (0.32 mV of held
-* error at tt, 0.40 at ss_hot). A MIM from tap k to the output,
-* C_k = C_tap (8 - k)/k, puts each tap at its final level at once (a
-* compensated divider); it loads the output with ~0.16 pF a side. Bottom
-* plate on the output
+* tap compensation: C_k = C_tap (8 - k)/k from tap k to the output puts each
+* tap at its final level at once (uncompensated, the taps' ~45 fF left a
+* ~90 ns tail of 0.4 mV in the held output); bottom plate on the output
 XCKP1 CP1 OUTP sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5
 XCKP2 CP2 OUTP sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1
 XCKP3 CP3 OUTP sky130_fd_pr__cap_mim_m3_1 W=6 L=6
@@ -131,13 +118,9 @@ XCKN5 CN5 OUTN sky130_fd_pr__cap_mim_m3_1 W=3.55 L=3.55
 XCKN6 CN6 OUTN sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6
 XCKN7 CN7 OUTN sky130_fd_pr__cap_mim_m3_1 W=1.65 L=1.65
 
-* --- output reset to VCMO (RST=1): transmission gates, the PMOS
-* low-threshold: at ss_cold (VCMO 0.81 V) a standard PMOS (|Vth| ~1.1 V) is
-* off and the NMOS alone has a dead band (31 kohm at 0.8 V, 0.37 Mohm at
-* 0.9 V), against which the OTA's track-phase current made the third
-* harmonic (SFDR 64.8 dB at ss_cold, 70.6 with the lvt PMOS). W = 4 um:
-* <= 11 kohm over 0.7..1.1 V at ss_cold, <= 2.4 kohm at tt; ~4 fC of channel
-* charge, common to both sides
+* output reset to VCMO
+* low-threshold PMOS: a standard one is off at VCMO = 0.81 V at ss_cold;
+* W = 4 um: <= 11 kohm over 0.7 to 1.1 V at ss_cold, ~4 fC of charge a side
 XSRPN OUTP RST VCMO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
 XSRPP OUTP RSTB VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
@@ -152,34 +135,32 @@ XSRCP CMS RSTB VCMO VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
 + ad=0.29 as=0.29 pd=2.6 ps=2.6
 .ends tempo_ota_core
 
-* ---------------------------------------------------------------- CMFB
+* CM amplifier
 .subckt tempo_ota_cmfb VDD VSS CMS VCMR VTC VBN PD PDB
-* --- CM error amplifier: lvt pair for headroom (CMS ~0.81 V at 1.62 V),
-* 5 uA a side at gm/ID ~20 (lvt L=1: 0.4 uA/sq) -> gm_c 100 uS; x2 mirror,
-* x8 tail: 0.4 mS of tail current a side per volt of CM error. Reference
-* VCMR (unloaded VDD/2), not VCMO, so that the loop still nulls the OTA's
-* CM current into VCMO while RST ties the outputs to it
+* pair: low threshold for headroom at CMS = 0.81 V; 5 uA a side at gm/ID 20.
+* Reference VCMR, not VCMO, so that the loop also nulls the OTA's CM
+* current while RST ties the outputs to VCMO
 XMC1 CD1 CMS CT VSS sky130_fd_pr__nfet_01v8_lvt W=12.6 L=1 nf=4
 + ad=3.6 as=3.6 pd=16 ps=16
 XMC2 CD2 VCMR CT VSS sky130_fd_pr__nfet_01v8_lvt W=12.6 L=1 nf=4
 + ad=3.6 as=3.6 pd=16 ps=16
-* tail: 1 unit of the VBN family (10 uA)
+* tail: 1 unit of the VBN family, 10 uA
 XMCT CT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-* PMOS diode loads, 5 uA at gm/ID = 12 (pfet L=0.5: 0.66 uA/sq)
+* diode loads, 5 uA at gm/ID 12
 XMPD1 CD1 CD1 VDD VDD sky130_fd_pr__pfet_01v8 W=3.8 L=0.5 nf=1
 + ad=1.1 as=1.1 pd=8.2 ps=8.2
 XMPD2 CD2 CD2 VDD VDD sky130_fd_pr__pfet_01v8 W=3.8 L=0.5 nf=1
 + ad=1.1 as=1.1 pd=8.2 ps=8.2
-* mirror x2 (10 uA) into the NMOS diode of the controlled tail
+* mirror x2 into the controlled tail's diode
 XMPM VTC CD1 VDD VDD sky130_fd_pr__pfet_01v8 W=7.6 L=0.5 nf=2
 + ad=2.2 as=2.2 pd=10 ps=10
-* NMOS diode, 10 uA at gm/ID = 10 (nfet L=0.5: 4.38 uA/sq)
+* 10 uA at gm/ID 10; the tail's XMTC is 8 of it
 XMND VTC VTC VSS VSS sky130_fd_pr__nfet_01v8 W=1.14 L=0.5 nf=1
 + ad=0.33 as=0.33 pd=3 ps=3
 
-* --- power-down: park the CM mirror lines (no current flows once
-* tempo_bias grounds VBN; L = 0.5 um for the off-state leakage at ff_hot)
+* power-down: the mirror lines parked; L = 0.5 um for the off leakage at
+* ff_hot
 XPD1 CD1 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 XPD2 CD2 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1

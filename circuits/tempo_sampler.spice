@@ -1,17 +1,7 @@
-* tempo_sampler: two bootstrapped NMOS input switches and their Cs
+* tempo_sampler bootstrapped input switches and sampling capacitors
 
-* One bootstrapped switch (after Abo and Gray): CB is charged to VDD in hold
-* and put between the input and the main switch's gate in track, so the gate
-* sits at VIN + k VDD with k = CB/(CB + Cgate) ~ 0.88.
-* Oxide: G and CBT rise above VDD; every device on them keeps |Vgs|, |Vgd|
-* ~0.2 V under the supply (G's low level is a diode, XMGD, above ground). The
-* gates of the rail-bound devices (XMX1, XMXP, XMCBB) swing a diode drop
-* short of one rail (S1N, S1P, S1BD from tempo_clocks), so that none of them
-* holds the whole supply and a clock edge's kick has margin.
-
-* Cs: four 0.25 pF units a side (11 x 11 um each, 2 fF/um2), drawn unit by
-* unit so that each unit gets its own mismatch; top plate (c0) on the summing
-* node, the bottom plate with its larger parasitic on the driven input plate.
+* Cs: four 0.25 pF units a side, each its own instance for its own mismatch;
+* top plate on the summing node, the bottom plate on the driven input plate
 .subckt tempo_cs TOP BOT
 XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XC2 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -20,59 +10,52 @@ XC4 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 .ends tempo_cs
 
 .subckt tempo_sampler VDD VSS INP INN SUMP SUMN CSP CSN S1N S1P S1B S1BD
-* P side (nets XBSP_*); the N side below is its mirror (nets XBSN_*)
-* main switch: Ron <= 150 ohm and varying <= 30 ohm over 0.65 to 1.15 V at
-* every corner; ss_hot is the worst (least mobility, Vsb up to 1.15 V):
-* W = 16 um gives 128 ohm there on the extracted core, 10 um gave 224
-* (ron.sp). A wider gate is slower to fall at the hold edge at ss_cold,
-* where sfdr drops from 83 dB (10 um) to 71 dB (16 um)
+* P side (nets XBSP_*), bootstrapped after Abo and Gray: CB, charged to VDD
+* in hold, stands between the input and the gate in track, so the gate sits
+* at VIN + k VDD, k ~ 0.88; every device on the boosted nodes keeps ~0.2 V
+* of oxide margin. The N side below is its mirror (nets XBSN_*)
+* main switch: W = 16 um for Ron <= 150 ohm at ss_hot (128 ohm extracted)
 XMSP INP XBSP_G CSP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.4 as=2.4 pd=24 ps=24
 * CB bottom plate to VIN in track; carries CB's charge, 1/8 of MS
 XMINP INP XBSP_G XBSP_CBB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* CB bottom plate to ground in hold (S1BD: S1B delayed, ~2 ns at tt and
-* ~50 ns at ss_cold, high a diode under VDD); W = 2 holds CBB against CB's top plate sharing charge into G
-* at the track start
+* CB bottom plate to ground in hold; its gate S1BD (high a diode under VDD)
+* rises ~7 ns after S1B at tt, ~35 ns at ss_cold, once the gate is
+* discharged, and falls ~1 ns after S1B, before the gate rises
 XMCBBP XBSP_CBB S1BD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* CB top plate to VDD in hold; well on CBT so that no junction opens above VDD;
-* L = 0.35 um: a 0.15 um pfet leaks ~0.1 uA at ff_hot (power-down budget)
+* CB top plate to VDD in hold; well on CBT, so that no junction opens above
+* VDD; L = 0.35 um for the off leakage at ff_hot
 XMCHGP XBSP_CBT XBSP_G VDD XBSP_CBT sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* CB top plate to the gate in track; its gate X starts a diode above CBB, so
-* |Vgs| ~ VDD - 0.4 V at the track start, hence a low-threshold PMOS: the
-* standard one (|Vth| ~1 V at ss_cold) took 37 ns to raise the gate there,
-* this one 4.5 ns; L = 1 um keeps its off leakage at 17 nA at ff_hot
+* CB top plate to the gate in track; its gate X starts a diode above CBB,
+* hence a low-threshold PMOS; L = 1 um for its off leakage at ff_hot
 XMTOPP XBSP_G XBSP_X XBSP_CBT XBSP_CBT sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
-* X down to a diode drop above CBB at the start of track (CBT still at VDD),
-* then, once the gate is up, onto CBB itself, which then follows the input:
-* |Vgs| of XMTOP = G - CBB = k VDD in track. The diode is a low-threshold
-* device (~0.4 V): enough oxide margin, and XMTOP still turns on at ss_cold
+* X down to a diode above CBB at the track start, then onto CBB by XMX2
+* once the gate is up; a low-threshold diode, so that XMTOP still turns on
+* at ss_cold
 XMXDP XBSP_X XBSP_X XBSP_XS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
-* S1N's high level is a diode under VDD: CBB is still at ground when it rises
+* its gate S1N high a diode under VDD: CBB is still at ground when it rises
 XMX1P XBSP_XS S1N XBSP_CBB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
-* minimum: it only holds X at CBB in track; a wider one (4 um) won against
-* XMXP at the hold edge at ss_cold and kept XMTOP, and the gate, on
+* minimum: it only holds X at CBB in track, and must lose to XMXP at the
+* hold edge
 XMX2P XBSP_X XBSP_G XBSP_CBB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* X to VDD in hold: XMTOP off. S1P's low level is a diode above ground, so
-* a low-threshold PMOS (|Vgs| = VDD - 0.5 V at ss_cold still turns it on)
+* X to VDD in hold; its gate S1P low a diode above ground, hence a
+* low-threshold PMOS
 XMXPP XBSP_X S1P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* ~40 fF on X: the clock edges, coupled through XMXP and XMX1, lifted X
-* ~0.15 V above VDD at the track start without it (ff_hot)
+* ~40 fF on X against the clock edges' kick through XMXP and XMX1 (X rose
+* ~0.15 V above VDD at ff_hot without it)
 XCXP XBSP_X VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
-* gate discharge in hold to a diode drop (XMGD) above ground; XMG1 (gate at
-* VDD) keeps XMG2's drain below VDD while the gate is boosted
+* gate discharge in hold to a diode (XMGD) above ground; XMG1 keeps XMG2's
+* drain below VDD while the gate is boosted
 XMG1P XBSP_G VDD XBSP_GM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMG2P XBSP_GM S1B XBSP_GS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XMGDP XBSP_GS XBSP_GS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* XCG (~8 fF from S1N, which rises one stage before S1B falls) cancels the
-* downward kick that XMG2's gate gives GM, and through XMG1 the gate, at the
-* track start
+* XCG (~8 fF from S1N, one stage ahead of S1B) cancels the kick of XMG2's
+* gate on GM at the track start
 XCGP S1N XBSP_GM sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * leaky low-threshold PMOS: keeps the gate's low level ~0.15 V up through a
-* long power-down, where the diode alone creeps to ground (~40 nA at ff_hot)
+* power-down of any length
 XLGP XBSP_GS VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* boost capacitor: 0.34 pF against ~70 fF of gates and wiring on G and CBT
-* (the 16 um switch's ~30 fF among them): Vgs of MS in track 0.79 VDD
-* (ff_hot) to 0.87 VDD (ss_cold) on the extracted core; a larger one eats
-* the oxide margin of MS, MTOP and MX2, which see ~k VDD
+* boost capacitor: 0.34 pF against ~70 fF on G and CBT, Vgs of MS 0.79 to
+* 0.87 VDD; a larger one eats the oxide margin of MS, MTOP and MX2
 XCBP XBSP_CBT XBSP_CBB sky130_fd_pr__cap_mim_m3_1 W=13 L=13
 * N side: the same devices
 XMSN INN XBSN_G CSN VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.4 as=2.4 pd=24 ps=24

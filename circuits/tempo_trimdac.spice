@@ -1,42 +1,30 @@
-* tempo_trimdac: 6-bit binary current trim into the OTA's folding nodes
+* tempo_trimdac 6-bit binary current trim into the OTA's folding nodes
 
-* Gate-line buffer: copies the reference diode's gate VGD (the ITRIM node)
-* onto the units' gate line G (~10 pF), so that G, tied to ground in
-* power-down, is back within the wake row's time after a sleep of any length.
-* A five-transistor follower, output G, with the output side 8 times the
-* input side (pair and mirror): the standing current splits 1:8, so the
-* follower slews G up at 8 x its tail current and pulls down at 1 x; only
-* the rise is needed at wake. GF is the inverting input (tied to G in
-* tempo_trimdac; apart so that a bench can open the loop there).
+* gate-line buffer: a follower from the reference diode's gate VGD onto the
+* units' gate line G (~10 pF), which is on ground in power-down and must be
+* back within the wake; output side 8 x the input side, so that it slews G
+* up at 8 x its tail current. GF, its inverting input, is tied to G outside
 .subckt tempo_trimdac_buf VDD VSS VGD GF G PD PDB
-* tail: 5.5 x the reference diode (same L and current density), 10.5 uA at
-* tt, 5.5 x ITRIM at every corner (the block's 25 uA budget at tt: units
-* 12 uA, ITRIM in tempo_bias)
+* tail: 5.5 x the reference diode's density, 10.5 uA at tt
 XBT TAIL VGD VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=4
 + ad=0.87 as=0.87 pd=6.6 ps=6.6
-* pair: low threshold, so that the tail keeps ~0.4 V over its Vdsat with the
-* inputs at ~0.95 V (ss_cold); both sides at one current density (input
-* side 1/8 of the output side), so no systematic offset; the loop's unity
-* gain is at 3.8 to 7.7 MHz over the corners (tau 21 to 42 ns on G), its
-* margin 95 to 98 deg and its gain 34 dB
+* pair: low threshold, so that the tail keeps ~0.4 V over its Vdsat at
+* ss_cold; both sides at one density (1:8), so no systematic offset
 XBM1 PM VGD TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
 XBM2 G GF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 nf=8
 + ad=4.64 as=4.64 pd=40 ps=40
-* mirror 1:8, low-threshold PMOS so that the input side's drain stays
-* ~0.3 V above the tail at ss_cold; the output side sources up to 8 x the
-* tail (~85 uA at tt) while the input side takes it all (G far below VGD)
+* mirror 1:8: low-threshold PMOS, so that the input side's drain stays
+* ~0.3 V above the tail at ss_cold
 XBP1 PM PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1
 + ad=0.58 as=0.58 pd=4.6 ps=4.6
 XBP2 G PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=8
 + ad=2.32 as=2.32 pd=20 ps=20
-* the mirror's supply, open in power-down: the output side, off with its
-* gate on VDD, still leaks ~40 nA at ff_hot into G's tie without it; L =
-* 0.35 um for its own off leakage; < 10 mV drop at the slew's ~80 uA
+* the mirror's supply, open in power-down: the off output side leaked
+* ~40 nA at ff_hot; L = 0.35 um for its own leakage, < 10 mV at ~80 uA
 XBS VS PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2
 + ad=1.16 as=1.16 pd=9.2 ps=9.2
-* power-down: mirror gate to VDD (the output side off), tail node and G to
-* ground (G's tie ~4 kohm at ss_hot: 10 pF to within 0.1 mV in ~0.4 us)
+* power-down: mirror gate to VDD, tail and G to ground
 XBPM PM PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 XBPT TAIL PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
@@ -48,21 +36,18 @@ XBPG G PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * DAC: 6 binary cells, a fixed cell and a half-step cell (R3); code 32 is
 * zero trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu while CAL_EN = 1
 .subckt tempo_trimdac_core VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
-* reference diode: ITRIM (1.92 uA at tt) into W/L = 0.55/4, 11 x the units'
-* 0.5/40 less a short-channel ratio: Iu = 0.18 uA at tt
+* reference diode: ITRIM (1.92 uA at tt) into 11 x the units' W/L less a
+* short-channel ratio, Iu = 0.18 uA at tt
 XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=4
 + ad=0.15 as=0.15 pd=1.6 ps=1.6
-* power-down: ITRIM to ground (the source in tempo_bias is open then)
+* power-down: ITRIM to ground
 XDIP ITRIM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* steering controls (low = on): GNk = !TRIMk (cell k to FOLDN), GPk =
-* TRIMk (to FOLDP), GHP = !CAL_EN (half cell to FOLDP), GHD = CAL_EN (to
-* VDD); the fixed cell's switch is always on. Not gated by PD: with G on
-* ground no unit conducts in power-down, and each cell's drain stays on its
-* folding node (at VDD then) through its switch, held at wake too. Plain
-* inverters: with NAND gating (PD forcing every switch open) the offset
-* bench's DC servo sweep needed gmin stepping at every code at ff_cold
+* steering controls, low = on: GNk = !TRIMk (cell k to FOLDN), GPk = TRIMk
+* (to FOLDP), GHP = !CAL_EN (half cell to FOLDP), GHD = CAL_EN (to VDD).
+* Not gated by PD: with G on ground no unit conducts, and each cell's drain
+* stays on its folding node through its switch
 XIT0 GN0 TRIM0 VDD VSS tempo_trimdac_inv
 XIP0 GP0 GN0 VDD VSS tempo_trimdac_inv
 XIT1 GN1 TRIM1 VDD VSS tempo_trimdac_inv
@@ -78,13 +63,9 @@ XIP5 GP5 GN5 VDD VSS tempo_trimdac_inv
 XIC GHP CAL_EN VDD VSS tempo_trimdac_inv
 XICP GHD GHP VDD VSS tempo_trimdac_inv
 
-* units: two W = 0.5 um L = 20 um in series (gm/ID ~4.7 at 0.18 uA):
-* sigma(I)/I 0.54% at tt; each its own instance pair for its own mismatch.
-* Steering switches: low-threshold PMOS (L = 0.5 um, gate on ground when
-* on); they hold each cell's drain on its folding node in both directions,
-* also while the units are off as G rises at wake (an NMOS switch cannot
-* pull the drain down, and the units' channel charge pumped it far above
-* the supply)
+* units: two W = 0.5 um L = 20 um in series, sigma(I)/I 0.54% at tt.
+* Steering switches: low-threshold PMOS, which hold each cell's drain on its
+* folding node in both directions, also while G rises at wake
 
 * binary cell 0: 1 unit; switches W = 0.5 um
 XU0_0A N0 G MU0_0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20
@@ -399,7 +380,7 @@ XCORE VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FO
 XBUF VDD VSS ITRIM G G PD PDB tempo_trimdac_buf
 .ends tempo_trimdac
 
-* inverter, minimum length, high-threshold PMOS (off leakage at ff_hot)
+* inverter; high-threshold PMOS for the off leakage at ff_hot
 .subckt tempo_trimdac_inv Y A VDD VSS
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
