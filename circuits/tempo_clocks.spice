@@ -56,7 +56,8 @@ XI5 VDD VSS B2 YB tc_inv wn={wf} wp={2*wf}
 *   S1N  0 .. VDD - a PMOS diode   (XMX1)
 *   S1P  an NMOS diode .. VDD      (XMXP)
 *   S1B  0 .. VDD                  (XMG2)
-*   S1BD 0 .. VDD - a PMOS diode   (XMCBB), S1B delayed on both edges
+*   S1BD 0 .. VDD - a PMOS diode   (XMCBB), rising after S1B, falling as
+*        S1N rises
 .subckt tc_bsdrv VDD VSS A PD S1N S1P S1B S1BD
 * AB drives the S1N and S1P final stages, ~25 fF
 XI1 VDD VSS A AB tc_inv wn=2 wp=4
@@ -82,16 +83,21 @@ XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
 XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
 XI5 VDD VSS B2 S1B tc_inv wn=2 wp=4
-* S1BD: S1B delayed by XRD and XCD (30 kohm, 80 fF) on both edges: at the
-* hold start the gate is discharged before the plate is grounded; at the
-* track start the plate stays grounded until the gate rises (at ss_cold,
-* ~40 ns), since a floating plate stalls the bootstrap's turn-on
-XRD S1B DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
+* S1BD: its rise delayed by XRD and XCD (30 kohm, 80 fF), so that at the
+* hold start the gate is discharged before the plate is grounded (D9).
+* XRD is fed by a pull-up alone, so that at the track start only XNS
+* empties XCD: as S1N rises, promptly at tt, slowly at ss_cold, so that the
+* plate stays grounded while X falls (a floating plate stalls the turn-on)
+* and opens as the gate rises
+XPU SBU B2 VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD SBU DLY VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=30
 * body capacitance of XRD, a parasitic estimate: the poly edge's
 * 0.111 fF/um (Magic's sky130A.tech), which the kit's model leaves out
-CBODY_RD1 S1B VSS 1.65f
+CBODY_RD1 SBU VSS 1.65f
 CBODY_RD2 DLY VSS 1.65f
 XCD DLY VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6
+* gate S1N, as XMX1's: ~0.5 ns at tt, ~8 ns at ss_cold (S1N a diode under VDD)
+XNS DLY S1N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XID1 VDD VSS DLY DLYB tc_inv
 * S1BD = !DLYB & !PD: a NOR whose PMOS stack hangs under a low-threshold
 * diode, so that its high level stays under VDD (the leaky XLD holds it

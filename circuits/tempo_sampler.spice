@@ -20,8 +20,8 @@ XMSP INP XBSP_G CSP VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.4 as=2.4 p
 XMINP INP XBSP_G XBSP_CBB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * CB bottom plate to ground in hold; its gate S1BD (high a diode under VDD)
 * rises ~7 ns after S1B at tt (~35 ns at ss_cold), once the gate is
-* discharged, and falls ~3 ns after it, as the gate rises, so that for
-* ~1 ns at tt it conducts the input to ground through XMIN
+* discharged, and falls as S1N rises (~2 ns after S1B at tt, ~8 ns at
+* ss_cold), once X is down and as the gate rises
 XMCBBP XBSP_CBB S1BD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * CB top plate to VDD in hold; well on CBT, so that no junction opens above
 * VDD; L = 0.35 um for the off leakage at ff_hot
