@@ -507,8 +507,9 @@ Cause: at ss_cold S1BD (high a diode under VDD) rises ~50 ns after S1B,
 so the gate and CB's top plate discharge through XMG1 and XMGD alone while
 XMTOP is still on; the main switch opens ~151 ns into the period, after the
 flip, and ~20 ns of settling remain before the read.
-Fix: none yet; the row (62 dB) holds with 9 dB to spare. It is listed with
-D9 (S1BD's edges).
+Fix: none at first; the row (62 dB) held with 9 dB to spare. The cause
+was later found at the track start instead (the note "Bootstrap turn-on
+stalled at ss_cold" below).
 Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
 
 ## 2026-12-25 Combinational loop through the power-down store
@@ -581,3 +582,71 @@ Fix: the reset test loads a random 0/1 state into each flip-flop through its
 own pins, from three fixed seeds, before CAL_START; a test checks that the
 count is not zero without that load.
 Run: python3 rtl/logic_bench.py.
+
+## 2026-12-25 Folding current below the tail current (D8)
+What: the folding sources gave 146 uA a side against a ~155 uA tail (ratio
+1.02 to 1.15 over the corners); a flip step steered the pair fully and the
+starved side's folding node fell 250 to 330 mV, with per-side slews of
+34/61 V/us at ss_hot.
+Cause: the folding sources were sized for the quiescent point only.
+Fix: 18 folding fingers (W = 148.8 um) and 10 sink units, the cascodes
+widened at the same current density, so the ratio is 1.24 to 1.46 over the
+corners; the dip is 113 to 188 mV. Clamps were not taken: they would leave
+the starved side's cascode without current and the slew asymmetric. Cost:
+OTA current 310 to 368 uA at tt, active power 0.70 to 0.80 mW.
+Run: a flip step of the hold loop of the blocks (not kept); the model
+bench prints the slews (slew_pos_v_us, slew_neg_v_us).
+
+## 2026-12-25 S1BD emptied at once at the track start
+What: with an NMOS that emptied S1BD's delay capacitor at the track start,
+sfdr at ss_cold fell to 53.8 dB and the gain error to -0.46% on the
+extracted core.
+Cause: the boost capacitor's bottom plate, released before X had fallen,
+floated up ~0.4 V as X discharged into it through XMX1, and the gate was
+not up 50 ns later.
+Fix: S1BD now falls as S1N rises (XNS, gated by S1N like XMX1), ~2 ns
+after S1B at tt and ~8 ns at ss_cold; its rise keeps the RC delay.
+Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
+
+## 2026-12-25 Bootstrap turn-on stalled at ss_cold on the extracted core
+What: at ss_cold the main switch took 30 to 46 ns to turn on at each track
+start on the extracted core, and opened after the flip; sfdr 72.9 dB there
+against 80.1 dB on the schematic.
+Cause: the bottom plate, released ~5 ns after the track start, floated up
+under X's discharge, and the gate rose slowly.
+Fix: S1BD falls as S1N rises (D9); the switch turns on ~10 ns after the
+track start; sfdr at ss_cold 83.9 dB extracted.
+Run: signoff sim signoff/tempo_hold.toml sfdr --corner ss_cold.
+
+## 2026-12-25 Model fitted to DC steps
+What: fitted to full-scale DC steps with ramps through the hold edge, the
+model agreed at tt (0.05 dB) but missed ss_hot by 3.5 dB.
+Cause: full-scale steps leave an overload tail (~3.6 uV) that the tone
+never sees, and at ss_cold the ramps pushed the outputs +-140 mV off VCMO
+in track, so the flips no longer started from VCMO.
+Fix: the hold chain runs the 1.9375 MHz tone itself at 16 phases; the fit
+takes only the part odd in the tone (phase against phase + pi).
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_hot.
+
+## 2026-12-25 Model tail proportional to the slewing time
+What: with a settling tail proportional to the slewing time and to the
+track deviation, the model gave 110.6 dB at tt against 102.0 dB from the
+transistors (gap 8.6 dB).
+Cause: the tail's shape over the level was not captured.
+Fix: the tail read at 55 ns as odd terms in the level and the track
+deviation (S1, S3, S5, D1, D3), decaying with its own time constant; gap
+0.26 dB at tt.
+Run: signoff sim signoff/tempo_hold.toml model --corner tt.
+
+## 2026-12-25 Histories taken out of the circuit files
+- Trim DAC's gate-line buffer: without XBS, the off output side leaked
+  ~40 nA at ff_hot into G's tie.
+- ITRIM replica: with plain pfet mirrors the drains fell to 0.5 V and the
+  replica left saturation at ss_cold.
+- Flip NMOS at 4 um: 2.8 kohm at ss_cold, which cost the hold loop ~16 deg;
+  12 um now.
+- PMOS cascodes at L = 0.75 um: the folding pole sat at ~1.7 x the hold
+  loop's unity gain (50 deg at ss_cold); L = 0.5 um now.
+- Without ~40 fF on X, the clock edges lifted X ~0.15 V above VDD at ff_hot.
+Run: signoff sim signoff/tempo_hold.toml loop and settle at the corners
+named, when each was met.
