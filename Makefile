@@ -1,12 +1,12 @@
-# tempo-hold: build the logic views and the gm/ID tables, run the tests and
-# the sign-off, and the main job (the whole track-and-hold at typical).
+# tempo-hold
 #   make main            held error, SFDR and calibration at tt, with plots
-#   make test            sizing and logic tests, then `signoff run` on each
-#                        configuration in signoff/, then signoff/pending
-#   make r3 / make r4    R3 and R4 runs (recorded in doc/runs/)
-#   make crossings       each block's shortest bench at the crossings that the
-#                        specification's ranges allow (doc/runs/crossings.txt)
-# CORNER=name picks another corner of the locked limits for `make main`.
+#   make test            pytest, `signoff run` on each configuration, signoff/pending
+#   make logic           the logic's views, through the OpenROAD flow (make flow)
+#   make model           the real-number model bench at CORNER
+#   make plots WHOLE=DIR the datasheet's plots from a whole run under DIR
+#   make r3 / make r4    R3 and R4 runs (doc/runs/)
+#   make crossings       shortest benches at the crossings (doc/runs/crossings.txt)
+# CORNER=name picks another corner of the locked limits.
 PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
@@ -78,9 +78,6 @@ crossings: logic layout
 clean:
 	rm -rf build
 
-# The real-number model at one corner: block simulations, the fit and the
-# model's records (1024 points, with the noise estimate, and the sfdr bench's
-# 64 points); the logic's view and the sampler's layout first.
 .PHONY: model
 model: logic layout
 	signoff sim signoff/tempo_hold.toml model --corner $(CORNER)
