@@ -141,7 +141,9 @@ command.
   signed off; SIGNOFF OPEN means every miss is on `signoff/pending`.
 - ngspice 45 (with XSPICE d_cosim and vlnggen), Verilator, Yosys (read_slang
   built in), Icarus Verilog, Magic, netgen and KLayout (called by signoff),
-  Python 3 with numpy, pytest, matplotlib and gdstk.
+  OpenROAD and OpenSTA with the stock OpenROAD flow scripts (ORFS) at
+  `FLOW_HOME` (default /opt/orfs/flow), Python 3 with numpy, pytest,
+  matplotlib and gdstk.
 - The SKY130 kit under `PDK_ROOT` (sky130A: sky130_fd_pr, sky130_fd_sc_hd).
 
 ## Two commands on a fresh machine
@@ -157,12 +159,16 @@ command.
 A bad input stops with a clear message before anything is built: an unknown
 corner or bench, `PDK_ROOT` unset or holding no sky130A, a missing tool.
 
-Other targets: `make logic` (both logic views), `make layout` (the drawn
-core's GDS), `make tables` (gm/ID tables into build/sizing), `python3
-sizing/budget.py` (the error budget, trim step and reach at the five
-corners), `make r3` and `make r4` (design review runs) and `make crossings`
-(each block's shortest bench at the crossings of the specification's
-ranges beyond the five corners), all recorded in doc/runs/.
+Other targets: `make logic` (the logic through the stock OpenROAD flow into
+build/flow, and both logic views: d_cosim and the routed netlist as kit
+cells), `make model` (the real-number model's bench at `CORNER`), `make
+layout` (the drawn core's GDS), `make plots WHOLE=DIR` (the datasheet's
+plots from a whole run under DIR), `make tables` (gm/ID tables into
+build/sizing), `python3 sizing/budget.py` (the error budget, trim step and
+reach at the five corners), `make r3` and `make r4` (design review runs)
+and `make crossings` (each block's shortest bench at the crossings of the
+specification's ranges beyond the five corners), the last three recorded
+in doc/runs/.
 
 ## Benches (benches/, plain ngspice decks; figures printed `name = value`)
 
@@ -196,10 +202,14 @@ schematic runs of `signoff sim --schematic` on one core each).
 ## Files
 
 `circuits/` blocks (and `circuits/gen/`, the generator of the trim DAC's
-unit listing), `layout/` (the drawn core and its picture), `rtl/` logic and
-its Makefile, `benches/`, `sizing/` (gm/ID tables, the budget script,
+unit listing), `layout/` (the drawn core and its picture), `rtl/` logic, its
+Makefile and its bench (`rtl/logic_bench.py`), `flow/` (the OpenROAD flow's
+configuration, constraints and its timing bench), `model/` (the real-number
+model, its record bench and the model bench with its block decks),
+`benches/`, `sizing/` (gm/ID tables, the budget script,
 `design.toml` with the chosen sizes), `signoff/` (configurations, locked
 limits, pending list), `crossings/` (the configuration of `make
-crossings`), `tests/` (pytest, cases, planted faults), `doc/` (review table
-`doc/design_review.rst`, design failures, plots, recorded runs),
+crossings`), `tests/` (pytest, cases, planted faults), `doc/` (the datasheet
+`doc/datasheet.md`, review table `doc/design_review.rst`, design failures,
+plots, recorded runs),
 `scripts/`.
