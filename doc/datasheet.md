@@ -88,7 +88,54 @@ picture is drawn by `layout/plot_layout.py`).
 
 ## The real-number model
 
+`model/tempo_hold_model.sv` is a real-number SystemVerilog model of the
+whole IP, ports as the top cell's (INP, INN and OUTP, OUTN as reals), with
+the real calibration logic inside. Per clock edge it evaluates, in closed
+form:
+
+- tracking: each input plate follows its pin through (200 ohm + Ron(v)) Cs;
+- the sample: the summing-node switches open a fitted delay after PH1E
+  falls, and leave a charge q(v) = Q1 x + Q3 x^3 + Q5 x^5 on each summing
+  node (x = v - 0.9 V);
+- finite loop gain falling over the swing, A(v) = A_mid (1 - g u^2);
+- settling in hold: slewing at the measured rising and falling rates, then
+  the loop's pole, plus a slow tail read at 55 ns that depends on where the
+  hold started (the outputs' deviation in track) and on the level;
+- the offset and the trim: code to unit currents to input-referred offset,
+  with the step's spread, and the calibration's open-loop integration and
+  comparator;
+- noise: one seeded Gaussian sample per hold, of the rms that .noise gives
+  for kT/C and the hold loop (an estimate, not a transient noise run).
+
+Its parameters come from block simulations at each corner, made by the
+`model` bench (`make model CORNER=tt`, or `signoff sim
+signoff/tempo_hold.toml model --corner tt`): the drawn sampler's extracted
+on-resistance (benches/ron.sp), the hold loop's gain and time constant
+(benches/loop.sp), .noise of the sampling network and of the hold loop with
+the trim step (model/blocks/noise.sp), and the hold chain of the blocks
+clocked with the 1.9375 MHz tone at 16 phases (model/blocks/hold.sp). The
+bench prints every fitted parameter, then runs the model in Icarus: a
+1024-point coherent record (499 cycles) for sfdr_db, the same with the
+noise estimate for sndr_db, and the transistor sfdr bench's 64 points for
+sfdr64_db. The model leaves out even-order terms, memory between periods,
+mismatch other than the trim's, and clipping of the track deviation.
+
 ## The calibration logic
+
+`rtl/tempo_cal.sv` is the successive-approximation search and the trim
+register: two logic periods a decision, 14 periods a search. CAL_START and
+PD are taken by edge stores that act with the clock stopped; the search's
+clear is set and released only at clock falls, half a period from the
+rises that use it. The logic has its own bench (`rtl/logic_bench.py`): a
+self-checking Icarus bench around the model (17 offsets over and past the
+trim's reach, PD at seven points of a search, CAL_START inside PD, held
+high, and twice), and a reset test on the RTL and on the routed netlist
+with the kit's cell models, which counts any unknown output. `make logic`
+runs the kit's stock OpenROAD flow (`flow/run.sh`, sky130_fd_sc_hd, slow
+and fast corners) into build/flow; the `flow` bench times the routed
+netlist with OpenSTA at ss and ff, -40 and 100 C, with a 5% derate. The
+routed netlist, as kit transistors, is the logic that the pd and power
+benches count.
 
 ## How each figure is measured
 
