@@ -39,8 +39,9 @@ main: preflight logic layout
 	$(PYTHON) scripts/plots.py --corner $(CORNER)
 
 # WHOLE=ROOT: the datasheet's four plots from a whole run under ROOT (a CI clone)
+DATASHEET_PLOTS := held,spectrum,trim,wake
 plots:
-	$(PYTHON) scripts/plots.py --corner $(CORNER) $(if $(WHOLE),--whole $(WHOLE) --only held,spectrum,trim,wake --commit $$(git -C $(WHOLE) rev-parse --short HEAD))
+	$(PYTHON) scripts/plots.py --corner $(CORNER) $(if $(WHOLE),--whole $(WHOLE) --only $(DATASHEET_PLOTS) --commit $$(git -C $(WHOLE) rev-parse --short HEAD))
 
 pytest: logic tables
 	$(PYTHON) -m pytest -q tests

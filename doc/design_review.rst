@@ -25,12 +25,12 @@ Design review of the plan
      - high
      - Two periods a decision; strobe at the PH1 fall that ends 250 ns of integration, the latch holds, capture 128 ns later
      - offset bench: comp_margin_ns (> 0) and code_err_lsb (within 1), 20 seeds at every corner
-     - comp_margin_ns 121.7 to 123.7 ns and code_err_lsb -1 to +1 over 20 seeds at each of the five corners (whole run)
+     - comp_margin_ns 121.4 to 123.7 ns and code_err_lsb -1 to +1 over 20 seeds at each of the five corners (whole run); the logic bench's 17 offsets land within one step on the model
    * - R2 Trim-step window narrower than the spread of gm
      - high
      - Raw offset sigma <= 1.8 mV (large pair, folding devices at low gm/ID); step <= 0.42 mV nominal at ss_hot, >= 0.23 mV at ff_cold
      - python3 sizing/budget.py; rows trim_step and trim_cover, 20 seeds at every corner
-     - budget.py: nominal step 0.277 (ff_hot) to 0.388 mV (ss_cold), reach >= 8.59 mV against 7.02 mV needed; trim_step 0.384 mV worst (ss_hot seed 4), trim_cover 3 sigma -0.43 (ff_cold) over 20 seeds at every corner (whole run)
+     - budget.py: nominal step 0.277 (ff_hot) to 0.388 mV (ss_cold), reach >= 8.59 mV against 7.02 mV needed; trim_step 0.413 mV worst (ss_cold seed 6), trim_cover 3 sigma -0.45 (ff_cold) over 20 seeds at every corner (whole run); the model bench's nominal step 0.265 (ff_cold) to 0.334 mV (ss_hot)
    * - R3 One-sided residual; 100000 not zero trim
      - medium
      - Half-step cell: on the deciding side in calibration, on the side that makes 100000 zero afterwards
@@ -45,42 +45,42 @@ Design review of the plan
      - medium
      - VCMI = 11/16 VDD keeps the pair's margins at both supply ends; the CM difference enters the offset budget
      - settle bench: sum_cm_v at every corner
-     - sum_cm_v 1.225 V at tt, 0.994 (ss_cold) to 1.457 V (ff_cold) (whole run)
+     - sum_cm_v 1.224 V at tt, 0.996 (ss_cold) to 1.458 V (ff_cold) (whole run)
    * - R6 Wake: fourth sample too late; one release phase
      - high
      - First good sample at the third hold edge at latest; clock gates reopen only while their phase is low
      - wake bench: four release phases, worst wake_us
-     - wake_us 0.436 us worst (ss_cold, ss_hot, ff_hot), 0.366 at tt and ff_cold; all four phases measured at every corner (whole run)
+     - wake_us 0.436 us worst (tt, ss_cold, ss_hot, ff_hot), 0.366 at ff_cold; all four phases measured at every corner (whole run)
    * - R7 CM sense memory after power-down
      - medium
      - Outputs and CM sense node tied to VCMO in PD and each PH1
      - wake bench: wake_cm0/1/2_mv at the first three samples
-     - output CM at the first sample after wake -163 mV (ss_cold) to -371 mV (ff_hot) from VCMO, -11 to -38 mV by the third (whole run); the wake row is met
+     - output CM at the first sample after wake -187 mV (ff_hot) to -384 mV (ff_cold) from VCMO, -10 to -42 mV by the third (whole run); the wake row is met
    * - R8 PD in the middle of a search; CAL_START in PD
      - high
      - A search that PD interrupts restarts from its first step; CAL_START resets in PD and the search starts after wake
-     - misuse bench (whole circuit, tt): rows r8_pd_restart, r8_pd_code, r8_pdstart_reset, r8_pdstart_restart, r8_pdstart_code; tests/test_rtl.py
-     - misuse bench at tt: 7 strobes after each release (a whole search), codes equal to an undisturbed search's, CAL_DONE low in PD after a CAL_START there (rows r8_*, whole run); tests/test_rtl.py passes
+     - misuse bench (whole circuit, tt): rows r8_pd_restart, r8_pd_code, r8_pdstart_reset, r8_pdstart_restart, r8_pdstart_code; logic bench (row logic_bench): PD at seven points of a search and CAL_START inside PD, on the model; tests/test_rtl.py
+     - misuse bench at tt: 7 strobes after each release (a whole search), codes equal to an undisturbed search's, CAL_DONE low in PD after a CAL_START there (rows r8_*, whole run); logic bench: failures 0 of 1011 checks (whole run)
    * - R9 Gain budget with resistive CM sensing
      - medium
      - R_CM 2.5 Mohm a side with its body capacitance counted; A >= 56 dB mid-swing, >= 54 dB at the swing's edge
      - loop bench: gain_mid_db, gain_edge_db, gain_drop_pct at every corner
-     - gain_mid_db 63.2 (ss_hot) to 65.6, gain_edge_db 60.0 (ss_hot) to 65.0; the drop over the swing 30.9% at ss_hot against the architecture's 20% (signoff/pending: budget_ota_gain_drop) (whole run, extracted sampler)
+     - gain_mid_db 62.2 (ss_hot) to 64.5, gain_edge_db 58.8 (ss_hot) to 64.2; the drop over the swing 32.5% at ss_hot against the architecture's 20% (signoff/pending: budget_ota_gain_drop) (whole run, extracted sampler)
    * - R10 Settling budget assumed one pole
      - medium
      - tau <= 5 ns at ss_hot with the real load
      - loop bench: tau_ns; row held_error at every corner
-     - tau_ns 1.33 (ff_cold) to 1.94 (ss_hot); held_error 0.075 mV worst (ss_cold) (whole run)
+     - tau_ns 1.31 (ff_cold) to 1.97 (ss_hot); held_error 0.051 mV worst (ss_cold) (whole run)
    * - R11 SFDR allocations summed in phase to -62.3 dBc
      - medium
      - Tracking and injection <= -80 dBc, gain and settling <= -78 dBc
-     - sfdr bench at every corner
-     - sfdr 72.9 dB worst (ss_cold), 102.0 dB at tt, on the extracted core (whole run); 80.1 dB at ss_cold on the schematic
+     - sfdr bench at every corner; the model's 1024-point record (row sfdr_model)
+     - sfdr 83.9 dB worst (ss_cold), 103.2 dB at tt, on the extracted core; the model 86.8 dB worst (ss_cold), 104.4 dB at tt (whole run)
    * - R12 Power-down budget left out the drivers
      - medium
-     - <= 13 flip-flops and <= 25 other cells; stacked or long off devices in the drivers
-     - pd bench at ff_hot: ipd_logic_ua, ipd_clocks_ua, ipd_analog_ua
-     - at ff_hot: ipd_ua 0.432, ipd_clocks_ua 0.321 (over the architecture's 0.1 uA: signoff/pending budget_pd_clocks), ipd_analog_ua 0.096, ipd_logic_ua 0.016 (whole run)
+     - <= 13 flip-flops and <= 25 other cells; stacked or long off devices in the drivers; the pd bench counts the logic's routed netlist
+     - pd bench at ff_hot: ipd_logic_ua, ipd_clocks_ua, ipd_analog_ua; make -C rtl cells
+     - at ff_hot: ipd_ua 0.442, ipd_clocks_ua 0.321 (over the architecture's 0.1 uA: signoff/pending budget_pd_clocks), ipd_analog_ua 0.096, ipd_logic_ua 0.025 with the routed netlist (whole run); 14 flip-flops and 26 other cells (signoff/pending budget_logic_cells)
 
 Second review of the plan
 -------------------------
@@ -98,17 +98,17 @@ Second review of the plan
      - high
      - ITRIM from a replica pair at the input pair's current density (the step follows gm with temperature)
      - offset_drift bench: the project's row offset_cal_drift, 20 seeds at tt
-     - 3 sigma about the mean -0.28/+0.31 mV over 20 seeds at tt (whole run; the step now drifts +6.5% from -40 to 105 C with the supply-independent reference, D5)
+     - 3 sigma about the mean -0.36/+0.38 mV over 20 seeds at tt (whole run; the step drifts +6.5% from -40 to 105 C with the supply-independent reference, D5)
    * - 2 Oxide at the first track after a power-down
      - high
      - In power-down each Cs input plate is tied to its own output, in calibration to VCMO
      - wake bench: vox_margin_mv through four power-downs; wake_sleep bench
-     - wake bench vox_margin_mv 48.7 mV worst (ff_hot) through four power-downs; wake_sleep after a sleep of any length (whole run)
+     - wake bench vox_margin_mv 48.5 mV worst (ff_hot) through four power-downs; wake_sleep after a sleep of any length (whole run)
    * - 3 CAL_START held high kept the search in reset
      - medium
      - The search starts on CAL_START's rising edge
-     - cal bench: cal_done_held_us (CAL_START held for 8 us)
-     - cal_done_held_us 3.698 us at every corner (one-period pulse: 3.448 us) (whole run)
+     - cal bench: cal_done_held_us (CAL_START held for 8 us); logic bench (CAL_START held high, on the model); the planted logic fault (tests/faults/cal_start_level_holds_search.patch)
+     - cal_done_held_us 3.698 us at every corner, as a one-period pulse (the search starts one period later since CAL_START's edge is synchronised); the logic bench counts 90 failures with the fault, 0 without (whole run)
 
 Design review of the first cut
 ------------------------------
@@ -126,17 +126,17 @@ Design review of the first cut
      - high
      - Loop bench built of the blocks (sampler in hold, flip switches, MIM units, trim DAC, comparator, bias); flip NMOS three times wider, PMOS cascodes 93/0.5 um for the folding-node pole; CM loop shown in hold, track and calibration; bias loops' damping; start-up from a ramp and from PD release
      - loop bench at every corner (rows hold_loop_pm, cmfb_pm, cmfb_pm_track, cmfb_pm_cal); startup bench at ss_cold and ff_hot (row startup); trimbuf_loop (row trim_buffer_pm)
-     - hold_loop_pm 65.7 deg worst (ss_cold), 70.1 at tt, on the extracted core; cmfb_pm >= 76.7 deg, cmfb_pm_track >= 61.0, cmfb_pm_cal >= 65.1 deg; startup 1 at ss_cold and ff_hot; trim_buffer_pm >= 95.3 deg (whole run). Before: 49.6 deg at ss_cold on the real network
+     - hold_loop_pm 66.9 deg worst (ss_cold), 71.0 at tt, on the extracted core; cmfb_pm >= 78.1 deg, cmfb_pm_track >= 62.5, cmfb_pm_cal >= 67.0 deg; startup 1 at ss_cold and ff_hot; trim_buffer_pm >= 95.3 deg (whole run). Before: 49.6 deg at ss_cold on the real network
    * - D2 Trim lost in a long power-down
      - high
      - The trim DAC's gate line is driven by a buffer from its reference diode and tied to ground in power-down, so a sleep of any length ends in one state; every bias node rests on a rail in power-down
      - wake_sleep bench on a die calibrated 25 to 28 codes from zero, at tt, ss_hot and ff_hot (rows wake_sleep, wake_sleep_trim_kept)
-     - wake_sleep 0.553 us at tt, ss_hot and ff_hot on a die 25 to 28 codes from zero (calibrated codes 7, 5, 4), gate line within 0.47 mV of ground at each release, trim kept (whole run)
+     - wake_sleep 0.553 us at tt, ss_hot and ff_hot on a die 25 to 28 codes from zero (calibrated codes 7, 5, 4), gate line within 0.48 mV of ground at each release, trim kept (whole run)
    * - D3 Oxide figure left out the rail-bound devices
      - medium
      - The figure counts every MOS device of both switches and each gate pair (gs, gd, gb); the rail-bound gates swing a diode drop short of one rail (S1N, S1P, S1BD), capacitors from the drivers' inputs cancel the edge kicks, leaky holders keep the levels through a power-down; the departure and the vox_rail_margin row are gone
      - settle and wake benches: vox_margin_mv (row oxide), each device's margin vox_DEVICE_mv, the MIMs' vox_mim_mv (reported)
-     - vox_margin_mv over every gate pair: 25.1 mV worst (ff_hot, XMCBB), 126.6 to 191.4 elsewhere (settle); wake 48.7 mV worst (ff_hot) (whole run). Before: -96 mV at ss_cold. The MIMs hold the supply plus up to 39 mV (vox_mim_mv, reported)
+     - vox_margin_mv over every gate pair: 24.9 mV worst (ff_hot, XMCBB), 106.8 to 230.4 elsewhere (settle); wake 48.5 mV worst (ff_hot) (whole run). Before: -96 mV at ss_cold. The MIMs hold the supply plus up to 39 mV (vox_mim_mv, reported)
    * - D4 Junction areas and resistor body capacitance missing
      - medium
      - Areas on every device of tempo_clocks; edge capacitance (0.111 fF/um, the part that the kit's res_high_po model leaves out) on R_CM, the VCMR divider and the S1BD delay resistor, with MIM compensation of R_CM's taps
@@ -146,12 +146,12 @@ Design review of the first cut
      - medium
      - ITRIM's reference is a current of the IBIAS family through res_high_po, not a ratio of VDD
      - offset_supply bench: calibrated at 1.98 V, measured at 1.62 V, 20 seeds at tt (row offset_cal_supply)
-     - offset_cal_supply 3 sigma -0.19/+0.25 mV over 20 seeds at tt (whole run); the first cut gave -1.04/+1.06 mV on the same bench
+     - offset_cal_supply 3 sigma -0.36/+0.38 mV over 20 seeds at tt (whole run); the first cut gave -1.04/+1.06 mV on the same bench
    * - D6 Ideal sources between IP blocks in the offset benches
      - medium
      - tempo_clocks drives the strobe, the output reset and the logic clock; the nulling servo and the forced code are declared instruments
      - offset, offset_drift, offset_supply benches (benches/offset_setup.inc)
-     - offset_cal 0.157 mV worst, trim_step 0.384 mV worst, trim_cover within +-0.43 over 20 seeds at each corner, through tempo_clocks (whole run)
+     - offset_cal 0.184 mV worst, trim_step 0.413 mV worst, trim_cover within +-0.45 over 20 seeds at each corner, through tempo_clocks (whole run)
    * - D7 No tests of the measurement code
      - medium
      - Known-answer tone and spur tests, the worst pick in both orders, missing and garbled input; spectrum.py weights the Nyquist bin right and refuses non-finite samples; results_table.py refuses an unparsed value
@@ -159,11 +159,11 @@ Design review of the first cut
      - 24 cases pass (make pytest)
    * - D8 Folding current below the tail current
      - medium
-     - Open: repaired with the model (ratio or clamps, a slew bench)
-     - signoff/pending (D8)
-     - Open; the held error it serves is met at every corner
+     - Folding sources 18 fingers and sinks 10 units (the cascodes at the same current density): folding over tail 1.24 (ff_hot) to 1.46 (ss_cold); not clamps, which leave the starved side's cascode without current
+     - model bench: slew_pos_v_us and slew_neg_v_us from a flip step of the hold chain of the blocks, fed to the model; loop bench (gain, margins, iq_ua); held_error at every corner
+     - folding-node dip at a full-scale flip 51 (ss_cold) to 188 mV (ff_hot), was 66 to 329 mV (a flip step of the hold loop of the blocks, not kept); model bench per-side slews rising/falling 44.7/41.7 V/us at tt, 48.7/45.6 ff_cold, 48.0/43.7 ff_hot, 92.6/8.2 ss_cold and 104.1/19.8 ss_hot, where the main switch is still on into the flip and the output CM moves; held_error 0.051 mV worst; the slew budget (50 V/us a side) and the OTA current (368 uA at tt against 340) stay unmet (signoff/pending budget_ota_slew, budget_ota_current) (whole run)
    * - D9 S1BD lags S1B on both edges
      - low
-     - Open: repaired with the model (shorten the track-start edge or show the crowbar harmless)
-     - signoff/pending (D9)
-     - Open; at ss_cold S1BD rises ~50 ns after S1B on the extracted core (its diode-limited high level), which keeps the main switch on past the flip there (sfdr 71.3 dB extracted against 81.3 dB on the schematic)
+     - S1BD's rise keeps its RC delay (the gate discharged before the plate is grounded); at the track start it falls as S1N rises (XNS), ~2 ns after S1B at tt and ~8 ns at ss_cold; the sampler's comment corrected
+     - settle bench (oxide, held error) and sfdr bench at every corner; the charge conducted from the input to ground through XMCBB at the track start (a run of the bootstrap alone, not kept)
+     - charge through XMCBB 57 to 72 fC at every corner (was 350 to 821 fC at tt, ss_hot and the ff corners), the rest X's own discharge; the bootstrap turns on ~10 ns after the track start at ss_cold on the extracted core (was 30 to 46 ns): sfdr there 83.9 dB (was 72.9); oxide 24.9 mV worst (ff_hot) (whole run)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Plots of the datasheet: held output, spectrum, trim transfer, wake"""
 import argparse
-import glob
 import os
 import sys
 
@@ -21,27 +20,27 @@ WAKE_RELEASES_US = (5.74, 8.31, 10.873, 13.44)
 
 
 def find(place, bench, corner, name):
-    """The file that a run left, or None. Sampled runs sit one folder deeper;
-    the first sample's is taken."""
+    """The file that a run left, or None. A bench with mismatch samples leaves
+    CORNER_sample_N folders; the first sample's file is taken."""
     folder = place.format(bench=bench, corner=corner)
     path = os.path.join(folder, name)
     if os.path.exists(path):
         return path
-    deeper = sorted(glob.glob(os.path.join(folder, "*", name)))
-    return deeper[0] if deeper else None
+    sampled = os.path.join(folder + "_sample_1", name)
+    return sampled if os.path.exists(sampled) else None
 
 
 def held(plt, path, title):
     data = np.loadtxt(path)
     t, v = data[:, 0], data[:, 1]
     keep = t >= 4.75e-6
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     ax.plot(t[keep] * 1e6, v[keep], lw=0.8)
     for edge in (5.121, 5.871):
         ax.axvline(edge + 0.055, color="r", lw=0.6, ls="--")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUTP - OUTN (V)")
-    ax.set_title("held output, -FS to +FS and back; read 55 ns after the hold edge (red)\n" + title, fontsize=8)
+    ax.set_title("held output, -FS to +FS and back; read 55 ns after the hold edge (red)\n" + title, fontsize=7)
     return fig
 
 
@@ -49,7 +48,7 @@ def spectrum(plt, path, title):
     x = read_samples(path)
     value, spec = sfdr_db(x)
     db = 10 * np.log10(spec / spec.max() + 1e-30)
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     floor = -130.0
     f = np.arange(len(db)) / len(x) * 4.0
     lvl = np.maximum(db, floor)
@@ -58,35 +57,35 @@ def spectrum(plt, path, title):
     ax.set_xlabel("frequency (MHz), fs = 4 MS/s")
     ax.set_ylabel("dBc")
     ax.set_ylim(floor, 5)
-    ax.set_title(f"64 held samples of a 1.9375 MHz tone, SFDR {value:.1f} dB\n" + title, fontsize=8)
+    ax.set_title(f"64 held samples of a 1.9375 MHz tone, SFDR {value:.1f} dB\n" + title, fontsize=7)
     return fig
 
 
 def trim(plt, path, title):
     data = np.loadtxt(path)
     code, vos = data[:, 0], data[:, 1] * 1e3
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     ax.plot(code, vos, ".-", lw=0.8, ms=3)
     ax.axhline(0, color="k", lw=0.5)
     ax.set_xlabel("trim code (32 = zero trim)")
     ax.set_ylabel("input-referred offset (mV)")
     step = np.abs(np.diff(vos))
     ax.set_title(f"trim transfer, step {step.mean():.3f} mV mean, {step.max():.3f} mV largest\n" + title,
-                 fontsize=8)
+                 fontsize=7)
     return fig
 
 
 def wake(plt, path, title):
     data = np.loadtxt(path)
     t, v = data[:, 0], data[:, 1]
-    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     keep = t >= 4.5e-6
     ax.plot(t[keep] * 1e6, v[keep], lw=0.6)
     for r in WAKE_RELEASES_US:
         ax.axvline(r, color="r", lw=0.6, ls="--")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUTP - OUTN (V)")
-    ax.set_title("output through four power-downs, released at four phases (red)\n" + title, fontsize=8)
+    ax.set_title("output through four power-downs, released at four phases (red)\n" + title, fontsize=7)
     return fig
 
 
@@ -121,12 +120,13 @@ def main():
         if path is None:
             print(f"plots: {fname} of the {bench} bench at {args.corner} is missing", file=sys.stderr)
             return 1
-        run = (f"signoff run signoff/tempo_hold.toml, bench {bench}, {args.corner}" if args.whole
+        sample = ", mismatch sample 1" if "_sample_" in path else ""
+        run = (f"signoff run signoff/tempo_hold.toml, bench {bench}, {args.corner}{sample}" if args.whole
                else f"signoff sim signoff/tempo_hold.toml {bench} --corner {args.corner}")
         if args.commit:
             run += f", commit {args.commit}"
-        run += ("; extracted sampler, other blocks schematic" if bench != "offset"
-                else "; schematic (the bench has no sampler)")
+        run += ("\nextracted sampler, other blocks schematic" if bench != "offset"
+                else "\nschematic (the bench has no sampler)")
         fig = globals()[n](plt, path, run)
         fig.tight_layout()
         out = os.path.join(args.out, {"held": "held_output"}.get(n, n) + ".png")

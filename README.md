@@ -50,46 +50,46 @@ build/gds/tempo_sampler.gds, which signoff checks and extracts).
 ## Results
 
 <!-- results: written by scripts/results_table.py -->
-Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 90b24ce, 2026-12-25`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them. The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), or schematics only.
+Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 29460d8, 2026-12-26`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them. The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), schematics only, the real-number model, or the logic.
 
-| row | limit | at tt | worst | where | all met | netlist |
+| row | limit | at tt | worst | where | all met | source |
 |---|---|---|---|---|---|---|
-| held_error | <= 0.5 mV | 0.0026 | 0.0748 | ss_cold | yes | extracted sampler |
-| sfdr | >= 62 dB | 102 | 72.86 | ss_cold | yes | extracted sampler |
-| offset_cal | <= 1 mV | | 0.1571 | ss_hot sample 17 | yes | schematic |
-| trim_step | <= 0.5 mV | | 0.384 | ss_hot sample 4 | yes | schematic |
-| trim_cover | >= -1 and <= 1  | | -0.427 | ff_cold, 3sigma of 20 samples | yes | schematic |
-| cal_time | <= 10 us | 3.448 | 3.448 | ss_cold | yes | extracted sampler |
-| wake | <= 1 us | 0.366 | 0.436 | ss_cold | yes | extracted sampler |
+| held_error | <= 0.5 mV | 0.0011 | 0.0511 | ss_cold | yes | extracted sampler |
+| sfdr | >= 62 dB | 103.2 | 83.89 | ss_cold | yes | extracted sampler |
+| offset_cal | <= 1 mV | | 0.1843 | ss_hot sample 19 | yes | schematic |
+| trim_step | <= 0.5 mV | | 0.4127 | ss_cold sample 6 | yes | schematic |
+| trim_cover | >= -1 and <= 1  | | -0.4453 | ff_cold, 3sigma of 20 samples | yes | schematic |
+| cal_time | <= 10 us | 3.698 | 3.698 | ss_cold | yes | extracted sampler |
+| wake | <= 1 us | 0.436 | 0.436 | tt | yes | extracted sampler |
 | trim_kept | >= 1  | 1 | 1 | tt | yes | extracted sampler |
-| oxide | >= 0 mV | 150.9 | 25.08 | ff_hot | yes | extracted sampler |
-| pd_current | <= 1 uA | | 0.4317 | ff_hot | yes | extracted sampler |
-| active_power | <= 1.6 mW | 0.6982 | 0.6982 | tt | yes | extracted sampler |
-| hold_loop_pm | >= 60 deg | 70.1 | 65.66 | ss_cold | yes | extracted sampler |
-| cmfb_pm | >= 45 deg | 76.74 | 76.74 | tt | yes | extracted sampler |
-| sfdr_model | >= 62 dB | not measured | | | see signoff/pending | |
-| logic_bench | <= 0  | not measured | | | see signoff/pending | |
-| logic_reset | <= 0  | not measured | | | see signoff/pending | |
-| flow_drc | <= 0  | not measured | | | see signoff/pending | |
-| flow_setup | >= 0 ns | not measured | | | see signoff/pending | |
-| flow_hold | >= 0 ns | not measured | | | see signoff/pending | |
-| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1571 | ss_hot sample 17 | yes | schematic |
-| sndr_model (stretch) | >= 58 dB | not measured | | | a stretch row, gating nothing; its bench is not built yet | |
-| sfdr_tt (stretch) | >= 62  | 102 | 102 | tt | yes | extracted sampler |
-| sfdr64_model_tt (stretch) | >= 62  | not measured | | | a stretch row, gating nothing; its bench is not built yet | |
-| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.3055 | tt, 3sigma of 20 samples | yes | schematic |
+| oxide | >= 0 mV | 195.4 | 24.92 | ff_hot | yes | extracted sampler |
+| pd_current | <= 1 uA | | 0.4422 | ff_hot | yes | extracted sampler |
+| active_power | <= 1.6 mW | 0.8045 | 0.8045 | tt | yes | extracted sampler |
+| hold_loop_pm | >= 60 deg | 70.96 | 66.94 | ss_cold | yes | extracted sampler |
+| cmfb_pm | >= 45 deg | 78.08 | 78.08 | tt | yes | extracted sampler |
+| sfdr_model | >= 62 dB | 104.4 | 86.77 | ss_cold | yes | model (block simulations, extracted sampler) |
+| logic_bench | <= 0  | 0 | 0 | tt | yes | logic (RTL and routed netlist, Icarus) |
+| logic_reset | <= 0  | 0 | 0 | tt | yes | logic (RTL and routed netlist, Icarus) |
+| flow_drc | <= 0  | 0 | 0 | tt | yes | routed logic (OpenROAD, OpenSTA) |
+| flow_setup | >= 0 ns | 0.205 | 0.205 | tt | yes | routed logic (OpenROAD, OpenSTA) |
+| flow_hold | >= 0 ns | 0.104 | 0.104 | tt | yes | routed logic (OpenROAD, OpenSTA) |
+| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1843 | ss_hot sample 19 | yes | schematic |
+| sndr_model (stretch) | >= 58 dB | 64.13 | 62.89 | ss_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_tt (stretch) | >= 62  | 103.2 | 103.2 | tt | yes | extracted sampler |
+| sfdr64_model_tt (stretch) | >= 62  | 104.4 | 104.4 | tt | yes | model (block simulations, extracted sampler) |
+| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.3757 | tt, 3sigma of 20 samples | yes | schematic |
 | r8_pd_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
 | r8_pd_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
 | r8_pdstart_reset (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
 | r8_pdstart_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
 | r8_pdstart_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
-| cmfb_pm_track (project's row) | >= 45 deg | 61.02 | 61.02 | tt | yes | extracted sampler |
-| cmfb_pm_cal (project's row) | >= 45 deg | 66.62 | 65.06 | ss_hot | yes | extracted sampler |
+| cmfb_pm_track (project's row) | >= 45 deg | 62.54 | 62.54 | tt | yes | extracted sampler |
+| cmfb_pm_cal (project's row) | >= 45 deg | 68.11 | 66.99 | ss_hot | yes | extracted sampler |
 | startup (project's row) | >= 1  | | 1 | ss_cold | yes | extracted sampler |
-| offset_cal_supply (project's row) | >= -1 and <= 1 mV | | 0.2485 | tt, 3sigma of 20 samples | yes | schematic |
+| offset_cal_supply (project's row) | >= -1 and <= 1 mV | | 0.3823 | tt, 3sigma of 20 samples | yes | schematic |
 | wake_sleep (project's row) | <= 1 us | 0.553 | 0.553 | tt | yes | extracted sampler |
 | wake_sleep_trim_kept (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
-| trim_buffer_pm (project's row) | >= 60 deg | 96.63 | 95.27 | ff_hot | yes | schematic |
+| trim_buffer_pm (project's row) | >= 60 deg | 96.66 | 95.29 | ff_hot | yes | schematic |
 <!-- end of results -->
 
 Each row, its corners and its samples are as `signoff run` judged them; the
@@ -172,32 +172,32 @@ in doc/runs/.
 
 ## Benches (benches/, plain ngspice decks; figures printed `name = value`)
 
-Run times are those of each run in `.ci/run` at commit 90b24ce (8 runs at a
-time on 8 cores; `.ci/run` took 17 min 23 s in all). The whole-circuit
-transients take steps of at most 5 ns between clock edges: 10 to 32% faster
-than at 1 ns, with the same figures within 1% (sfdr 99.94 against 99.76 dB at
-tt, 82.87 against 82.88 dB at ss_cold; held error 0.0068 against 0.0070 mV at
-tt, 0.0474 against 0.0479 mV at ss_cold; cal_done_us and wake_us equal;
-schematic runs of `signoff sim --schematic` on one core each).
+Run times are those of each run in `.ci/run` at commit 29460d8 (8 runs at a
+time on 8 cores; `.ci/run` took 25 min 2 s in all, the build and the
+OpenROAD flow included). The whole-circuit transients take steps of at most
+5 ns between clock edges.
 
 | bench | what it measures | simulated time | run time a corner |
 |---|---|---|---|
-| settle | whole circuit after calibration; held error 55 ns after the hold edge for -FS to +FS and back, oxide margin over every gate pair of both bootstraps (`benches/oxide.inc`), summing-node CM, gain error | 6.5 us | 64 to 72 s |
-| sfdr | whole circuit after calibration; 64 coherent held samples of a 1.9375 MHz tone, spectrum by `benches/spectrum.py` | 20.75 us | 304 to 366 s |
-| offset | OTA, comparator, trim DAC, bias, clocks and logic: the search, then every code's offset by a nulling servo (design review R4); 20 mismatch seeds at every corner | 3.56 us + 64 DC points | 15 to 37 s a seed |
-| offset_drift | as offset: the search at -40 C, then the found code's offset at 105 C (the project's row offset_cal_drift); 20 seeds at tt | 3.56 us + 2 DC points | 16 to 18 s a seed |
-| offset_supply | as offset: the search at 1.98 V, then the found code's offset at 1.62 V (design review D5; the project's row offset_cal_supply); 20 seeds at tt | 3.56 us + 2 DC points | 16 to 17 s a seed |
-| cal | whole circuit: CAL_START to CAL_DONE, one-period pulse and a held CAL_START | 9.6 us | 47 to 56 s |
-| wake | whole circuit: calibrate, then four power-downs released at four phases; oxide margin through them | 14.95 us | 175 to 199 s |
-| wake_sleep | whole circuit on a die calibrated 25 to 28 codes from zero trim (a declared offset instrument), two power-downs standing for a sleep of any length (design review D2) | 9.7 us | 138 to 149 s |
-| pd | whole circuit, logic as kit cells: supply current in power-down, per branch | 7.25 us | 61 s |
-| power | whole circuit, logic as kit cells: power at 4 MS/s | 5.75 us | 58 s |
-| misuse | whole circuit: PD in the middle of a search, CAL_START inside PD (design review R8) | 15.3 us | 71 s |
-| loop | the hold loop built of the blocks (sampler in hold, flip switches, OTA, trim DAC, comparator, bias): differential margin at mid-swing and the swing's edges, CM margin in hold, track and calibration, gain, tau, the bias loops' damping | AC | 10 to 18 s |
-| startup | bias, OTA, trim DAC and comparator from a supply ramp and from PD release: each line's settling time | 11.5 us | 11 s |
+| settle | whole circuit after calibration; held error 55 ns after the hold edge for -FS to +FS and back, oxide margin over every gate pair of both bootstraps (`benches/oxide.inc`), summing-node CM, gain error | 6.5 us | 63 to 73 s |
+| sfdr | whole circuit after calibration; 64 coherent held samples of a 1.9375 MHz tone, spectrum by `benches/spectrum.py` | 20.75 us | 305 to 349 s |
+| offset | OTA, comparator, trim DAC, bias, clocks and logic: the search, then every code's offset by a nulling servo (R4); 20 mismatch seeds at every corner | 3.81 us + 64 DC points | 16 to 38 s a seed |
+| offset_drift | as offset: the search at -40 C, then the found code's offset at 105 C (the project's row offset_cal_drift); 20 seeds at tt | 3.81 us + 2 DC points | 19 to 23 s a seed |
+| offset_supply | as offset: the search at 1.98 V, then the found code's offset at 1.62 V (D5; the project's row offset_cal_supply); 20 seeds at tt | 3.81 us + 2 DC points | 18 to 23 s a seed |
+| cal | whole circuit: CAL_START to CAL_DONE, one-period pulse and a held CAL_START | 9.6 us | 52 to 65 s |
+| wake | whole circuit: calibrate, then four power-downs released at four phases; oxide margin through them | 14.95 us | 200 to 220 s |
+| wake_sleep | whole circuit on a die calibrated 25 to 28 codes from zero trim (a declared offset instrument), two power-downs standing for a sleep of any length (D2) | 9.95 us | 157 to 169 s |
+| pd | whole circuit, the logic as its routed netlist in kit cells: supply current in power-down, per branch | 7.25 us | 100 s |
+| power | whole circuit, the logic as its routed netlist in kit cells: power at 4 MS/s | 5.75 us | 94 s |
+| misuse | whole circuit: PD in the middle of a search, CAL_START inside PD (R8) | 15.3 us | 79 s |
+| loop | the hold loop built of the blocks (sampler in hold, flip switches, OTA, trim DAC, comparator, bias): differential margin at mid-swing and the swing's edges, CM margin in hold, track and calibration, gain, tau, the bias loops' damping | AC | 12 to 17 s |
+| startup | bias, OTA, trim DAC and comparator from a supply ramp and from PD release: each line's settling time | 11.5 us | 12 to 13 s |
 | trimbuf_loop | the trim DAC's gate-line buffer: its loop's phase margin | AC | 1 s |
-| ron (signoff/tempo_sampler.toml) | the drawn sampler alone: on-resistance and its spread over 0.65 to 1.15 V | 6.6 us | the whole configuration, DRC and LVS included, 11 to 13 s |
-| offset_r3, offset_r4 | design review R3 and R4 runs (make targets, not rows) | 67.2 us + 64 DC points (R3) | minutes |
+| model (command) | block simulations at the corner (ron, loop, `model/blocks/noise.sp`, `model/blocks/hold.sp`), the fit, and the real-number model in Icarus: 1024-point SFDR and SNDR, the 64-point SFDR of the sfdr bench | 1024 + 64 model periods | 101 to 118 s |
+| logic (command, no corner) | `rtl/logic_bench.py`: the self-checking bench around the model and the reset test on the RTL and the routed netlist, in Icarus | digital | seconds |
+| flow (command, no corner) | `flow/bench.py`: the router's violations and OpenSTA's setup and hold slack of the routed logic at ss and ff, -40 and 100 C, 5% derate (`make flow` routes it in the build, about a minute) | none | seconds |
+| ron (signoff/tempo_sampler.toml) | the drawn sampler alone: on-resistance and its spread over 0.65 to 1.15 V | 6.6 us | the whole configuration, DRC and LVS included, seconds |
+| offset_r3, offset_r4 | R3 and R4 runs (make targets, not rows) | 67.2 us + 64 DC points (R3) | minutes |
 
 ## Files
 

@@ -69,6 +69,46 @@ release, whatever its phase (0.44 us worst), with the trim code as it was.
 ## Performance
 
 <!-- results: written by scripts/results_table.py -->
+Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 29460d8, 2026-12-26`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them. The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), schematics only, the real-number model, or the logic.
+
+| row | limit | at tt | worst | where | all met | source |
+|---|---|---|---|---|---|---|
+| held_error | <= 0.5 mV | 0.0011 | 0.0511 | ss_cold | yes | extracted sampler |
+| sfdr | >= 62 dB | 103.2 | 83.89 | ss_cold | yes | extracted sampler |
+| offset_cal | <= 1 mV | | 0.1843 | ss_hot sample 19 | yes | schematic |
+| trim_step | <= 0.5 mV | | 0.4127 | ss_cold sample 6 | yes | schematic |
+| trim_cover | >= -1 and <= 1  | | -0.4453 | ff_cold, 3sigma of 20 samples | yes | schematic |
+| cal_time | <= 10 us | 3.698 | 3.698 | ss_cold | yes | extracted sampler |
+| wake | <= 1 us | 0.436 | 0.436 | tt | yes | extracted sampler |
+| trim_kept | >= 1  | 1 | 1 | tt | yes | extracted sampler |
+| oxide | >= 0 mV | 195.4 | 24.92 | ff_hot | yes | extracted sampler |
+| pd_current | <= 1 uA | | 0.4422 | ff_hot | yes | extracted sampler |
+| active_power | <= 1.6 mW | 0.8045 | 0.8045 | tt | yes | extracted sampler |
+| hold_loop_pm | >= 60 deg | 70.96 | 66.94 | ss_cold | yes | extracted sampler |
+| cmfb_pm | >= 45 deg | 78.08 | 78.08 | tt | yes | extracted sampler |
+| sfdr_model | >= 62 dB | 104.4 | 86.77 | ss_cold | yes | model (block simulations, extracted sampler) |
+| logic_bench | <= 0  | 0 | 0 | tt | yes | logic (RTL and routed netlist, Icarus) |
+| logic_reset | <= 0  | 0 | 0 | tt | yes | logic (RTL and routed netlist, Icarus) |
+| flow_drc | <= 0  | 0 | 0 | tt | yes | routed logic (OpenROAD, OpenSTA) |
+| flow_setup | >= 0 ns | 0.205 | 0.205 | tt | yes | routed logic (OpenROAD, OpenSTA) |
+| flow_hold | >= 0 ns | 0.104 | 0.104 | tt | yes | routed logic (OpenROAD, OpenSTA) |
+| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1843 | ss_hot sample 19 | yes | schematic |
+| sndr_model (stretch) | >= 58 dB | 64.13 | 62.89 | ss_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_tt (stretch) | >= 62  | 103.2 | 103.2 | tt | yes | extracted sampler |
+| sfdr64_model_tt (stretch) | >= 62  | 104.4 | 104.4 | tt | yes | model (block simulations, extracted sampler) |
+| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.3757 | tt, 3sigma of 20 samples | yes | schematic |
+| r8_pd_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
+| r8_pd_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
+| r8_pdstart_reset (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
+| r8_pdstart_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
+| r8_pdstart_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
+| cmfb_pm_track (project's row) | >= 45 deg | 62.54 | 62.54 | tt | yes | extracted sampler |
+| cmfb_pm_cal (project's row) | >= 45 deg | 68.11 | 66.99 | ss_hot | yes | extracted sampler |
+| startup (project's row) | >= 1  | | 1 | ss_cold | yes | extracted sampler |
+| offset_cal_supply (project's row) | >= -1 and <= 1 mV | | 0.3823 | tt, 3sigma of 20 samples | yes | schematic |
+| wake_sleep (project's row) | <= 1 us | 0.553 | 0.553 | tt | yes | extracted sampler |
+| wake_sleep_trim_kept (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
+| trim_buffer_pm (project's row) | >= 60 deg | 96.66 | 95.29 | ff_hot | yes | schematic |
 <!-- end of results -->
 
 The kT/C and amplifier noise are an estimate from .noise (not a transient
