@@ -111,8 +111,10 @@ Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 29460d8, 2026
 | trim_buffer_pm (project's row) | >= 60 deg | 96.66 | 95.29 | ff_hot | yes | schematic |
 <!-- end of results -->
 
-The kT/C and amplifier noise are an estimate from .noise (not a transient
-noise run): see the model's figures below.
+Noise is an estimate from .noise, not a transient noise run: 224 uV rms at
+the held output at tt (kT/C on Cs 79 uV, the hold loop 209 uV), 195 to
+257 uV over the corners, which gives the model's SNDR of 64.1 dB at tt and
+62.9 dB at worst (ss_hot) (model bench, whole run above).
 
 ## Main curves
 
@@ -159,6 +161,23 @@ bench prints every fitted parameter, then runs the model in Icarus: a
 noise estimate for sndr_db, and the transistor sfdr bench's 64 points for
 sfdr64_db. The model leaves out even-order terms, memory between periods,
 mismatch other than the trim's, and clipping of the track deviation.
+
+The model against the transistors (whole run above; transistors with the
+extracted sampler; dB):
+
+| corner | sfdr, transistors (64 points) | sfdr64_db, model (64 points) | sfdr_db, model (1024 points) | sndr_db, model with the noise estimate |
+|---|---|---|---|---|
+| tt | 103.2 | 104.4 | 104.4 | 64.1 |
+| ss_cold | 83.9 | 86.8 | 86.8 | 64.8 |
+| ss_hot | 89.9 | 90.1 | 90.1 | 62.9 |
+| ff_cold | 113.3 | 113.1 | 113.1 | 65.3 |
+| ff_hot | 103.7 | 104.1 | 104.1 | 63.1 |
+
+At tt the gap is 1.2 dB (the goal is 3 dB). The third harmonic at tt comes
+mostly from the slow part of the settling still left 55 ns after the hold
+edge: in the model bench's hold chain at tt, before D8's repair of the OTA,
+it was -101.6 dBc read at 55 ns, -110.1 dBc with the same samples fully
+settled, and the tracking's part -126 dBc.
 
 ## The calibration logic
 
