@@ -44,8 +44,8 @@ The outputs are not valid during PH1.
 
 Raise CAL_START once the supply and IBIAS are up. The search starts on the
 rising edge, whether you return CAL_START low after a period or hold it high;
-CAL_DONE rises 3.45 us after a one-period pulse (3.70 us when CAL_START is
-held high), at every corner. The search takes two settling periods and two
+CAL_DONE rises 3.70 us after the edge, at every corner, whether the pulse
+lasts one period or CAL_START stays high (cal bench, whole run above). The search takes two settling periods and two
 periods a bit, with the amplifier's inputs shorted and its outputs open:
 the outputs are not valid until CAL_DONE is high. Its result stays in the
 trim register until the next CAL_START; you need not calibrate again after
@@ -61,8 +61,8 @@ release and runs whole.
 ## Power-down
 
 Raise PD at any phase of the clock; you may leave the clock running and turn
-IBIAS off. The core then draws under 1 uA (0.43 uA at ff, 105 C, 1.98 V,
-logic counted). Drop PD and restore IBIAS together: the first held sample
+IBIAS off. The core then draws under 1 uA (0.44 uA at ff, 105 C, 1.98 V,
+the routed logic counted). Drop PD and restore IBIAS together: the first held sample
 that lands within 0.5 mV of its settled value comes at most 1 us after the
 release, whatever its phase (0.44 us worst), with the trim code as it was.
 
