@@ -4,6 +4,17 @@ import json
 import re
 import sys
 
+USAGE = """usage:
+    tempo_cal_views.py cosim OUT.spice
+        the d_cosim view: adc_bridge inputs, the Verilator model
+        $ROOT/build/logic/tempo_cal.so, dac_bridge outputs.
+    tempo_cal_views.py count MAPPED.json
+        the flip-flop and other-cell counts of Yosys's sky130_fd_sc_hd mapping.
+    tempo_cal_views.py cells FINAL.v FINAL.def KIT.spice OUT.spice
+        the kit-cell view: the routed netlist of flow/run.sh (clock, hold and
+        repair buffers as placed) and the DEF's tap cells, as instances of the
+        kit's SPICE cells, VPWR and VPB on VDD, VGND and VNB on VSS. Fill
+        cells, which hold no device, are left out. Prints the counts."""
 INPUTS = ["CLK", "CAL_START", "PD", "COMP"]
 OUTPUTS = ["CAL_EN", "CAL_FIRST"] + [f"TRIM{b}" for b in range(5, -1, -1)] + ["CAL_DONE"]
 PORTS = ["VDD", "VSS"] + INPUTS + OUTPUTS
@@ -156,4 +167,4 @@ if __name__ == "__main__":
     elif len(sys.argv) == 6 and sys.argv[1] == "cells":
         cells(*sys.argv[2:])
     else:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
