@@ -101,33 +101,33 @@ of any length on a die far from zero trim, and the trim DAC's gate-line
 buffer. The drawn core has its own configuration, `signoff/tempo_sampler.toml`
 (DRC, LVS, extraction and the switch's on-resistance: 127.7 ohm and 15.9 ohm
 of spread worst, at ss_hot, against 150 and 30), which ends in SIGNOFF PASS.
-What is not met or not built yet, the architecture's budgets among it, stands in
-`signoff/pending`, which CI prints.
+What is not met, the architecture's budgets, stands in `signoff/pending`,
+which CI prints.
 
-Held error and SFDR, schematic against extracted core (mV and dB):
+Held error, SFDR and oxide margin, schematic against extracted core (mV, dB, mV):
 
-| corner | held error, schematic | held error, extracted | SFDR, schematic | SFDR, extracted |
-|---|---|---|---|---|
-| tt | 0.0019 | 0.0026 | 101.95 | 101.98 |
-| ss_cold | 0.0551 | 0.0748 | 80.13 | 72.86 |
-| ss_hot | 0.0087 | 0.0117 | 91.99 | 92.11 |
-| ff_cold | 0.0032 | 0.0071 | 105.42 | 105.21 |
-| ff_hot | 0.0017 | 0.0017 | 101.84 | 102.29 |
+| corner | held error, schematic | held error, extracted | SFDR, schematic | SFDR, extracted | oxide margin, schematic | oxide margin, extracted |
+|---|---|---|---|---|---|---|
+| tt | 0.0012 | 0.0011 | 102.91 | 103.25 | 115.0 | 195.4 |
+| ss_cold | 0.0320 | 0.0511 | 82.79 | 83.89 | 88.2 | 106.8 |
+| ss_hot | 0.0135 | 0.0176 | 89.79 | 89.90 | 88.6 | 150.2 |
+| ff_cold | 0.0015 | 0.0018 | 110.20 | 113.30 | 130.3 | 230.4 |
+| ff_hot | 0.0025 | 0.0036 | 103.05 | 103.73 | 12.8 | 24.9 |
 
 Extracted: the whole run above. Schematic: `signoff sim
 signoff/tempo_hold.toml settle|sfdr --corner C --schematic`, circuits of
-commit 90b24ce. At ss_cold the extracted core's wiring slows the bootstrap's
-turn-off, so the main switch opens after the flip (doc/failures.md); the
-row holds with 10.9 dB to spare.
+commit 29460d8. The oxide margin is thinnest at ff_hot, set by XMCBB
+(S1BD's creep towards VDD through a hold) on both netlists.
 
 ![held output at tt](doc/plots/held_output.png)
 ![spectrum of 64 held samples at tt](doc/plots/spectrum.png)
 ![the drawn sampler](doc/plots/layout.png)
 
-The first two plots are of the whole run above (`python3 scripts/plots.py
---whole --corner tt --commit 90b24ce`, extracted core); `make main` draws
-them again from its own run. The layout's picture names its own commit and
-command.
+The first two plots are of the whole run above (`make plots WHOLE=DIR`
+with DIR the clone that `.ci/run` ran in, commit 29460d8, extracted core);
+`make main` draws them again from its own run. The layout's picture names
+its own commit and command. The datasheet (`doc/datasheet.md`) has these
+and the trim transfer and the wake after a power-down.
 
 ## Tools this project needs
 
