@@ -24,8 +24,7 @@ a power-down of any length, drawing under 1 uA there. Supply 1.62 to 1.98 V,
 | CAL_DONE | out | rises when the calibration has ended; stays high through PD |
 | TRIM5..TRIM0 | out | the trim code, MSB first, offset binary (100000 = zero trim) |
 
-Each clock pin loads your clock by at most 20 fF. Logic outputs swing VSS to
-VDD.
+The logic outputs swing from VSS to VDD.
 
 ## Clocks and the held sample
 
@@ -43,11 +42,11 @@ The outputs are not valid during PH1.
 ## Calibration
 
 Raise CAL_START once the supply and IBIAS are up. The search starts on the
-rising edge, whether you return CAL_START low after a period or hold it high;
-CAL_DONE rises 3.70 us after the edge, at every corner, whether the pulse
-lasts one period or CAL_START stays high (cal bench, whole run above). The search takes two settling periods and two
-periods a bit, with the amplifier's inputs shorted and its outputs open:
-the outputs are not valid until CAL_DONE is high. Its result stays in the
+rising edge, whether you return CAL_START low after a period or hold it
+high, and CAL_DONE rises 3.70 us after the edge at every corner (cal bench,
+whole run above). The search takes two settling periods and two periods a
+bit, with the amplifier's inputs shorted and its outputs open: the outputs
+are not valid until CAL_DONE is high. Its result stays in the
 trim register until the next CAL_START; you need not calibrate again after
 a power-down. The residual offset is at most 1 mV over mismatch at every
 corner, and stays within 1 mV when the die then moves from -40 to 105 C or
@@ -62,9 +61,10 @@ release and runs whole.
 
 Raise PD at any phase of the clock; you may leave the clock running and turn
 IBIAS off. The core then draws under 1 uA (0.44 uA at ff, 105 C, 1.98 V,
-the routed logic counted). Drop PD and restore IBIAS together: the first held sample
-that lands within 0.5 mV of its settled value comes at most 1 us after the
-release, whatever its phase (0.44 us worst), with the trim code as it was.
+the routed logic counted). Drop PD and restore IBIAS together: the first
+held sample that lands within 0.5 mV of its settled value comes at most
+1 us after the release, whatever its phase (0.44 us worst), with the trim
+code as it was.
 
 ## Performance
 
