@@ -23,7 +23,7 @@ WARMUP = 2                 # periods at 0 V before the first phase
 RS = 200.0
 N_LONG, CYCLES_LONG = 1024, 499
 N_SHORT, CYCLES_SHORT = 64, 31
-BETA = 0.75                # flip-around feedback factor, Cs / (Cs + Cin + Cpar), of the plan
+BETA = 0.75                # flip-around feedback factor, Cs / (Cs + Cin + Cpar)
 FIT_MAX_UV = 100.0         # a fit may miss its data by a quarter of a -62 dBc spur, or of the
                            # largest spur that the model shows, whichever is larger
 

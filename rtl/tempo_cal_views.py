@@ -74,7 +74,7 @@ def kit_pins(kit_spice):
 
 
 def count(mapped_json):
-    """Flip-flops and other cells of Yosys's mapping (the plan's budget)."""
+    """Flip-flops and other cells of Yosys's mapping (the R12 budget)."""
     module = json.load(open(mapped_json))["modules"]["tempo_cal"]
     kinds = [cell["type"] for cell in module["cells"].values()]
     flops = sum(1 for kind in kinds if SEQUENTIAL.match(kind))

@@ -107,7 +107,7 @@ module tb_tempo_cal;
   end
 
   // The record from the last restart must be: held first step (up to three),
-  // the 14 periods of the plan, then done. Called once CAL_DONE has risen.
+  // 14 periods, then done. Called once CAL_DONE has risen.
   // after_wake: the record starts at a wake. With a clock that rests high in
   // PD the first CLK event after a wake is a fall, which releases the search,
   // and the first settling period (checked at the wake itself) has no rise in
