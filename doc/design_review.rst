@@ -35,12 +35,12 @@ Design review of the plan
      - medium
      - Half-step cell: on the deciding side in calibration, on the side that makes 100000 zero afterwards
      - make r3 (doc/runs/r3.txt)
-     - Largest residual 0.503 of the local step over two seeds at tt (0.501 to 0.502 of the mean step), 0.003 of a step (~1 uV) past the half step: the comparator's input-referred error, inside the offset budget (make r3, doc/runs/r3.txt)
+     - Largest residual 0.560 of the local step over two seeds at tt (seed 2, step 0.279 mV; seed 1: 0.478), 0.06 of a step (17 uV) past the half step: the comparator's input-referred error, inside its 0.09 mV share of the offset budget; the offset rows are met (make r3 at 29460d8, doc/runs/r3.txt)
    * - R4 Offset measured in unity feedback at the wrong CM
      - medium
      - Nulling servo with the input CM at VCMI and the output CM held by the CMFB
      - make r4 (doc/runs/r4.txt)
-     - Servo and unity feedback differ by -0.014 and -0.005 mV (two seeds, ss_cold) while their input CM differs (1.11 to 1.12 V against 0.82 to 0.84 V) (make r4, doc/runs/r4.txt)
+     - Servo and unity feedback differ by -0.017 and -0.006 mV (two seeds, ss_cold) while their input CM differs (1.11 to 1.12 V against 0.81 to 0.84 V) (make r4 at 29460d8, doc/runs/r4.txt)
    * - R5 Summing nodes in hold are not at VCMI
      - medium
      - VCMI = 11/16 VDD keeps the pair's margins at both supply ends; the CM difference enters the offset budget
