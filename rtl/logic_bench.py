@@ -47,7 +47,7 @@ def figure(log, name, what):
 
 def simulate(label, sources, defines, work, plusargs=()):
     image = work / f"{label}.vvp"
-    code, log = run(["iverilog", "-g2012", *defines, "-o", str(image), *map(str, sources)], work)
+    code, log = run(["iverilog", "-g2012", f"-I{CASES}", *defines, "-o", str(image), *map(str, sources)], work)
     if code != 0:
         print(log[-3000:])
         fail(f"{label}: iverilog failed")
@@ -111,8 +111,8 @@ def main():
         if not path.is_file():
             fail(f"{path} is missing")
     failures, unknowns = {}, {}
-    with tempfile.TemporaryDirectory(prefix="logic_bench_") as scratch:
-        work = Path(scratch)
+    with tempfile.TemporaryDirectory(prefix="logic_bench_") as tmp:
+        work = Path(tmp)
         log = simulate("model", [CASES / "tb_logic.sv", model, RTL], [], work)
         failures["model"] = figure(log, "failures", "the model bench")
         checks = figure(log, "checks", "the model bench")

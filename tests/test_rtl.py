@@ -60,7 +60,7 @@ def icarus(sources, tmp_path, defines=()):
     tool("iverilog")
     tool("vvp")
     image = tmp_path / "tb.vvp"
-    code, log = run(["iverilog", "-g2012", *defines, "-o", str(image),
+    code, log = run(["iverilog", "-g2012", f"-I{CASES}", *defines, "-o", str(image),
                      str(CASES / "tb_tempo_cal.sv"), *map(str, sources)], tmp_path)
     assert code == 0, "iverilog failed:\n" + log
     code, log = run(["vvp", "-n", str(image)], tmp_path)
@@ -96,7 +96,7 @@ def test_netlist_bench(views, tmp_path, netlist, seed):
     tool("iverilog")
     image = tmp_path / "tb.vvp"
     code, log = run(["iverilog", "-g2012", "-DLCLK", "-DGATES", "-DPOWERUP", "-DFUNCTIONAL",
-                     "-DUNIT_DELAY=#1", f"-I{tmp_path}", f"-I{folder}", "-o", str(image),
+                     "-DUNIT_DELAY=#1", f"-I{tmp_path}", f"-I{CASES}", f"-I{folder}", "-o", str(image),
                      str(CASES / "tb_tempo_cal.sv"), str(source), str(folder / "primitives.v"),
                      str(folder / "sky130_fd_sc_hd.v")], tmp_path)
     assert code == 0, "iverilog failed:\n" + log[-3000:]
@@ -115,7 +115,7 @@ def test_netlist_needs_a_powerup(views, tmp_path):
     folder = hd_verilog()
     image = tmp_path / "tb.vvp"
     code, log = run(["iverilog", "-g2012", "-DLCLK", "-DGATES", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-                     f"-I{folder}", "-o", str(image), str(CASES / "tb_tempo_cal.sv"),
+                     f"-I{CASES}", f"-I{folder}", "-o", str(image), str(CASES / "tb_tempo_cal.sv"),
                      str(views / "tempo_cal_mapped.v"), str(folder / "primitives.v"),
                      str(folder / "sky130_fd_sc_hd.v")], tmp_path)
     assert code == 0, "iverilog failed:\n" + log[-3000:]
@@ -212,7 +212,7 @@ def test_fault_counted(tmp_path):
     counts = {}
     for label, rtl in (("clean", RTL), ("fault", copy / "rtl" / "tempo_cal.sv")):
         image = tmp_path / f"{label}.vvp"
-        code, log = run(["iverilog", "-g2012", "-o", str(image), str(CASES / "tb_logic.sv"),
+        code, log = run(["iverilog", "-g2012", f"-I{CASES}", "-o", str(image), str(CASES / "tb_logic.sv"),
                          str(model), str(rtl)], tmp_path)
         assert code == 0, log[-3000:]
         code, log = run(["vvp", "-n", str(image)], tmp_path)

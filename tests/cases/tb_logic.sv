@@ -49,15 +49,7 @@ module tb_logic;
   end
   initial step = g[0].u.TRIM_STEP_MV;
 
-  // Tally
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0.0f ns: %s", $realtime, what);
-    end
-  endtask
+  `include "check_tally.svh"
 
   // The code nearest to the offset, within the trim's range
   function automatic int ideal(input int i);

@@ -70,15 +70,7 @@ module tb_tempo_cal;
     if (CAL_EN && !CAL_FIRST) COMP <= (off2 - (2 * int'(TRIM) - 63)) > 0;
     else COMP <= $urandom(seed) & 1;
 
-  // Tally.
-  int passed = 0, failed = 0;
-  task automatic check(input bit ok, input string what);
-    if (ok) passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0d ns: %s", $time, what);
-    end
-  endtask
+  `include "check_tally.svh"
 
   // No unknown output from the first CAL_START edge on: looked at 1 ps after
   // each output change and each CLK or CAL_START edge, and every 10 ns.
