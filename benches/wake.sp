@@ -39,6 +39,13 @@ let half = vddv/2
 let vdo = v(outp) - v(outn)
 * output and PD for the datasheet's plot
 wrdata wake_wave.txt vdo v(pd)
+* the calibration must have ended before the settled value's first track
+let d0 = -1
+meas tran d0 find v(cal_done) at=4.5u
+if d0 < half
+  echo "wake: CAL_DONE not high at 4.5 us, before the settled value is read"
+  quit 1
+end
 meas tran r1 find vdo at=4.676u
 meas tran r2 find vdo at=4.926u
 let vref = (r1 + r2)/2

@@ -34,6 +34,13 @@ let fails = 0
 let vdo = v(outp) - v(outn)
 let r1 = -99
 let r2 = -99
+* the calibration must have ended before the settled value's first track
+let d0 = -1
+meas tran d0 find v(cal_done) at=4.25u
+if d0 < half
+  echo "wake_sleep: CAL_DONE not high at 4.25 us, before the settled value is read"
+  let fails = fails + 1
+end
 meas tran r1 find vdo at=4.426u
 meas tran r2 find vdo at=4.676u
 let vref = (r1 + r2)/2
