@@ -2,7 +2,7 @@ tempo-hold loop: hold loop and CM loop of the blocks themselves, loop gains by d
 * instrument: Middlebrook double-injection probes (Tian's form), at each pair gate and at the CM tail gate
 * instrument: DC servo of the floating summing nodes in hold (through 10 Gohm; mid-swing or +-0.25 V a side)
 * instrument: AC current probes into VBP and ITRIM (the bias loops)
-* phases: hold, track, calibration integration
+* phases: hold, track, calibration integration; hold again at the thermal bias (RATE = 1)
 .include circuits/tempo_bias.spice
 .include circuits/tempo_sampler.spice
 .include circuits/tempo_flip.spice
@@ -11,7 +11,7 @@ tempo-hold loop: hold loop and CM loop of the blocks themselves, loop gains by d
 .include circuits/tempo_comp.spice
 
 * phase: hold (ph=0), track (ph=1), calibration integration (ph=2)
-.param ph=0 vtarget=0 cxs=0 cxp=0
+.param ph=0 vtarget=0 cxs=0 cxp=0 thr=0
 .param ktrk={ph==1 ? 1 : 0} kcal={ph==2 ? 1 : 0} khold={ph==0 ? 1 : 0}
 .param kservo={ph==0 ? 100 : 0}
 
@@ -24,6 +24,8 @@ IBB vddb ib 10u
 * --- static controls at the phase's levels
 VPD pd 0 0
 VPDB pdb 0 {vdd}
+VTHR thr 0 {vdd*thr}
+VTHRB thrb 0 {vdd*(1 - thr)}
 VS1 s1 0 {vdd*ktrk}
 VS1B s1b 0 {vdd*(1 - ktrk)}
 VS1E s1e 0 {vdd*(1 - khold)}
@@ -51,14 +53,14 @@ RSP vin inp 200
 RSN vin inn 200
 
 * --- the blocks
-XB vddb 0 ib pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XB vddb 0 ib pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf tempo_bias
 XS vddx 0 inp inn sump sumn csp csn s1 s1 s1b s1b tempo_sampler
 XF vddx 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
 + prec precb tempo_flip
 XCORE vddo 0 gp gn outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc
 + cms vtcr tempo_ota_core
 XCMFB vddo 0 cms vcmr vtcd vbn pd pdb tempo_ota_cmfb
-XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn tempo_trimdac
+XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn vbnf tempo_trimdac
 XCOMP vddx 0 outp outn strobe comp tempo_comp
 CLP outp 0 1p
 CLN outn 0 1p
@@ -393,6 +395,113 @@ end
 let pm_cm_cal_deg = 180 + ph_q
 set s_pmq = "$&pm_cm_cal_deg"
 
+* ================= hold at the thermal bias (RATE = 1): differential loop
+* at mid-swing and at +-0.25 V a side, CM loop at mid-swing
+alterparam ph = 0
+alterparam thr = 1
+set s_pmdt = 999
+set s_gedt = 999
+foreach tg 0 0.5 -0.5
+  alterparam vtarget = $tg
+  reset
+  op
+  let tgv = $tg
+  let vod_t = v(outp) - v(outn)
+  if ( abs(vod_t - tgv) > 0.01 )
+    echo "loop: servo missed $tg V at the thermal bias, vod = $&vod_t"
+    set fail = 1
+  end
+  if tgv = 0
+    let iq_t_ua = -i(vddo)*1e6
+    let ibias_t_ua = -i(vddb)*1e6
+    let gm_t_ms = @m.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]*1e3
+    set s_iqt = "$&iq_t_ua"
+    set s_ibt = "$&ibias_t_ua"
+    set s_gmt = "$&gm_t_ms"
+  end
+  alter vpp acmag = 1
+  alter vpn acmag = -1
+  ac dec 20 100 10g
+  let tv = -v(sump)/v(gp)
+  let adct_db = db(v(outp,outn)/v(gp,gn))
+  let gt_db = -999
+  meas ac gt_db find adct_db at=100
+  if ( gt_db < 0 )
+    set fail = 1
+  end
+  let tgv = $tg
+  let gemin = $s_gedt
+  if tgv = 0
+    set s_gt0 = "$&gt_db"
+  else
+    if gt_db < gemin
+      set s_gedt = "$&gt_db"
+    end
+  end
+  set pv = $curplot
+  alter vpp acmag = 0
+  alter vpn acmag = 0
+  alter ipp acmag = 1
+  alter ipn acmag = -1
+  ac dec 20 100 10g
+  let ti = i(vpp)/(1 - i(vpp))
+  let tt = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+  let tt_db = db(tt)
+  let tt_ph = 180/pi*cph(tt)
+  let fu_t = -1
+  meas ac fu_t when tt_db=0
+  if ( fu_t <= 0 )
+    echo "loop: no unity crossing of the loop gain at the thermal bias, $tg V"
+    set fail = 1
+    let fu_t = 1
+  end
+  let ph_t = 999
+  meas ac ph_t find tt_ph at=$&fu_t
+  if ( ph_t > 0 )
+    set fail = 1
+  end
+  alter ipp acmag = 0
+  alter ipn acmag = 0
+  let pmk = 180 + ph_t
+  let pmmin = $s_pmdt
+  if pmk < pmmin
+    set s_pmdt = "$&pmk"
+  end
+  let tgv = $tg
+  if tgv = 0
+    let tau_t_ns = 1e9/(2*pi*fu_t)
+    set s_taut = "$&tau_t_ns"
+    alter vpcm acmag = 1
+    ac dec 20 100 10g
+    let tv = -v(vtcd)/v(vtcr)
+    set pv = $curplot
+    alter vpcm acmag = 0
+    alter ipcm acmag = 1
+    ac dec 20 100 10g
+    let ti = i(vpcm)/(1 - i(vpcm))
+    let tct = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+    let tct_db = db(tct)
+    let tct_ph = 180/pi*cph(tct)
+    let fu_ct = -1
+    meas ac fu_ct when tct_db=0
+    if ( fu_ct <= 0 )
+      echo "loop: no unity crossing of the CM loop gain at the thermal bias"
+      set fail = 1
+      let fu_ct = 1
+    end
+    let ph_ct = 999
+    meas ac ph_ct find tct_ph at=$&fu_ct
+    if ( ph_ct > 0 )
+      set fail = 1
+    end
+    alter ipcm acmag = 0
+    let pm_cm_t_deg = 180 + ph_ct
+    set s_pmct = "$&pm_cm_t_deg"
+  end
+end
+alterparam vtarget = 0
+alterparam thr = 0
+
 * ================= figures
 let vodp = $s_vodp
 let vodn = $s_vodn
@@ -456,6 +565,14 @@ echo "cm_track_dc_db = $s_tk0"
 echo "vbp_peak_db = $s_zb"
 echo "pm_trim_loop_deg = $s_pmt"
 echo "vocm_mid_mv = $s_vocm"
+echo "pm_diff_t_deg = $s_pmdt"
+echo "pm_cm_t_deg = $s_pmct"
+echo "gain_mid_t_db = $s_gt0"
+echo "gain_edge_t_db = $s_gedt"
+echo "tau_t_ns = $s_taut"
+echo "gm_t_ms = $s_gmt"
+echo "iq_t_ua = $s_iqt"
+echo "ibias_t_ua = $s_ibt"
 quit 0
 .endc
 .end

@@ -1,5 +1,6 @@
 * tempo_bias bias lines, common-mode references and the trim current
-.subckt tempo_bias VDD VSS IBIAS PD PDB VCMI VCMO ITRIM VBN VBP VPC VNC VCMR
+.subckt tempo_bias VDD VSS IBIAS PD PDB THR THRB VCMI VCMO ITRIM VBN VBP VPC
++ VNC VCMR VBNF VBPF
 
 * IBIAS diode
 * 10 uA at gm/ID 12; the OTA's units are 3.45 um, +4% for their lower Vds.
@@ -9,17 +10,39 @@ XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=3.3 L=1 nf=1
 * power-down: the family's gates to ground
 XMB0P IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
-* 20 kohm into VBN: with ~0.5 pF of gates, 10 ns that keep the OTA's
+* 20 kohm into VBNF: with ~0.5 pF of gates, 10 ns that keep the OTA's
 * kickback off the diode
-XRBN IBIAS VBN VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=19.1
-XMB0Q VBN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
+XRBN IBIAS VBNF VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=19.1
+XMB0Q VBNF PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* VBP
-* 10 uA into the PMOS diode at gm/ID 8, the folding sources' density; under
-* it a replica of the OTA's PMOS cascode, so that its Vsd equals theirs
-XMB1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+* VBP, the folding sources' gate: 10 uA into the PMOS diode at gm/ID 8,
+* their density; under it a replica of the OTA's PMOS cascode, so that its
+* Vsd equals theirs. At the thermal bias (THR = 1) an eighth: a stack of
+* eight VBNF units sinks 1.25 uA in place of XMB1. Each sink through a switch
+* at its drain, where its drop only shortens Vds
+XMB1 B1D VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
+XSW1 VBP THRB B1D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMB1TA B1TD VBNF B1T1 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TB B1T1 VBNF B1T2 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TC B1T2 VBNF B1T3 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TD B1T3 VBNF B1T4 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TE B1T4 VBNF B1T5 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TF B1T5 VBNF B1T6 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TG B1T6 VBNF B1T7 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMB1TH B1T7 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XSW1T VBP THR B1TD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMB2 BY VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8.8 L=1.5 nf=1
 + ad=2.55 as=2.55 pd=18 ps=18
 XMB2C VBD VPC BY BY sky130_fd_pr__pfet_01v8 W=20 L=0.75 nf=3
@@ -31,16 +54,53 @@ XMB2S VBP PD VBD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
 XMB2Q VBP PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
 
+* VBN, the OTA's tail, sinks and CM amplifier and the replica's tail: a unit
+* diode carrying a copy of VBP's diode current (same device, same cascode),
+* so that the sinks follow the folding sources through a change of rate,
+* as VBP's line relaxes (an instant VBN left the sources at full current
+* and railed the outputs). Opened and on ground in power-down
+XMBX BYX VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8.8 L=1.5 nf=1
++ ad=2.55 as=2.55 pd=18 ps=18
+XMBXC VBXD VPC BYX BYX sky130_fd_pr__pfet_01v8 W=20 L=0.75 nf=3
++ ad=4.1 as=4.1 pd=18 ps=18
+XMBXS VBN PD VBXD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMBND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMBNQ VBN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* VBPF: a PMOS diode of XMDP's size carrying I_D (four VBNF units in series,
+* as I_D's), so that XMDP puts back I_D itself; unscaled, for the lines that
+* keep their current at the thermal bias (XMDP and VNC's XMB5); power-down as
+* VBP's
+XMBF1 VBPF VBNF MFA VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMBF1B MFA VBNF MFB VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMBF1C MFB VBNF MFC VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMBF1D MFC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
++ ad=1 as=1 pd=7.5 ps=7.5
+XMBF2 BYF VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=1.5 nf=1
++ ad=0.38 as=0.38 pd=3.2 ps=3.2
+XMBF2C VBFD VPC BYF BYF sky130_fd_pr__pfet_01v8 W=3 L=0.75 nf=1
++ ad=0.87 as=0.87 pd=6.6 ps=6.6
+XMBF2S VBPF PD VBFD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMBF2Q VBPF PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.12 as=0.12 pd=1.4 ps=1.4
+
 * VPC
 * the ladder's 13/16 tap less a diode at ~1.4 x the PMOS cascode's density:
 * the folding sources keep Vsd = 3/16 VDD + a little at every corner.
 * 2.5 uA through the diode, put back into L13 by XMB3I from an identical
 * branch, so that the ladder is not loaded
-XMB3 VPC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XMB3 VPC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMB4 VPC VPC V4S V4S sky130_fd_pr__pfet_01v8 W=3.6 L=0.75 nf=1
 + ad=1.04 as=1.04 pd=7.8 ps=7.8
-XMB3D V3E VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
+XMB3D V3E VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.6 ps=2.6
 XMB3E V3E V3E VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=2 nf=1
 + ad=0.87 as=0.87 pd=6.6 ps=6.6
@@ -56,8 +116,8 @@ XMB4S V4S PD L13 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1
 * VNC
 * ~2.2 uA into a long NMOS diode at gm/ID ~4: ~0.25 V on the OTA's output
 * sinks (Vdsat 0.14 V). Power-down: the diode cut at its source, VNC on VDD
-XMB5 VNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8.8 L=6 nf=1
-+ ad=2.55 as=2.55 pd=18 ps=18
+XMB5 VNC VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=9.1 L=6 nf=1
++ ad=2.64 as=2.64 pd=18.8 ps=18.8
 XMB6 VNC VNC V6S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=3.3 nf=1
 + ad=0.12 as=0.12 pd=1.7 ps=1.7
 XMB6S V6S PDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1
@@ -73,15 +133,15 @@ XMB5P VNC PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 * the difference. I_D from four unit devices in series: -3.7% from -40 to
 * 105 C against RD's +7.5%
 XRD VCMI VCMT VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=20.5
-XMDN VCMT VBN MDA VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+XMDN VCMT VBNF MDA VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XMDNB MDA VBN MDB VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+XMDNB MDA VBNF MDB VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XMDNC MDB VBN MDC VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+XMDNC MDB VBNF MDC VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XMDND MDC VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+XMDND MDC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XMDP VCMI VBP VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=1.5 nf=1
+XMDP VCMI VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=1.5 nf=1
 + ad=0.38 as=0.38 pd=3.2 ps=3.2
 * replica pair: 2.5 uA each in 5/2 um, about the pair's density; L = 2 um
 * for matching

@@ -112,21 +112,66 @@ XLD S1BD VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=1
 XCDD S1BD VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 .ends tc_bsdrv
 
+* VALID's rise delay: VR's rise lets a copy of the bias's I_D (VBPF, 2.25 uA,
+* a fixed share of IBIAS) charge C (MIM, ~100 fF) to the threshold inverter,
+* ~38 ns; its fall at once (XN discharges C). XP opens the source outside VR,
+* so that no current flows with VBPF on ground in power-down
+.subckt tc_vdly VDD VSS VR VBPF Y
+XI0 VDD VSS VR VRB tc_inv
+XPS VS VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=1.5 ad=0.38 as=0.38 pd=3.2 ps=3.2
+XP VC VRB VS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XC VC VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XN VC VRB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* threshold inverter, small: C's slow edge crosses it once a period
+XNT YB VC VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPT YB VC VDD VDD sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI1 VDD VSS YB Y tc_inv wn=1 wp=2
+.ends tc_vdly
+
 .subckt tempo_clocks VDD VSS PH1 PH1E PH2 PD CAL_EN CAL_FIRST S1N S1P S1B S1E S1EB S2 S2B RST RSTB STROBE
-+ LCLK PDO PDBO PREI PREIB PREC PRECB S1BD
++ LCLK PDO PDBO PREI PREIB PREC PRECB S1BD SKIP VEN THR VALID THRO THRBO VBPF
 XIPD VDD VSS PD PDB tc_inv
 XICE VDD VSS CAL_EN CALB tc_inv
 XIF VDD VSS CAL_FIRST FIRSTB tc_inv
-* enables: !PD, and !PD & !CAL_EN
+* enables: ENS = !PD & !CAL_EN; ENK = !PD & !SKIP (no track in the
+* skipped periods of a thermal-rate frame); ENT = ENK & !CAL_EN
 XNR VDD VSS PD CAL_EN ENS_ tc_nor2
 XIE1 VDD VSS ENS_ ENSB tc_inv
 XIE2 VDD VSS ENSB ENS tc_inv
-* the gates: S1G and S2G off in PD and calibration, S1EG, PH1G, PH2G in PD
-XG1 VDD VSS PH1 ENS S1G tc_icg
-XG1E VDD VSS PH1E PDB S1EG tc_icg
-XG2 VDD VSS PH2 ENS S2G tc_icg
-XG1P VDD VSS PH1 PDB PH1G tc_icg
-XG2P VDD VSS PH2 PDB PH2G tc_icg
+XNK VDD VSS PD SKIP ENK tc_nor2
+XIK VDD VSS ENK PDSK tc_inv
+XNT VDD VSS PDSK CAL_EN ENT_ tc_nor2
+XIT1 VDD VSS ENT_ ENTB tc_inv
+XIT2 VDD VSS ENTB ENT tc_inv
+* the gates: S1G off in PD, calibration and skipped periods, S2G in PD and
+* calibration, S1EG and PH1G in PD and skipped periods, PH2G in PD
+XG1 VDD VSS PH1 ENT S1G tc_icg
+XG1E VDD VSS PH1E ENK S1EG tc_icg
+XG1P VDD VSS PH1 ENK PH1G tc_icg
+* RDY: set by the first PH1G after PD release, cleared by PD (a NOR latch).
+* A release inside PH1 lets that period's PH2 through before any track; S2G
+* and PH2G wait for RDY, so that the first flip and the logic's first clock
+* edge after a release belong to the first tracked period
+XRS1 VDD VSS PH1G RDY RDYB tc_nor2
+XRS2 VDD VSS RDYB PD RDY tc_nor2
+XNS2 VDD VSS ENS RDY ENS2B tc_nand2
+XIS2 VDD VSS ENS2B ENS2 tc_inv
+XNP2 VDD VSS PDB RDY ENP2B tc_nand2
+XIP2 VDD VSS ENP2B ENP2 tc_inv
+XG2 VDD VSS PH2 ENS2 S2G tc_icg
+XG2P VDD VSS PH2 ENP2 PH2G tc_icg
+* flip switches: S2X = S2G | (SKIP & ENS), closed through a thermal-rate
+* frame's skipped periods; SKIP changes only while PH2 is high
+XA7 VDD VSS SKIP ENS SKN tc_nand2
+XI8 VDD VSS S2G S2GB tc_inv
+XA8 VDD VSS S2GB SKN S2X tc_nand2
+* VALID = VEN & S2X, its rise delayed past the read
+XA9 VDD VSS VEN S2X VRN tc_nand2
+XI9 VDD VSS VRN VR tc_inv
+XVD VDD VSS VR VBPF VALID tc_vdly
+* the thermal bias's control lines, static
+XITH VDD VSS THR THRBO tc_inv
+XITH2 VDD VSS THRBO THRO tc_inv
 * S1E = S1EG | (CAL_EN & !PD)
 XA1 VDD VSS CAL_EN PDB CPN tc_nand2
 XI1E VDD VSS S1EG S1EGB tc_inv
@@ -147,7 +192,7 @@ XI7 VDD VSS PH2G LCLK tc_inv wn=1 wp=2
 XBS VDD VSS S1G PD S1N S1P S1B S1BD tc_bsdrv
 XD1E VDD VSS S1ER S1E S1EB tc_drv
 * flip switches: ~150 fF of gates a line
-XD2 VDD VSS S2G S2 S2B tc_drv wf=6
+XD2 VDD VSS S2X S2 S2B tc_drv wf=6
 XDR VDD VSS RSTR RST RSTB tc_drv
 * PD for bias, OTA, trim DAC: static lines, one stage each way
 XIPO VDD VSS PDB PDO tc_inv wn=1 wp=2

@@ -14,10 +14,11 @@ A('''* tempo_trimdac 6-bit binary current trim into the OTA's folding nodes
 * units' gate line G (~10 pF), which is on ground in power-down and must be
 * back within the wake; output side 8 x the input side, so that it slews G
 * up at 8 x its tail current. GF, its inverting input, is tied to G outside
-.subckt tempo_trimdac_buf VDD VSS VGD GF G PD PDB
-* tail: 5.5 x the reference diode's density, 10.5 uA at tt
-XBT TAIL VGD VSS VSS sky130_fd_pr__nfet_01v8 W=3.0 L=4
-+ ad=0.87 as=0.87 pd=6.6 ps=6.6
+.subckt tempo_trimdac_buf VDD VSS VGD GF G PD PDB VBNF
+* tail: 10.5 uA from IBIAS's unscaled family, so that G slews as fast at
+* the thermal bias as at 4 MS/s
+XBT TAIL VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=1
++ ad=1.04 as=1.04 pd=7.8 ps=7.8
 * pair: low threshold, so that the tail keeps ~0.4 V over its Vdsat at
 * ss_cold; both sides at one density (1:8), so no systematic offset
 XBM1 PM VGD TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
@@ -103,8 +104,9 @@ switch('XSHD', 'VDD', 'GHD', 'NH', 0.5)
 A('.ends tempo_trimdac_core\n')
 
 A('''.subckt tempo_trimdac VDD VSS ITRIM TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
++ VBNF
 XCORE VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN tempo_trimdac_core
-XBUF VDD VSS ITRIM G G PD PDB tempo_trimdac_buf
+XBUF VDD VSS ITRIM G G PD PDB VBNF tempo_trimdac_buf
 .ends tempo_trimdac
 
 * inverter; high-threshold PMOS for the off leakage at ff_hot
