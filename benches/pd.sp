@@ -21,11 +21,25 @@ COUTP outp 0 1p
 COUTN outn 0 1p
 .control
 set num_threads=1
-save v(vdd) i(vba) i(vbl) i(vbc) v(cal_done)
+save v(vdd) i(vba) i(vbl) i(vbc) v(cal_start) v(cal_done)
 tran 1n 7.25u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
-meas tran tdone when v(cal_done)=half rise=1
+* CAL_DONE's rise after the CAL_START edge, before PD rises at 4.75 us
+let tcs = -1
+let tdone = -1
+meas tran tcs when v(cal_start)=half rise=1
+meas tran tdone when v(cal_done)=half rise=1 from=$&tcs
+if (tcs < 0) | (tdone < 0)
+  echo "pd: no CAL_DONE rise after the CAL_START edge"
+  quit 1
+end
+if tdone > 4.75u
+  echo "pd: calibration not done before the power-down (4.75 us)"
+  quit 1
+end
+let cal_done_us = (tdone - tcs)*1e6
+echo "cal_done_us = $&cal_done_us"
 meas tran ia avg i(vba) from=6.25u to=7.25u
 meas tran il avg i(vbl) from=6.25u to=7.25u
 meas tran ic avg i(vbc) from=6.25u to=7.25u

@@ -19,11 +19,25 @@ COUTP outp 0 1p
 COUTN outn 0 1p
 .control
 set num_threads=1
-save v(vdd) i(vdd) i(vph1) i(vph1e) i(vph2) v(ph1) v(ph1e) v(ph2) v(cal_done)
+save v(vdd) i(vdd) i(vph1) i(vph1e) i(vph2) v(ph1) v(ph1e) v(ph2) v(cal_start) v(cal_done)
 tran 1n 5.75u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
-meas tran tdone when v(cal_done)=half rise=1
+* CAL_DONE's rise after the CAL_START edge, before the measured periods
+let tcs = -1
+let tdone = -1
+meas tran tcs when v(cal_start)=half rise=1
+meas tran tdone when v(cal_done)=half rise=1 from=$&tcs
+if (tcs < 0) | (tdone < 0)
+  echo "power: no CAL_DONE rise after the CAL_START edge"
+  quit 1
+end
+if tdone > 4.75u
+  echo "power: calibration not done before the measured periods (4.75 us)"
+  quit 1
+end
+let cal_done_us = (tdone - tcs)*1e6
+echo "cal_done_us = $&cal_done_us"
 let psup = -v(vdd)*i(vdd)
 let pclk = -(v(ph1)*i(vph1) + v(ph1e)*i(vph1e) + v(ph2)*i(vph2))
 meas tran ps avg psup from=4.75u to=5.75u

@@ -25,14 +25,27 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
+save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_start) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
 save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
 save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
 tran 1n 6.5u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)
-meas tran tdone when v(cal_done)=half rise=1
+* CAL_DONE's rise after the CAL_START edge (the logic powers up with it high),
+* before the -FS sample that starts the measured step (period at 4.75 us)
+let tcs = -1
+let tdone = -1
+meas tran tcs when v(cal_start)=half rise=1
+meas tran tdone when v(cal_done)=half rise=1 from=$&tcs
+if (tcs < 0) | (tdone < 0)
+  echo "settle: no CAL_DONE rise after the CAL_START edge"
+  quit 1
+end
+if tdone > 4.75u
+  echo "settle: calibration not done before the first measured period (4.75 us)"
+  quit 1
+end
 * held samples 55 ns after the hold edges (PH1E falls at 5.121 and 5.871 us)
 meas tran h1 find vdo at=5.176u
 meas tran f1 find vdo at=5.621u
@@ -46,13 +59,14 @@ meas tran cm1 find v(xdut.xcore.sump) at=5.176u
 meas tran cm2 find v(xdut.xcore.sumn) at=5.176u
 let sum_cm_v = (cm1 + cm2)/2
 wrdata settle_wave.txt vdo
-* oxide over the window, by benches/oxide.inc (included after this block)
-let vox_from = 4.75u
+* oxide from the CAL_START edge to the end: the calibration and every track
+* after it (benches/oxide.inc, included after this block)
+let vox_from = tcs
 let vox_to = 6.5u
 echo "held_error_mv = $&held_error_mv"
 echo "sum_cm_v = $&sum_cm_v"
 echo "gain_error_pct = $&gain_error_pct"
-let settle_cal_us = tdone*1e6
+let settle_cal_us = (tdone - tcs)*1e6
 echo "cal_done_us = $&settle_cal_us"
 .endc
 .include benches/oxide.inc

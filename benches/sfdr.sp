@@ -20,17 +20,27 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(outp) v(outn) v(cal_done)
+save v(vdd) v(outp) v(outn) v(cal_start) v(cal_done)
 * calibration done by ~4.4 us; samples from the period at 4.75 us
 tran 1n 20.75u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)
-meas tran tdone when v(cal_done)=half rise=1
-if tdone gt 4.7u
-  echo "sfdr: calibration not done before the first sample"
+* CAL_DONE's rise after the CAL_START edge (the logic powers up with it high)
+let tcs = -1
+let tdone = -1
+meas tran tcs when v(cal_start)=half rise=1
+meas tran tdone when v(cal_done)=half rise=1 from=$&tcs
+if (tcs < 0) | (tdone < 0)
+  echo "sfdr: no CAL_DONE rise after the CAL_START edge"
   quit 1
 end
+if tdone gt 4.75u
+  echo "sfdr: calibration not done before the first sample's period (4.75 us)"
+  quit 1
+end
+let cal_done_us = (tdone - tcs)*1e6
+echo "cal_done_us = $&cal_done_us"
 let samples = vector(64)
 let k = 0
 while k lt 64
