@@ -2,12 +2,19 @@ tempo-hold misuse: power-down in the middle of a search, and CAL_START inside a 
 * 1. undisturbed search (reference code)
 * 2. PD in the middle of a search
 * 3. CAL_START pulse inside a PD
+* on a die calibrated far from zero trim (the instrument of benches/wake_sleep.sp),
+* where a wrong early decision moves the code by many steps
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc
 VDD vdd 0 {vdd}
 VPD pd 0 pwl(0 0 5.6u 0 5.6001u {vdd} 6.35u {vdd} 6.3501u 0 10.6u 0 10.6001u {vdd} 11.35u {vdd} 11.3501u 0)
-IBIAS vdd ibias pwl(0 10u 5.6u 10u 5.6001u 0 6.35u 0 6.3501u 10u 10.6u 10u 10.6001u 0 11.35u 0 11.3501u 10u)
+* 10 uA bias, off while PD is high (VIBS senses it for the instrument)
+IBIAS vdd ibs pwl(0 10u 5.6u 10u 5.6001u 0 6.35u 0 6.3501u 10u 10.6u 10u 10.6001u 0 11.35u 0 11.3501u 10u)
+VIBS ibs ibias 0
+* instrument: a declared offset, 0.9 x IBIAS out of FOLDN (~25 codes below
+* 100000); it follows IBIAS through power-down and wake
+FOFF xdut.xcore.foldn 0 VIBS 0.9
 VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0 4.3u 0 4.3001u {vdd} 4.55u {vdd} 4.5501u 0
 + 10.85u 0 10.8501u {vdd} 11.1u {vdd} 11.1001u 0)
 VINP sp 0 0.9
@@ -88,6 +95,14 @@ if fails gt 0
   quit 1
 end
 let r8_ref_code = codes[0]
+* the instrument must take the die far from zero trim: a wrong first
+* decision, the one nearest the wake, then moves the code by 8 or more
+let r8_ref_from_zero = 32 - r8_ref_code
+if abs(r8_ref_from_zero) < 8
+  echo "misuse: reference code $&r8_ref_code, less than 8 codes from zero trim"
+  quit 1
+end
+echo "r8_ref_from_zero = $&r8_ref_from_zero"
 let r8_pd_code_err_lsb = codes[1] - codes[0]
 let r8_pdstart_code_err_lsb = codes[2] - codes[0]
 let r8_pd_strobes = nst[0]
