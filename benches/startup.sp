@@ -1,7 +1,8 @@
 tempo-hold startup: bias, OTA with its CM loop, trim DAC and comparator from a supply ramp and from PD release
 * supply and IBIAS ramp from 0 in 0.5 us; PD from 8 to 8.5 us; end at 11.5 us
 * static controls at the track levels, following the supply
-* settled: within 2 mV of the DC operating point of the same circuit
+* settled: within 2 mV of the DC operating point of the same circuit, by
+* 7 us after the ramp (before PD) and by 1 us after the release (the wake row)
 .include circuits/tempo_bias.spice
 .include circuits/tempo_sampler.spice
 .include circuits/tempo_flip.spice
@@ -145,11 +146,14 @@ foreach n $lines
   set tws = ( $tws "$&tlw" )
   let k = k + 1
 end
-* back in band 0.5 us before PD and 0.1 us before the end
+* back in band 0.5 us before PD, and within the wake row's 1 us after the
+* release; the architecture's 300 ns for the bias is a budget, reported
 if ( t_ramp_max_ns > 7000 )
+  echo "startup: a line settles $&t_ramp_max_ns ns after the ramp, past 7 us"
   let ok = 0
 end
-if ( t_wake_max_ns > 2900 )
+if ( t_wake_max_ns > 1000 )
+  echo "startup: a line settles $&t_wake_max_ns ns after the release, past 1 us"
   let ok = 0
 end
 * currents at the end of the run, as at the operating point
