@@ -9,9 +9,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from spectrum import sfdr_db, read_samples  # noqa: E402
 
-# where `signoff sim ... BENCH [BENCH ...]` leaves its runs (make main), and
-# where `signoff run` leaves them (--whole)
-SIM = "build/signoff/tempo_hold.sim.{benches}/spec/{bench}/{corner}"
+# where make main's `signoff sim signoff/tempo_hold.toml BENCH --out build/signoff/main/BENCH`
+# leaves each run, and where `signoff run` leaves them (--whole)
+SIM = "build/signoff/main/{bench}/spec/{bench}/{corner}"
 WHOLE = "{root}/build/signoff/tempo_hold/spec/{bench}/{corner}"
 FILES = {"held": ("settle", "settle_wave.txt"), "spectrum": ("sfdr", "sfdr_samples.txt"),
          "trim": ("offset", "trim_transfer.txt"), "wake": ("wake", "wake_wave.txt")}
@@ -90,13 +90,15 @@ def wake(plt, path, title):
 
 
 def main():
-    """Reads the run folders that `signoff sim signoff/tempo_hold.toml BENCH
-    --corner CORNER` (make main) or `signoff run` (--whole ROOT, the project
-    or clone that ran it) leaves, and writes doc/plots/NAME.png, each titled
-    with the run that made it. A missing run file exits 1."""
+    """Reads the run folders that make main's `signoff sim
+    signoff/tempo_hold.toml BENCH --corner CORNER --out
+    build/signoff/main/BENCH` or `signoff run` (--whole ROOT, the project or
+    clone that ran it) leaves, and writes OUT/NAME.png (build/plots unless
+    --out names another folder, such as doc/plots for the committed ones),
+    each titled with the run that made it. A missing run file exits 1."""
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--out", default="build/plots")
     parser.add_argument("--commit", default="", help="the commit of the run, named in the titles")
     parser.add_argument("--whole", metavar="ROOT", default="",
                         help="take the runs of `signoff run signoff/tempo_hold.toml` under ROOT")
@@ -111,8 +113,7 @@ def main():
         if n not in FILES:
             print(f"plots: unknown plot {n}", file=sys.stderr)
             return 1
-    place = (WHOLE.replace("{root}", args.whole) if args.whole
-             else SIM.replace("{benches}", "settle+sfdr+cal"))
+    place = WHOLE.replace("{root}", args.whole) if args.whole else SIM
     os.makedirs(args.out, exist_ok=True)
     for n in names:
         bench, fname = FILES[n]

@@ -15,19 +15,27 @@ WITH_SAMPLER = {"settle", "sfdr", "cal", "wake", "wake_sleep", "pd", "power", "m
 SOURCE = {"model": "model (block simulations, extracted sampler)",
           "logic": "logic (RTL and routed netlist, Icarus)",
           "flow": "routed logic (OpenROAD, OpenSTA)"}
+# figures that a post script makes from more than the bench's circuit
+FIGURE_SOURCE = {"pd.ipd_liberty_ua": "extracted sampler, the logic's share by the kit's Liberty"}
 END = "<!-- end of results -->"
 
 
 def limits(path, config=None):
     """The specification's rows, then the project's own rows of the
-    configuration (marked own)."""
+    configuration (marked own). A row whose bench the configuration runs
+    with no_corners is marked no_corner."""
     with open(path, "rb") as f:
         spec = tomllib.load(f)["spec"]
     rows = {row["name"]: row for row in spec}
     if config:
         with open(config, "rb") as f:
-            for row in tomllib.load(f).get("spec", []):
-                rows[row["name"]] = dict(row, own=True)
+            conf = tomllib.load(f)
+        for row in conf.get("spec", []):
+            rows[row["name"]] = dict(row, own=True)
+        cornerless = {b["name"] for b in conf.get("bench", []) if "no_corners" in b}
+        for name, row in rows.items():
+            if row["figure"].split(".")[0] in cornerless:
+                rows[name] = dict(row, no_corner=True)
     return rows
 
 
@@ -58,7 +66,8 @@ def table(values_csv, limits_toml, run, config=None):
                 raise ValueError(f"{values_csv}, line {n}: value {rec['value']!r} is not a number")
             found.setdefault(rec["row"], []).append((rec["where"], value, rec["unit"]))
     out = [f"Figures of `{run}`. Worst is over the corners the row names, and over the 20 mismatch "
-           "seeds where it has them. The last column says what the row's bench simulates: a circuit "
+           "seeds where it has them; \"no corner\" marks a bench that no corner bears on (the logic's and the "
+           "flow's). The last column says what the row's bench simulates: a circuit "
            "with the sampler as its extracted layout (the other blocks as schematics), schematics only, "
            "the real-number model, or the logic.", "",
            "| row | limit | at tt | worst | where | all met | source |", "|---|---|---|---|---|---|---|"]
@@ -77,11 +86,17 @@ def table(values_csv, limits_toml, run, config=None):
             continue
         tt = [v for w, v, _ in vals if w == "tt"]
         bench = row["figure"].split(".")[0]
-        nets = ("extracted sampler" if bench in WITH_SAMPLER else SOURCE.get(bench, "schematic"))
+        nets = FIGURE_SOURCE.get(row["figure"]) or (
+            "extracted sampler" if bench in WITH_SAMPLER else SOURCE.get(bench, "schematic"))
         w = worst(row, vals)
         ok = "yes" if all(meets(row, v) for _, v, _ in vals) else "no"
         if row.get("statistic"):
             ok = "yes" if meets(row, w[1]) else "no"
+        if row.get("no_corner"):
+            # signoff files a run with no corner under the row's one corner
+            if len(vals) != 1:
+                raise ValueError(f"row {name}: {len(vals)} values for a bench with no corner")
+            tt, w = [], ("no corner", w[1])
         out.append(f"| {name}{tag} | {lim} {unit} | {tt[0]:.4g} | {w[1]:.4g} | {w[0]} | {ok} | {nets} |"
                    if tt else f"| {name}{tag} | {lim} {unit} | | {w[1]:.4g} | {w[0]} | {ok} | {nets} |")
     return "\n".join(out)
