@@ -19,7 +19,7 @@ MAIN_BENCHES := settle sfdr cal
 MAIN_OUT := build/signoff/main
 # the Python packages that each target imports (preflight names what is missing)
 MAIN_PY := numpy matplotlib gdstk
-TEST_PY := numpy gdstk pytest
+TEST_PY := numpy matplotlib gdstk pytest
 
 .PHONY: all logic flow tables main test pytest signoff pending r3 r4 plots clean preflight layout crossings wakelines
 

@@ -151,3 +151,25 @@ def test_table_refuses_a_missing_file_or_column(tmp_path):
     bad.write_text("row,where,unit\nsfdr,tt,dB\n")
     with pytest.raises(ValueError):
         results_table.table(str(bad), str(ROOT / "signoff" / "tempo_hold.limits.toml"), "r")
+
+
+def test_table_says_no_corner_for_the_logic_and_flow_rows(tmp_path):
+    # signoff files the logic's and the flow's figures under tt, the one
+    # corner their rows name; their benches run at no corner
+    values = tmp_path / "values.csv"
+    write_values(values, ["logic_bench,tt,0,,rtl", "flow_setup,tt,0.205,ns,routed",
+                          "sfdr,tt,95.97,dB,schematic"])
+    text = results_table.table(str(values), str(ROOT / "signoff" / "tempo_hold.limits.toml"), "test run",
+                               str(ROOT / "signoff" / "tempo_hold.toml"))
+    lines = {l.split("|")[1].strip(): l for l in text.splitlines() if l.startswith("| ")}
+    assert "| | 0 | no corner | yes |" in lines["logic_bench"]
+    assert "| | 0.205 | no corner | yes |" in lines["flow_setup"]
+    assert "| 95.97 | 95.97 | tt | yes |" in lines["sfdr"]
+
+
+def test_table_refuses_two_values_for_a_bench_with_no_corner(tmp_path):
+    values = tmp_path / "values.csv"
+    write_values(values, ["logic_bench,tt,0,,rtl", "logic_bench,ss_cold,0,,rtl"])
+    with pytest.raises(ValueError):
+        results_table.table(str(values), str(ROOT / "signoff" / "tempo_hold.limits.toml"), "r",
+                            str(ROOT / "signoff" / "tempo_hold.toml"))

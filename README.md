@@ -123,9 +123,10 @@ commit 29460d8. The oxide margin is thinnest at ff_hot, set by XMCBB
 ![spectrum of 64 held samples at tt](doc/plots/spectrum.png)
 ![the drawn sampler](doc/plots/layout.png)
 
-The first two plots are of the whole run above (`make plots WHOLE=DIR`
-with DIR the clone that `.ci/run` ran in, commit 29460d8, extracted core);
-`make main` draws them again from its own run. The layout's picture names
+The first two plots are of the whole run above (`make plots WHOLE=DIR
+PLOTS=doc` with DIR the clone that `.ci/run` ran in, commit 29460d8,
+extracted core); `make main` draws them again from its own run into
+build/plots, and over these only with `PLOTS=doc`. The layout's picture names
 its own commit and command. The datasheet (`doc/datasheet.md`) has these
 and the trim transfer and the wake after a power-down.
 
@@ -149,7 +150,7 @@ and the trim transfer and the wake after a power-down.
 ## Two commands on a fresh machine
 
     make main     # the main job: held error, SFDR and calibration at tt,
-                  # with doc/plots/held_output.png and doc/plots/spectrum.png
+                  # with build/plots/held_output.png and build/plots/spectrum.png
     make test     # the tests: sizing, measurement and logic tests (pytest),
                   # `signoff run` on each configuration in signoff/, then
                   # signoff/pending
@@ -157,7 +158,21 @@ and the trim transfer and the wake after a power-down.
 `bash .ci/run` installs what they use (Debian and Python packages) and runs
 `make test`. `make main CORNER=ss_hot` runs the main job at another corner.
 A bad input stops with a clear message before anything is built: an unknown
-corner or bench, `PDK_ROOT` unset or holding no sky130A, a missing tool.
+corner or bench, `PDK_ROOT` unset or holding no sky130A, a missing tool or
+OpenROAD flow, or a missing Python package (numpy, matplotlib and gdstk for
+`make main`, and pytest for `make test`). The check installs nothing: it
+names the missing packages and the command that installs them (`python3 -m
+pip install ...`), so that your Python is changed only when you choose.
+
+`make main` first checks, then builds the logic's views through the OpenROAD
+flow (about a minute) and the drawn sampler, then runs settle (about 1 min
+on one core), sfdr (about 5 min) and cal (about 1 min) one at a time. Before
+each bench it prints a line `== make main: bench NAME at CORNER, N of 3
+(...)`, and after it the bench's figures and one line for each row it
+judges (`row held_error, met ...`). Each bench's run folder is
+build/signoff/main/NAME; the plots go to build/plots, each titled with its
+bench, corner and commit. `make main PLOTS=doc` writes them over the
+committed ones in doc/plots instead.
 
 Other targets: `make logic` (the logic through the stock OpenROAD flow into
 build/flow, and both logic views: d_cosim and the routed netlist as kit

@@ -60,11 +60,31 @@ release and runs whole.
 ## Power-down
 
 Raise PD at any phase of the clock; you may leave the clock running and turn
-IBIAS off. The core then draws under 1 uA (0.44 uA at ff, 105 C, 1.98 V,
-the routed logic counted). Drop PD and restore IBIAS together: the first
-held sample that lands within 0.5 mV of its settled value comes at most
-1 us after the release, whatever its phase (0.44 us worst), with the trim
-code as it was.
+IBIAS off. The core then draws under 1 uA at ff, 105 C, 1.98 V, whichever
+way the calibration logic's leakage is counted. The kit's data disagree on
+it: simulated as the kit's transistors the routed logic leaks 0.025 uA,
+while the kit's Liberty for the same cells bounds it at 0.430 uA (the sum
+of each cell's cell_leakage_power at ff, 100 C, 1.95 V, divided by 1.95 V;
+tap and fill cells hold no device). Budget with the second figure:
+
+| the routed logic counted | logic | the whole core in power-down | row |
+|---|---|---|---|
+| as the kit's transistors (libs.tech/combined) | 0.025 uA | 0.442 uA | pd_current |
+| by the kit's Liberty, cell_leakage_power | 0.430 uA | 0.847 uA | pd_current_liberty |
+| by the kit's Liberty, each cell in its leakiest state at once | 0.597 uA | 1.014 uA | none: the logic's states need not allow it |
+
+Figures of `signoff sim signoff/tempo_hold.toml pd --corner ff_hot` at
+commit 16004cd (extracted sampler, the other blocks as schematics, the
+logic as its routed netlist of 53 cells; the Liberty's figures by
+`benches/pd_liberty.py`, the pd bench's post script).
+
+Drop PD and restore IBIAS together: the first held sample that lands within
+0.5 mV of its settled value comes at most 1 us after the release, whatever
+its phase (0.44 us worst), with the trim code as it was. The outputs'
+common mode is then still settling: at ss_cold it is ~15 mV below its
+settled value at that sample, and within 2 mV of it 0.92 us after the
+release (`make wakelines`, doc/runs/wake_lines.txt, and the startup bench,
+schematic with the extracted sampler, commit 16004cd).
 
 ## Performance
 
@@ -125,8 +145,10 @@ the held output at tt (kT/C on Cs 79 uV, the hold loop 209 uV), 195 to
 ![the drawn core](plots/layout.png)
 
 Each plot's title names the run that made it and its netlist (`make plots
-WHOLE=ROOT` draws the first four from a whole run under ROOT; the layout's
-picture is drawn by `layout/plot_layout.py`).
+WHOLE=ROOT PLOTS=doc` draws the first four from a whole run under ROOT into
+doc/plots; `make main` draws the first two from its own run into
+build/plots, or into doc/plots with `PLOTS=doc`; the layout's picture is
+drawn by `layout/plot_layout.py`).
 
 ## The real-number model
 

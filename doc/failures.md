@@ -650,3 +650,82 @@ Run: signoff sim signoff/tempo_hold.toml model --corner tt.
 - Without ~40 fF on X, the clock edges lifted X ~0.15 V above VDD at ff_hot.
 Run: signoff sim signoff/tempo_hold.toml loop and settle at the corners
 named, when each was met.
+
+## 2026-12-26 Startup row passed the slow wakes its text rejected (E2)
+What: the startup row's text said bias <= 300 ns and OTA CM <= 500 ns
+after PD release, but its bench failed a line only past 2.9 us; at ss_cold
+VPC settles in 0.54 us, VCMI 0.71, VCMO 0.85 and the output CM 0.92 us.
+Cause: the bench's bound was the end of its own window, not the row's.
+Fix: the bench bounds every line by 1 us after the release (the wake row's
+time) and prints which line misses; the row's text states what it checks;
+the 300 ns budget stays unmet on the pending list. A run with each group of
+lines held from the release (make wakelines) shows why the wake row holds:
+from the second sample on, holding VCMI, VCMO and VCMR moves the held
+sample by 15 uV or less.
+Run: signoff sim signoff/tempo_hold.toml startup --corner ss_cold (and
+ff_hot); make wakelines (doc/runs/wake_lines.txt).
+
+## 2026-12-26 Misuse rows that could not fail (E2)
+What: the R8 runs calibrated to code 32 at tt, where any wrong decision
+ends within one code of the undisturbed search.
+Cause: a die with no offset sits at zero trim, on the first decision's
+boundary.
+Fix: the misuse bench carries wake_sleep's declared offset (0.9 x IBIAS out
+of FOLDN) and refuses a reference code within 8 of zero trim; codes 7, 9
+and 5 at tt, ss_cold and ss_hot; rows r8_* at these three corners.
+Run: signoff sim signoff/tempo_hold.toml misuse --corner tt (ss_cold, ss_hot).
+
+## 2026-12-26 Oxide window opened 0.75 us after CAL_DONE (E3)
+What: settle's oxide figure was taken from 4.75 us; from the CAL_START
+edge on, the margin is 24.1 mV at ff_hot (was 24.9) and 65.1 mV at ss_hot
+(was 150.2).
+Cause: the window left out the calibration and the first tracks after it.
+Fix: the window opens at the CAL_START edge; the wake bench's figure, over
+its power-downs and wakes, is a row of its own (oxide_wake).
+Run: signoff sim signoff/tempo_hold.toml settle --corner ff_hot (ss_hot).
+
+## 2026-12-26 Benches read CAL_DONE's power-up edge (E6)
+What: settle printed cal_done_us = 0.00015 and sfdr's guard could not
+fail; pd and power never checked the calibration.
+Cause: the d_cosim view powers up with CAL_DONE high, so `when
+v(cal_done)=half rise=1` found the edge at 0.15 ns.
+Fix: settle, sfdr, pd and power take CAL_DONE's first rise after their
+CAL_START edge and quit with a message if there is none or if it comes
+after 4.75 us; with CAL_START moved to 1.3 us, settle stops with
+"calibration not done before the first measured period" and pd with "no
+CAL_DONE rise after the CAL_START edge" (PD interrupts that search).
+Run: signoff sim signoff/tempo_hold.toml settle --corner tt, on a copy of
+the bench with the late CAL_START (not kept).
+
+## 2026-12-26 The kit's Liberty has no tap or fill cell (E4)
+What: a sum over the routed block's cells found no tapvpwrvgnd_1 and no
+fill_N in sky130_fd_sc_hd__ff_100C_1v95.lib.
+Cause: these cells hold no device (their subcircuits in the kit's SPICE
+are empty), so the kit gives them no timing or power view.
+Fix: benches/pd_liberty.py counts them as the DEF has them and adds nothing
+for them only after finding their subcircuit empty in the kit's SPICE; any
+other cell that the Liberty lacks stops it.
+Run: python3 benches/pd_liberty.py --log tests/cases/pd_liberty/run.log.
+
+## 2026-12-26 make main: silent, over the committed plots, Python unchecked
+What: make main printed nothing while its three benches ran, wrote its
+plots over doc/plots, and on a machine without numpy, matplotlib or gdstk
+stopped at the layout step with an import error.
+Cause: one signoff sim for the three benches, which prints at its end;
+plots.py wrote into doc/plots by default; preflight checked the tools but
+not the Python packages.
+Fix: preflight names the missing packages and the pip command before the
+build; one signoff sim a bench with a line before each; plots into
+build/plots unless PLOTS=doc.
+Run: make main (tests/test_make.py).
+
+## 2026-12-26 Wake lines read against their period average
+What: the first wake_lines run gave VCMI 9 mV off its settled value from
+the second sample to the fifth (1.2 us after the release) at ss_cold.
+Cause: each line was compared at a hold edge with its average over a
+period, and VCMI's ripple over the period differs from its value at the
+hold edge.
+Fix: each line is read at each hold edge against its value at the hold edge
+before PD (0.9 mV at the second sample); the hold sources still take the
+average.
+Run: make wakelines.
