@@ -10,7 +10,6 @@
 # CORNER=name picks another corner of the locked limits; PLOTS=doc writes the
 # plots over the committed ones in doc/plots.
 PYTHON ?= python3
-export PYTHON
 CORNER ?= tt
 PLOTS ?= build
 CONFIGS := $(wildcard signoff/*.toml)
@@ -26,7 +25,7 @@ TEST_PY := numpy matplotlib gdstk pytest
 all: logic
 
 preflight:
-	@bash scripts/preflight.sh --python "$(TEST_PY)" $(CORNER) $(MAIN_BENCHES)
+	@PYTHON=$(PYTHON) bash scripts/preflight.sh --python "$(TEST_PY)" $(CORNER) $(MAIN_BENCHES)
 
 logic:
 	$(MAKE) -C rtl cosim mapped cells
@@ -44,7 +43,7 @@ layout:
 # the preflight, then the build, then one bench at a time with its result
 # lines; each bench's runs in build/signoff/main/BENCH
 main:
-	@bash scripts/preflight.sh --python "$(MAIN_PY)" $(CORNER) $(MAIN_BENCHES)
+	@PYTHON=$(PYTHON) bash scripts/preflight.sh --python "$(MAIN_PY)" $(CORNER) $(MAIN_BENCHES)
 	@echo "== make main: the logic's two views through the OpenROAD flow (make logic, about a minute), the drawn sampler (make layout)"
 	@$(MAKE) --no-print-directory logic layout
 	@set -e; n=0; for b in $(MAIN_BENCHES); do n=$$((n + 1)); \
