@@ -123,7 +123,7 @@ def main():
             return 1
         sample = ", mismatch sample 1" if "_sample_" in path else ""
         run = (f"signoff run signoff/tempo_hold.toml, bench {bench}, {args.corner}{sample}" if args.whole
-               else f"signoff sim signoff/tempo_hold.toml {bench} --corner {args.corner}")
+               else f"make main: signoff sim signoff/tempo_hold.toml {bench} --corner {args.corner}")
         if args.commit:
             run += f", commit {args.commit}"
         run += ("\nextracted sampler, other blocks schematic" if bench != "offset"
