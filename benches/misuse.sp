@@ -2,8 +2,8 @@ tempo-hold misuse: power-down in the middle of a search, and CAL_START inside a 
 * 1. undisturbed search (reference code)
 * 2. PD in the middle of a search
 * 3. CAL_START pulse inside a PD
-* on a die calibrated far from zero trim (the instrument of benches/wake_sleep.sp),
-* where a wrong early decision moves the code by many steps
+* on a die calibrated far from zero trim by a declared offset, where a wrong
+* early decision moves the code by many steps
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc
