@@ -53,7 +53,7 @@ RSP vin inp 200
 RSN vin inn 200
 
 * --- the blocks
-XB vddb 0 ib pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf tempo_bias
+XB vddb 0 ib pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf vbpf tempo_bias
 XS vddx 0 inp inn sump sumn csp csn s1 s1 s1b s1b tempo_sampler
 XF vddx 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
 + prec precb tempo_flip

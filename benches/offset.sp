@@ -22,7 +22,7 @@ BSP sump 0 v=v(vcmi)+v(vserv)/2
 set num_threads=1
 let half = vddc/2
 * ------------------------------------------------ 1. the search
-save v(vserv) v(lclk) v(strobe) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xc.p1) v(xc.p2)
+save v(vcmi) v(vserv) v(lclk) v(strobe) v(comp) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xc.p1) v(xc.p2)
 tran 5n 3.81u
 let tend = 3.80u
 let fails = 0
@@ -138,10 +138,42 @@ echo "trim_step_mean_mv = $&mean_mv"
 echo "comp_margin_ns = $&margin_ns"
 echo "code_err_lsb = $&cerr"
 echo "trim_code = $&code_found"
+* the thermal bias (RATE = 1): the found code's offset, and codes 0 and 63
+* for the mean step, by the same servo; VCMI at both rates
+let vcmi_sweep = v(vcmi)
+let vcmi0_mv = vcmi_sweep[$&code_found]*1e3
+set vcmi0_t = "$&vcmi0_mv"
+set step_t = "$&mean_mv"
+set cf_t = "$&code_found"
+alter VTHR dc=1
+alter VCODE dc=$cf_t
+op
+let vos_t = -v(vserv)
+let t_offset_mv = abs(vos_t)*1e3
+let vcmi_t_mv = v(vcmi)*1e3
+set tos_t = "$&t_offset_mv"
+set vcmit_t = "$&vcmi_t_mv"
+alter VCODE dc=0
+op
+let v0_t = -v(vserv)
+set v0t_t = "$&v0_t"
+alter VCODE dc=63
+op
+let v63_t = -v(vserv)
+let v0_t = $v0t_t
+let t_step_mean_mv = abs(v63_t - v0_t)/63*1e3
+let step_mean_mv = $step_t
+let t_step_ratio = t_step_mean_mv/step_mean_mv
+echo "t_offset_mv = $tos_t"
+echo "t_step_mean_mv = $&t_step_mean_mv"
+echo "t_step_ratio = $&t_step_ratio"
+echo "vcmi_mv = $vcmi0_t"
+echo "vcmi_t_mv = $vcmit_t"
+alter VTHR dc=0
 * the found code at 105 C: the same servo, one point
 option temp=105
 alter VMODE dc=1
-alter VCODE dc=$&code_found
+alter VCODE dc=$cf_t
 op
 let vhot = -v(vserv)
 let hot_mv = abs(vhot) * 1e3

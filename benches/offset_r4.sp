@@ -11,6 +11,9 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VPD pd 0 0
 VPDB pdb 0 {vdd}
+* the 4 MS/s bias
+VTHR thr 0 0
+VTHRB thrb 0 {vdd}
 VRST rst 0 0
 VRSTB rstb 0 {vdd}
 VSTB strobe 0 0
@@ -23,9 +26,9 @@ BSERV vserv 0 v=v(mode)>0.5 ? 0 : 100*(v(outp)-v(outn))
 BSP sump 0 v=v(mode)>0.5 ? v(outp) : v(vcmi)+v(vserv)/2
 BSN sumn 0 v=v(mode)>0.5 ? v(outn) : v(vcmi)-v(vserv)/2
 
-XB vdd 0 ibias pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XB vdd 0 ibias pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf vbpf tempo_bias
 XO vdd 0 sump sumn outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc vcmr tempo_ota
-XT vdd 0 itrim t5 t0 t0 t0 t0 t0 ce pd pdb foldp foldn tempo_trimdac
+XT vdd 0 itrim t5 t0 t0 t0 t0 t0 ce pd pdb foldp foldn vbnf tempo_trimdac
 XC vdd 0 outp outn strobe comp tempo_comp
 CLP outp 0 1p
 CLN outn 0 1p

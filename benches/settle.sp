@@ -19,7 +19,9 @@ VPH1ES ph1e ph1ea pwl(0 0 5.0u 0 5.0001u {vdd} 5.121u {vdd} 5.1211u 0 5.75u 0 5.
 VPH2S ph2 ph2a pwl(0 0 5.124u 0 5.1241u {vdd} 5.748u {vdd} 5.7481u 0 5.874u 0 5.8741u {vdd} 6.498u {vdd} 6.4981u 0)
 VPD pd 0 0
 VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0)
-XDUT vdd 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 tempo_hold
+* RATE = 0: 4 MS/s
+VRATE rate 0 0
+XDUT vdd 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 rate valid tempo_hold
 COUTP outp 0 1p
 COUTN outn 0 1p
 .control

@@ -21,6 +21,9 @@ IBB vddb ib dc 10u pwl(0 0 {tr} 10u {tpd} 10u {tpd+1n} 0 {trel} 0 {trel+1n} 10u)
 * --- controls, following the supply
 VPD pd 0 dc 0 pwl(0 0 {tpd} 0 {tpd+0.1n} {vdd} {trel} {vdd} {trel+0.1n} 0)
 BPDB pdb 0 v = v(vddx) - v(pd)
+* the 4 MS/s bias, following the supply
+VTHR thr 0 0
+BTHRB thrb 0 v = v(vddx)
 BS1E s1e 0 v = v(pdb)
 BS1EB s1eb 0 v = v(pd)
 VS1 s1 0 0
@@ -48,13 +51,13 @@ RSP vin inp 200
 RSN vin inn 200
 
 * --- the blocks
-XB vddb 0 ib pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XB vddb 0 ib pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf vbpf tempo_bias
 XS vddx 0 inp inn sump sumn csp csn s1 s1 s1b s1b tempo_sampler
 XF vddx 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
 + prec precb tempo_flip
 XOTA vddo 0 sump sumn outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc
 + vnc vcmr tempo_ota
-XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn tempo_trimdac
+XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn vbnf tempo_trimdac
 XCOMP vddx 0 outp outn strobe comp tempo_comp
 CLP outp 0 1p
 CLN outn 0 1p

@@ -7,15 +7,18 @@ VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
 VPD pd 0 0
 VPDB pdb 0 {vdd}
+* the 4 MS/s bias
+VTHR thr 0 0
+VTHRB thrb 0 {vdd}
 VRST rst 0 0
 VRSTB rstb 0 {vdd}
 VT5 t5 0 {vdd}
 VT0 t0 0 0
 VCE ce 0 0
-XB vdd 0 ibias pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XB vdd 0 ibias pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf vbpf tempo_bias
 XO vdd 0 vcmi vcmi outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc vcmr tempo_ota
 XCORE vdd 0 itrim g t5 t0 t0 t0 t0 t0 ce pd pdb foldp foldn tempo_trimdac_core
-XBUF vdd 0 itrim gf g pd pdb tempo_trimdac_buf
+XBUF vdd 0 itrim gf g pd pdb vbnf tempo_trimdac_buf
 VINJ gf g dc 0 ac 1
 CLP outp 0 1p
 CLN outn 0 1p

@@ -143,12 +143,13 @@ XMDND MDC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
 XMDP VCMI VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=1.5 nf=1
 + ad=0.38 as=0.38 pd=3.2 ps=3.2
-* replica pair: 2.5 uA each in 5/2 um, about the pair's density; L = 2 um
+* replica pair: 2.5 uA each in 7/2 um, the pair's inversion level, so that
+* gm_r follows gm from 4 MS/s to the thermal bias; L = 2 um
 * for matching
-XMRA RDA VCMI RS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1
-+ ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMRB RDB VCMT RS VSS sky130_fd_pr__nfet_01v8 W=5 L=2 nf=1
-+ ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMRA RDA VCMI RS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=1
++ ad=2.03 as=2.03 pd=14.6 ps=14.6
+XMRB RDB VCMT RS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=1
++ ad=2.03 as=2.03 pd=14.6 ps=14.6
 * tail: half a unit, 5 uA
 XMRT RS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.65 L=1 nf=1
 + ad=0.48 as=0.48 pd=4.3 ps=4.3

@@ -20,17 +20,19 @@ A('''* tempo_trimdac 6-bit binary current trim into the OTA's folding nodes
 XBT TAIL VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=1
 + ad=1.04 as=1.04 pd=7.8 ps=7.8
 * pair: low threshold, so that the tail keeps ~0.4 V over its Vdsat at
-* ss_cold; both sides at one density (1:8), so no systematic offset
-XBM1 PM VGD TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1
+* ss_cold; both sides at one density (1:8); L = 2 um halves the offset that
+* the two sides' unequal drain voltages leave (3 mV at 4 MS/s, 6 mV at the
+* thermal bias), which moves the units' current between the two rates
+XBM1 PM VGD TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
 + ad=1.16 as=1.16 pd=8.6 ps=8.6
-XBM2 G GF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=1 nf=8
+XBM2 G GF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=32 L=2 nf=8
 + ad=4.64 as=4.64 pd=40 ps=40
 * mirror 1:8: low-threshold PMOS, so that the input side's drain stays
 * ~0.3 V above the tail at ss_cold
-XBP1 PM PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1
-+ ad=0.58 as=0.58 pd=4.6 ps=4.6
-XBP2 G PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=8
-+ ad=2.32 as=2.32 pd=20 ps=20
+XBP1 PM PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
+XBP2 G PM VS VDD sky130_fd_pr__pfet_01v8_lvt W=32 L=2 nf=8
++ ad=4.64 as=4.64 pd=40 ps=40
 * the mirror's supply, open in power-down: the off output side leaked
 * ~40 nA at ff_hot; L = 0.35 um for its own leakage, < 10 mV at ~80 uA
 XBS VS PD VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=2
@@ -49,9 +51,11 @@ A('''* DAC: 6 binary cells, a fixed cell and a half-step cell (R3); code 32 is
 * zero trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu while CAL_EN = 1
 .subckt tempo_trimdac_core VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
 * reference diode: ITRIM (1.92 uA at tt) into 11 x the units' W/L less a
-* short-channel ratio, Iu = 0.18 uA at tt
-XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=4
-+ ad=0.15 as=0.15 pd=1.6 ps=1.6
+* short-channel ratio, Iu = 0.18 uA at tt; L = 8 um, so that the ratio moves
+* only 6% between the two rates' inversion levels (L = 4 um: 9%) while the
+* node stays small for the wake
+XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1.08 L=8
++ ad=0.31 as=0.31 pd=2.7 ps=2.7
 * power-down: ITRIM to ground
 XDIP ITRIM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 + ad=0.12 as=0.12 pd=1.4 ps=1.4
