@@ -27,7 +27,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_start) v(cal_done) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
+save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_start) v(cal_done) v(valid) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
 save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
 save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
 tran 1n 6.5u 0 5n
@@ -56,6 +56,20 @@ meas tran f2 find vdo at=6.371u
 let e1 = abs(h1 - f1)
 let e2 = abs(h2 - f2)
 let held_error_mv = 1e3*((e1 + e2 + abs(e1 - e2))/2)
+* VALID in the two measured holds: its rise after the hold edge, and the
+* held sample at that rise against the settled value
+let tv1 = -1
+let tv2 = -1
+meas tran tv1 when v(valid)=half rise=1 from=5.1u
+meas tran tv2 when v(valid)=half rise=1 from=5.85u
+if (tv1 < 0) | (tv2 < 0) | (tv1 > 5.6u) | (tv2 > 6.3u)
+  echo "settle: VALID does not rise in a measured hold"
+  quit 1
+end
+meas tran g1 find vdo at=$&tv1
+meas tran g2 find vdo at=$&tv2
+let valid_err_mv = 1e3*max(abs(g1 - f1), abs(g2 - f2))
+let valid_rise_ns = 1e9*max(tv1 - 5.121u, tv2 - 5.871u)
 let gain_error_pct = 100*((f1 - f2)/1.0 - 1)
 meas tran cm1 find v(xdut.xcore.sump) at=5.176u
 meas tran cm2 find v(xdut.xcore.sumn) at=5.176u
@@ -66,6 +80,8 @@ wrdata settle_wave.txt vdo
 let vox_from = tcs
 let vox_to = 6.5u
 echo "held_error_mv = $&held_error_mv"
+echo "valid_err_mv = $&valid_err_mv"
+echo "valid_rise_ns = $&valid_rise_ns"
 echo "sum_cm_v = $&sum_cm_v"
 echo "gain_error_pct = $&gain_error_pct"
 let settle_cal_us = (tdone - tcs)*1e6

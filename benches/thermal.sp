@@ -1,13 +1,26 @@
-tempo-hold thermal: the 500 kS/s rate (RATE = 1), held error at 440 ns, droop, static transfer, oxide
+tempo-hold thermal: the 500 kS/s rate (RATE = 1), held error at 440 ns, droop, static transfer, wake, oxide
 * RATE = 1 from the start: the search (at the 4 MS/s bias), then ten frames
 * of eight periods from 4.0 us, one DC level each: -FS, +FS, -FS (the two
-* full-scale steps), then -0.375 V to +0.375 V in 0.125 V steps
+* full-scale steps), then -0.375 V to +0.375 V in 0.125 V steps; then four
+* power-downs of 0.74 to 0.94 us (IBIAS off), each entered in mid-frame and
+* released at one of four phases, the first frame after each read 440 ns
+* after its hold edge against the last level's settled value
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc
 .param t0=4u tf=2u
+.param tq4=24.9u tq5=26.35u tq6=27.85u tq7=29.35u
+.param tr4={25.65u-10n} tr5={27.1u+60n} tr6={28.6u+123n} tr7={30.1u+190n}
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 10u
+VPD pd 0 pwl(0 0 {tq4} 0 {tq4+0.1n} {vdd} {tr4} {vdd} {tr4+0.1n} 0
++ {tq5} 0 {tq5+0.1n} {vdd} {tr5} {vdd} {tr5+0.1n} 0
++ {tq6} 0 {tq6+0.1n} {vdd} {tr6} {vdd} {tr6+0.1n} 0
++ {tq7} 0 {tq7+0.1n} {vdd} {tr7} {vdd} {tr7+0.1n} 0)
+* 10 uA bias, off while PD is high
+IBIAS vdd ibias pwl(0 10u {tq4} 10u {tq4+0.1n} 0 {tr4} 0 {tr4+0.1n} 10u
++ {tq5} 10u {tq5+0.1n} 0 {tr5} 0 {tr5+0.1n} 10u
++ {tq6} 10u {tq6+0.1n} 0 {tr6} 0 {tr6+0.1n} 10u
++ {tq7} 10u {tq7+0.1n} 0 {tr7} 0 {tr7+0.1n} 10u)
 * input: each level set 5 ns before its frame's track, after the previous
 * frame's measured window (a level changed inside a hold feeds through the
 * open switches)
@@ -20,7 +33,6 @@ BINN sn 0 v=1.8 - v(sp)
 RSP sp inp 200
 RSN sn inn 200
 XPH ph1 ph1e ph2 bench_phases
-VPD pd 0 0
 VRATE rate 0 {vdd}
 VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0)
 XDUT vdd 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 rate valid tempo_hold
@@ -29,10 +41,10 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 option reltol=1e-4
-save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_done) v(cal_start) v(valid) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
+save v(vdd) v(outp) v(outn) v(inp) v(inn) v(pd) v(cal_done) v(cal_start) v(valid) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
 save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
 save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
-tran 1n 24u 0 5n
+tran 1n 31.2u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)
@@ -122,6 +134,38 @@ let slope = mean((xin - mx)*(yout - my))/mean((xin - mx)*(xin - mx))
 let res = yout - my - slope*(xin - mx)
 let inl_mv = 1e3*vecmax(abs(res))
 let gain_error_pct = 100*(slope - 1)
+* the wakes: each release's first frame, read 440 ns after its hold edge,
+* against the last level's settled value (frame 9, 940 ns after its edge)
+let vref = fv[9]
+let wake_t_us = 0
+let j = 4
+while j lt 8
+  if j eq 4
+    let trel = 25.65u - 10n
+  end
+  if j eq 5
+    let trel = 27.1u + 60n
+  end
+  if j eq 6
+    let trel = 28.6u + 123n
+  end
+  if j eq 7
+    let trel = 30.1u + 190n
+  end
+  let p0 = 250n*ceil(trel/250n + 1e-6)
+  let tk = p0 + 561n
+  meas tran wk find vdo at=$&tk
+  let ek = 1e3*abs(wk - vref)
+  let uk = 99
+  if ek le 0.5
+    let uk = (tk - trel)*1e6
+  end
+  echo "wake_t_err$&j = $&ek"
+  if uk > wake_t_us
+    let wake_t_us = uk
+  end
+  let j = j + 1
+end
 echo "held_error_mv = $&held_error_mv"
 echo "droop_mv = $&droop_mv"
 echo "inl_mv = $&inl_mv"
@@ -129,9 +173,10 @@ echo "gain_error_pct = $&gain_error_pct"
 echo "valid_err_mv = $&valid_err_mv"
 echo "valid_late = $&valid_late"
 echo "cal_done_us = $&cal_done_us"
-* oxide from CAL_START through the search and every frame (benches/oxide.inc)
+echo "wake_t_us = $&wake_t_us"
+* oxide from CAL_START through the search, every frame and the wakes (benches/oxide.inc)
 let vox_from = 0.3u
-let vox_to = 24u
+let vox_to = 31.2u
 .endc
 .include benches/oxide.inc
 .end

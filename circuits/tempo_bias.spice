@@ -143,13 +143,15 @@ XMDND MDC VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
 XMDP VCMI VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=1.3 L=1.5 nf=1
 + ad=0.38 as=0.38 pd=3.2 ps=3.2
-* replica pair: 2.5 uA each in 7/2 um, the pair's inversion level, so that
-* gm_r follows gm from 4 MS/s to the thermal bias; L = 2 um
+* replica pair: 2.5 uA each in 30/2 um, weaker inversion than the OTA's
+* pair, so that ITRIM falls ~9% more than gm at the thermal bias and offsets
+* the trim DAC's mirror, whose weak-inversion units there gain ~12% on ITRIM;
+* L = 2 um for matching
 * for matching
-XMRA RDA VCMI RS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=1
-+ ad=2.03 as=2.03 pd=14.6 ps=14.6
-XMRB RDB VCMT RS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 nf=1
-+ ad=2.03 as=2.03 pd=14.6 ps=14.6
+XMRA RDA VCMI RS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=3
++ ad=4.35 as=4.35 pd=33 ps=33
+XMRB RDB VCMT RS VSS sky130_fd_pr__nfet_01v8 W=30 L=2 nf=3
++ ad=4.35 as=4.35 pd=33 ps=33
 * tail: half a unit, 5 uA
 XMRT RS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.65 L=1 nf=1
 + ad=0.48 as=0.48 pd=4.3 ps=4.3

@@ -39,12 +39,12 @@ XBPG G PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
 * DAC: 6 binary cells, a fixed cell and a half-step cell (R3); code 32 is
 * zero trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu while CAL_EN = 1
 .subckt tempo_trimdac_core VDD VSS ITRIM G TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_EN PD PDB FOLDP FOLDN
-* reference diode: ITRIM (1.92 uA at tt) into 11 x the units' W/L less a
+* reference diode: ITRIM (2.26 uA at tt) into 11 x the units' W/L less a
 * short-channel ratio, Iu = 0.18 uA at tt; L = 8 um, so that the ratio moves
 * only 6% between the two rates' inversion levels (L = 4 um: 9%) while the
 * node stays small for the wake
-XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1.08 L=8
-+ ad=0.31 as=0.31 pd=2.7 ps=2.7
+XDI ITRIM ITRIM VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=8
++ ad=0.35 as=0.35 pd=2.9 ps=2.9
 * power-down: ITRIM to ground
 XDIP ITRIM PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
 + ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -729,3 +729,97 @@ Fix: each line is read at each hold edge against its value at the hold edge
 before PD (0.9 mV at the second sample); the hold sources still take the
 average.
 Run: make wakelines.
+
+## 2026-12-26 The thermal bias railed the outputs when it switched
+What: at the first frame after a search at RATE = 1 the summing nodes rose
+to 2.25 V (a junction above VDD) and the held value was 0.1 V off for 2 us.
+Cause: the OTA's VBN (tail, sinks) was switched to its eighth at once,
+while VBP, the folding sources' gate on ~3.8 pF, relaxed through its
+1.25 uA diode for ~100 ns: the sources kept their full current against an
+eighth of sink and tail, and the outputs went to VDD.
+Fix: VBN is a unit diode carrying a copy of VBP's diode current (same
+device, same cascode), so that the sinks and the tail follow the sources as
+VBP relaxes; only VBP's sink is switched (one VBNF unit, or a stack of
+eight). The summing nodes now stay within 1.08 to 1.25 V.
+Run: a whole-circuit scratch deck at tt, RATE = 1 from the start (a search,
+then frames), before and after.
+
+## 2026-12-26 VBPF 40 mV above VBP on the same current density
+What: the unscaled PMOS line VBPF, built as VBP's diode at a quarter of its
+width and current, sat 40 mV above VBP; VNC fell by 90 mV and the hold
+loop's gain by 2.2 dB at 4 MS/s.
+Cause: the kit's pfet_01v8 is binned by width; W = 2.2 um and W = 8.8 um
+fall in different bins with different thresholds.
+Fix: VBPF's diode is XMDP's own size (1.3/1.5 um) carrying I_D from a stack
+of four VBNF units, so that XMDP puts back I_D itself; XMB5 widened to
+9.1 um for VNC's 2.2 uA. VNC is back within 10 mV at tt, ss_cold and ff_hot,
+and the loop bench's RATE = 0 figures within 0.5 dB and 1 deg of before.
+Run: an operating-point deck of bias, OTA and trim DAC at tt, ss_cold and
+ff_hot against the same deck on the circuits of commit 4f4a22d.
+
+## 2026-12-26 VALID's delay spread 23 to 59 ns
+What: VALID's rise, an RC delay on res_high_po and MIM, came 32.8 ns after
+its enable at tt, 56.8 and 59.3 ns at the slow corners and 23.5 ns at
+ff_cold: at the slow corners past the 55 ns read.
+Cause: the resistor's and capacitor's corners, and the threshold inverter's
+with the supply, all add.
+Fix: a copy of the bias's I_D (VBPF, 2.25 uA, a fixed share of IBIAS)
+charges ~100 fF of MIM to the threshold inverter: 31.7 to 47.1 ns.
+Run: the delay cell alone with tempo_bias, at the five corners.
+
+## 2026-12-26 A flip without a track after a release inside PH1
+What: at RATE = 1 the first frame after a wake held 0.02 V for 0.39 V.
+Cause: released while PH1 was high, the clock gates let that period's PH2
+through (its enable is latched while PH2 is low) but not its PH1: the
+plates flipped with no track, the logic counted that PH2 as the frame's
+first, and the frame's real track came 2 us later.
+Fix: a latch in tempo_clocks, set by the first PH1G after the release and
+cleared by PD, enables the flip switches' gate and the logic's clock, so
+that the first flip and the first logic clock edge after a release belong
+to the first tracked period.
+Run: a whole-circuit scratch deck at tt, PD released at 7.8 us in PH1.
+
+## 2026-12-26 The trim step 30% larger at the thermal bias (M1), three attempts
+What: with the found code, the mean trim step at the thermal bias over that
+at 4 MS/s was 1.30 and 1.29 (two seeds at tt); the plan asks for 5%.
+Cause: the units' current at the thermal bias rose 19.5% against ITRIM:
+(a) the gate-line buffer's offset, from its two sides' unequal drain
+voltages, grew from 6 to 11 mV as G fell 0.24 V, and the units there are in
+weak inversion; (b) the reference diode (L = 4 um) and the units (2 x 20 um)
+mirror differently in weak inversion (+9% with an ideal buffer); (c) the
+replica pair sat at a higher inversion level than the OTA's pair, so ITRIM
+fell 5% less than gm.
+Attempt 1 (the design as first scaled): 1.30.
+Attempt 2: buffer at L = 2 um (offset 3 and 6 mV), reference diode at L = 8 um
+(+6%), replica pair 7/2 um at the pair's inversion level (ITRIM now tracks gm
+to 0.1%): 1.15 and 1.14. The buffer at L = 4 um halved its offset again but
+left 45 deg of margin in its loop (row: 60).
+Attempt 3: the replica pair in weaker inversion than the OTA's pair (30/2
+um, 2.5 uA a side), so that ITRIM falls ~9% more than gm at the thermal bias
+and offsets the mirror's rise (the reference diode at 1.2/8 um for the same
+unit current): 1.04 at tt, 1.03 at ss_hot, but 1.09 at ff_cold, where the
+units' and the replica's slopes in weak inversion differ most. The ratio
+stays in the pending list (t_step_ratio); t_offset, the offset at the
+thermal bias with the found code, is met with a wide margin.
+Run: signoff sim signoff/tempo_hold.toml offset --corner tt --samples 2; an
+operating-point deck of bias, OTA and trim DAC with the buffer replaced by
+an ideal follower.
+
+## 2026-12-26 A fixed declared offset is 8 times too large at the thermal bias
+What: the switch bench's die, 0.9 x IBIAS sunk from FOLDN as wake_sleep's,
+held 0.53 V for 0.40 V at RATE = 1, and drifted 15 mV inside a frame.
+Cause: the instrument stands for an input pair's offset, whose current is
+gm x Vos and so falls with the OTA's bias; a fixed 9 uA is 8 times the
+trim's correction at an eighth of the current.
+Fix: the declared offset of switch and wake_sleep is a 0.9-unit NMOS on the
+OTA's own VBN, sinking from FOLDN, so that it follows the OTA's bias at both
+rates and through a wake.
+Run: signoff sim signoff/tempo_hold.toml switch --corner tt, before and after.
+
+## 2026-12-26 Input levels changed inside a hold fed through (thermal bench)
+What: the thermal bench's droop read 2.5 mV at tt.
+Cause: each DC level was set 1 us before its frame's track, in the middle
+of the previous frame's hold, and fed through the open input switches.
+Fix: each level is set 5 ns before its frame's track, after the previous
+frame's measured window.
+Run: signoff sim (scratch configuration) thermal --corner tt, before and after.
