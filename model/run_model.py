@@ -17,15 +17,27 @@ T_EDGE = 121e-9            # hold edge (PH1E fall) in each period
 T_READ = 55e-9             # read after the hold edge
 T_SETTLED = 125e-9         # "settled" read, 2 ns before PH2 falls
 FIN = 1.9375e6            # the sfdr bench's tone
-PHASES = 16                # hold chain: the tone's level and slope at 16 phases
+PHASES = 16                # hold chain: each tone's level and slope at 16 phases
 PHASE_STEP = 7             # visited 7/16 of a cycle apart, as a tone near fs/2 is
+# the hold chain's tones (differential peak V, Hz): the fitted tone, and the same level
+# at a sixteenth of its slope, so that the level's terms part from the slope's
+TONES = ((0.5, FIN), (0.5, FIN / 16))
 WARMUP = 2                 # periods at 0 V before the first phase
 RS = 200.0
+T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
 N_LONG, CYCLES_LONG = 1024, 499
 N_SHORT, CYCLES_SHORT = 64, 31
-BETA = 0.75                # flip-around feedback factor, Cs / (Cs + Cin + Cpar)
-FIT_MAX_UV = 100.0         # a fit may miss its data by a quarter of a -62 dBc spur, or of the
-                           # largest spur that the model shows, whichever is larger
+AMP = 0.25                 # V peak a side of the fitted tone: 1 Vpp differential
+# the check against the transistors' sfdr_0v8 bench: a tone and an amplitude not fitted
+N_CHECK, CYCLES_CHECK, AMP_CHECK = 64, 15, 0.2
+# each fit's miss of its data, as it moves a harmonic of a tone at the held output, stays
+# below a share of the largest spur of that data (the hold chain's 55 ns reads at the
+# fitted tone): a quarter at that spur's harmonic, which the fits model; a half at the other
+# odd harmonics that 16 phases resolve, where the chain's memory between periods (which
+# the model leaves out) also sits, so that none of them can pass for the largest spur
+FIT_SHARE = 0.25
+FIT_SHARE_OTHERS = 0.5
+SPUR_HARMONICS = (3, 5, 7)
 
 
 class BenchError(Exception):
@@ -73,11 +85,18 @@ def read_wave(path, columns):
 
 # ---------------------------------------------------------------- the decks
 def hold_schedule():
-    """(level, slope) of each measured period: the 1 Vpp differential tone at one of
-    PHASES phases, v = 0.5 sin(phi), dv/dt = 0.5 w cos(phi), in the tone's own order."""
-    w = 2 * np.pi * FIN
-    phis = [2 * np.pi * ((PHASE_STEP * k) % PHASES) / PHASES for k in range(PHASES)]
-    return [(0.5 * np.sin(p), 0.5 * w * np.cos(p)) for p in phis]
+    """Each measured period: a tone of TONES at one of PHASES phases, level
+    v = a sin(phi) and slope dv/dt = a w cos(phi) at the hold edge, each tone's
+    phases in the fitted tone's own order."""
+    out = []
+    for tone, (a, f) in enumerate(TONES):
+        for k in range(PHASES):
+            phase = (PHASE_STEP * k) % PHASES
+            phi = 2 * np.pi * phase / PHASES
+            w = 2 * np.pi * f
+            out.append(dict(tone=tone, phase=phase, phi=phi, a=a, w=w,
+                            vd=a * np.sin(phi), s=a * w * np.cos(phi)))
+    return out
 
 
 def write_hold_input(run_dir):
@@ -85,16 +104,14 @@ def write_hold_input(run_dir):
     falls at the period's phase, on a 2 ns grid that holds the hold edge; the phase
     jumps 0.5 ns after each PH1 rise, while the switches close."""
     sched = hold_schedule()
-    w = 2 * np.pi * FIN
     pts_p, pts_n = [(0.0, 0.9)], [(0.0, 0.9)]
-    for k, (vd, s) in enumerate(sched):
+    for k, per in enumerate(sched):
         t0 = (WARMUP + k) * PERIOD
         te = t0 + T_EDGE
-        phi = np.arctan2(vd / 0.5, s / (0.5 * w))
         times = [t0 + 0.5e-9] + [te + j * 2e-9 for j in range(-60, 65)] + [t0 + PERIOD + 0.4e-9]
         for t in times:
             if t0 + 0.5e-9 <= t <= t0 + PERIOD + 0.4e-9:
-                d = 0.5 * np.sin(phi + w * (t - te))
+                d = per["a"] * np.sin(per["phi"] + per["w"] * (t - te))
                 pts_p.append((t, 0.9 + d / 2))
                 pts_n.append((t, 0.9 - d / 2))
     tstop = (WARMUP + len(sched)) * PERIOD
@@ -103,7 +120,7 @@ def write_hold_input(run_dir):
         pairs = [f"{t:.5e} {v:.7f}" for t, v in pts]
         return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
     (run_dir / "hold_input.inc").write_text(
-        "* input of model/blocks/hold.sp (the tone at one phase a period) and the bench phases\n"
+        "* input of model/blocks/hold.sp (a tone at one phase a period) and the bench phases\n"
         f".include {ROOT / 'benches' / 'phases.inc'}\n"
         "XPH ph1 ph1e ph2 bench_phases\n"
         f"VINP sp 0 pwl({pwl(pts_p)})\n"
@@ -120,60 +137,73 @@ def deck_from(template, run_dir, subst=None):
     return out
 
 
+CLOCK_DELAYS = ["s1e_delay_ns", "s1eb_delay_ns", "s2_delay_ns", "s2b_delay_ns"]
+
+
 def run_hold(run_dir):
     tstop = write_hold_input(run_dir)
-    ngspice(deck_from("hold.sp", run_dir, {"TSTOP": f"{tstop:.4e}"}), run_dir, 900)
+    text = ngspice(deck_from("hold.sp", run_dir, {"TSTOP": f"{tstop:.4e}"}), run_dir, 900)
+    clocks = figures(text, CLOCK_DELAYS)
     t, w = read_wave(run_dir / "hold_wave.txt", ["outp", "outn", "sump", "sumn", "vcmo"])
     if t[-1] < tstop * 0.999:
         raise BenchError("hold.sp stopped early")
     rows = []
-    for k, (vd, s) in enumerate(hold_schedule()):
+    for k, per in enumerate(hold_schedule()):
         t0 = (WARMUP + k) * PERIOD
         te = t0 + T_EDGE
 
         def at(name, tt):
             return float(np.interp(tt, t, w[name]))
         rows.append(dict(
-            vd=vd, s=s, t0=t0,
+            per, t0=t0,
             h55=at("outp", te + T_READ) - at("outn", te + T_READ),
             h75=at("outp", te + 75e-9) - at("outn", te + 75e-9),
             hset=at("outp", te + T_SETTLED) - at("outn", te + T_SETTLED),
             dev=at("outp", te - 2e-9) - at("outn", te - 2e-9),
-            phase=(PHASE_STEP * k) % PHASES,
         ))
-    return rows, (t, w)
+    return rows, (t, w), clocks
+
+
+def step_rate(ts, vs, v0, v1):
+    """Mean slope of a step from v0 to v1 between 30% and 70% of it, in V/us."""
+    step = v1 - v0
+    if abs(step) < 0.05:
+        raise BenchError(f"flip step only {step:.3f} V")
+    frac = (vs - v0) / step
+    i30 = np.argmax(frac >= 0.3)
+    i70 = np.argmax(frac >= 0.7)
+    if not (0 < i30 < i70):
+        raise BenchError("no 30% to 70% crossing of a flip step")
+    t30 = np.interp(0.3, frac[i30 - 1:i30 + 1], ts[i30 - 1:i30 + 1])
+    t70 = np.interp(0.7, frac[i70 - 1:i70 + 1], ts[i70 - 1:i70 + 1])
+    return 0.4 * abs(step) / (t70 - t30) / 1e6
 
 
 def slew(wave, rows):
-    """Slew of each output side on the full-scale flip steps: mean slope between
-    30% and 70% of the side's step from VCMO to its settled level."""
+    """Slews on the full-scale flip steps, from 2.5 ns after the hold edge to the settled
+    level: each output side's at the fitted tone (rising, falling), and the least of the
+    differential output's half-step at both tones, which the model takes for each side
+    (a side's own step also carries the output CM's move, which the differential does not)."""
     t, w = wave
-    rising, falling = [], []
+    rising, falling, diff = [], [], []
     for r in rows:
         if abs(abs(r["vd"]) - 0.5) > 1e-9:
             continue
         te = r["t0"] + T_EDGE
         sel = (t > te + 2.5e-9) & (t < te + T_SETTLED)
+        ts = t[sel]
+        half = (w["outp"] - w["outn"]) / 2
+        diff.append(step_rate(ts, half[sel], float(np.interp(te + 2.5e-9, t, half)),
+                              float(np.interp(te + T_SETTLED, t, half))))
+        if r.get("tone", 0) != 0:
+            continue
         for side in ("outp", "outn"):
             v0 = float(np.interp(te + 2.5e-9, t, w[side]))
             v1 = float(np.interp(te + T_SETTLED, t, w[side]))
-            ts, vs = t[sel], w[side][sel]
-            step = v1 - v0
-            if abs(step) < 0.05:
-                raise BenchError(f"flip step of {side} only {step:.3f} V")
-            frac = (vs - v0) / step
-            i30 = np.argmax(frac >= 0.3)
-            i70 = np.argmax(frac >= 0.7)
-            if not (0 < i30 < i70):
-                raise BenchError("no 30% to 70% crossing of a flip step")
-            t30 = np.interp(0.3, frac[i30 - 1:i30 + 1], ts[i30 - 1:i30 + 1])
-            t70 = np.interp(0.7, frac[i70 - 1:i70 + 1], ts[i70 - 1:i70 + 1])
-            rate = 0.4 * abs(step) / (t70 - t30) / 1e6    # V/us
-            (rising if step > 0 else falling).append(rate)
+            (rising if v1 > v0 else falling).append(step_rate(ts, w[side][sel], v0, v1))
     if not rising or not falling:
         raise BenchError("no full-scale flip step to measure the slew on")
-    return min(rising), min(falling)
-
+    return dict(rise=min(rising), fall=min(falling), diff=min(diff))
 
 
 def project_deck(name, run_dir):
@@ -209,7 +239,9 @@ def run_ron(run_dir):
     ron = (np.array(vals["ron_inp_ohm"]) + np.array(vals["ron_inn_ohm"])[::-1]) / 2
     c2, c1, c0 = np.polyfit(levels - 0.9, ron, 2)
     var = max(np.ptp(vals["ron_inp_ohm"]), np.ptp(vals["ron_inn_ohm"]))
-    return dict(ron_mid=c0, ron_slope=c1, ron_curv=c2, ron_var=var, ron_max=ron.max())
+    miss = np.max(np.abs(np.polyval([c2, c1, c0], levels - 0.9) - ron))
+    return dict(ron_mid=c0, ron_slope=c1, ron_curv=c2, ron_var=var, ron_max=ron.max(),
+                ron_miss=miss)
 
 
 def run_loop(run_dir):
@@ -219,7 +251,19 @@ def run_loop(run_dir):
     f = figures(text, ["gain_mid_db", "gain_edgep_db", "gain_edgen_db", "fu_d"])
     f["gain_edge_db"] = min(f["gain_edgep_db"], f["gain_edgen_db"])
     f["tau_ns"] = 1e9 / (2 * np.pi * f["fu_d"])
-    f["beta"] = BETA
+    return f
+
+
+NETWORK = ["cs_pf", "c_top_pf", "c_plate_pf", "beta", "int_gain", "int_load_pf", "int_pole_khz"]
+
+
+def run_network(run_dir):
+    """model/blocks/network.sp: Cs, the plates' capacitance in track, the feedback factor in
+    hold and the integration gain in calibration, at this corner's models and cap corner."""
+    f = figures(ngspice(deck_from("network.sp", run_dir), run_dir, 300), NETWORK)
+    if not (0.5 < f["cs_pf"] < 2.0 and f["cs_pf"] <= f["c_plate_pf"] < 2 * f["cs_pf"]
+            and 0.3 < f["beta"] < 1.0 and f["int_gain"] > 0):
+        raise BenchError(f"network.sp: figures out of reach {f}")
     return f
 
 
@@ -262,74 +306,159 @@ def tail_terms(v, dev):
 def odd_rows(rows):
     """The part of each held value odd in the tone (phase phi against phi + pi), and the
     largest even part: the differential model carries the odd part."""
-    by_phase = {r["phase"]: r for r in rows}
+    by_phase = {(r["tone"], r["phase"]): r for r in rows}
     keys = ("vd", "s", "h55", "h75", "hset", "dev")
     odd, even = [], 0.0
-    for i in range(PHASES // 2):
-        a, b = by_phase[i], by_phase[i + PHASES // 2]
-        odd.append({k: (a[k] - b[k]) / 2 for k in keys})
-        even = max(even, abs(a["h55"] + b["h55"]) / 2)
+    for tone in sorted({r["tone"] for r in rows}):
+        for i in range(PHASES // 2):
+            a, b = by_phase[(tone, i)], by_phase[(tone, i + PHASES // 2)]
+            odd.append(dict({k: (a[k] - b[k]) / 2 for k in keys},
+                            tone=tone, phi=a["phi"], a=a["a"], w=a["w"]))
+            even = max(even, abs(a["h55"] + b["h55"]) / 2)
     return odd, even
 
 
-def fit(ron, loop, rows, slews, noise):
+def dev_of(trk_ns, trk_tau_ns, phi, w, a):
+    """The outputs' deviation in track that the model gives for the tone a sin(wt) at
+    phase phi (w in rad/ns): the slope a w cos(phi) times -TRK_DEV_NS through one pole
+    of TRK_DEV_TAU_NS."""
+    wt = np.asarray(w) * trk_tau_ns
+    return -trk_ns * np.asarray(a) * w / np.sqrt(1 + wt ** 2) * np.cos(np.asarray(phi) - np.arctan(wt))
+
+
+def fit_dev(phi, w, a, dev):
+    """TRK_DEV_NS and TRK_DEV_TAU_NS of the deviations dev at the tones' phases: for each
+    pole on a grid (0.05 to 300 ns, then finer about the best) the gain is a linear fit."""
+    dev = np.asarray(dev)
+
+    def best_of(taus):
+        best = None
+        for tau in taus:
+            g = dev_of(1.0, tau, phi, w, a)
+            k = float(g @ dev / (g @ g))
+            err = float(np.sum((k * g - dev) ** 2))
+            if best is None or err < best[0]:
+                best = (err, k, tau)
+        return best
+    grid = np.geomspace(0.05, 300.0, 241)
+    _, _, tau = best_of(grid)
+    step = grid[1] / grid[0]
+    _, k, tau = best_of(np.geomspace(tau / step, tau * step, 201))
+    return k, tau
+
+
+def odd_harmonics(res, phi):
+    """Amplitudes of the harmonics SPUR_HARMONICS of a tone's odd part, given at phases
+    phi over half a cycle (its other half is the negative)."""
+    ph = np.concatenate([phi, np.asarray(phi) + np.pi])
+    r = np.concatenate([res, -np.asarray(res)])
+    return [abs(np.sum(r * np.exp(-1j * k * ph))) * 2 / len(ph) for k in SPUR_HARMONICS]
+
+
+def chain_spur(rows):
+    """The largest spur of the hold chain's reads at 55 ns, fitted tone, odd part: its
+    amplitude in uV and its place in SPUR_HARMONICS."""
+    odd, _ = odd_rows(rows)
+    odd = [r for r in odd if r["tone"] == 0]
+    h = odd_harmonics([r["h55"] for r in odd], [r["phi"] for r in odd])
+    return max(h) * 1e6, int(np.argmax(h))
+
+
+def fit(ron, loop, net, clocks, rows, slews, noise):
+    """The model's parameters at this corner; each fit's miss of its data as it moves a
+    harmonic of a tone at the held output, at the largest spur's harmonic (info["miss_uv"])
+    and the most at the others (info["others_uv"]), and its largest miss at a phase
+    (info["max_uv"]), in uV."""
     p = {}
     p["RS_OHM"] = RS
     p["RON_MID_OHM"] = ron["ron_mid"]
     p["RON_SLOPE_OHM_V"] = ron["ron_slope"]
     p["RON_CURV_OHM_V2"] = ron["ron_curv"]
-    p["CS_PF"] = 1.0
+    p["CS_PF"] = net["cs_pf"]
+    p["CP_PF"] = net["c_plate_pf"] - net["cs_pf"]
+    miss = {}
+    w = 2 * np.pi * FIN * 1e-9                            # rad/ns
+    # Ron's miss, as the tracking error it makes at the tone's steepest point
+    miss["ron"] = 2 * AMP * w * 1e9 * ron["ron_miss"] * net["c_plate_pf"] * 1e-12 * 1e6
+    most = {"ron": miss["ron"]}
+    others = {"ron": miss["ron"]}
+    spur_uv, i_spur = chain_spur(rows)
+    # both tones' odd parts: each fit runs over both tones. The linear part of each term
+    # (gain and delay, which move only the fundamental) is fitted per tone, the model
+    # taking the fitted tone's (tone 0); the non-linear part is one for both tones
     odd, even = odd_rows(rows)
     vd = np.array([r["vd"] for r in odd])
     sl = np.array([r["s"] for r in odd]) * 1e-9          # V/ns
     hset = np.array([r["hset"] for r in odd])
     h55 = np.array([r["h55"] for r in odd])
     dev = np.array([r["dev"] for r in odd])
-    w = 2 * np.pi * FIN * 1e-9                            # rad/ns
-    # the held value, settled: a static part odd in the level and a tracking lag even in
-    # it, h = a1 v + a3 v^3 + a5 v^5 - (t0 + t2 v^2) s
-    basis = np.vstack([vd, vd ** 3, vd ** 5, -sl, -sl * vd ** 2]).T
+    tone = np.array([r["tone"] for r in odd])
+    phi = np.array([r["phi"] for r in odd])
+    n_tones = len(TONES)
+
+    def missed(name, res):
+        """A fit's residual (V at the held output, one an odd row): its harmonics over the
+        tones, at the spur's and the most at the others, and its largest value."""
+        h = np.max([odd_harmonics(res[tone == k], phi[tone == k]) for k in range(n_tones)],
+                   axis=0) * 1e6
+        miss[name] = float(h[i_spur])
+        others[name] = float(np.max(np.delete(h, i_spur)))
+        most[name] = float(np.max(np.abs(res))) * 1e6
+
+    def per_tone(x):
+        """x split into one column a tone, zero in the other tones' rows."""
+        return [np.where(tone == k, x, 0.0) for k in range(n_tones)]
+    # the held value, settled: a static part odd in the level, a tracking lag even in it
+    # and a part in v s^2, h = a1 v + a3 v^3 + a5 v^5 - (t0 + t2 v^2) s + k v s^2 (a1 and
+    # t0 a tone)
+    basis = np.vstack(per_tone(vd) + per_tone(-sl)
+                      + [vd ** 3, vd ** 5, -sl * vd ** 2, vd * sl ** 2]).T
     c_set = np.linalg.lstsq(basis, hset, rcond=None)[0]
     c_55 = np.linalg.lstsq(basis, h55, rcond=None)[0]
-    t0, t2 = c_set[3], c_set[4]                          # ns, ns/V^2
-    t_rc = (RS + ron["ron_mid"]) * p["CS_PF"] * 1e-3      # ns
-    if not -1.0 <= t0 - t_rc < 50.0:
-        raise BenchError(f"sampling delay {t0 - t_rc:.2f} ns out of reach")
-    p["SAMPLE_DELAY_NS"] = max(t0 - t_rc, 0.0)
+    missed("track", basis @ c_set - hset)
+    t0_tone, t2 = c_set[n_tones:2 * n_tones], c_set[-2]  # ns, ns/V^2
+    p["TRK_VS2_NS2_V2"] = c_set[-1]
+    t0 = t0_tone[0]
+    static_coef = (c_set[0], c_set[-4], c_set[-3])      # a1 (tone 0), a3, a5
+    static55_coef = (c_55[0], c_55[-4], c_55[-3])
+    t_rc = (RS + ron["ron_mid"]) * net["c_plate_pf"] * 1e-3   # ns
+    # the summing-node switches open at the later of their gates' edges; the rest of the
+    # lag is the summing node's
+    p["SAMPLE_DELAY_NS"] = max(clocks["s1e_delay_ns"], clocks["s1eb_delay_ns"])
+    p["SUM_LAG_NS"] = t0 + p["SAMPLE_DELAY_NS"] - t_rc
+    # the lag's level dependence less what Ron(v) gives the model's tracking itself:
+    # (RS + Ron(v/2)) C and (RS + Ron(-v/2)) C average to (RS + R0 + R2 v^2 / 4) C
+    p["TRK_V2S_NS_V2"] = t2 - ron["ron_curv"] / 4 * net["c_plate_pf"] * 1e-3
+    if not 0.0 <= p["SUM_LAG_NS"] < 50.0:
+        raise BenchError(f"summing node's lag {p['SUM_LAG_NS']:.2f} ns out of reach")
     # finite gain (small-signal, from the loop bench) and the feedback factor
     a_mid = 10 ** (loop["gain_mid_db"] / 20)
     a_edge = 10 ** (loop["gain_edge_db"] / 20)
     p["GAIN_MID_DB"] = loop["gain_mid_db"]
     p["GAIN_EDGE_DB"] = loop["gain_edge_db"]
-    p["BETA"] = loop["beta"]
+    p["BETA"] = net["beta"]
     p["TAU_NS"] = loop["tau_ns"]
     # each settled sample less its tracking lag and the finite gain's part: what is left is
-    # the hold edge's charge, q_d(v_d) = Q1 v + Q3 v^3 / 4 + Q5 v^5 / 16
-    static = hset + (t0 + t2 * vd ** 2) * sl
-    resid = static - vd + x_in(static, a_mid, a_edge) / loop["beta"]
+    # the hold edge's charge, q_d(v_d) = Q1 v + Q3 v^3 / 4 + Q5 v^5 / 16 (Q1 a tone)
+    static = hset + (t0_tone[tone] + t2 * vd ** 2) * sl - p["TRK_VS2_NS2_V2"] * vd * sl ** 2
+    resid = static - vd + x_in(static, a_mid, a_edge) / p["BETA"]
     qd = -resid * p["CS_PF"] * 1e3                      # fC
-    qb = np.vstack([vd, vd ** 3 / 4, vd ** 5 / 16]).T
+    qb = np.vstack(per_tone(vd) + [vd ** 3 / 4, vd ** 5 / 16]).T
     coef = np.linalg.lstsq(qb, qd, rcond=None)[0]
-    q_err = np.max(np.abs(qb @ coef - qd)) / (p["CS_PF"] * 1e3) * 1e6   # uV
+    missed("charge", (qb @ coef - qd) / (p["CS_PF"] * 1e3))
     if not np.all(np.isfinite(coef)):
         raise BenchError("hold edge charge: no fit")
-    p["Q_LIN_FC_V"], p["Q_CUB_FC_V3"], p["Q_QUIN_FC_V5"] = coef
-    # the outputs' deviation in track: dev = a cos(phi) + b sin(phi), the tone's slope
-    # 0.5 w cos(phi) through one pole of TRK_DEV_TAU_NS
-    cphi, sphi = sl / (0.5 * w), vd / 0.5
-    a, b = np.linalg.lstsq(np.vstack([cphi, sphi]).T, dev, rcond=None)[0]
-    theta = np.arctan2(-b, -a)
-    if not 0.0 <= theta < np.pi / 2:
-        theta = min(max(theta, 0.0), 1.5)
-    amp = np.hypot(a, b)
-    p["TRK_DEV_TAU_NS"] = max(np.tan(theta) / w, 0.05)
-    p["TRK_DEV_NS"] = amp * np.sqrt(1 + (w * p["TRK_DEV_TAU_NS"]) ** 2) / (0.5 * w)
+    p["Q_LIN_FC_V"], p["Q_CUB_FC_V3"], p["Q_QUIN_FC_V5"] = coef[0], coef[-2], coef[-1]
+    w_r = np.array([r["w"] for r in odd]) * 1e-9        # rad/ns
+    a_r = np.array([r["a"] for r in odd])
+    p["TRK_DEV_NS"], p["TRK_DEV_TAU_NS"] = fit_dev(phi, w_r, a_r, dev)
+    dev_model = dev_of(p["TRK_DEV_NS"], p["TRK_DEV_TAU_NS"], phi, w_r, a_r)
     # slews; then the slow tail from the reads at 55 and 75 ns, less what slewing and the
-    # loop's pole leave there: for each tail time constant on a grid the five amplitudes
-    # are a linear fit, and the best of the grid is kept
-    p["SLEW_POS_V_US"], p["SLEW_NEG_V_US"] = slews
-    p["FLIP_DELAY_NS"] = 0.5
-    t_flip = 3.0 + p["FLIP_DELAY_NS"]
+    # loop's pole leave there: for each tail time constant on a grid the amplitudes are a
+    # linear fit (S1 and D1 a tone), and the best of the grid is kept
+    p["SLEW_POS_V_US"] = p["SLEW_NEG_V_US"] = slews["diff"]
+    p["FLIP_DELAY_NS"] = (clocks["s2_delay_ns"] + clocks["s2b_delay_ns"]) / 2
+    t_flip = T_PH2 * 1e9 + p["FLIP_DELAY_NS"]
     best = None
     for tail_tau in np.geomspace(3.0, 300.0, 80):
         cols, target = [], []
@@ -338,20 +467,31 @@ def fit(ron, loop, rows, slews, noise):
             for r in odd:
                 fast = side(r["dev"] / 2, r["hset"] / 2, tt, p) - side(-r["dev"] / 2, -r["hset"] / 2, tt, p)
                 decay = np.exp(-(t_read - 55.0) / tail_tau)
-                cols.append([x * decay for x in tail_terms(r["hset"], r["dev"])])
+                terms = tail_terms(r["hset"], r["dev"])
+                own = [1.0 if r["tone"] == k else 0.0 for k in range(n_tones)]
+                cols.append([x * decay for x in ([terms[0] * o for o in own] + terms[1:3]
+                                                 + [terms[3] * o for o in own] + terms[4:])])
                 target.append(r[key] - fast)
         m, y = np.array(cols), np.array(target)
         k = np.linalg.lstsq(m, y, rcond=None)[0]
         err = np.max(np.abs(m @ k - y))
         if best is None or err < best[0]:
-            best = (err, tail_tau, k)
-    tail_err, p["TAIL_TAU_NS"], k = best
-    p.update(dict(zip(TAIL_TERMS, k)))
+            best = (err, tail_tau, k, m @ k - y)
+    _, p["TAIL_TAU_NS"], k, tail_res = best
+    # the fitted tone's S1 and D1, and the shared S3, S5, D3
+    p.update(dict(zip(TAIL_TERMS, [k[0], k[n_tones], k[n_tones + 1], k[n_tones + 2], k[-1]])))
+    # the tail's miss at the read (55 ns, the first half of its rows); at 75 ns, the largest
+    missed("tail", tail_res[:len(odd)])
+    most["tail"] = float(np.max(np.abs(tail_res))) * 1e6
+    # the deviation's miss, as the tail's dev terms carry it to the read
+    missed("dev", (p["TAIL_D1"] + p["TAIL_D3"] * hset ** 2) * (dev_model - dev))
     p["TRIM_STEP_MV"] = noise["trim_step_mv"]
-    p["INT_GAIN"] = noise["gm_ms"] * 1e-3 * 250e-9 / 1.5e-12
+    p["INT_GAIN"] = net["int_gain"]
     p["NOISE_UV_RMS"] = float(np.hypot(noise["ktc_uv_rms"], noise["hold_noise_uv_rms"]))
     p["VDD"] = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    info = dict(t0=t0, t2=t2, c_set=c_set, c_55=c_55, q_err=q_err, tail_err=tail_err, even=even,
+    info = dict(t0=t0, t2=t2, static=static_coef, static55=static55_coef, miss_uv=miss,
+                others_uv=others, max_uv=most, even=even, spur_uv=spur_uv,
+                spur_harmonic=SPUR_HARMONICS[i_spur],
                 hd3_block=block_hd3(rows))
     return p, info
 
@@ -360,7 +500,8 @@ def block_hd3(rows):
     """The hold chain's own third harmonic: the 55 ns reads at the tone's 16 phases."""
     h = np.zeros(PHASES)
     for r in rows:
-        h[r["phase"]] = r["h55"]
+        if r["tone"] == 0:
+            h[r["phase"]] = r["h55"]
     x = np.fft.rfft(h)
     return 20 * np.log10(abs(x[3]) / abs(x[1]))
 
@@ -372,7 +513,7 @@ def hd3_dbc(a1, a3, a5, amp=0.5):
 
 
 # ---------------------------------------------------------------- the model in Icarus
-def run_model(run_dir, params, n, cycles, noise, tag):
+def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP):
     names = dict(params)
     if not noise:
         names["NOISE_UV_RMS"] = 0.0
@@ -382,7 +523,8 @@ def run_model(run_dir, params, n, cycles, noise, tag):
     vvp = run_dir / f"model_{tag}.vvp"
     samples = run_dir / f"model_samples_{tag}.txt"
     cmd = ["iverilog", "-g2012", f"-DPARAMS_FILE=\"{vh.name}\"", f"-I{run_dir}",
-           f"-Ptb_model.N={n}", f"-Ptb_model.CYCLES={cycles}", "-o", str(vvp),
+           f"-Ptb_model.N={n}", f"-Ptb_model.CYCLES={cycles}", f"-Ptb_model.AMP={amp}",
+           "-o", str(vvp),
            str(ROOT / "model" / "tempo_hold_model.sv"), str(ROOT / "model" / "tb_model.sv"),
            str(ROOT / "rtl" / "tempo_cal.sv")]
     done = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=120)
@@ -409,69 +551,102 @@ def main():
     """Run by signoff as the command bench `model` (signoff/tempo_hold.toml), once a
     corner: it works in $SIGNOFF_DIR, where signoff leaves header.spice (models,
     corner, temperature, vdd) and cells.spice (the blocks, the sampler as its
-    extraction). Four ngspice decks run there:
+    extraction). Five ngspice decks run there:
       benches/ron.sp     the sampler alone: each switch's on-resistance at five levels;
       benches/loop.sp    the hold loop of the blocks: gain at mid-swing and at the
                          swing's edge, and tau (its margin checks are its own rows);
+      model/blocks/network.sp  Cs (the sampler alone, so the cap corner moves it), each
+                         plate's capacitance in track, the feedback factor beta in hold
+                         and the integration gain in calibration (the outputs' load);
       model/blocks/noise.sp  .noise of the sampling network in track and of the hold
                          loop; the pair's gm; the trim step by the servo at two codes;
-      model/blocks/hold.sp   the hold chain of the blocks, clocked, each period the
-                         1.9375 MHz tone at one of 16 phases (7/16 of a cycle apart,
-                         as a tone near fs/2 visits them), read 55, 75 and 125 ns after
-                         the hold edge and just before it (the outputs in track).
+      model/blocks/hold.sp   the hold chain of the blocks, clocked, each period a tone
+                         at one of 16 phases (7/16 of a cycle apart, as a tone near
+                         fs/2 visits them): the 1 Vpp 1.9375 MHz tone, then 1 Vpp at a
+                         sixteenth of that frequency; read 55, 75 and 125 ns after the
+                         hold edge and just before it (the outputs in track); and the
+                         clock drivers' delays (the sample's and the flip's timing).
     The fit splits each hold-chain sample into the model's terms: tracking (odd in
-    the slope), finite gain (from the loop bench) and the hold edge's charge (the
-    rest of the static part), the outputs' deviation in track, the flip's slews
-    (full-scale phases) and the slow tail at 55 and 75 ns. Icarus then runs
-    model/tb_model.sv three times: 1024 points with 499 tone cycles, the same with
-    the noise estimate, and the 64 points of the transistor sfdr bench. Figures
-    are printed 'name = value'; a failed simulation, a missing figure or a fit that
-    misses its data exits 1.
+    the slope), finite gain (from the loop bench, with the network's beta) and the
+    hold edge's charge (the rest of the static part), the outputs' deviation in
+    track, the flip's slew (full-scale phases) and the slow tail at 55 and 75 ns.
+    The linear part of each term (a gain or a delay, which moves the fundamental
+    only) is fitted a tone and the model takes the 1.9375 MHz tone's; the
+    non-linear part is one for both tones. Each fit's miss of its data, as it moves
+    a harmonic of a tone at the held output, must lie below a quarter of the largest
+    spur of the hold chain's 55 ns reads at 1.9375 MHz at that spur's harmonic, and
+    below half of it at the other odd harmonics up to the 7th.
+    Icarus then runs model/tb_model.sv four times: 1024 points with 499 tone cycles,
+    the same with the noise estimate, the 64 points of the transistor sfdr bench,
+    and the 64 points of the sfdr_0v8 bench (15 cycles at 0.8 Vpp: a tone and an
+    amplitude that no fit saw). Figures are printed 'name = value'; a failed
+    simulation, a missing figure or a fit that misses its data exits 1.
     """
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         ron = run_ron(run_dir)
         loop = run_loop(run_dir)
+        net = run_network(run_dir)
         noise = run_noise(run_dir, ron["ron_mid"])
-        rows, wave = run_hold(run_dir)
+        rows, wave, clocks = run_hold(run_dir)
         slews = slew(wave, rows)
-        params, info = fit(ron, loop, rows, slews, noise)
+        params, info = fit(ron, loop, net, clocks, rows, slews, noise)
         x_long = run_model(run_dir, params, N_LONG, CYCLES_LONG, False, "long")
         x_noisy = run_model(run_dir, params, N_LONG, CYCLES_LONG, True, "noisy")
         x_short = run_model(run_dir, params, N_SHORT, CYCLES_SHORT, False, "short")
+        x_check = run_model(run_dir, params, N_CHECK, CYCLES_CHECK, False, "0v8", AMP_CHECK)
         sfdr, _ = spectrum.sfdr_db(x_long, CYCLES_LONG)
         sfdr64, _ = spectrum.sfdr_db(x_short, CYCLES_SHORT)
+        sfdr_check, _ = spectrum.sfdr_db(x_check, CYCLES_CHECK)
         sndr = sndr_db(x_noisy, CYCLES_LONG)
-        limit = max(FIT_MAX_UV, 0.25 * 0.5 * 10 ** (-min(sfdr, sfdr64) / 20) * 1e6)
-        for name, err in (("hold edge charge", info["q_err"]), ("settling tail", info["tail_err"] * 1e6)):
-            if not np.isfinite(err) or err > limit:
-                raise BenchError(f"{name}: the fit misses its data by {err:.1f} uV (limit {limit:.1f})")
+        spur = info["spur_uv"]
+        limit, limit_others = FIT_SHARE * spur, FIT_SHARE_OTHERS * spur
+        for name in info["miss_uv"]:
+            for err, lim, where in ((info["miss_uv"][name], limit, "the spur's harmonic"),
+                                    (info["others_uv"][name], limit_others, "another harmonic")):
+                if not np.isfinite(err) or err > lim:
+                    raise BenchError(f"{name} fit: its miss moves {where} by {err:.3g} uV at "
+                                     f"the held output, against {lim:.3g} uV (the hold chain's "
+                                     f"largest spur: {spur:.3g} uV)")
     except (BenchError, ValueError, subprocess.TimeoutExpired, OSError) as err:
         print(f"model: {err}", file=sys.stderr)
         return 1
+    miss, most, others = info["miss_uv"], info["max_uv"], info["others_uv"]
     out = [
-        ("sfdr_db", sfdr), ("sndr_db", sndr), ("sfdr64_db", sfdr64),
+        ("sfdr_db", sfdr), ("sndr_db", sndr), ("sfdr64_db", sfdr64), ("sfdr_0v8_db", sfdr_check),
+        ("chain_spur_uv", spur), ("chain_spur_harmonic", info["spur_harmonic"]),
+        ("fit_limit_uv", limit), ("fit_limit_others_uv", limit_others),
+        ("ron_fit_err_uv", miss["ron"]), ("track_fit_err_uv", miss["track"]),
+        ("track_fit_others_uv", others["track"]), ("track_fit_max_uv", most["track"]),
+        ("dev_fit_err_uv", miss["dev"]), ("dev_fit_others_uv", others["dev"]),
         ("noise_uv_rms", params["NOISE_UV_RMS"]),
         ("ktc_uv_rms", noise["ktc_uv_rms"]), ("hold_noise_uv_rms", noise["hold_noise_uv_rms"]),
         ("ron_ohm_mid", ron["ron_mid"]), ("ron_var_ohm", ron["ron_var"]),
         ("ron_slope_ohm_v", ron["ron_slope"]), ("ron_curv_ohm_v2", ron["ron_curv"]),
-        ("sample_delay_ns", params["SAMPLE_DELAY_NS"]),
+        ("sample_delay_ns", params["SAMPLE_DELAY_NS"]), ("sum_lag_ns", params["SUM_LAG_NS"]),
+        ("trk_v2s_ns_v2", params["TRK_V2S_NS_V2"]), ("trk_vs2_ns2_v2", params["TRK_VS2_NS2_V2"]),
         ("tau_trk_ns", info["t0"]), ("tau_trk_var_ps", info["t2"] * 0.25 * 1e3),
         ("q_lin_fc_v", params["Q_LIN_FC_V"]), ("q_cub_fc_v3", params["Q_CUB_FC_V3"]),
-        ("q_quin_fc_v5", params["Q_QUIN_FC_V5"]), ("q_fit_err_uv", info["q_err"]),
+        ("q_quin_fc_v5", params["Q_QUIN_FC_V5"]), ("q_fit_err_uv", miss["charge"]),
+        ("q_fit_others_uv", others["charge"]), ("q_fit_max_uv", most["charge"]),
         ("gain_mid_db", params["GAIN_MID_DB"]), ("gain_edge_db", params["GAIN_EDGE_DB"]),
+        ("cs_pf", params["CS_PF"]), ("cp_pf", params["CP_PF"]), ("c_top_pf", net["c_top_pf"]),
         ("beta", params["BETA"]), ("tau_ns", params["TAU_NS"]),
-        ("slew_pos_v_us", params["SLEW_POS_V_US"]), ("slew_neg_v_us", params["SLEW_NEG_V_US"]),
+        ("flip_delay_ns", params["FLIP_DELAY_NS"]),
+        ("slew_pos_v_us", slews["rise"]), ("slew_neg_v_us", slews["fall"]),
+        ("slew_diff_v_us", slews["diff"]),
         ("trk_dev_ns", params["TRK_DEV_NS"]), ("trk_dev_tau_ns", params["TRK_DEV_TAU_NS"]),
         ("tail_s1", params["TAIL_S1"]), ("tail_s3", params["TAIL_S3"]),
         ("tail_s5", params["TAIL_S5"]), ("tail_d1", params["TAIL_D1"]),
         ("tail_d3", params["TAIL_D3"]),
-        ("tail_tau_ns", params["TAIL_TAU_NS"]), ("tail_fit_err_uv", info["tail_err"] * 1e6),
+        ("tail_tau_ns", params["TAIL_TAU_NS"]), ("tail_fit_err_uv", miss["tail"]),
+        ("tail_fit_others_uv", others["tail"]), ("tail_fit_max_uv", most["tail"]),
         ("even_part_uv", info["even"] * 1e6),
         ("trim_step_mv", params["TRIM_STEP_MV"]), ("int_gain", params["INT_GAIN"]),
+        ("int_load_pf", net["int_load_pf"]), ("int_pole_khz", net["int_pole_khz"]),
         ("hd3_block_dbc", info["hd3_block"]),
-        ("hd3_static55_dbc", hd3_dbc(*info["c_55"][0:3])),
-        ("hd3_static_settled_dbc", hd3_dbc(*info["c_set"][0:3])),
+        ("hd3_static55_dbc", hd3_dbc(*info["static55"])),
+        ("hd3_static_settled_dbc", hd3_dbc(*info["static"])),
         ("hd3_track_dbc", 20 * np.log10(abs(info["t2"]) * 1e-9 * 0.5 ** 2 * 2 * np.pi * FIN / 4 + 1e-30)),
     ]
     print("model: sndr_db and noise_uv_rms carry a noise estimate from .noise "

@@ -4,52 +4,63 @@ module tempo_hold_model #(
   // defaults: the fit at tt (model/run_model.py), which the model bench overrides at each corner
   parameter real VOS_MV = 0.0,           // raw input-referred offset of the OTA (series with SUMP)
   parameter real VDD = 1.8,              // V; VCMO = VDD/2
-  // tracking: each plate follows its pin through RS + Ron(v) into CS_PF
+  // tracking: each plate follows its pin through RS + Ron(v) into CS_PF + CP_PF
   parameter real RS_OHM = 200.0,         // the bench's source, a side
-  parameter real RON_MID_OHM = 69.0,     // bootstrapped switch at 0.9 V
+  parameter real RON_MID_OHM = 68.99,    // bootstrapped switch at 0.9 V
   parameter real RON_SLOPE_OHM_V = 12.28,  // dRon/dv about 0.9 V
-  parameter real RON_CURV_OHM_V2 = -0.47, // d2Ron/dv2 / 2 about 0.9 V
-  parameter real CS_PF = 1.0,            // Cs, a side
-  parameter real SAMPLE_DELAY_NS = 1.366,  // PH1E fall to the summing-node switches open (drivers)
+  parameter real RON_CURV_OHM_V2 = -0.4665,  // d2Ron/dv2 / 2 about 0.9 V
+  parameter real CS_PF = 1.04,           // Cs, a side (the cap corner moves it)
+  parameter real CP_PF = 0.06317,        // the plate's own capacitance to ground in track
+  parameter real SAMPLE_DELAY_NS = 0.33,  // PH1E fall to the summing-node switches open (drivers)
+  // in track the plate's current through the summing-node switch moves the summing node:
+  // the charge on Cs lags its plate by SUM_LAG_NS (that switch's resistance x Cs)
+  parameter real SUM_LAG_NS = 1.663,
+  // the sampled value's parts in v^2 s and v s^2 (v differential, s its slope in V/ns):
+  // the lag's dependence on the level beyond Ron's, and a part that grows with the
+  // tone's frequency and that no term of the level alone carries
+  parameter real TRK_V2S_NS_V2 = 0.0005155,
+  parameter real TRK_VS2_NS2_V2 = -0.3261,
   // hold edge: charge left on a summing node, q(x) = Q0 + Q1 x + Q2 x^2 + Q3 x^3 + Q5 x^5,
   // x = v - 0.9 V (the residual of the static transfer once the finite gain is taken out)
   parameter real Q_PED_FC = 0.0,         // pedestal (common to both sides)
-  parameter real Q_LIN_FC_V = 0.396,
+  parameter real Q_LIN_FC_V = 0.6419,
   parameter real Q_QUAD_FC_V2 = 0.0,
-  parameter real Q_CUB_FC_V3 = -0.502,
-  parameter real Q_QUIN_FC_V5 = 4.21,
+  parameter real Q_CUB_FC_V3 = -0.1738,
+  parameter real Q_QUIN_FC_V5 = 3.269,
   // hold loop: flip-around, feedback factor BETA, open-loop gain A(v) over the output swing
-  parameter real BETA = 0.637,
-  parameter real GAIN_MID_DB = 64.74,     // small-signal, at zero differential output
-  parameter real GAIN_EDGE_DB = 64.08,    // small-signal, at +-0.25 V a side
-  parameter real TAU_NS = 1.607,           // hold loop, 1/(2 pi f_unity)
-  parameter real SLEW_POS_V_US = 47.4,   // a rising output side
-  parameter real SLEW_NEG_V_US = 38.6,   // a falling output side
-  parameter real FLIP_DELAY_NS = 0.5,    // flip switch on after PH2 rises
+  parameter real BETA = 0.865,
+  parameter real GAIN_MID_DB = 63.9,     // small-signal, at zero differential output
+  parameter real GAIN_EDGE_DB = 63.2,    // small-signal, at +-0.25 V a side
+  parameter real TAU_NS = 1.607,         // hold loop, 1/(2 pi f_unity)
+  // a rising and a falling output side; the model bench gives both the differential
+  // output's half-step slew, since a side's own step also carries the output CM's move
+  parameter real SLEW_POS_V_US = 42.88,
+  parameter real SLEW_NEG_V_US = 42.88,
+  parameter real FLIP_DELAY_NS = 0.274,  // PH2's rise to the flip switches' gates at VDD/2
   // in track the plates' current through the summing-node switches drives the OTA against
   // its reset switches: the outputs leave VCMO by dev = -TRK_DEV_NS x dv_d/dt, lagging by
   // TRK_DEV_TAU_NS; each hold starts from there
-  parameter real TRK_DEV_NS = 2.269,
-  parameter real TRK_DEV_TAU_NS = 6.15,
+  parameter real TRK_DEV_NS = 2.277,
+  parameter real TRK_DEV_TAU_NS = 6.148,
   // the slow part of the hold's settling, from where it starts (dev) and ends (v), as it
   // stands at the read (55 ns after the hold edge) and decaying with TAIL_TAU_NS (CM loop,
   // R_CM taps, folding nodes after a kick), differential:
   // tail = (S1 v + S3 v^3 + S5 v^5 + D1 dev + D3 dev v^2) exp(-(t - 55 ns) / TAIL_TAU_NS)
-  parameter real TAIL_S1 = 1.126e-5,
-  parameter real TAIL_S3 = -3.966e-5,
-  parameter real TAIL_S5 = -4.629e-5,
-  parameter real TAIL_D1 = -7.516e-4,
-  parameter real TAIL_D3 = 2.208e-3,
-  parameter real TAIL_TAU_NS = 55.3,
+  parameter real TAIL_S1 = 8.454e-06,
+  parameter real TAIL_S3 = -1.883e-05,
+  parameter real TAIL_S5 = -5.9e-07,
+  parameter real TAIL_D1 = -0.0007133,
+  parameter real TAIL_D3 = 0.001901,
+  parameter real TAIL_TAU_NS = 74.05,
   // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
-  parameter real TRIM_STEP_MV = 0.299,    // 2 Iu / gm, input-referred
+  parameter real TRIM_STEP_MV = 0.2993,  // 2 Iu / gm, input-referred
   parameter real TRIM_SIGMA_PCT = 0.0,   // unit current spread, sigma(I)/I (tempo_trimdac: 0.54)
   parameter integer TRIM_SEED = 1,
   // calibration: open-loop integration, comparator on the outputs
-  parameter real INT_GAIN = 207.6,        // gm x 250 ns / C_L: output V per input V over 250 ns
+  parameter real INT_GAIN = 219.1,       // gm x 250 ns / C_L: output V per input V over 250 ns
   parameter real COMP_OS_MV = 0.0,       // comparator offset at the outputs
   // kT/C and OTA noise at the held output (an estimate from .noise), differential
-  parameter real NOISE_UV_RMS = 209.0,
+  parameter real NOISE_UV_RMS = 223.8,
   parameter integer NOISE_SEED = 1
 ) (
   input  real        INP, INN,
@@ -113,7 +124,7 @@ module tempo_hold_model #(
   endfunction
 
   // ---------------------------------------------------------------- tracking
-  // dv/dt = (vin - v) / tau(v), tau = (RS + Ron(v)) CS; the pin moves linearly between its
+  // dv/dt = (vin - v) / tau(v), tau = (RS + Ron(v)) (CS + CP); the pin moves linearly between its
   // events, so over each interval v(t) = vin(t) - s tau + (v0 - vin0 + s tau) exp(-dt / tau)
   function automatic real ron(input real v);
     real x;
@@ -122,7 +133,7 @@ module tempo_hold_model #(
   endfunction
   function automatic real track(input real v0, input real vin0, input real s, input real dt);
     real tau;
-    tau = (RS_OHM + ron(v0)) * CS_PF * 1.0e-3;  // ns
+    tau = (RS_OHM + ron(v0)) * (CS_PF + CP_PF) * 1.0e-3;  // ns
     return vin0 + s * dt - s * tau + (v0 - vin0 + s * tau) * $exp(-dt / tau);
   endfunction
 
@@ -193,11 +204,12 @@ module tempo_hold_model #(
     realtime dt;
     real vsp, vsn;
     dt = $realtime - t0;
-    vsp = track(vcp, inp0, sp, dt);
-    vsn = track(vcn, inn0, sn, dt);
+    vsp = track(vcp, inp0, sp, dt) - SUM_LAG_NS * sp;
+    vsn = track(vcn, inn0, sn, dt) - SUM_LAG_NS * sn;
     vsp = vsp - q_fc(vsp) / (CS_PF * 1.0e3);
     vsn = vsn - q_fc(vsn) / (CS_PF * 1.0e3);
     vs_d = vsp - vsn;
+    vs_d += -TRK_V2S_NS_V2 * vs_d * vs_d * (sp - sn) + TRK_VS2_NS2_V2 * vs_d * (sp - sn) * (sp - sn);
     dev_s = lag(dev, sp - sn, dt);
     if (NOISE_UV_RMS > 0.0) vs_d += NOISE_UV_RMS * 1.0e-6 * ($dist_normal(nseed, 0, 1000000) / 1.0e6);
     // flip-around: the summing nodes end at -(vos + x(v_out)), which the output carries / BETA

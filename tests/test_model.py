@@ -1,4 +1,6 @@
-"""Tests of the model bench's arithmetic and of the model's calibration codes."""
+"""Tests of the model bench's arithmetic, of the model's calibration codes and of the
+sfdr_0v8 bench's post script."""
+import os
 import shutil
 import subprocess
 import sys
@@ -48,7 +50,8 @@ def test_sndr_of_a_tone_and_a_spur():
 
 
 def test_slew_of_known_ramps():
-    """Each side leaves VCMO 3.5 ns after the hold edge at a known rate and stops at +-0.25 V."""
+    """Each side leaves VCMO 3.5 ns after the hold edge at a known rate and stops at +-0.25 V;
+    the differential half-step is their mean until the faster one stops."""
     rows = [dict(vd=0.5, s=0.0, t0=0.0), dict(vd=-0.5, s=0.0, t0=250e-9)]
     t = np.arange(0, 500e-9, 0.05e-9)
     outp = np.full_like(t, 0.9)
@@ -60,9 +63,66 @@ def test_slew_of_known_ramps():
         outp[win] = 0.9 + sign * np.minimum(50e6 * dt if sign > 0 else 40e6 * dt, 0.25)
         outn[win] = 0.9 - sign * np.minimum(40e6 * dt if sign > 0 else 50e6 * dt, 0.25)
     wave = (t, {"outp": outp, "outn": outn})
-    rise, fall = run_model.slew(wave, rows)
-    assert rise == pytest.approx(50.0, rel=1e-3)
-    assert fall == pytest.approx(40.0, rel=1e-3)
+    rates = run_model.slew(wave, rows)
+    assert rates["rise"] == pytest.approx(50.0, rel=1e-3)
+    assert rates["fall"] == pytest.approx(40.0, rel=1e-3)
+    # the differential half-step: both ramps together, 45 V/us, up to 70% of it
+    assert rates["diff"] == pytest.approx(45.0, rel=1e-3)
+
+
+def test_odd_harmonics_of_a_known_third():
+    """The odd part of sin(phi) + 1e-5 sin(3 phi) at eight phases over half a cycle:
+    10 uV at the third harmonic, none at the fifth and seventh."""
+    phi = 2 * np.pi * np.arange(8) / 16
+    h3, h5, h7 = run_model.odd_harmonics(np.sin(phi) + 1e-5 * np.sin(3 * phi), phi)
+    assert h3 == pytest.approx(1e-5, rel=1e-9)
+    assert h5 < 1e-15 and h7 < 1e-15
+
+
+def test_track_deviation_fit_recovers_its_pole():
+    """A deviation made by the model's own pole at the hold chain's two tones (eight odd
+    phases each) is fitted back to its gain and time constant."""
+    phi = np.tile(2 * np.pi * np.arange(8) / 16, 2)
+    w = np.repeat([2 * np.pi * f * 1e-9 for _, f in run_model.TONES], 8)
+    a = np.repeat([amp for amp, _ in run_model.TONES], 8)
+    dev = run_model.dev_of(2.3, 6.0, phi, w, a)
+    trk_ns, tau = run_model.fit_dev(phi, w, a, dev)
+    assert trk_ns == pytest.approx(2.3, rel=1e-3)
+    assert tau == pytest.approx(6.0, rel=1e-3)
+
+
+def test_track_deviation_lags_the_slope():
+    """At phi = 0 the slope is steepest and rising: the deviation is negative, and its
+    extreme comes later, by the pole's phase."""
+    w = 2 * np.pi * run_model.FIN * 1e-9
+    phi = np.linspace(0, 2 * np.pi, 3601)
+    dev = run_model.dev_of(2.0, 10.0, phi, w, 0.5)
+    assert dev[0] < 0
+    assert phi[np.argmin(dev)] == pytest.approx(np.arctan(w * 10.0), abs=2e-3)
+
+
+def test_hold_schedule_tones():
+    """Each tone of the hold chain at all sixteen phases, level and slope on its ellipse."""
+    sched = run_model.hold_schedule()
+    assert len(sched) == run_model.PHASES * len(run_model.TONES)
+    for tone, (a, f) in enumerate(run_model.TONES):
+        rows = [r for r in sched if r["tone"] == tone]
+        assert sorted(r["phase"] for r in rows) == list(range(run_model.PHASES))
+        for r in rows:
+            assert (r["vd"] / a) ** 2 + (r["s"] / (a * 2 * np.pi * f)) ** 2 == pytest.approx(1.0)
+
+
+def test_model_record_at_the_check_amplitude(tmp_path):
+    """The record at the sfdr_0v8 bench's tone and amplitude: 15 cycles in 64, 0.4 V peak
+    differential at the tone's bin (the default parameters' gain error is ~0.1%)."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    x = run_model.run_model(tmp_path, {}, run_model.N_CHECK, run_model.CYCLES_CHECK, False,
+                            "check", run_model.AMP_CHECK)
+    spec = np.abs(np.fft.rfft(x)) * 2 / len(x)
+    assert int(np.argmax(spec[1:])) + 1 == run_model.CYCLES_CHECK
+    assert spec[run_model.CYCLES_CHECK] == pytest.approx(2 * run_model.AMP_CHECK, rel=5e-3)
 
 
 @pytest.mark.parametrize("vos_mv, code", [(-9.0, 2), (0.1, 32), (3.0, 42), (20.0, 63)])
@@ -81,3 +141,31 @@ def test_model_calibration_code(tmp_path, vos_mv, code):
     done = subprocess.run(["vvp", "-n", str(vvp), f"+out={tmp_path / 's.txt'}"],
                           check=True, capture_output=True, text=True, timeout=60)
     assert f"trim_code = {code}" in done.stdout
+
+
+def run_check_post(tmp_path, text):
+    if text is not None:
+        (tmp_path / "sfdr_0v8_samples.txt").write_text(text)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "sfdr_0v8.py")],
+                          env=env, capture_output=True, text=True)
+
+
+def test_check_post_script_prints_the_figure(tmp_path):
+    """A 0.4 V tone on bin 15 of 64 and a spur 80 dB below it on its third harmonic."""
+    n = np.arange(64)
+    x = 0.4 * np.sin(2 * np.pi * 15 * n / 64 + 0.2) + 0.4e-4 * np.sin(2 * np.pi * 45 * n / 64)
+    out = run_check_post(tmp_path, "".join(f" {i} {v:.12e}\n" for i, v in enumerate(x)))
+    assert out.returncode == 0
+    assert out.stdout.strip() == "sfdr_db = 80.00"
+
+
+@pytest.mark.parametrize("text", [
+    None,                                                # no file
+    "".join(f" {i} 0.1\n" for i in range(63)),           # short record
+    "".join(f" {i} 0.1\n" for i in range(64)).replace(" 7 0.1", " 7 nan"),  # not finite
+])
+def test_check_post_script_fails_on_bad_input(tmp_path, text):
+    out = run_check_post(tmp_path, text)
+    assert out.returncode != 0
+    assert "sfdr_db" not in out.stdout

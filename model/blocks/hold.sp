@@ -1,7 +1,7 @@
-tempo-hold model block: the hold chain of the blocks at sixteen phases of the tone
+tempo-hold model block: the hold chain of the blocks at sixteen phases of each of two tones
 * blocks wired as in tempo_hold_core; CAL_EN and CAL_FIRST low, as after a calibration
 * instrument: the trim code forced to 100000
-* hold_input.inc (written by model/run_model.py): the tone at one of sixteen phases each period
+* hold_input.inc (written by model/run_model.py): a tone at one of sixteen phases each period
 .include header.spice
 .include cells.spice
 .include hold_input.inc
@@ -35,8 +35,35 @@ CWIRE_OUTN outn 0 20f
 .control
 set num_threads=1
 option reltol=1e-4
-save v(outp) v(outn) v(sump) v(sumn) v(vcmo)
+save v(outp) v(outn) v(sump) v(sumn) v(vcmo) v(vdd) v(ph1e) v(ph2) v(s1e) v(s1eb) v(s2) v(s2b)
 tran 1n TSTOP 0 0.5n
+* the clock drivers' delays in the fifth period: PH1E's fall to the summing-node
+* switches' gates, PH2's rise to the flip switches' gates, at half the supply
+let vh = v(vdd)[0]/2
+let tph1e = -1
+let ts1e = -1
+let ts1eb = -1
+let tph2 = -1
+let ts2 = -1
+let ts2b = -1
+meas tran tph1e when v(ph1e)=vh fall=1 from=1u
+meas tran ts1e when v(s1e)=vh fall=1 from=1u
+meas tran ts1eb when v(s1eb)=vh rise=1 from=1u
+meas tran tph2 when v(ph2)=vh rise=1 from=1u
+meas tran ts2 when v(s2)=vh rise=1 from=1u
+meas tran ts2b when v(s2b)=vh fall=1 from=1u
+if ( tph1e < 0 or ts1e < 0 or ts1eb < 0 or tph2 < 0 or ts2 < 0 or ts2b < 0 )
+  echo "hold: a clock edge of the fifth period was not found"
+  quit 1
+end
+let s1e_delay_ns = (ts1e - tph1e)*1e9
+let s1eb_delay_ns = (ts1eb - tph1e)*1e9
+let s2_delay_ns = (ts2 - tph2)*1e9
+let s2b_delay_ns = (ts2b - tph2)*1e9
+echo "s1e_delay_ns = $&s1e_delay_ns"
+echo "s1eb_delay_ns = $&s1eb_delay_ns"
+echo "s2_delay_ns = $&s2_delay_ns"
+echo "s2b_delay_ns = $&s2b_delay_ns"
 set wr_singlescale
 set wr_vecnames
 wrdata hold_wave.txt v(outp) v(outn) v(sump) v(sumn) v(vcmo)

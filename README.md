@@ -193,7 +193,8 @@ OpenROAD flow included). The whole-circuit transients take steps of at most
 | loop | the hold loop built of the blocks (sampler in hold, flip switches, OTA, trim DAC, comparator, bias): differential margin at mid-swing and the swing's edges, CM margin in hold, track and calibration, gain, tau, the bias loops' damping | AC | 12 to 17 s |
 | startup | bias, OTA, trim DAC and comparator from a supply ramp and from PD release: each line's settling time | 11.5 us | 12 to 13 s |
 | trimbuf_loop | the trim DAC's gate-line buffer: its loop's phase margin | AC | 1 s |
-| model (command) | block simulations at the corner (ron, loop, `model/blocks/noise.sp`, `model/blocks/hold.sp`), the fit, and the real-number model in Icarus: 1024-point SFDR and SNDR, the 64-point SFDR of the sfdr bench | 1024 + 64 model periods | 101 to 118 s |
+| model (command) | block simulations at the corner (ron, loop, `model/blocks/network.sp`: Cs, beta, the plates' and the integration load; `model/blocks/noise.sp`; `model/blocks/hold.sp`: two tones and the clock drivers' delays), the fit with its misses held below the hold chain's spur, and the real-number model in Icarus: 1024-point SFDR and SNDR, the 64-point SFDR of the sfdr bench and of the sfdr_0v8 bench | 1024 + 64 + 64 model periods | 185 to 211 s (`signoff sim`, two at a time) |
+| sfdr_0v8 | as sfdr, at a tone and an amplitude that the model is not fitted to: 64 coherent held samples of a 0.9375 MHz tone at 0.8 Vpp (15 cycles in 64); the model against it (goal model_sfdr_gap_0v8_db); tt only | 20.75 us | 299 s at tt (`signoff sim`, two at a time) |
 | logic (command, no corner) | `rtl/logic_bench.py`: the self-checking bench around the model and the reset test on the RTL and the routed netlist, in Icarus | digital | seconds |
 | flow (command, no corner) | `flow/bench.py`: the router's violations and OpenSTA's setup and hold slack of the routed logic at ss and ff, -40 and 100 C, 5% derate (`make flow` routes it in the build, about a minute) | none | seconds |
 | ron (signoff/tempo_sampler.toml) | the drawn sampler alone: on-resistance and its spread over 0.65 to 1.15 V | 6.6 us | the whole configuration, DRC and LVS included, seconds |

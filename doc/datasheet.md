@@ -135,14 +135,20 @@ whole IP, ports as the top cell's (INP, INN and OUTP, OUTN as reals), with
 the real calibration logic inside. Per clock edge it evaluates, in closed
 form:
 
-- tracking: each input plate follows its pin through (200 ohm + Ron(v)) Cs;
-- the sample: the summing-node switches open a fitted delay after PH1E
-  falls, and leave a charge q(v) = Q1 x + Q3 x^3 + Q5 x^5 on each summing
-  node (x = v - 0.9 V);
-- finite loop gain falling over the swing, A(v) = A_mid (1 - g u^2);
-- settling in hold: slewing at the measured rising and falling rates, then
-  the loop's pole, plus a slow tail read at 55 ns that depends on where the
-  hold started (the outputs' deviation in track) and on the level;
+- tracking: each input plate follows its pin through (200 ohm + Ron(v))
+  into Cs and the plate's own capacitance; the charge on Cs lags its plate
+  by the summing node's own lag (the summing-node switch's resistance times
+  Cs), and the sampled value carries the fitted lag's level dependence and
+  a part in v s^2 (v the level, s its slope);
+- the sample: the summing-node switches open at the drivers' delay after
+  PH1E falls, and leave a charge q(v) = Q1 x + Q3 x^3 + Q5 x^5 on each
+  summing node (x = v - 0.9 V);
+- finite loop gain falling over the swing, A(v) = A_mid (1 - g u^2), through
+  the feedback factor beta;
+- settling in hold: from the flip switches' edge, slewing at the
+  differential output's measured rate, then the loop's pole, plus a slow
+  tail read at 55 ns that depends on where the hold started (the outputs'
+  deviation in track) and on the level;
 - the offset and the trim: code to unit currents to input-referred offset,
   with the step's spread, and the calibration's open-loop integration and
   comparator;
@@ -151,33 +157,77 @@ form:
 
 Its parameters come from block simulations at each corner, made by the
 `model` bench (`make model CORNER=tt`, or `signoff sim
-signoff/tempo_hold.toml model --corner tt`): the drawn sampler's extracted
-on-resistance (benches/ron.sp), the hold loop's gain and time constant
-(benches/loop.sp), .noise of the sampling network and of the hold loop with
-the trim step (model/blocks/noise.sp), and the hold chain of the blocks
-clocked with the 1.9375 MHz tone at 16 phases (model/blocks/hold.sp). The
-bench prints every fitted parameter, then runs the model in Icarus: a
-1024-point coherent record (499 cycles) for sfdr_db, the same with the
-noise estimate for sndr_db, and the transistor sfdr bench's 64 points for
-sfdr64_db. The model leaves out even-order terms, memory between periods,
-mismatch other than the trim's, and clipping of the track deviation.
+signoff/tempo_hold.toml model --corner tt`), on the drawn sampler's
+extraction: its on-resistance (benches/ron.sp); the hold loop's gain at
+mid-swing and at the swing's edge and its time constant (benches/loop.sp);
+Cs, each plate's capacitance in track, the feedback factor in hold and the
+integration gain in calibration (model/blocks/network.sp, AC at 1 MHz, so
+that the cap corner moves Cs); .noise of the sampling network and of the
+hold loop with the trim step (model/blocks/noise.sp); and the hold chain of
+the blocks clocked with two tones, 1 Vpp at 1.9375 MHz and 1 Vpp at a
+sixteenth of it, each at 16 phases (model/blocks/hold.sp), which also gives
+the clock drivers' delays. The second tone parts the terms in the level
+from the terms in the slope, which one tone cannot: each term's linear part
+is fitted a tone (the model takes the 1.9375 MHz tone's), its non-linear
+part once for both.
 
-The model against the transistors (whole run above; transistors with the
-extracted sampler; dB):
+| from block simulations | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Cs (pF) | 1.040 | 1.173 | 1.173 | 0.915 | 0.915 |
+| plate's own capacitance in track (pF) | 0.063 | 0.064 | 0.064 | 0.062 | 0.077 |
+| beta | 0.865 | 0.877 | 0.881 | 0.845 | 0.851 |
+| integration gain (V/V over 250 ns) | 219.1 | 222.9 | 174.3 | 276.5 | 210.5 |
+| its load, gm x 250 ns / gain (pF) | 1.42 | 1.46 | 1.47 | 1.38 | 1.39 |
+| PH1E to the summing-node switches (ns) | 0.33 | 0.50 | 0.48 | 0.26 | 0.28 |
+| PH2 to the flip switches (ns) | 0.27 | 0.43 | 0.38 | 0.23 | 0.24 |
+| differential slew (V/us) | 42.9 | 57.4 | 62.8 | 46.9 | 45.8 |
 
-| corner | sfdr, transistors (64 points) | sfdr64_db, model (64 points) | sfdr_db, model (1024 points) | sndr_db, model with the noise estimate |
-|---|---|---|---|---|
-| tt | 103.2 | 104.4 | 104.4 | 64.1 |
-| ss_cold | 83.9 | 86.8 | 86.8 | 64.8 |
-| ss_hot | 89.9 | 90.1 | 90.1 | 62.9 |
-| ff_cold | 113.3 | 113.1 | 113.1 | 65.3 |
-| ff_hot | 103.7 | 104.1 | 104.1 | 63.1 |
+Each fit must hold its data: its miss, as it moves a harmonic of a tone at
+the held output, stays below a quarter of the largest spur of the hold
+chain's 55 ns reads at 1.9375 MHz at that spur's harmonic (the third at
+every corner), and below half of it at the 5th and 7th, where the chain's
+memory between periods, which the model leaves out, also sits. A fit that
+misses fails the bench.
 
-At tt the gap is 1.2 dB (the goal is 3 dB). The third harmonic at tt comes
-mostly from the slow part of the settling still left 55 ns after the hold
-edge: in the model bench's hold chain at tt, before D8's repair of the OTA,
-it was -101.6 dBc read at 55 ns, -110.1 dBc with the same samples fully
-settled, and the tracking's part -126 dBc.
+| fits (uV at the held output) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest spur of the hold chain | 3.26 | 44.58 | 15.19 | 1.10 | 3.11 |
+| limit at its harmonic (a quarter) | 0.81 | 11.15 | 3.80 | 0.27 | 0.78 |
+| worst miss there (the fit) | 0.37 (tail) | 7.07 (tail) | 0.45 (tail) | 0.19 (tail) | 0.11 (tail) |
+| limit at the 5th and 7th (a half) | 1.63 | 22.29 | 7.59 | 0.55 | 1.56 |
+| worst miss there (the fit) | 0.17 (track) | 7.47 (track) | 3.59 (track) | 0.07 (track) | 0.87 (track) |
+
+The bench prints every fitted parameter and each fit's misses, then runs
+the model in Icarus: a 1024-point coherent record (499 cycles) for sfdr_db,
+the same with the noise estimate for sndr_db, the transistor sfdr bench's
+64 points for sfdr64_db, and the sfdr_0v8 bench's 64 points (15 cycles at
+0.8 Vpp, a tone and an amplitude that no fit saw) for sfdr_0v8_db. The model
+leaves out even-order terms, memory between periods, mismatch other than
+the trim's, and clipping of the track deviation.
+
+The model against the transistors (dB). Model: `signoff sim
+signoff/tempo_hold.toml model --corner C` at this document's commit.
+Transistors, 1 Vpp: the whole run above (commit 29460d8, the same
+circuits); 0.8 Vpp: `signoff sim signoff/tempo_hold.toml sfdr_0v8 --corner
+C` at this document's commit (a row at tt only; ss_cold and ss_hot run
+once). Transistors with the extracted sampler.
+
+| corner | sfdr, transistors (1 Vpp, 31 in 64) | sfdr64_db, model | sfdr_db, model (1024 points) | sfdr_0v8, transistors (0.8 Vpp, 15 in 64) | sfdr_0v8_db, model | sndr_db, model with the noise estimate |
+|---|---|---|---|---|---|---|
+| tt | 103.25 | 104.68 | 104.70 | 108.55 | 108.94 | 64.13 |
+| ss_cold | 83.89 | 81.97 | 81.92 | 93.90 | 92.42 | 64.71 |
+| ss_hot | 89.90 | 90.25 | 90.25 | 96.55 | 97.30 | 62.89 |
+| ff_cold | 113.30 | 113.99 | 114.02 | | 113.34 | 65.33 |
+| ff_hot | 103.73 | 104.47 | 104.50 | | 108.43 | 63.06 |
+
+At tt the gap is 1.43 dB at the fitted tone (goal model_sfdr_gap_db, 3 dB)
+and 0.39 dB at 0.8 Vpp (goal model_sfdr_gap_0v8_db, 3 dB); at every corner
+that was run the two agree within 1.9 dB. The planted fault
+tests/faults/ota_pmos_cascode_min_length.patch (the OTA's PMOS cascodes at
+the minimum length) gives sfdr_db = 61.38 dB at ff_hot and 61.36 dB at
+ss_hot against the row's 62 dB. In the model bench's hold chain at tt the
+third harmonic is -103.7 dBc read at 55 ns; the fit's static part gives
+-104.0 dBc settled, and the tracking's level-dependent lag -130.6 dBc.
 
 ## The calibration logic
 

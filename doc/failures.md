@@ -650,3 +650,53 @@ Run: signoff sim signoff/tempo_hold.toml model --corner tt.
 - Without ~40 fF on X, the clock edges lifted X ~0.15 V above VDD at ff_hot.
 Run: signoff sim signoff/tempo_hold.toml loop and settle at the corners
 named, when each was met.
+
+## 2026-12-26 Model fitted at one tone missed a tone it was not fitted to
+What: at 15 cycles in 64 and 0.8 Vpp (benches/sfdr_0v8.sp), the model gave
+112.7 dB against 108.6 dB from the transistors at tt (gap 4.2 dB), though it
+agreed within 1.2 dB at its own tone.
+Cause: at one tone every hold-chain sample lies on one ellipse of level and
+slope, where a term in v^3 and one in v s^2 are the same function: the fit
+could not part the level's terms from the slope's, and its split held only
+at the fitted tone.
+Fix: the hold chain runs a second tone of the same level at a sixteenth of
+the frequency; each term's linear part (gain, delay) is fitted a tone, its
+non-linear part once for both, with a v s^2 term in the sampled value. Gap
+0.39 dB at tt, 0.75 dB at ss_hot and 1.49 dB at ss_cold.
+Run: signoff sim signoff/tempo_hold.toml sfdr_0v8 --corner tt, and model
+--corner tt.
+
+## 2026-12-26 Model left out the lag's level dependence that it had fitted
+What: with the two tones, the model gave 89.5 dB at ss_cold against 83.9 dB
+from the transistors, though its fits held the hold chain's harmonics within
+7.5 uV of 44.6 uV.
+Cause: the fit's tracking lag t0 + t2 v^2 (t2 = -0.070 ns/V^2 at ss_cold, a
+third harmonic of ~27 uV) was only printed; the model's tracking carried the
+part that Ron(v) gives (R2 C / 4, 0.0003 ns/V^2).
+Fix: the model takes the rest as TRK_V2S_NS_V2; 82.0 dB at ss_cold.
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_cold.
+
+## 2026-12-26 Model sampled 2.7 ns late
+What: the model's fundamental at 0.9375 MHz led the transistors' by 0.90 deg
+(2.67 ns) at tt.
+Cause: the fitted tracking lag less the plates' RC (1.33 ns) was applied as
+a delay after the hold edge, but the held value lags its input: the plate's
+current through the summing-node switch moves the summing node, so the
+charge on Cs lags its plate by that switch's resistance times Cs.
+Fix: the summing-node switches open at the drivers' measured delay (0.33 ns
+at tt) and the charge lags its plate by SUM_LAG_NS = t0 + that delay - RC
+(1.66 ns); the phase agrees within 0.001 deg.
+Run: signoff sim signoff/tempo_hold.toml model --corner tt, against the
+sfdr_0v8 bench's record.
+
+## 2026-12-26 Model bench's slew taken per output side
+What: at ss_cold the falling side's slew came out 3.9 V/us at the second
+tone, and the model's held value was still ~66 mV from its settled value at
+55 ns (the tail fit missed by 8.2 mV).
+Cause: at ss_cold a side's own step carries the output CM's move (the main
+switch is still on into the flip), which the differential output does not
+see.
+Fix: the model takes the differential output's half-step slew for both
+sides (57 V/us at ss_cold); the per-side slews are printed for the slew
+budget.
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_cold.
