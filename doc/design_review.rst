@@ -184,4 +184,4 @@ Design review of the signed-off circuit
      - medium
      - Cs, each plate's capacitance, beta and the integration gain from model/blocks/network.sp, and the sample's and flip's timing from the clock drivers in the hold chain, at each corner (the cap corner moves Cs); the hold chain at a second tone (1 Vpp at a sixteenth of 1.9375 MHz), which parts the level's terms from the slope's; each fit's miss, as it moves a harmonic at the held output, below a quarter of the hold chain's largest spur at that spur's harmonic and half of it at the 5th and 7th; the model compared at 15 cycles in 64 and 0.8 Vpp with a transistor deck of its own (benches/sfdr_0v8.sp)
      - model bench at every corner (it fails on a fit that misses); sfdr_0v8 bench and the model's sfdr_0v8_db at tt (rows sfdr_0v8_tt and sfdr_0v8_model_tt, goal model_sfdr_gap_0v8_db <= 3 dB); planted fault tests/faults/ota_pmos_cascode_min_length.patch on sfdr_model
-     - Cs 0.915 to 1.173 pF, beta 0.845 to 0.881, integration gain 174 to 276 (was 1 pF, 0.75 and a 1.5 pF load at every corner); worst miss at the spur's harmonic 7.07 uV against 11.15 (ss_cold) and 0.37 against 0.81 uV (tt), at the 5th and 7th 7.47 against 22.29 (ss_cold) and 0.87 against 1.56 uV (ff_hot) (was 100 uV); at 0.8 Vpp transistors 108.55 dB, model 108.94 dB at tt (gap 0.39 dB), 96.55/97.30 at ss_hot, 93.90/92.42 at ss_cold; at the fitted tone the model within 1.92 dB of the transistors at every corner; the fault gives 61.38 dB at ff_hot and 61.36 dB at ss_hot against 62 (signoff sim at this branch's commit)
+     - Cs 0.915 to 1.173 pF, beta 0.845 to 0.881, integration gain 174 to 276 (was 1 pF, 0.75 and a 1.5 pF load at every corner); worst miss at the spur's harmonic 7.07 uV against 11.15 (ss_cold) and 0.37 against 0.81 uV (tt), at the 5th and 7th 7.47 against 22.29 (ss_cold) and 0.87 against 1.56 uV (ff_hot) (was 100 uV); at 0.8 Vpp transistors 108.55 dB, model 108.94 dB at tt (gap 0.39 dB), 96.55/97.30 at ss_hot, 93.90/92.42 at ss_cold; at the fitted tone the model within 1.92 dB of the transistors at every corner; the fault gives 61.38 dB at ff_hot and 61.36 dB at ss_hot against 62 (signoff sim at commit e916e64)

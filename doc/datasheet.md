@@ -206,10 +206,10 @@ leaves out even-order terms, memory between periods, mismatch other than
 the trim's, and clipping of the track deviation.
 
 The model against the transistors (dB). Model: `signoff sim
-signoff/tempo_hold.toml model --corner C` at this document's commit.
+signoff/tempo_hold.toml model --corner C` at commit e916e64.
 Transistors, 1 Vpp: the whole run above (commit 29460d8, the same
 circuits); 0.8 Vpp: `signoff sim signoff/tempo_hold.toml sfdr_0v8 --corner
-C` at this document's commit (a row at tt only; ss_cold and ss_hot run
+C` at commit e916e64 (a row at tt only; ss_cold and ss_hot run
 once). Transistors with the extracted sampler.
 
 | corner | sfdr, transistors (1 Vpp, 31 in 64) | sfdr64_db, model | sfdr_db, model (1024 points) | sfdr_0v8, transistors (0.8 Vpp, 15 in 64) | sfdr_0v8_db, model | sndr_db, model with the noise estimate |
