@@ -506,6 +506,16 @@ def block_hd3(rows):
     return 20 * np.log10(abs(x[3]) / abs(x[1]))
 
 
+def inl_mv(levels, held):
+    """Largest deviation of a static transfer from its best straight line (least squares),
+    in mV: the thermal rate's t_inl figure, over 9 DC levels across full scale."""
+    levels, held = np.asarray(levels, dtype=float), np.asarray(held, dtype=float)
+    if len(levels) < 3 or len(levels) != len(held) or not np.all(np.isfinite(held)):
+        raise BenchError("static transfer: too few or unreadable levels")
+    b, a = np.polyfit(levels, held, 1)
+    return float(np.max(np.abs(held - (a + b * levels)))) * 1e3
+
+
 def hd3_dbc(a1, a3, a5, amp=0.5):
     """Third harmonic of a static transfer a1 v + a3 v^3 + a5 v^5 for a tone of amp volts."""
     h3 = a3 * amp ** 3 / 4 + a5 * 5 * amp ** 5 / 16
@@ -513,7 +523,7 @@ def hd3_dbc(a1, a3, a5, amp=0.5):
 
 
 # ---------------------------------------------------------------- the model in Icarus
-def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP):
+def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP, dc=0.0):
     names = dict(params)
     if not noise:
         names["NOISE_UV_RMS"] = 0.0
@@ -523,7 +533,7 @@ def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP):
     vvp = run_dir / f"model_{tag}.vvp"
     samples = run_dir / f"model_samples_{tag}.txt"
     cmd = ["iverilog", "-g2012", f"-DPARAMS_FILE=\"{vh.name}\"", f"-I{run_dir}",
-           f"-Ptb_model.N={n}", f"-Ptb_model.CYCLES={cycles}", f"-Ptb_model.AMP={amp}",
+           f"-Ptb_model.N={n}", f"-Ptb_model.CYCLES={cycles}", f"-Ptb_model.AMP={amp}", f"-Ptb_model.DC={dc}",
            "-o", str(vvp),
            str(ROOT / "model" / "tempo_hold_model.sv"), str(ROOT / "model" / "tb_model.sv"),
            str(ROOT / "rtl" / "tempo_cal.sv")]

@@ -10,6 +10,9 @@ module tb_model #(
   parameter integer N = 1024,          // samples in the record
   parameter integer CYCLES = 499,      // tone cycles in it (coherent)
   parameter real AMP = 0.25,           // V peak a side: 1 Vpp differential
+  // V a side on the 0.9 V CM (a static transfer's level), reached with 100 ns of time
+  // constant, so that the pins move smoothly between their events and then stop
+  parameter real DC = 0.0,
   parameter real T_READ = 55.0,        // ns after the hold edge
   parameter real T_START = 4750.0      // ns: first period of the record
 ) ();
@@ -36,7 +39,8 @@ module tb_model #(
   initial begin
     #0.5;
     forever begin
-      INP = 0.9 + AMP * $sin(2.0 * PI * CYCLES * $realtime / (N * PERIOD));
+      INP = 0.9 + DC * (1.0 - $exp(-$realtime / 100.0))
+            + AMP * $sin(2.0 * PI * CYCLES * $realtime / (N * PERIOD));
       INN = 1.8 - INP;
       #1;
     end

@@ -42,6 +42,23 @@ def test_hd3_of_a_fifth_order_error():
     assert run_model.hd3_dbc(1.0, 0.0, a5) == pytest.approx(expected, abs=1e-6)
 
 
+def test_inl_of_a_cubic_bow():
+    """v + c v^3 over 9 levels from -0.5 to 0.5 V: the best line has slope
+    1 + c sum(v^4)/sum(v^2), and the largest deviation is at the ends or in between."""
+    v = np.linspace(-0.5, 0.5, 9)
+    c = 2e-3
+    slope = c * np.sum(v ** 4) / np.sum(v ** 2)
+    expected = np.max(np.abs(c * v ** 3 - slope * v)) * 1e3
+    assert run_model.inl_mv(v, v + c * v ** 3 + 0.01) == pytest.approx(expected, rel=1e-9)
+    assert run_model.inl_mv(v, 0.98 * v - 0.002) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("held", [[0.1, 0.2], [0.0, float("nan"), 0.2, 0.3]])
+def test_inl_refuses_bad_transfers(held):
+    with pytest.raises(run_model.BenchError):
+        run_model.inl_mv(np.linspace(-0.5, 0.5, len(held)), held)
+
+
 def test_sndr_of_a_tone_and_a_spur():
     n, tone, spur = 1024, 499, 101
     k = np.arange(n)
@@ -123,6 +140,22 @@ def test_model_record_at_the_check_amplitude(tmp_path):
     spec = np.abs(np.fft.rfft(x)) * 2 / len(x)
     assert int(np.argmax(spec[1:])) + 1 == run_model.CYCLES_CHECK
     assert spec[run_model.CYCLES_CHECK] == pytest.approx(2 * run_model.AMP_CHECK, rel=5e-3)
+
+
+def test_model_static_transfer_levels(tmp_path):
+    """DC levels held through the model's default (tt) parameters: each sample within
+    0.2% of the level, and their deviation from a straight line below 0.1 mV."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    levels = np.linspace(-0.5, 0.5, 9)
+    held = []
+    for i, vd in enumerate(levels):
+        x = run_model.run_model(tmp_path, {}, 4, 0, False, f"dc{i}", amp=0.0, dc=vd / 2)
+        assert np.ptp(x) < 1e-6
+        assert x.mean() == pytest.approx(vd, abs=2e-3 * 0.5)
+        held.append(x.mean())
+    assert run_model.inl_mv(levels, held) < 0.1
 
 
 @pytest.mark.parametrize("vos_mv, code", [(-9.0, 2), (0.1, 32), (3.0, 42), (20.0, 63)])
