@@ -138,13 +138,17 @@ echo "trim_step_mean_mv = $&mean_mv"
 echo "comp_margin_ns = $&margin_ns"
 echo "code_err_lsb = $&cerr"
 echo "trim_code = $&code_found"
-* the thermal bias (RATE = 1): the found code's offset, and codes 0 and 63
-* for the mean step, by the same servo; VCMI at both rates
+* the thermal bias (RATE = 1): the found code's offset, and the step from
+* the found code to the far end of the range (0 or 63), against the same
+* at 4 MS/s, by the same servo; VCMI at both rates
 let vcmi_sweep = v(vcmi)
 let vcmi0_mv = vcmi_sweep[$&code_found]*1e3
+let far = 63*(code_found lt 32)
+let step0_mv = abs(vos[$&far] - vos[$&code_found])/abs(far - code_found)*1e3
 set vcmi0_t = "$&vcmi0_mv"
-set step_t = "$&mean_mv"
+set step0_t = "$&step0_mv"
 set cf_t = "$&code_found"
+set far_t = "$&far"
 alter VTHR dc=1
 alter VCODE dc=$cf_t
 op
@@ -153,19 +157,19 @@ let t_offset_mv = abs(vos_t)*1e3
 let vcmi_t_mv = v(vcmi)*1e3
 set tos_t = "$&t_offset_mv"
 set vcmit_t = "$&vcmi_t_mv"
-alter VCODE dc=0
+set vost_t = "$&vos_t"
+alter VCODE dc=$far_t
 op
-let v0_t = -v(vserv)
-set v0t_t = "$&v0_t"
-alter VCODE dc=63
-op
-let v63_t = -v(vserv)
-let v0_t = $v0t_t
-let t_step_mean_mv = abs(v63_t - v0_t)/63*1e3
-let step_mean_mv = $step_t
-let t_step_ratio = t_step_mean_mv/step_mean_mv
+let vfar_t = -v(vserv)
+let vos_t = $vost_t
+let cf = $cf_t
+let far = $far_t
+let t_step_mv = abs(vfar_t - vos_t)/abs(far - cf)*1e3
+let step0_mv = $step0_t
+let t_step_ratio = t_step_mv/step0_mv
 echo "t_offset_mv = $tos_t"
-echo "t_step_mean_mv = $&t_step_mean_mv"
+echo "t_step_mv = $&t_step_mv"
+echo "step_mv = $&step0_mv"
 echo "t_step_ratio = $&t_step_ratio"
 echo "vcmi_mv = $vcmi0_t"
 echo "vcmi_t_mv = $vcmit_t"

@@ -15,7 +15,9 @@ RSN sn inn 200
 XPH ph1 ph1e ph2 bench_phases
 VPD pd 0 0
 VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0)
-XDUT vdd 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 tempo_hold
+* RATE = 0: 4 MS/s
+VRATE rate 0 0
+XDUT vdd 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 rate valid tempo_hold
 COUTP outp 0 1p
 COUTN outn 0 1p
 .control

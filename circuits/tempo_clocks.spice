@@ -148,18 +148,8 @@ XIT2 VDD VSS ENTB ENT tc_inv
 XG1 VDD VSS PH1 ENT S1G tc_icg
 XG1E VDD VSS PH1E ENK S1EG tc_icg
 XG1P VDD VSS PH1 ENK PH1G tc_icg
-* RDY: set by the first PH1G after PD release, cleared by PD (a NOR latch).
-* A release inside PH1 lets that period's PH2 through before any track; S2G
-* and PH2G wait for RDY, so that the first flip and the logic's first clock
-* edge after a release belong to the first tracked period
-XRS1 VDD VSS PH1G RDY RDYB tc_nor2
-XRS2 VDD VSS RDYB PD RDY tc_nor2
-XNS2 VDD VSS ENS RDY ENS2B tc_nand2
-XIS2 VDD VSS ENS2B ENS2 tc_inv
-XNP2 VDD VSS PDB RDY ENP2B tc_nand2
-XIP2 VDD VSS ENP2B ENP2 tc_inv
-XG2 VDD VSS PH2 ENS2 S2G tc_icg
-XG2P VDD VSS PH2 ENP2 PH2G tc_icg
+XG2 VDD VSS PH2 ENS S2G tc_icg
+XG2P VDD VSS PH2 PDB PH2G tc_icg
 * flip switches: S2X = S2G | (SKIP & ENS), closed through a thermal-rate
 * frame's skipped periods; SKIP changes only while PH2 is high
 XA7 VDD VSS SKIP ENS SKN tc_nand2

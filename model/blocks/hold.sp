@@ -12,6 +12,10 @@ RSN sn inn 200
 VPD pd 0 0
 VCAL cal_en 0 0
 VCF cal_first 0 0
+* 4 MS/s: no frame, the 4 MS/s bias (THR = 0), VALID unused
+VSKIP skip 0 0
+VVEN ven 0 0
+VTHR thr 0 0
 VT5 t5 0 {vdd}
 VT4 t4 0 0
 VT3 t3 0 0
@@ -19,14 +23,16 @@ VT2 t2 0 0
 VT1 t1 0 0
 VT0 t0 0 0
 XCLK vdd 0 ph1 ph1e ph2 pd cal_en cal_first s1n s1p s1b s1e s1eb s2 s2b rst
-+ rstb strobe lclk pda pdba prei preib prec precb s1bd tempo_clocks
-XB vdd 0 ib pda pdba vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
++ rstb strobe lclk pda pdba prei preib prec precb s1bd skip ven thr valid thra
++ thrba vbpf tempo_clocks
+XB vdd 0 ib pda pdba thra thrba vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf vbpf
++ tempo_bias
 XS vdd 0 inp inn sump sumn csp csn s1n s1p s1b s1bd tempo_sampler
 XF vdd 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
 + prec precb tempo_flip
 XOTA vdd 0 sump sumn outp outn foldp foldn vcmo rst rstb pda pdba vbn vbp
 + vpc vnc vcmr tempo_ota
-XDAC vdd 0 itrim t5 t4 t3 t2 t1 t0 cal_en pda pdba foldp foldn tempo_trimdac
+XDAC vdd 0 itrim t5 t4 t3 t2 t1 t0 cal_en pda pdba foldp foldn vbnf tempo_trimdac
 XCOMP vdd 0 outp outn strobe comp tempo_comp
 COUTP outp 0 1p
 COUTN outn 0 1p

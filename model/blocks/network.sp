@@ -18,6 +18,9 @@ VDDX vddx 0 {vdd}
 IBB vddb ib 10u
 VPD pd 0 0
 VPDB pdb 0 {vdd}
+* the 4 MS/s bias
+VTHR thr 0 0
+VTHRB thrb 0 {vdd}
 VS1 s1 0 {vdd*ktrk}
 VS1B s1b 0 {vdd*(1 - ktrk)}
 VS1E s1e 0 {vdd*(1 - khold)}
@@ -43,14 +46,14 @@ RSP vin inp 200
 RSN vin inn 200
 
 * the hold chain's blocks, wired as in tempo_hold_core
-XB vddb 0 ib pd pdb vcmi vcmo itrim vbn vbp vpc vnc vcmr tempo_bias
+XB vddb 0 ib pd pdb thr thrb vcmi vcmo itrim vbn vbp vpc vnc vcmr vbnf vbpf tempo_bias
 XS vddx 0 inp inn sump sumn csp csn s1 s1 s1b s1b tempo_sampler
 XF vddx 0 sump sumn csp csn outp outn vcmi vcmo s1e s1eb s2 s2b prei preib
 + prec precb tempo_flip
 XCORE vddo 0 gp gn outp outn foldp foldn vcmo rst rstb pd pdb vbn vbp vpc vnc
 + cms vtc tempo_ota_core
 XCMFB vddo 0 cms vcmr vtc vbn pd pdb tempo_ota_cmfb
-XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn tempo_trimdac
+XDAC vddx 0 itrim t5 t4 t3 t2 t1 t0 cal_en pd pdb foldp foldn vbnf tempo_trimdac
 XCOMP vddx 0 outp outn strobe comp tempo_comp
 CLP outp 0 1p
 CLN outn 0 1p

@@ -767,16 +767,18 @@ Fix: a copy of the bias's I_D (VBPF, 2.25 uA, a fixed share of IBIAS)
 charges ~100 fF of MIM to the threshold inverter: 31.7 to 47.1 ns.
 Run: the delay cell alone with tempo_bias, at the five corners.
 
-## 2026-12-26 A flip without a track after a release inside PH1
+## 2026-12-26 A frame counted from a flip without a track after a release
 What: at RATE = 1 the first frame after a wake held 0.02 V for 0.39 V.
 Cause: released while PH1 was high, the clock gates let that period's PH2
 through (its enable is latched while PH2 is low) but not its PH1: the
-plates flipped with no track, the logic counted that PH2 as the frame's
-first, and the frame's real track came 2 us later.
-Fix: a latch in tempo_clocks, set by the first PH1G after the release and
-cleared by PD, enables the flip switches' gate and the logic's clock, so
-that the first flip and the first logic clock edge after a release belong
-to the first tracked period.
+plates flipped with no track. A stand-in logic, used before the grown logic
+was ready, counted that PH2 as the frame's first, and the frame's real
+track came 2 us later.
+Fix: the logic starts a frame at the first CLK rise after a release, so
+that the frame's period 0 always begins with a track (rtl/tempo_cal.sv). A
+latch in tempo_clocks that held the first flip and the logic's clock until
+the first track was tried and dropped: with the logic's rule it made the
+frame start one period late.
 Run: a whole-circuit scratch deck at tt, PD released at 7.8 us in PH1.
 
 ## 2026-12-26 The trim step 30% larger at the thermal bias (M1), three attempts
