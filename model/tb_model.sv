@@ -18,7 +18,7 @@ module tb_model #(
   real INP = 0.9, INN = 0.9;
   logic PH1 = 1'b0, PH1E = 1'b0, PH2 = 1'b0, PD = 1'b0, CAL_START = 1'b0;
   real OUTP, OUTN;
-  logic CAL_DONE;
+  logic CAL_DONE, VALID;
   logic [5:0] TRIM;
 
   tempo_hold_model #(`MODEL_PARAMS) dut (.*);

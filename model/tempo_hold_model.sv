@@ -50,14 +50,18 @@ module tempo_hold_model #(
   parameter real COMP_OS_MV = 0.0,       // comparator offset at the outputs
   // kT/C and OTA noise at the held output (an estimate from .noise), differential
   parameter real NOISE_UV_RMS = 209.0,
-  parameter integer NOISE_SEED = 1
+  parameter integer NOISE_SEED = 1,
+  // VALID's rise behind VEN and the hold, an RC in the clock block (35 to 50 ns); its fall is at once
+  parameter real VALID_DELAY_NS = 40.0
 ) (
   input  real        INP, INN,
   input  logic       PH1, PH1E, PH2,
   input  logic       PD, CAL_START,
+  input  logic       RATE = 1'b0,      // 1 = a sample every eight periods (thermal rate)
   output real        OUTP, OUTN,
   output logic       CAL_DONE,
-  output logic [5:0] TRIM
+  output logic [5:0] TRIM,
+  output logic       VALID            // the held output is a sample the SAR may take
 );
   localparam real VCM_IN = 0.9;
   localparam real VCMO = VDD / 2.0;
@@ -65,28 +69,48 @@ module tempo_hold_model #(
   localparam real A_EDGE = 10.0 ** (GAIN_EDGE_DB / 20.0);
 
   // ---------------------------------------------------------------- clocks
-  // tempo_clocks: each phase through a latch open while the phase is low
-  logic cal_en, cal_first;
+  // tempo_clocks: each phase through a latch open while the phase is low; SKIP, latched
+  // while PH1 is low, suppresses the track (input and summing-node switches, output reset)
+  // and holds the flip switches closed, so that a frame's hold runs through its eight periods
+  logic cal_en, cal_first, skip, thr, ven;
   logic comp = 1'b0;                 // the comparator's latch
   logic en_s1 = 1'b0, en_s1e = 1'b0, en_s2 = 1'b0, en_ph1 = 1'b0, en_ph2 = 1'b0;
+  logic skip_l = 1'b0;
   always @* if (!PH1)  en_s1  = !PD && !cal_en;
   always @* if (!PH1E) en_s1e = !PD;
   always @* if (!PH2)  en_s2  = !PD && !cal_en;
   always @* if (!PH1)  en_ph1 = !PD;
   always @* if (!PH2)  en_ph2 = !PD;
-  wire s1g   = PH1 & en_s1;                    // input switches (track)
-  wire s1eg  = PH1E & en_s1e;                  // summing nodes on VCMI: its fall samples
-  wire s2g   = PH2 & en_s2;                    // flip switches (hold)
+  always @* if (!PH1)  skip_l = skip;
+  wire s1g   = PH1 & en_s1 & !skip_l;          // input switches (track)
+  wire s1eg  = PH1E & en_s1e & !skip_l;        // summing nodes on VCMI: its fall samples
+  wire s2g   = (PH2 & en_s2) | skip;           // flip switches (hold)
   wire ph1g  = PH1 & en_ph1;
   wire ph2g  = PH2 & en_ph2;
   wire lclk  = !ph2g;                          // logic clock, high in PD
-  wire rst   = PD | (ph1g & (!cal_en | cal_first));   // outputs to VCMO
+  wire rst   = PD | (ph1g & ((!cal_en & !skip_l) | cal_first));   // outputs to VCMO
   wire strobe = ph2g & cal_en & !cal_first;
+
+  // VALID = VEN & HOLD & !PD, HOLD the flip switches' gate: its rise VALID_DELAY_NS late,
+  // so that a shorter VEN pulse is swallowed, its fall at once
+  wire valid_now = ven & s2g & !PD;
+  int unsigned valid_gen = 0;
+  initial VALID = 1'b0;
+  always @(valid_now) begin
+    valid_gen = valid_gen + 1;
+    if (!valid_now) VALID = 1'b0;
+    else fork valid_rise(valid_gen); join_none
+  end
+  task automatic valid_rise(input int unsigned gen);
+    #(VALID_DELAY_NS);
+    if (gen == valid_gen) VALID = 1'b1;
+  endtask
 
   // ---------------------------------------------------------------- logic
   tempo_cal u_cal (
-      .CLK(lclk), .CAL_START(CAL_START), .PD(PD), .COMP(comp),
-      .CAL_EN(cal_en), .CAL_FIRST(cal_first), .TRIM(TRIM), .CAL_DONE(CAL_DONE)
+      .CLK(lclk), .CAL_START(CAL_START), .PD(PD), .COMP(comp), .RATE(RATE),
+      .CAL_EN(cal_en), .CAL_FIRST(cal_first), .TRIM(TRIM), .CAL_DONE(CAL_DONE),
+      .SKIP(skip), .THR(thr), .VEN(ven)
   );
 
   // ---------------------------------------------------------------- trim
