@@ -22,7 +22,7 @@ preflight:
 	@bash scripts/preflight.sh $(CORNER) $(MAIN_BENCHES)
 
 logic:
-	$(MAKE) -C rtl cosim mapped cells
+	$(MAKE) -C rtl cosim mapped cells leakage
 
 # the logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow)
 flow:

@@ -22,12 +22,29 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(TEMPO_ROOT)/flow/post_cts.tcl
 
-# 14 flip-flops and ~25 gates: a small fixed core, room for the grid
+# Every cell leaks in power-down (the budget: ~0.5 uA by the Liberty at ff,
+# 100 C, 1.95 V). Drive 1 only, and no combinational cell leaking more than
+# 2.3 nA there but one buffer of each use: NAND, NOR, AOI and OAI cells and
+# the low-power inverter (0.14 nA against 3.9 for inv_1) remain.
+export DONT_USE_CELLS += $(shell python3 $(TEMPO_ROOT)/flow/leaky_cells.py \
+    $(HD_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib 2.3)
+# Fewest cells; the only tight path (CAL_FIRST, 2 ns) is one gate
+export ABC_AREA = 0
+# No placement-time buffering, no port buffers (the loads are ~20 fF)
+export GPL_TIMING_DRIVEN = 0
+export DONT_BUFFER_PORTS = 1
+# No clock tree: LCLK, tempo_clocks' inverter, drives the ~20 clock pins
+# of this 50 um core directly (~70 fF); only CAL_START's net, one pin, is
+# given to CTS
+export CTS_ARGS = -clk_nets CAL_START -buf_list sky130_fd_sc_hd__clkbuf_1 \
+    -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load
+# The netlist of the synthesis is kept, not re-buffered for timing
+export REMOVE_ABC_BUFFERS = 1
+
+# ~20 flip-flops and ~40 gates: a small fixed core, room for the grid
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5
 export EQUIVALENCE_CHECK = 0
 # The 3-bit pair count maps better without the platform's adder cells
 export ADDER_MAP_FILE :=
-# Every cell leaks in power-down: no port buffers (the loads are ~20 fF)
-export DONT_BUFFER_PORTS = 1

@@ -7,6 +7,8 @@
 #   make -C rtl flow    build/flow: the routed netlist (flow/run.sh, ORFS)
 #   make -C rtl cells   build/logic/tempo_cal_cells.spice, the routed netlist
 #                       as kit cells, for the power benches
+#   make -C rtl leakage build/logic/tempo_cal_leakage.txt, the routed netlist's
+#                       leakage by the Liberty at ff, 100 C, 1.95 V
 #   make -C rtl test    tests/test_rtl.py (Icarus benches, cell counts)
 #   make -C rtl clean
 # Outputs go to build/logic under the project's root, the flow's to
@@ -23,15 +25,17 @@ HD     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB    := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT    := $(HD)/spice/sky130_fd_sc_hd.spice
 FLOW_RES := $(ROOT)/build/flow/results/sky130hd/tempo_cal/base
-FLOW_SRC := $(SRC) $(addprefix $(ROOT)/flow/,run.sh config.mk tempo_cal.sdc post_cts.tcl)
+LEAK_LIB := $(HD)/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+FLOW_SRC := $(SRC) $(addprefix $(ROOT)/flow/,run.sh config.mk tempo_cal.sdc post_cts.tcl leaky_cells.py)
 
-.PHONY: all cosim mapped flow cells test clean
-all: cosim mapped cells
+.PHONY: all cosim mapped flow cells leakage test clean
+all: cosim mapped cells leakage
 
 cosim: $(OUT)/tempo_cal.so $(OUT)/tempo_cal_cosim.spice
 mapped: $(OUT)/tempo_cal_counts.txt
 flow: $(FLOW_RES)/6_final.v
 cells: $(OUT)/tempo_cal_cells.spice
+leakage: $(OUT)/tempo_cal_leakage.txt
 
 # vlnggen names its output after the first .v file that it is given, hence the
 # link tempo_cal.v (Verilator reads it as SystemVerilog). --x-initial 0: every
@@ -79,6 +83,11 @@ $(FLOW_RES)/6_final.v: $(FLOW_SRC)
 $(OUT)/tempo_cal_cells.spice: $(FLOW_RES)/6_final.v $(VIEWS) | $(OUT)/tempo_cal_counts.txt
 	mkdir -p $(OUT)
 	$(PYTHON) $(VIEWS) cells $< $(FLOW_RES)/6_final.def $(KIT) $@
+
+$(OUT)/tempo_cal_leakage.txt: $(FLOW_RES)/6_final.v $(VIEWS)
+	mkdir -p $(OUT)
+	$(PYTHON) $(VIEWS) leakage $< $(FLOW_RES)/6_final.def $(LEAK_LIB) > $@
+	cat $@
 
 test:
 	cd $(ROOT) && $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_rtl.py

@@ -14,9 +14,15 @@ USAGE = """usage:
         the kit-cell view: the routed netlist of flow/run.sh (clock, hold and
         repair buffers as placed) and the DEF's tap cells, as instances of the
         kit's SPICE cells, VPWR and VPB on VDD, VGND and VNB on VSS. Fill
-        cells, which hold no device, are left out. Prints the counts."""
-INPUTS = ["CLK", "CAL_START", "PD", "COMP"]
-OUTPUTS = ["CAL_EN", "CAL_FIRST"] + [f"TRIM{b}" for b in range(5, -1, -1)] + ["CAL_DONE"]
+        cells, which hold no device, are left out. Prints the counts.
+    tempo_cal_views.py leakage FINAL.v FINAL.def LIBERTY
+        the routed netlist's leakage by the Liberty (cell_leakage_power over
+        the library's voltage, every cell of FINAL.v): flip-flops, other cells
+        and the sum, in nA. The DEF's tap cells, well ties with no transistor,
+        are not in the Liberty; they are counted, with no leakage."""
+INPUTS = ["CLK", "CAL_START", "PD", "COMP", "RATE"]
+OUTPUTS = (["CAL_EN", "CAL_FIRST"] + [f"TRIM{b}" for b in range(5, -1, -1)]
+           + ["CAL_DONE", "SKIP", "THR", "VEN"])
 PORTS = ["VDD", "VSS"] + INPUTS + OUTPUTS
 HEADER = ".subckt tempo_cal " + " ".join(PORTS)
 SEQUENTIAL = re.compile(r"sky130_fd_sc_hd__(s?e?df|dl[rx])")
@@ -84,6 +90,36 @@ def count(mapped_json):
 
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
 PIN = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+
+
+def liberty_leakage(liberty):
+    """Each cell's cell_leakage_power over the library's voltage, in nA."""
+    text = open(liberty).read()
+    if not re.search(r'leakage_power_unit\s*:\s*"1nW"', text):
+        sys.exit(f"{liberty}: leakage not in nW")
+    volts = float(re.search(r"nom_voltage\s*:\s*([\d.]+)", text)[1])
+    leak = {}
+    for part in re.split(r'\n\s*cell \("', text)[1:]:
+        m = re.search(r"cell_leakage_power\s*:\s*([\d.eE+-]+)", part)
+        if m:
+            leak[part.split('"')[0]] = float(m[1]) / volts
+    return leak
+
+
+def leakage(final_v, final_def, liberty):
+    leak = liberty_leakage(liberty)
+    kinds = [kind for kind, _, _ in INSTANCE.findall(open(final_v).read())]
+    taps = re.findall(r"^\s*-\s+\S+\s+sky130_fd_sc_hd__tap\w+", open(final_def).read(), re.M)
+    missing = sorted({kind for kind in kinds if kind not in leak})
+    if not kinds or missing:
+        sys.exit(f"no Liberty leakage for {missing or 'any cell'} in {liberty}")
+    flops = [kind for kind in kinds if SEQUENTIAL.match(kind)]
+    print(f"flip_flops = {len(flops)}")
+    print(f"other_cells = {len(kinds) - len(flops)}")
+    print(f"tap_cells = {len(taps)}")
+    print(f"leakage_flip_flops_na = {sum(leak[k] for k in flops):.1f}")
+    print(f"leakage_other_na = {sum(leak[k] for k in kinds) - sum(leak[k] for k in flops):.1f}")
+    print(f"leakage_na = {sum(leak[k] for k in kinds):.1f}")
 
 
 def node(net):
@@ -166,5 +202,7 @@ if __name__ == "__main__":
         count(sys.argv[2])
     elif len(sys.argv) == 6 and sys.argv[1] == "cells":
         cells(*sys.argv[2:])
+    elif len(sys.argv) == 5 and sys.argv[1] == "leakage":
+        leakage(*sys.argv[2:])
     else:
         sys.exit(USAGE)

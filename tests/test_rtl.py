@@ -14,8 +14,10 @@ import logic_bench  # noqa: E402
 ROUTED = ROOT / "build/flow/results/sky130hd/tempo_cal/base/6_final.v"
 CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "rtl" / "tempo_cal.sv"
-PORTS = ("VDD VSS CLK CAL_START PD COMP CAL_EN CAL_FIRST "
-         "TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE")
+RULES = CASES / "rate_rules.sv"
+PORTS = ("VDD VSS CLK CAL_START PD COMP RATE CAL_EN CAL_FIRST "
+         "TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE SKIP THR VEN")
+PORT_NAMES = {"CLK", "CAL_START", "PD", "COMP", "RATE"}
 
 
 def tool(name):
@@ -44,8 +46,8 @@ def views(tmp_path_factory):
     out = tmp_path_factory.mktemp("logic")
     tool("make")
     tool("yosys")
-    code, log = run(["make", "-C", str(ROOT / "rtl"), f"OUT={out}", "mapped", "cells"], ROOT, 1200)
-    assert code == 0, "make mapped cells failed:\n" + log[-3000:]
+    code, log = run(["make", "-C", str(ROOT / "rtl"), f"OUT={out}", "mapped", "cells", "leakage"], ROOT, 1200)
+    assert code == 0, "make mapped cells leakage failed:\n" + log[-3000:]
     return out
 
 
@@ -61,26 +63,22 @@ def icarus(sources, tmp_path, defines=()):
     tool("vvp")
     image = tmp_path / "tb.vvp"
     code, log = run(["iverilog", "-g2012", f"-I{CASES}", *defines, "-o", str(image),
-                     str(CASES / "tb_tempo_cal.sv"), *map(str, sources)], tmp_path)
+                     str(CASES / "tb_tempo_cal.sv"), str(RULES), *map(str, sources)], tmp_path)
     assert code == 0, "iverilog failed:\n" + log
     code, log = run(["vvp", "-n", str(image)], tmp_path)
     print(log)
     return code, log
 
 
-# The brief's logic clock (rises with PH1, low in PD) and tempo_clocks' LCLK
-# (the inverse of the gated PH2: rises 2 ns before PH1, rests high in PD).
-CLOCKS = {"clk": [], "lclk": ["-DLCLK"]}
-
-
-@pytest.mark.parametrize("clock", CLOCKS)
-def test_rtl_bench(tmp_path, clock):
-    code, log = icarus([RTL], tmp_path, CLOCKS[clock])
+def test_rtl_bench(tmp_path):
+    """The reset test on the RTL, its clock tempo_clocks' LCLK (the inverse of
+    the gated PH2: rises 2 ns before PH1, rests high in PD)."""
+    code, log = icarus([RTL], tmp_path)
     figures, passed, failed = bench_figures(log)
     assert code == 0, "vvp failed"
     assert failed == 0, f"{failed} checks failed:\n" + "\n".join(
         line for line in log.splitlines() if line.startswith("FAIL"))
-    assert passed >= 200, f"only {passed} checks ran"
+    assert passed >= 5000, f"only {passed} checks ran"
     assert figures.get("unknown_outputs") == "0"
     assert figures.get("failures") == "0"
     assert "RESULT: PASS" in log
@@ -95,9 +93,9 @@ def test_netlist_bench(views, tmp_path, netlist, seed):
     logic_bench.powerup(source, tmp_path / "powerup.vh")
     tool("iverilog")
     image = tmp_path / "tb.vvp"
-    code, log = run(["iverilog", "-g2012", "-DLCLK", "-DGATES", "-DPOWERUP", "-DFUNCTIONAL",
+    code, log = run(["iverilog", "-g2012", "-DGATES", "-DPOWERUP", "-DFUNCTIONAL",
                      "-DUNIT_DELAY=#1", f"-I{tmp_path}", f"-I{CASES}", f"-I{folder}", "-o", str(image),
-                     str(CASES / "tb_tempo_cal.sv"), str(source), str(folder / "primitives.v"),
+                     str(CASES / "tb_tempo_cal.sv"), str(RULES), str(source), str(folder / "primitives.v"),
                      str(folder / "sky130_fd_sc_hd.v")], tmp_path)
     assert code == 0, "iverilog failed:\n" + log[-3000:]
     code, log = run(["vvp", "-n", str(image), f"+powerup={seed}"], tmp_path)
@@ -105,7 +103,7 @@ def test_netlist_bench(views, tmp_path, netlist, seed):
     assert code == 0, "vvp failed"
     assert failed == 0, f"{failed} checks failed on the {netlist} netlist:\n" + "\n".join(
         line for line in log.splitlines() if line.startswith("FAIL"))
-    assert passed >= 200
+    assert passed >= 5000
     assert figures.get("unknown_outputs") == "0"
 
 
@@ -114,9 +112,9 @@ def test_netlist_needs_a_powerup(views, tmp_path):
     handshake: the bench must count it, not pass."""
     folder = hd_verilog()
     image = tmp_path / "tb.vvp"
-    code, log = run(["iverilog", "-g2012", "-DLCLK", "-DGATES", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
+    code, log = run(["iverilog", "-g2012", "-DGATES", "-DFUNCTIONAL", "-DUNIT_DELAY=#1",
                      f"-I{CASES}", f"-I{folder}", "-o", str(image), str(CASES / "tb_tempo_cal.sv"),
-                     str(views / "tempo_cal_mapped.v"), str(folder / "primitives.v"),
+                     str(RULES), str(views / "tempo_cal_mapped.v"), str(folder / "primitives.v"),
                      str(folder / "sky130_fd_sc_hd.v")], tmp_path)
     assert code == 0, "iverilog failed:\n" + log[-3000:]
     code, log = run(["vvp", "-n", str(image)], tmp_path)
@@ -124,41 +122,77 @@ def test_netlist_needs_a_powerup(views, tmp_path):
     assert int(figures["unknown_outputs"]) > 0 and failed > 0
 
 
+@pytest.mark.parametrize("source", ["rtl", "routed"])
+def test_powerup(views, tmp_path, source):
+    """Review finding E1: powered up in PD in any register state, a CAL_START
+    pulse before any clock edge is followed by a whole search after the wake
+    (tests/cases/tb_powerup.sv says what it covers). The routed netlist keeps
+    the registers' names; Yosys's mapping does not."""
+    netlist = {"rtl": None, "routed": ROUTED}[source]
+    logic_bench.state_tasks(netlist, tmp_path / "registers.vh")
+    defines, sources = [], [RTL]
+    if netlist is not None:
+        folder = hd_verilog()
+        defines = ["-DGATES", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-I{folder}"]
+        sources = [netlist, folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    tool("iverilog")
+    image = tmp_path / "tb.vvp"
+    code, log = run(["iverilog", "-g2012", f"-I{CASES}", f"-I{tmp_path}", *defines, "-o", str(image),
+                     str(CASES / "tb_powerup.sv"), *map(str, sources)], tmp_path)
+    assert code == 0, "iverilog failed:\n" + log[-3000:]
+    code, log = run(["vvp", "-n", str(image)], tmp_path)
+    figures, passed, failed = bench_figures(log)
+    assert code == 0, "vvp failed"
+    assert failed == 0, f"{failed} checks failed:\n" + "\n".join(
+        line for line in log.splitlines() if line.startswith("FAIL"))[:3000]
+    assert figures.get("powerup_searches") == "256"
+
+
+INVERTERS = re.compile(r"sky130_fd_sc_hd__(clk)?inv(lp)?_\d+")
+
+
 def clear_drivers(netlist_text):
-    """For each flip-flop clear or set pin, the kind of cell that drives its net."""
+    """For each flip-flop clear or set pin, the kind of cell that drives its net
+    and that cell's input net (for a one-input cell)."""
+    outputs = ("Q", "Q_N", "X", "Y", "HI", "LO")
     drivers = {}
     for kind, name, body in logic_bench.INSTANCE.findall(netlist_text):
-        for pin, net in re.findall(r"\.(\w+)\(\s*([^()]*?)\s*\)", body):
-            if pin in ("Q", "Q_N", "X", "Y", "HI", "LO"):
-                drivers[net.strip()] = kind
+        conn = [(pin, net.strip()) for pin, net in re.findall(r"\.(\w+)\(\s*([^()]*?)\s*\)", body)]
+        inputs = [net for pin, net in conn if pin not in outputs]
+        for pin, net in conn:
+            if pin in outputs:
+                drivers[net] = (kind, inputs[0] if len(inputs) == 1 else None)
     pins = []
     for kind, name, body in logic_bench.INSTANCE.findall(netlist_text):
         if logic_bench.SEQUENTIAL.fullmatch(kind):
             for pin, net in re.findall(r"\.(RESET_B|SET_B)\(\s*([^()]*?)\s*\)", body):
-                pins.append((name, pin, net.strip(), drivers.get(net.strip(), "port")))
+                pins.append((name, pin, net.strip(), *drivers.get(net.strip(), ("port", None))))
     return pins
 
 
 def test_clears_from_registers(views):
-    """Every clear and set is a port or a flip-flop's output; the routed netlist
-    may carry it through the flow's buffers (non-inverting)."""
+    """Every clear and set is a port, a flip-flop's output, or a port through
+    one inverter (PD's presets): none can glitch. The routed netlist may carry
+    them through the flow's buffers (non-inverting)."""
     for source, buffers in ((views / "tempo_cal_mapped.v", ()),
                             (ROUTED, ("buf_", "clkbuf_", "dlygate"))):
         pins = clear_drivers(source.read_text())
         assert pins, f"no clear or set pin in {source}"
-        for name, pin, net, kind in pins:
-            ok = kind == "port" or logic_bench.SEQUENTIAL.fullmatch(kind) or any(b in kind for b in buffers)
+        for name, pin, net, kind, given in pins:
+            ok = (kind == "port" or logic_bench.SEQUENTIAL.fullmatch(kind)
+                  or any(b in kind for b in buffers)
+                  or (INVERTERS.fullmatch(kind) and given in PORT_NAMES))
             assert ok, f"{source.name}: {name}.{pin} is driven by {kind} ({net})"
 
 
-def test_cell_budget(views):
-    counts = dict(re.findall(r"^(\w+) = (\d+)$", (views / "tempo_cal_counts.txt").read_text(), re.M))
-    flops, others = int(counts["flip_flops"]), int(counts["other_cells"])
-    print(f"tempo_cal in sky130_fd_sc_hd: {flops} flip-flops, {others} other cells (tie cell included)")
-    # R12's budget is 13 flip-flops and 25 other cells; the PD and CAL_START
-    # synchroniser takes one more of each, an open budget item: no further one
-    assert flops <= 14, f"{flops} flip-flops, budget 13 (review R12) and the synchroniser's one"
-    assert others <= 26, f"{others} other cells, budget 25 (review R12) and the synchroniser's one"
+def test_leakage_budget(views):
+    """The routed logic's leakage by the kit's Liberty at ff, 100 C, 1.95 V:
+    at most 0.50 uA, the logic's share of the 1 uA power-down budget (analog
+    and clocks take 0.42 uA)."""
+    figures = dict(re.findall(r"^(\w+) = ([\d.]+)$", (views / "tempo_cal_leakage.txt").read_text(), re.M))
+    print(f"tempo_cal routed: {figures['flip_flops']} flip-flops, {figures['other_cells']} other cells, "
+          f"{figures['leakage_na']} nA by the Liberty")
+    assert float(figures["leakage_na"]) <= 500.0, f"{figures['leakage_na']} nA against 500"
     stat = (views / "tempo_cal_stat.txt").read_text()
     assert "lpflow" not in stat
 
@@ -173,7 +207,8 @@ def test_cells_view(views):
 
 
 def test_cosim_view(tmp_path):
-    """The d_cosim view runs one search in ngspice: CAL_DONE at 4.25 us, code 49."""
+    """The d_cosim view runs one search in ngspice: CAL_DONE at 4.25 us, code 49;
+    then a frame at RATE = 1."""
     tool("make")
     tool("verilator")
     ngspice = tool("ngspice")
@@ -195,6 +230,10 @@ def test_cosim_view(tmp_path):
     assert float(figures["code"]) == 49, f"code {figures['code']}, expected 49"
     assert abs(float(figures["cal_done_us"]) - 4.2502) < 0.001
     assert abs(float(figures["cal_en_off_us"]) - float(figures["cal_done_us"])) < 0.001
+    # RATE up in the search: THR at CAL_DONE, the frame's SKIP and VEN (NS = 6)
+    for name, us in (("thr_on_us", 4.2502), ("skip_on_us", 4.3723), ("skip_off_us", 6.1223),
+                     ("ven_on_us", 5.8723), ("ven_off_us", 6.2502)):
+        assert abs(float(figures[name]) - us) < 0.001, f"{name} {figures[name]}, expected {us}"
 
 
 def test_fault_counted(tmp_path):
@@ -213,7 +252,7 @@ def test_fault_counted(tmp_path):
     for label, rtl in (("clean", RTL), ("fault", copy / "rtl" / "tempo_cal.sv")):
         image = tmp_path / f"{label}.vvp"
         code, log = run(["iverilog", "-g2012", f"-I{CASES}", "-o", str(image), str(CASES / "tb_logic.sv"),
-                         str(model), str(rtl)], tmp_path)
+                         str(RULES), str(model), str(rtl)], tmp_path)
         assert code == 0, log[-3000:]
         code, log = run(["vvp", "-n", str(image)], tmp_path)
         counts[label] = int(re.search(r"^failures = (\d+)$", log, re.M)[1])

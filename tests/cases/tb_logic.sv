@@ -1,5 +1,13 @@
 // tb_logic: self-checking bench of tempo_cal inside the real-number model
 `timescale 1ns / 1ps
+// The search (17 offsets over and past the trim's reach): CAL_START once,
+// held high, twice; PD inside it at seven points; CAL_START in PD. The
+// thermal rate: RATE up and down outside a search, inside a frame, inside a
+// search (both ways) and in PD (both ways); CAL_START inside a frame; PD
+// inside a frame and inside a blank, released at four phases; a search at
+// RATE = 1 that PD stops. Throughout, SKIP, THR (inside the model) and VALID
+// of every instance against tests/cases/rate_rules.sv, read after each logic
+// clock edge and in PD.
 module tb_logic;
   localparam int PERIOD = 250;
   localparam int N = 17;
@@ -18,7 +26,7 @@ module tb_logic;
   endfunction
 
   // Bench clock: PH1 0-122 ns, PH1E 0-121 ns, PH2 124-248 ns
-  logic PH1 = 1'b0, PH1E = 1'b0, PH2 = 1'b0, PD = 1'b0, CAL_START = 1'b0;
+  logic PH1 = 1'b0, PH1E = 1'b0, PH2 = 1'b0, PD = 1'b0, CAL_START = 1'b0, RATE = 1'b0;
   initial begin
     #7;
     forever begin
@@ -31,25 +39,71 @@ module tb_logic;
   end
 
   real        INP = 0.9, INN = 0.9;
-  logic [N-1:0] done;
+  logic [N-1:0] done, skip, thr, ven, valid;
   logic [5:0]   trim[N];
   int           strobes[N];
   real          step;
 
   for (genvar i = 0; i < N; i++) begin : g
     real outp, outn;
-    logic cd;
+    logic cd, vd;
     logic [5:0] tr;
     tempo_hold_model #(.VOS_MV(vos_of(i))) u (
         .INP(INP), .INN(INN), .PH1(PH1), .PH1E(PH1E), .PH2(PH2), .PD(PD), .CAL_START(CAL_START),
-        .OUTP(outp), .OUTN(outn), .CAL_DONE(cd), .TRIM(tr));
+        .RATE(RATE), .OUTP(outp), .OUTN(outn), .CAL_DONE(cd), .TRIM(tr), .VALID(vd));
     assign done[i] = cd;
     assign trim[i] = tr;
+    assign skip[i] = u.skip;
+    assign thr[i] = u.thr;
+    assign ven[i] = u.ven;
+    assign valid[i] = vd;
     always @(posedge u.strobe) strobes[i]++;
   end
   initial step = g[0].u.TRIM_STEP_MV;
 
   `include "check_tally.svh"
+
+  // The thermal rate's rules, on instance 0's logic clock and CAL_DONE; every
+  // instance must match them (all searches last alike).
+  localparam int NS = 6;
+  logic armed = 1'b0;
+  wire lclk = g[0].u.lclk;
+  rate_rules #(.NS(NS)) rules (.CLK(lclk), .PD(PD), .RATE(RATE), .CAL_DONE(done[0]), .ARM(armed));
+  initial #1 check(g[0].u.u_cal.NS == NS, $sformatf("tempo_cal's NS %0d, the rules' %0d", g[0].u.u_cal.NS, NS));
+
+  // SKIP and THR after each edge; VALID once its rise (VALID_DELAY_NS, 40 ns)
+  // is over: during a hold VALID follows VEN, between holds VEN & SKIP (the
+  // flip switches are held by SKIP only).
+  int rate_fails = 0;
+  task automatic rate_check(input string when, input bit with_valid);
+    logic [N-1:0] e_valid;
+    bit ok;
+    if (!rules.known || done !== {N{done[0]}}) return;
+    e_valid = {N{rules.e_ven & (lclk ? rules.e_skip : 1'b1)}};
+    ok = skip === {N{rules.e_skip}} && thr === {N{rules.e_thr}} && ven === {N{rules.e_ven}}
+         && (!with_valid || valid === e_valid);
+    if (!ok && rate_fails < 20)
+      $display("  %s: period %0d (%0d since start, valid from %0d), rq %b, done %b, PD %b: SKIP %b THR %b VEN %b VALID %b, expected %b %b %b %b",
+               when, rules.p, rules.n, rules.t, rules.rq, done[0], PD, skip[0], thr[0], ven[0], valid[0],
+               rules.e_skip, rules.e_thr, rules.e_ven, e_valid[0]);
+    if (!ok) rate_fails++;
+    check(ok, $sformatf("SKIP, THR, VEN, VALID by the thermal rate's rules (%s)", when));
+  endtask
+  always @(lclk) begin
+    #15 rate_check(lclk ? "rise + 15 ns" : "fall + 15 ns", 1'b0);
+    #45 rate_check(lclk ? "rise + 60 ns" : "fall + 60 ns", 1'b1);
+    #50 rate_check(lclk ? "rise + 110 ns" : "fall + 110 ns", 1'b1);
+  end
+  always #50 if (PD) rate_check("in PD", 1'b1);
+
+  // RATE changes away from the logic clock's falls (the PH2 rises, 131 ns
+  // into the bench's period), where its first stage takes it.
+  task automatic rate_to(input logic v);
+    real ph;
+    ph = ($realtime - 7.0) - 250.0 * $floor(($realtime - 7.0) / 250.0);
+    if (ph > 115.0 && ph < 135.0) #(140.0 - ph);
+    RATE = v;
+  endtask
 
   // The code nearest to the offset, within the trim's range
   function automatic int ideal(input int i);
@@ -121,6 +175,7 @@ module tb_logic;
     #($urandom(seed) % PERIOD);
     zero_strobes();
     CAL_START = 1'b1;
+    armed = 1'b1;
     t_edge = $realtime;
     #(PERIOD);
     CAL_START = 1'b0;
@@ -226,6 +281,88 @@ module tb_logic;
     wait_all(LIMIT_NS);
     check_search("CAL_START in a PD that stopped a search", t_wake, 13 * PERIOD);
 
+    // 8. The thermal rate. RATE up outside a search: frames, three of them.
+    #(20 * PERIOD);
+    #($urandom(seed) % PERIOD);
+    rate_to(1'b1);
+    #(26 * PERIOD);
+
+    // 9. RATE down and up again inside frames, at random periods and phases.
+    for (int i = 0; i < 4; i++) begin
+      #(($urandom(seed) % 8) * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(1'b0);
+      #(($urandom(seed) % 3 + 1) * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(1'b1);
+      #(($urandom(seed) % 12 + 9) * PERIOD);
+    end
+
+    // 10. CAL_START inside a frame; RATE down inside that search, up inside the
+    //     next; each a whole search at 4 MS/s, the frame afresh after it.
+    for (int v = 0; v < 2; v++) begin
+      name = $sformatf("CAL_START in a frame, RATE %0d -> %0d in the search", 1 - v, v);
+      #(($urandom(seed) % 8) * PERIOD + $urandom(seed) % PERIOD);
+      zero_strobes();
+      CAL_START = 1'b1;
+      t_edge = $realtime;
+      #(PERIOD);
+      CAL_START = 1'b0;
+      #(($urandom(seed) % 10) * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(v[0]);
+      wait_all(LIMIT_NS);
+      check_search(name, t_edge, 14 * PERIOD);
+      #(20 * PERIOD);
+    end
+
+    // 11. PD inside a frame (RATE = 1), released at four phases: before the
+    //     PH1 rise, inside PH1, just after the PH2 rise, inside PH2.
+    for (int ph = 0; ph < 4; ph++) begin
+      for (int i = 0; i < N; i++) kept[i] = trim[i];
+      #(($urandom(seed) % 8) * PERIOD + $urandom(seed) % PERIOD);
+      PD = 1'b1;
+      #(3 * PERIOD);
+      @(posedge PH1);
+      #(ph == 0 ? PERIOD - 3 : ph == 1 ? 60 : ph == 2 ? 126 : 190);
+      PD = 1'b0;
+      #(20 * PERIOD);
+      check_kept($sformatf("PD in a frame, release %0d", ph));
+    end
+
+    // 12. RATE changed in PD, both ways; then PD two periods after a change
+    //     (in the blank); then a search at RATE = 1 that PD stops.
+    for (int v = 0; v < 2; v++) begin
+      #($urandom(seed) % PERIOD);
+      PD = 1'b1;
+      #(2 * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(v[0]);
+      #(2 * PERIOD + $urandom(seed) % PERIOD);
+      PD = 1'b0;
+      #(20 * PERIOD);
+    end
+    #($urandom(seed) % PERIOD);
+    rate_to(1'b0);
+    #(2 * PERIOD);
+    PD = 1'b1;
+    #(4 * PERIOD + $urandom(seed) % PERIOD);
+    PD = 1'b0;
+    #(20 * PERIOD);
+    rate_to(1'b1);
+    #(12 * PERIOD);
+    name = "PD in a search at RATE = 1";
+    CAL_START = 1'b1;
+    #(PERIOD);
+    CAL_START = 1'b0;
+    #(5 * PERIOD + $urandom(seed) % PERIOD);
+    PD = 1'b1;
+    zero_strobes();
+    #(6 * PERIOD + $urandom(seed) % PERIOD);
+    PD = 1'b0;
+    t_wake = $realtime;
+    wait_all(LIMIT_NS);
+    check_search(name, t_wake, 13 * PERIOD);
+    #(20 * PERIOD);
+
+    check(rules.known, "the thermal rate's rules were checked");
+    $display("rate_checks_failed = %0d", rate_fails);
     $display("checks = %0d", passed + failed);
     $display("failures = %0d", failed);
     $finish;
@@ -233,7 +370,7 @@ module tb_logic;
 
   // Watchdog, in simulated time
   initial begin
-    #1ms;
+    #2ms;
     $display("FAIL: watchdog at %0.0f ns", $realtime);
     $display("failures = %0d", failed + 1);
     $finish;

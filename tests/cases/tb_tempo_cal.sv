@@ -1,36 +1,37 @@
 // tb_tempo_cal: self-checking bench and reset test of tempo_cal, model-free
-// +define+LCLK: tempo_clocks' clock; +define+GATES: a netlist; +define+POWERUP: random flip-flop states
+// +define+GATES: a netlist; +define+POWERUP: random flip-flop states
 `timescale 1ns / 1ps
+// The clock is tempo_clocks' LCLK = !PH2G, high in PD. The search at 22
+// offsets, held and repeated CAL_STARTs, PD at every point of a search and at
+// six release phases, CAL_START in PD; then the thermal rate: RATE up and
+// down outside a search and inside frames, inside a search both ways, in PD
+// both ways, CAL_START inside a frame, PD inside a frame released at four
+// phases. Throughout, SKIP, THR and VEN against tests/cases/rate_rules.sv
+// after each CLK edge and in PD, and no unknown output after the first
+// CAL_START.
 module tb_tempo_cal;
   localparam int PERIOD = 250;
   localparam int PH1_HIGH = 122;
   // A restarted search lasts 14 periods from wake; with a clock that rests
   // high in PD its first settling period is the time from wake to the first
   // rise, at least the 126 ns from a PH2 rise to the PH2 fall.
-`ifdef LCLK
   localparam int MIN_AFTER_WAKE = 13 * PERIOD + 120;
-`else
-  localparam int MIN_AFTER_WAKE = 14 * PERIOD - 20;
-`endif
+  localparam int NS = 6;
 `ifdef GATES
   localparam real SETTLE = 5;
 `else
   localparam real SETTLE = 0.001;
 `endif
 
-  logic PH1 = 1'b0, PH2 = 1'b0, PD = 1'b0, CAL_START = 1'b0, COMP = 1'b0;
-  logic gate1 = 1'b1, gate2 = 1'b1;
-`ifdef LCLK
+  logic PH1 = 1'b0, PH2 = 1'b0, PD = 1'b0, CAL_START = 1'b0, COMP = 1'b0, RATE = 1'b0;
+  logic gate2 = 1'b1;
   wire  CLK = !(PH2 & gate2);
   localparam bit CLK_IN_PD = 1'b1;
-`else
-  wire  CLK = PH1 & gate1;
-  localparam bit CLK_IN_PD = 1'b0;
-`endif
-  wire  CAL_EN, CAL_FIRST, CAL_DONE;
+  wire  CAL_EN, CAL_FIRST, CAL_DONE, SKIP, THR, VEN;
   wire [5:0] TRIM;
 
-  tempo_cal dut (.CLK, .CAL_START, .PD, .COMP, .CAL_EN, .CAL_FIRST, .TRIM, .CAL_DONE);
+  tempo_cal dut (.CLK, .CAL_START, .PD, .COMP, .RATE, .CAL_EN, .CAL_FIRST, .TRIM, .CAL_DONE,
+                 .SKIP, .THR, .VEN);
 
 `ifdef POWERUP
   // Each flip-flop's power-up state, random, set through its own pins
@@ -43,8 +44,8 @@ module tb_tempo_cal;
   end
 `endif
 
-  // Bench phases (PH1 0 to 122 ns, PH2 124 to 248 ns) and the clock gates
-  // (latches open while their phase is low).
+  // Bench phases (PH1 0 to 122 ns, PH2 124 to 248 ns) and the clock gate
+  // (a latch open while its phase is low).
   initial begin
     #7;
     forever begin
@@ -54,7 +55,6 @@ module tb_tempo_cal;
       PH2 = 1'b0; #2;
     end
   end
-  always @(PH1 or PD) if (!PH1) gate1 = !PD;
   always @(PH2 or PD) if (!PH2) gate2 = !PD;
 
   // Offset model and comparator latch.
@@ -77,17 +77,49 @@ module tb_tempo_cal;
   bit started = 1'b0;
   int unknowns = 0;
   task automatic look();
-    if (started && ((^{CAL_EN, CAL_FIRST, TRIM, CAL_DONE}) === 1'bx)) begin
+    if (started && ((^{CAL_EN, CAL_FIRST, TRIM, CAL_DONE, SKIP, THR, VEN}) === 1'bx)) begin
       unknowns++;
-      if (unknowns <= 5) $display("FAIL at %0d ns: unknown output %b %b %b %b",
-                                  $time, CAL_EN, CAL_FIRST, TRIM, CAL_DONE);
+      if (unknowns <= 5) $display("FAIL at %0d ns: unknown output %b %b %b %b %b %b %b",
+                                  $time, CAL_EN, CAL_FIRST, TRIM, CAL_DONE, SKIP, THR, VEN);
     end
   endtask
-  always @(CAL_EN or CAL_FIRST or TRIM or CAL_DONE or CLK or CAL_START) begin
+  always @(CAL_EN or CAL_FIRST or TRIM or CAL_DONE or SKIP or THR or VEN or CLK or CAL_START) begin
     #(SETTLE);
     look();
   end
   always #10 look();
+
+  // The thermal rate's rules.
+  rate_rules #(.NS(NS)) rules (.CLK(CLK), .PD(PD), .RATE(RATE), .CAL_DONE(CAL_DONE), .ARM(started));
+`ifndef GATES
+  initial #1 check(dut.NS == NS, $sformatf("tempo_cal's NS %0d, the rules' %0d", dut.NS, NS));
+`endif
+  int rate_fails = 0;
+  task automatic rate_check(input string when);
+    bit ok;
+    if (!rules.known) return;
+    ok = SKIP === rules.e_skip && THR === rules.e_thr && VEN === rules.e_ven;
+    if (!ok && rate_fails < 20)
+      $display("  %s at %0d ns: period %0d (%0d since start, valid from %0d), rq %b, done %b, PD %b: SKIP %b THR %b VEN %b, expected %b %b %b",
+               when, $time, rules.p, rules.n, rules.t, rules.rq, CAL_DONE, PD, SKIP, THR, VEN,
+               rules.e_skip, rules.e_thr, rules.e_ven);
+    if (!ok) rate_fails++;
+    check(ok, $sformatf("SKIP, THR, VEN by the thermal rate's rules (%s)", when));
+  endtask
+  always @(CLK) begin
+    #15 rate_check(CLK ? "rise + 15 ns" : "fall + 15 ns");
+    #90 rate_check(CLK ? "rise + 105 ns" : "fall + 105 ns");
+  end
+  always #50 if (PD) rate_check("in PD");
+
+  // RATE changes away from the CLK falls (the PH2 rises, 131 ns into the
+  // bench's period), where its first stage takes it.
+  task automatic rate_to(input logic v);
+    int ph;
+    ph = ($time - 7) % PERIOD;
+    if (ph > 115 && ph < 135) #(140 - ph);
+    RATE = v;
+  endtask
 
   // Period-by-period record of a search: the state just after each CLK rise.
   // A sample is {CAL_EN, CAL_FIRST, CAL_DONE, TRIM[5:0]}.
@@ -165,6 +197,8 @@ module tb_tempo_cal;
     join_any
     disable fork;
     waited = $realtime - t0;
+    // a netlist's TRIM may settle a gate delay after CAL_DONE
+    if (seen) #(SETTLE);
   endtask
 
   // A CAL_START rising edge at a random point of the period.
@@ -361,6 +395,68 @@ module tb_tempo_cal;
     #(2 * PERIOD);
     check_record(19, "restart during a search");
 
+    // 10. The thermal rate: RATE up outside a search, then down and up inside
+    //     frames at random periods and phases.
+    #(10 * PERIOD + $urandom(seed) % PERIOD);
+    rate_to(1'b1);
+    #(20 * PERIOD);
+    for (int i = 0; i < 4; i++) begin
+      #(($urandom(seed) % 8) * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(1'b0);
+      #(($urandom(seed) % 3 + 1) * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(1'b1);
+      #(($urandom(seed) % 12 + 9) * PERIOD);
+    end
+
+    // 11. CAL_START inside a frame, RATE changed inside the search (down, then
+    //     up): each a whole search, the frame afresh after it.
+    for (int v = 0; v < 2; v++) begin
+      name = $sformatf("CAL_START in a frame, RATE to %0d in the search", v);
+      off2 = 27 - 40 * v;
+      #(($urandom(seed) % 8) * PERIOD);
+      start_edge();
+      #(PERIOD);
+      CAL_START = 1'b0;
+      #(($urandom(seed) % 10) * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(v[0]);
+      wait_done(6000, waited, seen);
+      check(seen && TRIM === 6'(expected_code(off2)), $sformatf("%s: code %0d", name, TRIM));
+      #(2 * PERIOD);
+      check_record(off2, name);
+      #(20 * PERIOD);
+    end
+
+    // 12. PD inside a frame, released at four phases; RATE changed in PD, both
+    //     ways; PD two periods after a change (in the blank).
+    for (int ph = 0; ph < 4; ph++) begin
+      #(($urandom(seed) % 8) * PERIOD + $urandom(seed) % PERIOD);
+      PD = 1'b1;
+      #(3 * PERIOD);
+      @(posedge PH1);
+      #(ph == 0 ? PERIOD - 3 : ph == 1 ? 60 : ph == 2 ? 126 : 190);
+      PD = 1'b0;
+      #(20 * PERIOD);
+      check(CAL_DONE === 1'b1 && TRIM === 6'(expected_code(off2)),
+            $sformatf("PD in a frame, release %0d: TRIM and CAL_DONE kept", ph));
+    end
+    for (int v = 0; v < 2; v++) begin
+      #($urandom(seed) % PERIOD);
+      PD = 1'b1;
+      #(2 * PERIOD + $urandom(seed) % PERIOD);
+      rate_to(v[0]);
+      #(2 * PERIOD + $urandom(seed) % PERIOD);
+      PD = 1'b0;
+      #(20 * PERIOD);
+    end
+    rate_to(1'b0);
+    #(2 * PERIOD);
+    PD = 1'b1;
+    #(4 * PERIOD + $urandom(seed) % PERIOD);
+    PD = 1'b0;
+    #(20 * PERIOD);
+    check(rules.known, "the thermal rate's rules were checked");
+    $display("rate_checks_failed = %0d", rate_fails);
+
     check(unknowns == 0, $sformatf("%0d unknown output events after the first CAL_START", unknowns));
     $display("unknown_outputs = %0d", unknowns);
     $display("failures = %0d", failed);
@@ -371,7 +467,7 @@ module tb_tempo_cal;
 
   // Watchdog, in simulated time.
   initial begin
-    #2ms;
+    #3ms;
     $display("FAIL: watchdog at %0d ns", $time);
     $display("failures = %0d", failed + 1);
     $display("checks: %0d passed, %0d failed", passed, failed + 1);
