@@ -28,20 +28,22 @@ export POST_CTS_TCL           = $(TEMPO_ROOT)/flow/post_cts.tcl
 # the low-power inverter (0.14 nA against 3.9 for inv_1) remain.
 export DONT_USE_CELLS += $(shell python3 $(TEMPO_ROOT)/flow/leaky_cells.py \
     $(HD_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib 2.3)
-# Fewest cells; the only tight path (CAL_FIRST, 2 ns) is one gate
+# ABC's speed script, not its area script: it maps to wider NAND, NOR, AOI
+# and OAI cells, which leak less per function than two-input gates (487 nA
+# against 499 nA for the whole netlist when this was chosen)
 export ABC_AREA = 0
 # No placement-time buffering, no port buffers (the loads are ~20 fF)
 export GPL_TIMING_DRIVEN = 0
 export DONT_BUFFER_PORTS = 1
-# No clock tree: LCLK, tempo_clocks' inverter, drives the ~20 clock pins
-# of this 50 um core directly (~70 fF); only CAL_START's net, one pin, is
-# given to CTS
+# No clock tree: LCLK, tempo_clocks' inverter, drives the 19 clock pins of
+# this 50 um core directly (27 fF of wire and ~35 fF of pins); only
+# CAL_START's net, one pin, is given to CTS
 export CTS_ARGS = -clk_nets CAL_START -buf_list sky130_fd_sc_hd__clkbuf_1 \
     -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load
 # The netlist of the synthesis is kept, not re-buffered for timing
 export REMOVE_ABC_BUFFERS = 1
 
-# ~20 flip-flops and ~40 gates: a small fixed core, room for the grid
+# 20 flip-flops and ~60 small gates: a small fixed core, room for the grid
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5

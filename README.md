@@ -194,7 +194,7 @@ OpenROAD flow included). The whole-circuit transients take steps of at most
 | startup | bias, OTA, trim DAC and comparator from a supply ramp and from PD release: each line's settling time | 11.5 us | 12 to 13 s |
 | trimbuf_loop | the trim DAC's gate-line buffer: its loop's phase margin | AC | 1 s |
 | model (command) | block simulations at the corner (ron, loop, `model/blocks/noise.sp`, `model/blocks/hold.sp`), the fit, and the real-number model in Icarus: 1024-point SFDR and SNDR, the 64-point SFDR of the sfdr bench | 1024 + 64 model periods | 101 to 118 s |
-| logic (command, no corner) | `rtl/logic_bench.py`: the self-checking bench around the model and the reset test on the RTL and the routed netlist, in Icarus | digital | seconds |
+| logic (command, no corner) | `rtl/logic_bench.py`: the self-checking bench around the model (the search and the thermal rate, against `tests/cases/rate_rules.sv`), the reset test and the power-up test (E1) on the RTL and the routed netlist, in Icarus | digital | ~10 s |
 | flow (command, no corner) | `flow/bench.py`: the router's violations and OpenSTA's setup and hold slack of the routed logic at ss and ff, -40 and 100 C, 5% derate (`make flow` routes it in the build, about a minute) | none | seconds |
 | ron (signoff/tempo_sampler.toml) | the drawn sampler alone: on-resistance and its spread over 0.65 to 1.15 V | 6.6 us | the whole configuration, DRC and LVS included, seconds |
 | offset_r3, offset_r4 | R3 and R4 runs (make targets, not rows) | 67.2 us + 64 DC points (R3) | minutes |

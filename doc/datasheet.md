@@ -182,19 +182,53 @@ settled, and the tracking's part -126 dBc.
 ## The calibration logic
 
 `rtl/tempo_cal.sv` is the successive-approximation search and the trim
-register: two logic periods a decision, 14 periods a search. CAL_START and
-PD are taken by edge stores that act with the clock stopped; the search's
-clear is set and released only at clock falls, half a period from the
-rises that use it. The logic has its own bench (`rtl/logic_bench.py`): a
-self-checking Icarus bench around the model (17 offsets over and past the
-trim's reach, PD at seven points of a search, CAL_START inside PD, held
-high, and twice), and a reset test on the RTL and on the routed netlist
-with the kit's cell models, which counts any unknown output. `make logic`
+register: two logic periods a decision, 14 periods a search. CAL_START is
+taken by an edge store that acts with the clock stopped; the search's clear
+is set and released only at clock falls, half a period from the rises that
+use it. Power-down presets the edge store's acknowledge and a wait state,
+so a CAL_START given in power-down is kept whatever state the registers
+powered up in, and a search that power-down stopped runs again whole after
+the release.
+
+The same logic runs the thermal rate. Its clock is the clock block's LCLK,
+the inverse of the gated PH2: it falls at each PH2 rise, rises at each PH2
+fall, and rests high in power-down. RATE is asynchronous: a first stage takes
+it at a clock fall, and the frame takes it at the next rise. Its outputs to
+the clock block:
+
+| output | what it does |
+|---|---|
+| SKIP | 1 from the clock fall of a frame's period 0 to that of its period 7 (RATE = 1): no track at the PH1s of periods 1 to 7, the flip switches held closed; changes only at clock falls; 0 in a search and in power-down |
+| THR | RATE as taken, while CAL_DONE is high: the amplifier's thermal bias; the search always runs at the 4 MS/s bias |
+| VEN | the logic's half of VALID (VALID = VEN, the hold and !PD, its rise about 40 ns late): at RATE = 0 high through the holds of valid periods, at RATE = 1 from the clock fall of a frame's period 1 to the clock rise that ends period 7; low in a search and in power-down |
+
+A frame starts afresh at the clock rise that ends a search, at one that
+takes a change of RATE, and at the first clock rise after a power-down.
+VEN stays low for six whole periods after a search or a change of RATE and
+rises at the next clock fall; after a power-down it rises at the clock fall
+of the third period, or of the seventh if the power-down came while VEN's
+hold was not valid (inside such a blank, or in a frame's first periods).
+After a power-down released while PH2 is high, the first PH1 tracks as at
+4 MS/s and the frame starts at the second: the clock that the logic sees
+does not tell the two halves of a period apart.
+
+The logic has its own bench (`rtl/logic_bench.py`): a self-checking Icarus
+bench around the model (17 offsets over and past the trim's reach, PD at
+seven points of a search, CAL_START inside PD, held high, and twice; RATE
+changes outside and inside frames, inside searches and in power-down, with
+SKIP, THR and VALID checked period by period against the rules as
+`tests/cases/rate_rules.sv` states them), a reset test on the RTL and on
+the routed netlist with the kit's cell models, which counts any unknown
+output, and a power-up test that starts the logic in power-down in every
+register state and gives it a CAL_START before any clock edge. `make logic`
 runs the kit's stock OpenROAD flow (`flow/run.sh`, sky130_fd_sc_hd, slow
 and fast corners) into build/flow; the `flow` bench times the routed
 netlist with OpenSTA at ss and ff, -40 and 100 C, with a 5% derate. The
 routed netlist, as kit transistors, is the logic that the pd and power
-benches count.
+benches count. It holds 20 flip-flops and 80 other cells, and leaks
+475.0 nA by the kit's Liberty at ff, 100 C, 1.95 V (`make -C rtl leakage`,
+commit 0a61d81): the flow uses no clock tree and no combinational cell
+leaking more than 2.3 nA there.
 
 ## How each figure is measured
 

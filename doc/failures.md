@@ -650,3 +650,58 @@ Run: signoff sim signoff/tempo_hold.toml model --corner tt.
 - Without ~40 fF on X, the clock edges lifted X ~0.15 V above VDD at ff_hot.
 Run: signoff sim signoff/tempo_hold.toml loop and settle at the corners
 named, when each was met.
+
+## 2026-12-26 Thermal-rate logic at 0.68 uA by the Liberty
+What: the first routed netlist with RATE, SKIP, THR and VEN leaked 676 nA
+by the kit's Liberty at ff, 100 C, 1.95 V against ~500 (21 flip-flops).
+Cause: a frame counter, a blank counter and VEN's flip-flops on top of the
+search's 14; PD, still the clock of its edge store, got a clock tree of
+its own with a bufinv_16 dummy load (24 nA); clkbuf_8 trees, timing-driven
+placement buffers (buf_4) and an inv_1 cloned for each PD preset.
+Fix: the search's pair counter k, idle once the search ends, counts the
+frame and the blank behind a CAL_DONE flip-flop; PD's edge store gave way
+to a wait state that PD presets (b, vr); k needs no set (the search is held
+over a CLK rise before each release); the flow uses no combinational cell
+leaking more than 2.3 nA (NAND, NOR, AOI, OAI and the low-power inverter
+remain), no clock tree, no dummy load, no placement buffering: 475 nA, 20
+flip-flops.
+Run: make -C rtl leakage.
+
+## 2026-12-26 CAL_FIRST 1.3 ns late at ss_cold with a clkbuf_1 clock tree
+What: CAL_FIRST fell 3.31 ns after the CLK rise at ss, -40 C against 2 ns.
+Cause: two levels of clkbuf_1 put 1.24 ns of insertion before the flip-flops,
+and the path timed was done's, through a delay cell the repair had added;
+CAL_FIRST falls only when ph rises (where done rises, ph falls).
+Fix: no clock tree (LCLK drives the ~20 clock pins of the 50 um core
+directly), the 2 ns bound on ph's path alone: setup slack +0.275 ns at ss,
+-40 C.
+Run: python3 flow/bench.py after make -C rtl flow.
+
+## 2026-12-26 A 15 nA delay cell through the leaky-cell filter
+What: the routed netlist held a dlymetal6s2s_1 (15.4 nA).
+Cause: flow/leaky_cells.py took cells named dl* for latches and spared them.
+Fix: a cell is sequential if its Liberty entry has an ff or latch group.
+Run: make -C rtl flow, the netlist's cell list.
+
+## 2026-12-26 The frame after PD cannot always start at the first PH1
+What: the rule "a frame starts afresh at the first PH1 after PD release"
+cannot be met for a release while PH2 is high or in the 2 ns before PH1.
+Cause: the logic sees only LCLK = !PH2G, high in PD, whose first edge after
+a release is a fall either way: before the first PH1 (release in PH2 or
+just before PH1) or one period before it (release in PH1 or between PH1 and
+PH2, where the period has no track). The two cases differ only in time.
+Fix: none in the logic; the frame (and VEN's count) starts at the first CLK
+rise after release, which precedes the first PH1 for a release in PH1 and
+the second PH1 for a release in PH2, so no frame starts on a period without
+a track. A frame one period late, not a wrong sample. The clock block could
+keep LCLK's gate shut until the first PH1 after release, which would make
+the first CLK fall period 0's.
+Run: the model bench's releases at four phases (rtl/logic_bench.py).
+
+## 2026-12-26 Netlist reset test read TRIM before it settled
+What: the routed netlist ended every search one code high in the reset
+test; the RTL did not.
+Cause: CAL_DONE is now a flip-flop's output, as fast as TRIM's, and the
+bench read TRIM in the time step where CAL_DONE rose.
+Fix: the benches read TRIM a settling time after CAL_DONE rises.
+Run: python3 rtl/logic_bench.py.
