@@ -28,7 +28,7 @@ preflight:
 	@PYTHON=$(PYTHON) bash scripts/preflight.sh --python "$(TEST_PY)" $(CORNER) $(MAIN_BENCHES)
 
 logic:
-	$(MAKE) -C rtl cosim mapped cells
+	$(MAKE) -C rtl cosim mapped cells leakage
 
 # the logic through the kit's stock OpenROAD flow (flow/run.sh, build/flow)
 flow:
