@@ -60,7 +60,7 @@ main:
 	@$(PYTHON) scripts/plots.py --corner $(CORNER) --out $(PLOTS)/plots --commit $$(git rev-parse --short HEAD)
 
 # WHOLE=ROOT: the datasheet's four plots from a whole run under ROOT (a CI clone)
-DATASHEET_PLOTS := held,spectrum,trim,wake
+DATASHEET_PLOTS := held,spectrum,trim,wake,rate
 plots:
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --out $(PLOTS)/plots $(if $(WHOLE),--whole $(WHOLE) --only $(DATASHEET_PLOTS) --commit $$(git -C $(WHOLE) rev-parse --short HEAD))
 

@@ -16,7 +16,9 @@ RSP sp inp 200
 RSN sn inn 200
 XPH ph1 ph1e ph2 bench_phases
 VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0)
-XDUT vdda vddl vddc 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 tempo_hold_core
+* RATE = 0: 4 MS/s
+VRATE rate 0 0
+XDUT vdda vddl vddc 0 inp inn outp outn ph1 ph1e ph2 ibias pd cal_start cal_done t5 t4 t3 t2 t1 t0 rate valid tempo_hold_core
 COUTP outp 0 1p
 COUTN outn 0 1p
 .control

@@ -5,18 +5,19 @@ tempo-hold settle: held error 55 ns after the hold edge, full-scale steps
 .include benches/phases.inc
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 10u
-* input: -FS until 4.9 us, +FS for the first stretched sample, -FS again
-* from 5.7 us (input switches are open then)
-VINP sp 0 pwl(0 0.65 4.9u 0.65 4.901u 1.15 5.7u 1.15 5.701u 0.65)
-VINN sn 0 pwl(0 1.15 4.9u 1.15 4.901u 0.65 5.7u 0.65 5.701u 1.15)
+* input: -FS until 5.65 us, +FS for the first stretched sample, -FS again
+* from 6.45 us (input switches are open then)
+VINP sp 0 pwl(0 0.65 5.65u 0.65 5.651u 1.15 6.45u 1.15 6.451u 0.65)
+VINN sn 0 pwl(0 1.15 5.65u 1.15 5.651u 0.65 6.45u 0.65 6.451u 1.15)
 RSP sp inp 200
 RSN sn inn 200
-* 20 normal periods (calibration and a -FS sample), then two periods whose
-* hold lasts 626 ns, starting at 5.0 us and 5.75 us
-XPH ph1a ph1ea ph2a bench_phases np=20
-VPH1S ph1 ph1a pwl(0 0 5.0u 0 5.0001u {vdd} 5.122u {vdd} 5.1221u 0 5.75u 0 5.7501u {vdd} 5.872u {vdd} 5.8721u 0)
-VPH1ES ph1e ph1ea pwl(0 0 5.0u 0 5.0001u {vdd} 5.121u {vdd} 5.1211u 0 5.75u 0 5.7501u {vdd} 5.871u {vdd} 5.8711u 0)
-VPH2S ph2 ph2a pwl(0 0 5.124u 0 5.1241u {vdd} 5.748u {vdd} 5.7481u 0 5.874u 0 5.8741u {vdd} 6.498u {vdd} 6.4981u 0)
+* 23 normal periods (calibration, the blank of VALID after it and a -FS
+* sample), then two periods whose hold lasts 626 ns, starting at 5.75 us and
+* 6.5 us
+XPH ph1a ph1ea ph2a bench_phases np=23
+VPH1S ph1 ph1a pwl(0 0 5.75u 0 5.7501u {vdd} 5.872u {vdd} 5.8721u 0 6.5u 0 6.5001u {vdd} 6.622u {vdd} 6.6221u 0)
+VPH1ES ph1e ph1ea pwl(0 0 5.75u 0 5.7501u {vdd} 5.871u {vdd} 5.8711u 0 6.5u 0 6.5001u {vdd} 6.621u {vdd} 6.6211u 0)
+VPH2S ph2 ph2a pwl(0 0 5.874u 0 5.8741u {vdd} 6.498u {vdd} 6.4981u 0 6.624u 0 6.6241u {vdd} 7.248u {vdd} 7.2481u 0)
 VPD pd 0 0
 VCS cal_start 0 pwl(0 0 0.3u 0 0.3001u {vdd} 0.55u {vdd} 0.5501u 0)
 * RATE = 0: 4 MS/s
@@ -30,7 +31,7 @@ option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(inp) v(inn) v(cal_start) v(cal_done) v(valid) v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.s1n) v(xdut.xcore.s1p) v(xdut.xcore.s1b)
 save v(xdut.xcore.s1bd) v(xdut.xcore.csp) v(xdut.xcore.xs.xbsp_g) v(xdut.xcore.xs.xbsp_cbt) v(xdut.xcore.xs.xbsp_cbb) v(xdut.xcore.xs.xbsp_x) v(xdut.xcore.xs.xbsp_xs) v(xdut.xcore.xs.xbsp_gm) v(xdut.xcore.xs.xbsp_gs)
 save v(xdut.xcore.csn) v(xdut.xcore.xs.xbsn_g) v(xdut.xcore.xs.xbsn_cbt) v(xdut.xcore.xs.xbsn_cbb) v(xdut.xcore.xs.xbsn_x) v(xdut.xcore.xs.xbsn_xs) v(xdut.xcore.xs.xbsn_gm) v(xdut.xcore.xs.xbsn_gs)
-tran 1n 6.5u 0 5n
+tran 1n 7.25u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 let vdo = v(outp) - v(outn)
@@ -49,10 +50,10 @@ if tdone > 4.75u
   quit 1
 end
 * held samples 55 ns after the hold edges (PH1E falls at 5.121 and 5.871 us)
-meas tran h1 find vdo at=5.176u
-meas tran f1 find vdo at=5.621u
-meas tran h2 find vdo at=5.926u
-meas tran f2 find vdo at=6.371u
+meas tran h1 find vdo at=5.926u
+meas tran f1 find vdo at=6.371u
+meas tran h2 find vdo at=6.676u
+meas tran f2 find vdo at=7.121u
 let e1 = abs(h1 - f1)
 let e2 = abs(h2 - f2)
 let held_error_mv = 1e3*((e1 + e2 + abs(e1 - e2))/2)
@@ -60,25 +61,25 @@ let held_error_mv = 1e3*((e1 + e2 + abs(e1 - e2))/2)
 * held sample at that rise against the settled value
 let tv1 = -1
 let tv2 = -1
-meas tran tv1 when v(valid)=half rise=1 from=5.1u
-meas tran tv2 when v(valid)=half rise=1 from=5.85u
-if (tv1 < 0) | (tv2 < 0) | (tv1 > 5.6u) | (tv2 > 6.3u)
+meas tran tv1 when v(valid)=half rise=1 from=5.85u
+meas tran tv2 when v(valid)=half rise=1 from=6.6u
+if (tv1 < 0) | (tv2 < 0) | (tv1 > 6.35u) | (tv2 > 7.05u)
   echo "settle: VALID does not rise in a measured hold"
   quit 1
 end
 meas tran g1 find vdo at=$&tv1
 meas tran g2 find vdo at=$&tv2
 let valid_err_mv = 1e3*max(abs(g1 - f1), abs(g2 - f2))
-let valid_rise_ns = 1e9*max(tv1 - 5.121u, tv2 - 5.871u)
+let valid_rise_ns = 1e9*max(tv1 - 5.871u, tv2 - 6.621u)
 let gain_error_pct = 100*((f1 - f2)/1.0 - 1)
-meas tran cm1 find v(xdut.xcore.sump) at=5.176u
-meas tran cm2 find v(xdut.xcore.sumn) at=5.176u
+meas tran cm1 find v(xdut.xcore.sump) at=5.926u
+meas tran cm2 find v(xdut.xcore.sumn) at=5.926u
 let sum_cm_v = (cm1 + cm2)/2
 wrdata settle_wave.txt vdo
 * oxide from the CAL_START edge to the end: the calibration and every track
 * after it (benches/oxide.inc, included after this block)
 let vox_from = tcs
-let vox_to = 6.5u
+let vox_to = 7.25u
 echo "held_error_mv = $&held_error_mv"
 echo "valid_err_mv = $&valid_err_mv"
 echo "valid_rise_ns = $&valid_rise_ns"

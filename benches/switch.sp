@@ -36,6 +36,8 @@ let tpd = 18.3u
 let trel = 19.8u
 let tend = 22u
 let vdo = v(outp) - v(outn)
+* output, VALID, RATE and PD for the datasheet's plot
+wrdata switch_wave.txt vdo v(valid) v(rate) v(pd)
 let fails = 0
 meas tran tcs when v(cal_start)=half rise=1
 let tdone = -1

@@ -18,35 +18,33 @@ XMB0Q VBNF PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 
 * VBP, the folding sources' gate: 10 uA into the PMOS diode at gm/ID 8,
 * their density; under it a replica of the OTA's PMOS cascode, so that its
-* Vsd equals theirs. At the thermal bias (THR = 1) an eighth: a stack of
-* eight VBNF units sinks 1.25 uA in place of XMB1. Each sink through a switch
-* at its drain, where its drop only shortens Vds
+* Vsd equals theirs. At the thermal bias (THR = 1) 5 uA (two VBNF units in
+* series) into four such diodes, an eighth of the density: VBP's line
+* (~4.5 pF) then settles in ~35 ns, not the ~110 ns of an eighth of the
+* current in one diode, which kept the trim's line 2.5 mV off at the first
+* frame after a wake. Each sink through a switch at its drain, where its
+* drop only shortens Vds
 XMB1 B1D VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XSW1 VBP THRB B1D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.6 ps=2.6
-XMB1TA B1TD VBNF B1T1 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+XSW1 VBP THRB B1D VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.6 ps=4.6
+XMB1HA B1H VBNF MB1H VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XMB1TB B1T1 VBNF B1T2 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
+XMB1HB MB1H VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
-XMB1TC B1T2 VBNF B1T3 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
-+ ad=1 as=1 pd=7.5 ps=7.5
-XMB1TD B1T3 VBNF B1T4 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
-+ ad=1 as=1 pd=7.5 ps=7.5
-XMB1TE B1T4 VBNF B1T5 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
-+ ad=1 as=1 pd=7.5 ps=7.5
-XMB1TF B1T5 VBNF B1T6 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
-+ ad=1 as=1 pd=7.5 ps=7.5
-XMB1TG B1T6 VBNF B1T7 VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
-+ ad=1 as=1 pd=7.5 ps=7.5
-XMB1TH B1T7 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
-+ ad=1 as=1 pd=7.5 ps=7.5
-XSW1T VBP THR B1TD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
-+ ad=0.29 as=0.29 pd=2.6 ps=2.6
+XSW1H VBP THR B1H VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.6 ps=4.6
 XMB2 BY VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8.8 L=1.5 nf=1
 + ad=2.55 as=2.55 pd=18 ps=18
 XMB2C VBD VPC BY BY sky130_fd_pr__pfet_01v8 W=20 L=0.75 nf=3
 + ad=4.1 as=4.1 pd=18 ps=18
+* the three more diodes of the thermal bias, switched in at their drain
+XMB2W BYW VBP VDD VDD sky130_fd_pr__pfet_01v8 W=26.4 L=1.5 nf=3
++ ad=7.7 as=7.7 pd=33 ps=33
+XMB2WC VBW VPC BYW BYW sky130_fd_pr__pfet_01v8 W=60 L=0.75 nf=9
++ ad=12.3 as=12.3 pd=55 ps=55
+XSW2W VBD THRB VBW VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.6 ps=8.6
 * power-down: the diode opened and VBP on ground (the folding nodes rest
 * at VDD with no current), so that at wake the diode pulls VBP up at once
 XMB2S VBP PD VBD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1

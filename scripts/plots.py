@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet: held output, spectrum, trim transfer, wake"""
+"""Plots of the datasheet: held output, spectrum, trim transfer, wake, a change of rate"""
 import argparse
 import os
 import sys
@@ -14,7 +14,8 @@ from spectrum import sfdr_db, read_samples  # noqa: E402
 SIM = "build/signoff/main/{bench}/spec/{bench}/{corner}"
 WHOLE = "{root}/build/signoff/tempo_hold/spec/{bench}/{corner}"
 FILES = {"held": ("settle", "settle_wave.txt"), "spectrum": ("sfdr", "sfdr_samples.txt"),
-         "trim": ("offset", "trim_transfer.txt"), "wake": ("wake", "wake_wave.txt")}
+         "trim": ("offset", "trim_transfer.txt"), "wake": ("wake", "wake_wave.txt"),
+         "rate": ("switch", "switch_wave.txt")}
 # PD releases of the wake bench (its tr0..tr3)
 WAKE_RELEASES_US = (5.74, 8.31, 10.873, 13.44)
 
@@ -33,10 +34,10 @@ def find(place, bench, corner, name):
 def held(plt, path, title):
     data = np.loadtxt(path)
     t, v = data[:, 0], data[:, 1]
-    keep = t >= 4.75e-6
+    keep = t >= 5.5e-6
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     ax.plot(t[keep] * 1e6, v[keep], lw=0.8)
-    for edge in (5.121, 5.871):
+    for edge in (5.871, 6.621):
         ax.axvline(edge + 0.055, color="r", lw=0.6, ls="--")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUTP - OUTN (V)")
@@ -86,6 +87,26 @@ def wake(plt, path, title):
     ax.set_xlabel("time (us)")
     ax.set_ylabel("OUTP - OUTN (V)")
     ax.set_title("output through four power-downs, released at four phases (red)\n" + title, fontsize=7)
+    return fig
+
+
+def rate(plt, path, title):
+    data = np.loadtxt(path)
+    t, v, valid, rte, pd = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    keep = t >= 4.0e-6
+    fig, (ax, bx) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
+                                 gridspec_kw={"height_ratios": [3, 1]})
+    ax.plot(t[keep] * 1e6, v[keep], lw=0.6)
+    ax.set_ylim(0.38, 0.42)
+    ax.set_ylabel("OUTP - OUTN (V)")
+    bx.plot(t[keep] * 1e6, valid[keep] / valid.max(), lw=0.6, label="VALID")
+    bx.plot(t[keep] * 1e6, 1.1 + rte[keep] / max(rte.max(), 1e-9) * 0.5, lw=0.8, label="RATE")
+    bx.plot(t[keep] * 1e6, 1.7 + pd[keep] / max(pd.max(), 1e-9) * 0.5, lw=0.8, label="PD")
+    bx.set_yticks([])
+    bx.legend(fontsize=6, loc="upper right", ncol=3)
+    bx.set_xlabel("time (us)")
+    ax.set_title("RATE 1 -> 0 -> 1 and a wake at RATE = 1, die ~25 codes from zero trim;\n"
+                 "held output (y clipped to +-20 mV) and VALID\n" + title, fontsize=7)
     return fig
 
 

@@ -5,28 +5,38 @@ of the 10-bit telemetry SAR that samples supply droop and die temperature. It
 holds a 1 Vpp differential input to within 0.5 mV in 55 ns at 4 MS/s, sleeps
 between telemetry bursts with its trim kept, and nulls its own amplifier
 offset once at power-up with a 6-bit successive-approximation trim. The
-supply is 1.62 to 1.98 V over -40 to 105 C.
+supply is 1.62 to 1.98 V over -40 to 105 C. For the die's temperature, which
+moves in milliseconds, RATE = 1 selects a thermal rate: one sample every
+eight periods of the same clock (500 kS/s) at an eighth of the OTA's current,
+read from 440 ns after the hold edge; VALID tells the SAR which held samples
+it may take, at both rates.
 
 The whole circuit works at the five corners of the locked limits and over
-20 mismatch seeds at each, and its core, the two bootstrapped switches with
-their sampling capacitors, is drawn (`layout/tempo_sampler.py`), checked
-(DRC, LVS) and extracted: every whole-circuit bench simulates the extracted
-core. A real-number SystemVerilog model (`model/`), whose parameters come
-from block simulations at each corner, carries the long records; the
-calibration logic has its own bench around the model and goes through the
-kit's stock OpenROAD flow (`flow/`). `signoff run` judges each row of the
-specification; what is not met stands in `signoff/pending`, which CI
-prints. The user's guide is the datasheet, `doc/datasheet.md`.
+20 mismatch seeds at each, at both rates, and its core, the two bootstrapped
+switches with their sampling capacitors, is drawn (`layout/tempo_sampler.py`),
+checked (DRC, LVS) and extracted: every whole-circuit bench simulates the
+extracted core. A real-number SystemVerilog model (`model/`), whose parameters
+come from block simulations at each corner, carries the long records; the
+calibration and frame logic has its own bench around the model and goes
+through the kit's stock OpenROAD flow (`flow/`). `signoff run` judges each
+row of the specification and the project's own rows; what is not met stands
+in `signoff/pending`, which CI prints. The user's guide is the datasheet,
+`doc/datasheet.md`.
 
 ## Block diagram
 
 ```
-            IBIAS PD                          CAL_START   CAL_DONE TRIM[5:0]
-              |    |                               |          ^      ^
-          +---v----v---+  bias, VCMI, VCMO     +---v----------+------+---+
-          | tempo_bias |---------------------->| tempo_cal (SV, d_cosim) |
-          +------------+                       +--^------+---------+-----+
- PH1 PH1E PH2 --> tempo_clocks --(gated phases, CAL_EN, strobe, logic clock)
+            IBIAS PD                     CAL_START RATE     CAL_DONE TRIM[5:0]
+              |    |                          |     |           ^      ^
+          +---v----v---+  bias, VCMI, VCMO  +-v-----v-----------+------+---+
+          | tempo_bias |------------------->| tempo_cal (SV, d_cosim):     |
+          | THR: OTA/8 |                    | search, trim, frame, VEN     |
+          +-----^------+                    +--^-----+-----+--------+------+
+                | THR                     COMP |     |     | SKIP,  | TRIM
+                |                              |     |     | VEN    |
+ PH1 PH1E PH2 --+-> tempo_clocks: gated phases, CAL_EN, strobe, logic clock,
+                    the frame's gating (SKIP), VALID = VEN & hold, its rise
+                    delayed past the read ---------------------------------> VALID
                                   |            COMP|   CAL_EN      | TRIM
 INP -200R-> +---------------+  +--v-----------+  SUMP  +-----------+  +----v--------+
 INN -200R-> | tempo_sampler |--| tempo_flip   |------->| tempo_ota |<-| tempo_trimdac|
@@ -42,7 +52,7 @@ INN -200R-> | tempo_sampler |--| tempo_flip   |------->| tempo_ota |<-| tempo_tr
 
 One block a file in `circuits/` (hand-written SPICE, each device's size with
 its reason beside it), the top `circuits/tempo_hold.spice`, the calibration
-logic in `rtl/tempo_cal.sv` (synthesisable SystemVerilog, two views built by
+and frame logic in `rtl/tempo_cal.sv` (synthesisable SystemVerilog, two views built by
 make: a d_cosim view through Verilator and a sky130_fd_sc_hd netlist), and
 the drawn core in `layout/tempo_sampler.py` (gdstk; `make layout` writes
 build/gds/tempo_sampler.gds, which signoff checks and extracts).
