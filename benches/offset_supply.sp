@@ -26,7 +26,9 @@ let half = 0.9
 * ------------------------------------------------ 1. the search at 1.98 V
 alter VDD dc=1.98
 save v(vserv) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5n 3.81u
+* steps of at most 20 ns: the same figures as 5 ns steps (offset, two seeds at
+* tt and ss_cold), a sixth less time
+tran 5n 3.81u 0 20n
 let tend = 3.80u
 let fails = 0
 let done = -1

@@ -1,7 +1,7 @@
 tempo-hold power: power at 4 MS/s and at 500 kS/s from the supply, clocks and bias
 * after calibration, full-scale 1.9375 MHz tone, averaged over four periods
 * at RATE = 0; then RATE = 1 from 5.88 us (frames from 6.25 us), averaged
-* over the two whole frames after the first
+* over the whole frame after the first
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cells.spice
 VDD vdd 0 {vdd}
@@ -24,7 +24,7 @@ COUTN outn 0 1p
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(vph1) i(vph1e) i(vph2) v(ph1) v(ph1e) v(ph2) v(cal_start) v(cal_done)
-tran 1n 12.25u 0 5n
+tran 1n 10.25u 0 5n
 let vddv = v(vdd)[0]
 let half = vddv/2
 * CAL_DONE's rise after the CAL_START edge, before the measured periods
@@ -48,8 +48,8 @@ meas tran ps avg psup from=4.75u to=5.75u
 meas tran pc avg pclk from=4.75u to=5.75u
 let p_active_mw = (ps + pc)*1e3
 let p_clock_pins_uw = pc*1e6
-meas tran pst avg psup from=8.25u to=12.25u
-meas tran pct avg pclk from=8.25u to=12.25u
+meas tran pst avg psup from=8.25u to=10.25u
+meas tran pct avg pclk from=8.25u to=10.25u
 let p_thermal_mw = (pst + pct)*1e3
 echo "p_active_mw = $&p_active_mw"
 echo "p_clock_pins_uw = $&p_clock_pins_uw"

@@ -2,13 +2,13 @@ tempo-hold switch: RATE changes both ways, a search at RATE = 1 and a wake, ever
 * instrument: a declared offset of ~25 codes below 100000: a 0.9-unit NMOS on the OTA's VBN sinking
 * from FOLDN, so that it follows the OTA's bias at both rates and at the wake, as a pair's offset does
 * RATE = 1 from the start: a search at RATE = 1, frames from 4.0 us; RATE
-* falls at 9.13 us (mid-frame) and rises at 13.13 us, each just after a PH2
-* rise, where the logic's synchroniser has just sampled it; PD from 18.3 to
-* 19.8 us (mid-frame, IBIAS off); DC input +0.4 V differential
+* falls at 9.13 us (mid-frame) and rises at 12.13 us, each just after a PH2
+* rise, where the logic's synchroniser has just sampled it; PD from 17.3 to
+* 18.8 us (mid-frame, IBIAS off); DC input +0.4 V differential
 .include circuits/tempo_hold.spice
 .include build/logic/tempo_cal_cosim.spice
 .include benches/phases.inc
-.param tc1=9.13u tc2=13.13u tpd=18.3u trel=19.8u
+.param tc1=9.13u tc2=12.13u tpd=17.3u trel=18.8u
 VDD vdd 0 {vdd}
 VPD pd 0 pwl(0 0 {tpd} 0 {tpd+0.1n} {vdd} {trel} {vdd} {trel+0.1n} 0)
 IBIAS vdd ibias pwl(0 10u {tpd} 10u {tpd+0.1n} 0 {trel} 0 {trel+0.1n} 10u)
@@ -28,13 +28,13 @@ COUTN outn 0 1p
 set num_threads=1
 option reltol=1e-4
 save v(vdd) v(outp) v(outn) v(cal_done) v(cal_start) v(valid) v(rate) v(pd) v(xdut.xcore.thra) v(xdut.xcore.xdac.g)
-tran 1n 22u 0 5n
+tran 1n 21u 0 5n
 let half = v(vdd)[0]/2
 let tc1 = 9.13u
-let tc2 = 13.13u
-let tpd = 18.3u
-let trel = 19.8u
-let tend = 22u
+let tc2 = 12.13u
+let tpd = 17.3u
+let trel = 18.8u
+let tend = 21u
 let vdo = v(outp) - v(outn)
 * output, VALID, RATE and PD for the datasheet's plot
 wrdata switch_wave.txt vdo v(valid) v(rate) v(pd)
@@ -52,8 +52,8 @@ end
 meas tran s1a find vdo at=7.061u
 meas tran s1b find vdo at=9.061u
 let ref1 = (s1a + s1b)/2
-meas tran s0a find vdo at=12.676u
-meas tran s0b find vdo at=12.926u
+meas tran s0a find vdo at=11.676u
+meas tran s0b find vdo at=11.926u
 let ref0 = (s0a + s0b)/2
 * every VALID window: its rise and the last ns before its fall, against the
 * settled value of the rate that the logic runs (THRA)

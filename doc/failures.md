@@ -815,7 +815,7 @@ gm x Vos and so falls with the OTA's bias; a fixed 9 uA is 8 times the
 trim's correction at an eighth of the current.
 Fix: the declared offset of switch and wake_sleep is a 0.9-unit NMOS on the
 OTA's own VBN, sinking from FOLDN, so that it follows the OTA's bias at both
-rates and through a wake.
+rates and through a wake. (misuse keeps 0.9 x IBIAS: it runs at 4 MS/s only.)
 Run: signoff sim signoff/tempo_hold.toml switch --corner tt, before and after.
 
 ## 2026-12-26 Input levels changed inside a hold fed through (thermal bench)
@@ -928,3 +928,17 @@ Cause: CAL_DONE is now a flip-flop's output, as fast as TRIM's, and the
 bench read TRIM in the time step where CAL_DONE rose.
 Fix: the benches read TRIM a settling time after CAL_DONE rises.
 Run: python3 rtl/logic_bench.py.
+
+## 2026-12-26 The trim line 2.5 mV off at the first frame after a long sleep at RATE = 1
+What: wake_sleep's wake at RATE = 1 read its first frame's sample 1.6 mV
+(ss_hot) and 1.1 mV (ff_hot) from its settled value; t_wake_sleep failed.
+Cause: VBP, at an eighth of its current in one diode, relaxed with ~110 ns
+on ~4.5 pF of gates after the release; VBN (its copy), the replica's tail
+and so ITRIM and the trim's gate line G followed it, G still 2.5 mV high at
+the read.
+Fix: at the thermal bias VBP's diode is four diodes fed 5 uA (two VBNF units
+in series), the same eighth of the density at four times the current: its
+line settles in ~35 ns. With eight diodes at 10 uA the wake was as good but
+the thermal rate's power rose to 0.209 mW against 0.2; with four, 0.189 mW.
+Run: signoff sim signoff/tempo_hold.toml wake_sleep --corner ss_hot (error
+0.22 mV), power --corner tt.
