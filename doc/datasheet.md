@@ -23,6 +23,8 @@ a power-down of any length, drawing under 1 uA there. Supply 1.62 to 1.98 V,
 | CAL_START | in | a rising edge starts the offset calibration |
 | CAL_DONE | out | rises when the calibration has ended; stays high through PD |
 | TRIM5..TRIM0 | out | the trim code, MSB first, offset binary (100000 = zero trim) |
+| RATE | in | 0 = 4 MS/s; 1 = the thermal rate, 500 kS/s (one sample every eight periods) at an eighth of the amplifier's current. Change it at any time, in power-down and during a calibration too |
+| VALID | out | 1 while the held output is a sample you may take: from shortly before the read time after the hold edge (55 ns at RATE = 0, 440 ns at RATE = 1) to the end of that hold; 0 in a calibration, in power-down, and for a few periods after a wake, a change of RATE or a calibration |
 
 The logic outputs swing from VSS to VDD.
 
@@ -38,6 +40,38 @@ One period is 250 ns, counted from a PH1 rise, with 100 ps edges:
 
 Read the held value from 176 ns (121 + 55 ns) to the end of PH2 at 248 ns.
 The outputs are not valid during PH1.
+
+## The thermal rate (RATE) and VALID
+
+With RATE = 1 the block samples once every eight periods of the same 4 MHz
+clock, a frame of 2 us, and its amplifier runs at an eighth of its current:
+use it for the die's temperature, which moves in milliseconds. Keep the
+clock running; the block counts the frame itself.
+
+| period of the frame | what happens |
+|---|---|
+| 0 | a normal period: track in PH1, the sample taken at the PH1E fall (121 ns), the capacitors flipped at the PH2 rise |
+| 1 to 7 | no track: the flip switches stay closed and the output holds the sample; the PH1 and PH1E edges do nothing |
+
+Read the held value from 440 ns after the frame's hold edge (561 ns after its
+first PH1 rise) to the end of the frame, 1.88 us of hold. A frame starts
+afresh at the first PH1 after a power-down release and after a
+calibration. RATE is taken at a period boundary, through a synchroniser:
+a change reaches the block one or two periods later. A calibration always
+runs at the 4 MS/s bias and its code serves both rates.
+
+VALID marks the samples you may take. At RATE = 0 it rises 32 to 47 ns
+after each PH2 rise (35 to 50 ns after the hold edge, before the 55 ns read)
+and falls with PH2; at RATE = 1 it rises as long after the PH2 rise of the
+frame's second period (285 to 300 ns after the hold edge, before the 440 ns
+read) and falls at the frame's end. It stays low in a calibration, in
+power-down, for two periods after a wake (the first VALID sample is the
+third hold), and for six periods after a change of RATE or the end of a
+calibration, while the trim's gate line and the bias return. Every sample
+that you read while VALID is high lies within the held-error limit of its
+settled value (rows valid_held_error, t_valid_held, t_valid below).
+
+![a RATE change and a wake with VALID](plots/rate.png)
 
 ## Calibration
 
@@ -145,7 +179,7 @@ the held output at tt (kT/C on Cs 79 uV, the hold loop 209 uV), 195 to
 ![the drawn core](plots/layout.png)
 
 Each plot's title names the run that made it and its netlist (`make plots
-WHOLE=ROOT PLOTS=doc` draws the first four from a whole run under ROOT into
+WHOLE=ROOT PLOTS=doc` draws these four and the RATE change's plot above from a whole run under ROOT into
 doc/plots; `make main` draws the first two from its own run into
 build/plots, or into doc/plots with `PLOTS=doc`; the layout's picture is
 drawn by `layout/plot_layout.py`).
