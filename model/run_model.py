@@ -25,6 +25,25 @@ TONES = ((0.5, FIN), (0.5, FIN / 16))
 WARMUP = 2                 # periods at 0 V before the first phase
 RS = 200.0
 T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
+# the hold chain's largest time step (ngspice's tran tmax) at 4 MS/s and at the thermal bias
+HOLD_TMAX = "1n"
+HOLD_T_TMAX = "5n"
+EDGE_GRID_NS = (20, 60)     # the 4 MS/s input's 2 ns grid about the hold edge (before, after)
+# the thermal rate (RATE = 1): the hold chain at the thermal bias, DC levels (differential V)
+# one a frame of FRAME_T periods, the flip switches held by SKIP (five periods: the reads
+# 440 and 940 ns after the hold edge, the thermal bench's, fit in them); the level's odd
+# part at two amplitudes parts the tail's linear term from its cubic
+FRAME_T = 5
+LEVELS_T = (0.5, -0.5, 0.25, -0.25)
+WARMUP_T = 2
+T_READ_T, T_SETTLED_T = 440e-9, 940e-9
+READS_T = (("h440", T_READ_T), ("h690", 690e-9), ("h940", T_SETTLED_T))
+N_INL = 9                  # the static transfer's DC levels, -0.5 to 0.5 V (the thermal bench's)
+T_SLEW_END_T = 300e-9      # the thermal flip's settled level, for its slew (~4 V/us: ~60 ns)
+# the thermal tail fit's miss at a read stays below a twentieth of the t_inl row's limit
+# (0.5 mV), so that the model's static transfer at the thermal bias cannot be moved by it
+# by more than its own budget's share
+FIT_T_UV = 25.0
 N_LONG, CYCLES_LONG = 1024, 499
 N_SHORT, CYCLES_SHORT = 64, 31
 AMP = 0.25                 # V peak a side of the fitted tone: 1 Vpp differential
@@ -99,32 +118,80 @@ def hold_schedule():
     return out
 
 
+def pwl(pts):
+    """A PWL source's points, six a line; a value may be an expression in braces."""
+    pairs = [f"{t:.5e} {v if isinstance(v, str) else f'{v:.7f}'}" for t, v in pts]
+    return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+
+
 def write_hold_input(run_dir):
-    """PWL of each pin: in each period the tone itself, shifted so that the hold edge
-    falls at the period's phase, on a 2 ns grid that holds the hold edge; the phase
-    jumps 0.5 ns after each PH1 rise, while the switches close."""
+    """hold_input.inc: in each period the tone itself, shifted so that the hold edge falls
+    at the period's phase, as a sine of an argument that is linear in each period; the
+    argument's PWL has a point each 2 ns from EDGE_GRID_NS before the hold edge to as
+    long after it (breakpoints that keep the time step short through the sample, the flip
+    and the read) and none elsewhere; the phase jumps 0.5 ns after each PH1 rise, while the
+    switches close. SKIP and THR low."""
     sched = hold_schedule()
-    pts_p, pts_n = [(0.0, 0.9)], [(0.0, 0.9)]
+    amp = {per["a"] for per in sched}
+    if len(amp) != 1:
+        raise BenchError("the hold chain's tones must share one amplitude")
+    arg = [(0.0, 0.0), (WARMUP * PERIOD + 0.4e-9, 0.0)]
+    prev = 0.0
+    lo, hi = EDGE_GRID_NS
     for k, per in enumerate(sched):
         t0 = (WARMUP + k) * PERIOD
         te = t0 + T_EDGE
-        times = [t0 + 0.5e-9] + [te + j * 2e-9 for j in range(-60, 65)] + [t0 + PERIOD + 0.4e-9]
-        for t in times:
-            if t0 + 0.5e-9 <= t <= t0 + PERIOD + 0.4e-9:
-                d = per["a"] * np.sin(per["phi"] + per["w"] * (t - te))
-                pts_p.append((t, 0.9 + d / 2))
-                pts_n.append((t, 0.9 - d / 2))
+        # the new phase on the branch nearest the old, so that the jump is short
+        start = per["phi"] + per["w"] * (t0 + 0.5e-9 - te)
+        start += 2 * np.pi * np.round((prev - start) / (2 * np.pi))
+        times = [t0 + 0.5e-9] + [te + j * 2e-9 for j in range(-lo // 2, hi // 2 + 1)]
+        times += [t0 + PERIOD + 0.4e-9]
+        arg += [(t, start + per["w"] * (t - t0 - 0.5e-9)) for t in times
+                if t0 + 0.5e-9 <= t <= t0 + PERIOD + 0.4e-9]
+        prev = arg[-1][1]
     tstop = (WARMUP + len(sched)) * PERIOD
-
-    def pwl(pts):
-        pairs = [f"{t:.5e} {v:.7f}" for t, v in pts]
-        return "\n+ ".join(" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6))
+    a = amp.pop()
     (run_dir / "hold_input.inc").write_text(
-        "* input of model/blocks/hold.sp (a tone at one phase a period) and the bench phases\n"
+        "* input of model/blocks/hold.sp: a tone at one phase a period, 4 MS/s, the bench phases\n"
+        f".include {ROOT / 'benches' / 'phases.inc'}\n"
+        "XPH ph1 ph1e ph2 bench_phases\n"
+        f"VARG arg 0 pwl({pwl([(t, f'{v:.10f}') for t, v in arg])})\n"
+        f"BINP sp 0 v = 0.9 + {a / 2:.7f}*sin(v(arg))\n"
+        f"BINN sn 0 v = 0.9 - {a / 2:.7f}*sin(v(arg))\n"
+        "VSKIP skip 0 0\n"
+        "VTHR thr 0 0\n")
+    return tstop
+
+
+def thermal_frames():
+    """The thermal hold chain's frames: each a DC level of LEVELS_T, FRAME_T periods long."""
+    return [dict(t0=(WARMUP_T + f * FRAME_T) * PERIOD, vd=v, s=0.0, tone=0)
+            for f, v in enumerate(LEVELS_T)]
+
+
+def write_hold_t_input(run_dir):
+    """hold_t_input.inc: the thermal bias (THR high), one DC level a frame, each set 5 ns
+    before its frame's track; SKIP high from each frame's first PH2 to its last, as the
+    logic holds it, so that the flip switches stay closed through the frame."""
+    pts_p, pts_n, skip = [(0.0, 0.9)], [(0.0, 0.9)], [(0.0, "0")]
+    level = 0.0
+    for fr in thermal_frames():
+        t0 = fr["t0"]
+        for t, v in ((t0 - 5e-9, level), (t0 - 4e-9, fr["vd"])):
+            pts_p.append((t, 0.9 + v / 2))
+            pts_n.append((t, 0.9 - v / 2))
+        level = fr["vd"]
+        t_on, t_off = t0 + 150e-9, t0 + (FRAME_T - 1) * PERIOD + 150e-9
+        skip += [(t_on, "0"), (t_on + 0.1e-9, "{vdd}"), (t_off, "{vdd}"), (t_off + 0.1e-9, "0")]
+    tstop = (WARMUP_T + FRAME_T * len(LEVELS_T)) * PERIOD
+    (run_dir / "hold_t_input.inc").write_text(
+        "* input of model/blocks/hold.sp: DC levels, one a frame, at the thermal bias, the bench phases\n"
         f".include {ROOT / 'benches' / 'phases.inc'}\n"
         "XPH ph1 ph1e ph2 bench_phases\n"
         f"VINP sp 0 pwl({pwl(pts_p)})\n"
-        f"VINN sn 0 pwl({pwl(pts_n)})\n")
+        f"VINN sn 0 pwl({pwl(pts_n)})\n"
+        f"VSKIP skip 0 pwl({pwl(skip)})\n"
+        "VTHR thr 0 {vdd}\n")
     return tstop
 
 
@@ -140,13 +207,23 @@ def deck_from(template, run_dir, subst=None):
 CLOCK_DELAYS = ["s1e_delay_ns", "s1eb_delay_ns", "s2_delay_ns", "s2b_delay_ns"]
 
 
+def hold_deck(run_dir, tag, inc, tstop, tmax, tclk):
+    """model/blocks/hold.sp on the input INC; its wave and the clock drivers' delays."""
+    wave = f"{tag}_wave.txt"
+    deck = deck_from("hold.sp", run_dir, {"TSTOP": f"{tstop:.4e}", "TMAX": tmax, "TCLK": tclk,
+                                          "WAVE": wave, "INPUT": inc})
+    deck = deck.rename(run_dir / f"{tag}.sp")
+    text = ngspice(deck, run_dir, 900)
+    clocks = figures(text, CLOCK_DELAYS)
+    t, w = read_wave(run_dir / wave, ["outp", "outn", "sump", "sumn", "vcmo"])
+    if t[-1] < tstop * 0.999:
+        raise BenchError(f"{tag}.sp stopped early")
+    return (t, w), clocks
+
+
 def run_hold(run_dir):
     tstop = write_hold_input(run_dir)
-    text = ngspice(deck_from("hold.sp", run_dir, {"TSTOP": f"{tstop:.4e}"}), run_dir, 900)
-    clocks = figures(text, CLOCK_DELAYS)
-    t, w = read_wave(run_dir / "hold_wave.txt", ["outp", "outn", "sump", "sumn", "vcmo"])
-    if t[-1] < tstop * 0.999:
-        raise BenchError("hold.sp stopped early")
+    (t, w), clocks = hold_deck(run_dir, "hold", "hold_input.inc", tstop, HOLD_TMAX, "1u")
     rows = []
     for k, per in enumerate(hold_schedule()):
         t0 = (WARMUP + k) * PERIOD
@@ -161,6 +238,22 @@ def run_hold(run_dir):
             hset=at("outp", te + T_SETTLED) - at("outn", te + T_SETTLED),
             dev=at("outp", te - 2e-9) - at("outn", te - 2e-9),
         ))
+    return rows, (t, w), clocks
+
+
+def run_hold_t(run_dir):
+    """The thermal hold chain: each frame's differential output just before its hold edge
+    (dev) and at the reads READS_T after it."""
+    tstop = write_hold_t_input(run_dir)
+    (t, w), clocks = hold_deck(run_dir, "hold_t", "hold_t_input.inc", tstop, HOLD_T_TMAX,
+                               f"{PERIOD:.4e}")
+    rows = []
+    for fr in thermal_frames():
+        te = fr["t0"] + T_EDGE
+
+        def at(tt):
+            return float(np.interp(tt, t, w["outp"]) - np.interp(tt, t, w["outn"]))
+        rows.append(dict(fr, dev=at(te - 2e-9), **{key: at(te + t) for key, t in READS_T}))
     return rows, (t, w), clocks
 
 
@@ -179,27 +272,28 @@ def step_rate(ts, vs, v0, v1):
     return 0.4 * abs(step) / (t70 - t30) / 1e6
 
 
-def slew(wave, rows):
+def slew(wave, rows, t_end=T_SETTLED):
     """Slews on the full-scale flip steps, from 2.5 ns after the hold edge to the settled
-    level: each output side's at the fitted tone (rising, falling), and the least of the
-    differential output's half-step at both tones, which the model takes for each side
-    (a side's own step also carries the output CM's move, which the differential does not)."""
+    level (t_end after it): each output side's at the fitted tone (rising, falling), and the
+    least of the differential output's half-step at both tones, which the model takes for
+    each side (a side's own step also carries the output CM's move, which the differential
+    does not)."""
     t, w = wave
     rising, falling, diff = [], [], []
     for r in rows:
         if abs(abs(r["vd"]) - 0.5) > 1e-9:
             continue
         te = r["t0"] + T_EDGE
-        sel = (t > te + 2.5e-9) & (t < te + T_SETTLED)
+        sel = (t > te + 2.5e-9) & (t < te + t_end)
         ts = t[sel]
         half = (w["outp"] - w["outn"]) / 2
         diff.append(step_rate(ts, half[sel], float(np.interp(te + 2.5e-9, t, half)),
-                              float(np.interp(te + T_SETTLED, t, half))))
+                              float(np.interp(te + t_end, t, half))))
         if r.get("tone", 0) != 0:
             continue
         for side in ("outp", "outn"):
             v0 = float(np.interp(te + 2.5e-9, t, w[side]))
-            v1 = float(np.interp(te + T_SETTLED, t, w[side]))
+            v1 = float(np.interp(te + t_end, t, w[side]))
             (rising if v1 > v0 else falling).append(step_rate(ts, w[side][sel], v0, v1))
     if not rising or not falling:
         raise BenchError("no full-scale flip step to measure the slew on")
@@ -244,11 +338,15 @@ def run_ron(run_dir):
                 ron_miss=miss)
 
 
+LOOP_T = ["gain_mid_t_db", "gain_edge_t_db", "tau_t_ns", "gm_t_ms", "iq_t_ua"]
+
+
 def run_loop(run_dir):
     """benches/loop.sp: the hold loop's gain at mid-swing and at +-0.25 V a side (the lower),
-    and its unity-gain frequency; its own margin checks do not stop the model."""
+    and its unity-gain frequency; at the thermal bias its own gains, tau, gm and current;
+    its own margin checks do not stop the model."""
     text = ngspice(project_deck("loop", run_dir), run_dir, 600, own_checks=True)
-    f = figures(text, ["gain_mid_db", "gain_edgep_db", "gain_edgen_db", "fu_d"])
+    f = figures(text, ["gain_mid_db", "gain_edgep_db", "gain_edgen_db", "fu_d"] + LOOP_T)
     f["gain_edge_db"] = min(f["gain_edgep_db"], f["gain_edgen_db"])
     f["tau_ns"] = 1e9 / (2 * np.pi * f["fu_d"])
     return f
@@ -496,6 +594,72 @@ def fit(ron, loop, net, clocks, rows, slews, noise):
     return p, info
 
 
+def static_d(vd, p, a_mid, a_edge):
+    """The model's held value, settled, for a DC level vd (differential), less its offset:
+    each plate less its hold-edge charge over Cs, then the flip-around with the gain A(v)."""
+    vd = np.asarray(vd, dtype=float)
+    x = vd / 2
+
+    def q(x):
+        return p["Q_LIN_FC_V"] * x + p["Q_CUB_FC_V3"] * x ** 3 + p["Q_QUIN_FC_V5"] * x ** 5
+    vs = vd - (q(x) - q(-x)) / (p["CS_PF"] * 1e3)
+    vt = vs
+    for _ in range(6):
+        vt = vs - x_in(vt, a_mid, a_edge) / p["BETA"]
+    return vt
+
+
+TAIL_T_TERMS = ("TAIL_T_C1", "TAIL_T_C3", "TAIL_T_S1", "TAIL_T_S3")
+
+
+def fit_thermal(p, loop, rows_t, slews_t):
+    """The thermal parameter set: gain, its swing dependence and tau from the loop bench's
+    thermal section, the slew from the thermal hold chain's full-scale flips, and the tail:
+    what the chain's reads at 440, 690 and 940 ns leave beyond the model's settled value
+    (its charge, from the 4 MS/s fit, and the flip-around at the thermal gain), odd in the
+    level: a settled part C1 v + C3 v^3 and a decaying one (S1 v + S3 v^3) exp(-(t - 440 ns)
+    / TAIL_T_TAU_NS). For each time constant on a grid the amplitudes are a linear fit, and
+    the best of the grid is kept: six reads for five terms. Its miss in uV at the held output."""
+    pt = {"GAIN_MID_T_DB": loop["gain_mid_t_db"], "GAIN_EDGE_T_DB": loop["gain_edge_t_db"],
+          "TAU_T_NS": loop["tau_t_ns"], "SLEW_T_V_US": slews_t["diff"]}
+    a_mid = 10 ** (pt["GAIN_MID_T_DB"] / 20)
+    a_edge = 10 ** (pt["GAIN_EDGE_T_DB"] / 20)
+    by_level = {r["vd"]: r for r in rows_t}
+    keys = [key for key, _ in READS_T]
+    odd = []
+    for v in sorted(x for x in by_level if x > 0):
+        if -v not in by_level:
+            raise BenchError(f"thermal hold chain: no level -{v} to pair with {v}")
+        a, b = by_level[v], by_level[-v]
+        odd.append(dict({k: (a[k] - b[k]) / 2 for k in keys}, vd=v,
+                        even=(a["h940"] + b["h940"]) / 2))
+    vt = static_d(np.array([r["vd"] for r in odd]), p, a_mid, a_edge)
+    pslew = {"SLEW_POS_V_US": pt["SLEW_T_V_US"], "SLEW_NEG_V_US": pt["SLEW_T_V_US"],
+             "TAU_NS": pt["TAU_T_NS"]}
+    t_flip = T_PH2 * 1e9 + p["FLIP_DELAY_NS"]
+    best = None
+    for tau in np.geomspace(10.0, 10000.0, 121):
+        cols, target = [], []
+        for key, t_read in READS_T:
+            t_ns = t_read * 1e9
+            decay = np.exp(-(t_ns - T_READ_T * 1e9) / tau)
+            for r, v in zip(odd, vt):
+                fast = side(0.0, v / 2, t_ns - t_flip, pslew) - side(0.0, -v / 2, t_ns - t_flip, pslew)
+                cols.append([v, v ** 3, v * decay, v ** 3 * decay])
+                target.append(r[key] - fast)
+        m, y = np.array(cols), np.array(target)
+        k = np.linalg.lstsq(m, y, rcond=None)[0]
+        err = np.max(np.abs(m @ k - y))
+        if best is None or err < best[0]:
+            best = (err, tau, k)
+    err, pt["TAIL_T_TAU_NS"], k = best
+    pt.update(dict(zip(TAIL_T_TERMS, k)))
+    info = dict(miss_uv=err * 1e6, even_uv=max(abs(r["even"]) for r in odd) * 1e6,
+                gain_error_pct=100 * (odd[-1]["h940"] / odd[-1]["vd"] - 1),
+                settle_uv=max(abs(r["h440"] - r["h940"]) for r in rows_t) * 1e6)
+    return pt, info
+
+
 def block_hd3(rows):
     """The hold chain's own third harmonic: the 55 ns reads at the tone's 16 phases."""
     h = np.zeros(PHASES)
@@ -523,7 +687,8 @@ def hd3_dbc(a1, a3, a5, amp=0.5):
 
 
 # ---------------------------------------------------------------- the model in Icarus
-def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP, dc=0.0):
+def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP, dc=0.0, rate=0, levels=0,
+              t_read_ns=None):
     names = dict(params)
     if not noise:
         names["NOISE_UV_RMS"] = 0.0
@@ -534,9 +699,11 @@ def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP, dc=0.0):
     samples = run_dir / f"model_samples_{tag}.txt"
     cmd = ["iverilog", "-g2012", f"-DPARAMS_FILE=\"{vh.name}\"", f"-I{run_dir}",
            f"-Ptb_model.N={n}", f"-Ptb_model.CYCLES={cycles}", f"-Ptb_model.AMP={amp}", f"-Ptb_model.DC={dc}",
-           "-o", str(vvp),
-           str(ROOT / "model" / "tempo_hold_model.sv"), str(ROOT / "model" / "tb_model.sv"),
-           str(ROOT / "rtl" / "tempo_cal.sv")]
+           f"-Ptb_model.RATE_IN={rate}", f"-Ptb_model.LEVELS={levels}"]
+    if t_read_ns is not None:
+        cmd.append(f"-Ptb_model.T_READ={t_read_ns}")
+    cmd += ["-o", str(vvp), str(ROOT / "model" / "tempo_hold_model.sv"),
+            str(ROOT / "model" / "tb_model.sv"), str(ROOT / "rtl" / "tempo_cal.sv")]
     done = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=120)
     if done.returncode != 0:
         raise BenchError(f"iverilog: {done.stdout}{done.stderr}"[-800:])
@@ -546,8 +713,8 @@ def run_model(run_dir, params, n, cycles, noise, tag, amp=AMP, dc=0.0):
     if done.returncode != 0 or not samples.exists():
         raise BenchError(f"vvp ({tag}): {done.stdout}{done.stderr}"[-800:])
     x = spectrum.read_samples(samples)
-    if len(x) != n:
-        raise BenchError(f"{tag}: {len(x)} samples, expected {n}")
+    if len(x) != (levels or n):
+        raise BenchError(f"{tag}: {len(x)} samples, expected {levels or n}")
     return x
 
 
@@ -561,10 +728,11 @@ def main():
     """Run by signoff as the command bench `model` (signoff/tempo_hold.toml), once a
     corner: it works in $SIGNOFF_DIR, where signoff leaves header.spice (models,
     corner, temperature, vdd) and cells.spice (the blocks, the sampler as its
-    extraction). Five ngspice decks run there:
+    extraction). Six ngspice runs of five decks go there:
       benches/ron.sp     the sampler alone: each switch's on-resistance at five levels;
       benches/loop.sp    the hold loop of the blocks: gain at mid-swing and at the
-                         swing's edge, and tau (its margin checks are its own rows);
+                         swing's edge, and tau, at the 4 MS/s and at the thermal bias
+                         (its margin checks are its own rows);
       model/blocks/network.sp  Cs (the sampler alone, so the cap corner moves it), each
                          plate's capacitance in track, the feedback factor beta in hold
                          and the integration gain in calibration (the outputs' load);
@@ -575,7 +743,12 @@ def main():
                          fs/2 visits them): the 1 Vpp 1.9375 MHz tone, then 1 Vpp at a
                          sixteenth of that frequency; read 55, 75 and 125 ns after the
                          hold edge and just before it (the outputs in track); and the
-                         clock drivers' delays (the sample's and the flip's timing).
+                         clock drivers' delays (the sample's and the flip's timing);
+                         the tone a sine of an argument linear in each period, at
+                         most 1 ns a time step;
+      model/blocks/hold.sp   again at the thermal bias (THR high), DC levels of +-0.5
+                         and +-0.25 V, one a frame of five periods held by SKIP; read
+                         440, 690 and 940 ns after the hold edge, at most 5 ns a step.
     The fit splits each hold-chain sample into the model's terms: tracking (odd in
     the slope), finite gain (from the loop bench, with the network's beta) and the
     hold edge's charge (the rest of the static part), the outputs' deviation in
@@ -585,11 +758,16 @@ def main():
     non-linear part is one for both tones. Each fit's miss of its data, as it moves
     a harmonic of a tone at the held output, must lie below a quarter of the largest
     spur of the hold chain's 55 ns reads at 1.9375 MHz at that spur's harmonic, and
-    below half of it at the other odd harmonics up to the 7th.
-    Icarus then runs model/tb_model.sv four times: 1024 points with 499 tone cycles,
+    below half of it at the other odd harmonics up to the 7th. The thermal set takes
+    the loop bench's thermal gains and tau, the thermal chain's slew (full-scale
+    flips) and its tail beyond the model's settled value (the 4 MS/s charge with the
+    thermal gain), whose miss at a read must lie below FIT_T_UV.
+    Icarus then runs model/tb_model.sv six times: 1024 points with 499 tone cycles,
     the same with the noise estimate, the 64 points of the transistor sfdr bench,
-    and the 64 points of the sfdr_0v8 bench (15 cycles at 0.8 Vpp: a tone and an
-    amplitude that no fit saw). Figures are printed 'name = value'; a failed
+    the 64 points of the sfdr_0v8 bench (15 cycles at 0.8 Vpp: a tone and an
+    amplitude that no fit saw), and at RATE = 1 the nine DC levels of the thermal
+    bench, one a frame, read 940 ns (t_inl_mv, as the thermal bench's t_inl) and
+    440 ns after the hold edge. Figures are printed 'name = value'; a failed
     simulation, a missing figure or a fit that misses its data exits 1.
     """
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -601,6 +779,13 @@ def main():
         rows, wave, clocks = run_hold(run_dir)
         slews = slew(wave, rows)
         params, info = fit(ron, loop, net, clocks, rows, slews, noise)
+        rows_t, wave_t, _ = run_hold_t(run_dir)
+        slews_t = slew(wave_t, rows_t, T_SLEW_END_T)
+        params_t, info_t = fit_thermal(params, loop, rows_t, slews_t)
+        if info_t["miss_uv"] > FIT_T_UV:
+            raise BenchError(f"thermal tail fit: its miss is {info_t['miss_uv']:.3g} uV at a read, "
+                             f"against {FIT_T_UV:.3g} uV")
+        params.update(params_t)
         x_long = run_model(run_dir, params, N_LONG, CYCLES_LONG, False, "long")
         x_noisy = run_model(run_dir, params, N_LONG, CYCLES_LONG, True, "noisy")
         x_short = run_model(run_dir, params, N_SHORT, CYCLES_SHORT, False, "short")
@@ -609,6 +794,16 @@ def main():
         sfdr64, _ = spectrum.sfdr_db(x_short, CYCLES_SHORT)
         sfdr_check, _ = spectrum.sfdr_db(x_check, CYCLES_CHECK)
         sndr = sndr_db(x_noisy, CYCLES_LONG)
+        # the thermal rate: the static transfer over N_INL levels read at 940 ns, as the
+        # thermal bench's t_inl, and the same frames read at 440 ns
+        levels = np.linspace(-2 * AMP, 2 * AMP, N_INL)
+        x_940 = run_model(run_dir, params, 1, 0, False, "t940", rate=1, levels=N_INL,
+                          t_read_ns=T_SETTLED_T * 1e9)
+        x_440 = run_model(run_dir, params, 1, 0, False, "t440", rate=1, levels=N_INL,
+                          t_read_ns=T_READ_T * 1e9)
+        t_inl = inl_mv(levels, x_940)
+        t_gain_error = 100 * (np.polyfit(levels, x_940, 1)[0] - 1)
+        t_settle = float(np.max(np.abs(x_440 - x_940))) * 1e3
         spur = info["spur_uv"]
         limit, limit_others = FIT_SHARE * spur, FIT_SHARE_OTHERS * spur
         for name in info["miss_uv"]:
@@ -624,6 +819,17 @@ def main():
     miss, most, others = info["miss_uv"], info["max_uv"], info["others_uv"]
     out = [
         ("sfdr_db", sfdr), ("sndr_db", sndr), ("sfdr64_db", sfdr64), ("sfdr_0v8_db", sfdr_check),
+        ("t_inl_mv", t_inl), ("t_gain_error_pct", t_gain_error), ("t_settle_mv", t_settle),
+        ("t_gain_mid_db", params["GAIN_MID_T_DB"]), ("t_gain_edge_db", params["GAIN_EDGE_T_DB"]),
+        ("t_tau_ns", params["TAU_T_NS"]), ("t_gm_ms", loop["gm_t_ms"]), ("t_iq_ua", loop["iq_t_ua"]),
+        ("t_slew_diff_v_us", slews_t["diff"]), ("t_slew_pos_v_us", slews_t["rise"]),
+        ("t_slew_neg_v_us", slews_t["fall"]),
+        ("t_tail_c1", params["TAIL_T_C1"]), ("t_tail_c3", params["TAIL_T_C3"]),
+        ("t_tail_s1", params["TAIL_T_S1"]), ("t_tail_s3", params["TAIL_T_S3"]),
+        ("t_tail_tau_ns", params["TAIL_T_TAU_NS"]), ("t_tail_fit_err_uv", info_t["miss_uv"]),
+        ("t_fit_limit_uv", FIT_T_UV), ("t_even_part_uv", info_t["even_uv"]),
+        ("t_chain_gain_error_pct", info_t["gain_error_pct"]),
+        ("t_chain_settle_uv", info_t["settle_uv"]),
         ("chain_spur_uv", spur), ("chain_spur_harmonic", info["spur_harmonic"]),
         ("fit_limit_uv", limit), ("fit_limit_others_uv", limit_others),
         ("ron_fit_err_uv", miss["ron"]), ("track_fit_err_uv", miss["track"]),

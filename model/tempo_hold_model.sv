@@ -52,6 +52,20 @@ module tempo_hold_model #(
   parameter real TAIL_D1 = -0.0007133,
   parameter real TAIL_D3 = 0.001901,
   parameter real TAIL_TAU_NS = 74.05,
+  // the thermal bias (THR high, the OTA at an eighth of its current): the hold loop's gain,
+  // its tau and the differential half-step's slew; the tail, on DC levels, from where the
+  // hold ends (v): a settled part that the 4 MS/s charge and the thermal gain leave, and a
+  // part that decays from the read 440 ns after the hold edge, differential:
+  // tail = C1 v + C3 v^3 + (S1 v + S3 v^3) exp(-(t - 440 ns) / TAIL_T_TAU_NS)
+  parameter real GAIN_MID_T_DB = 51.685,
+  parameter real GAIN_EDGE_T_DB = 51.409,
+  parameter real TAU_T_NS = 11.573,
+  parameter real SLEW_T_V_US = 4.599,
+  parameter real TAIL_T_C1 = 5.7958e-04,
+  parameter real TAIL_T_C3 = -1.2119e-04,
+  parameter real TAIL_T_S1 = -5.9694e-05,
+  parameter real TAIL_T_S3 = 1.2418e-04,
+  parameter real TAIL_T_TAU_NS = 10000.0,  // slower than the frame: a creep
   // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
   parameter real TRIM_STEP_MV = 0.2993,  // 2 Iu / gm, input-referred
   parameter real TRIM_SIGMA_PCT = 0.0,   // unit current spread, sigma(I)/I (tempo_trimdac: 0.54)
@@ -78,6 +92,8 @@ module tempo_hold_model #(
   localparam real VCMO = VDD / 2.0;
   localparam real A_MID = 10.0 ** (GAIN_MID_DB / 20.0);
   localparam real A_EDGE = 10.0 ** (GAIN_EDGE_DB / 20.0);
+  localparam real A_MID_T = 10.0 ** (GAIN_MID_T_DB / 20.0);
+  localparam real A_EDGE_T = 10.0 ** (GAIN_EDGE_T_DB / 20.0);
 
   // ---------------------------------------------------------------- clocks
   // tempo_clocks: each phase through a latch open while the phase is low; SKIP, latched
@@ -196,18 +212,20 @@ module tempo_hold_model #(
     return Q_PED_FC + Q_LIN_FC_V * x + Q_QUAD_FC_V2 * x * x + Q_CUB_FC_V3 * x * x * x
            + Q_QUIN_FC_V5 * x * x * x * x * x;
   endfunction
-  // finite gain: the small-signal gain falls over the swing, A(v) = A_MID (1 - g u^2) with
-  // u = v_d / 0.5 V (one side at +-0.25 V) and g = 1 - A_EDGE / A_MID; the OTA's input to hold
-  // v_d is x(v_d) = integral of dv / A(v) = (0.5 V / A_MID) atanh(sqrt(g) u) / sqrt(g)
-  function automatic real x_in(input real vd);
-    real g, u, z;
-    g = 1.0 - A_EDGE / A_MID;
+  // finite gain: the small-signal gain falls over the swing, A(v) = A_mid (1 - g u^2) with
+  // u = v_d / 0.5 V (one side at +-0.25 V) and g = 1 - A_edge / A_mid; the OTA's input to hold
+  // v_d is x(v_d) = integral of dv / A(v) = (0.5 V / A_mid) atanh(sqrt(g) u) / sqrt(g);
+  // A_mid and A_edge those of the bias that the hold runs at (t: thermal)
+  function automatic real x_in(input real vd, input logic t);
+    real a_mid, g, u, z;
+    a_mid = t ? A_MID_T : A_MID;
+    g = 1.0 - (t ? A_EDGE_T : A_EDGE) / a_mid;
     u = vd / 0.5;
-    if (g < 1.0e-9) return vd / A_MID;
+    if (g < 1.0e-9) return vd / a_mid;
     z = $sqrt(g) * u;
     if (z > 0.999999) z = 0.999999;
     if (z < -0.999999) z = -0.999999;
-    return (0.5 / A_MID) * 0.5 * $ln((1.0 + z) / (1.0 - z)) / $sqrt(g);
+    return (0.5 / a_mid) * 0.5 * $ln((1.0 + z) / (1.0 - z)) / $sqrt(g);
   endfunction
 
   real vs_d;       // sampled differential, injection and noise included
@@ -216,6 +234,7 @@ module tempo_hold_model #(
   realtime t_hold, t_flip;
   logic holding = 1'b0;
   logic sampled = 1'b0;
+  logic thr_s = 1'b0;   // the bias at the sample, which the hold runs at
   integer nseed = NOISE_SEED;
   // the sample: PH1E falls, the summing-node switches open SAMPLE_DELAY_NS later
   always @(negedge s1eg) if (!PD && !cal_en) begin
@@ -235,30 +254,35 @@ module tempo_hold_model #(
     vs_d = vsp - vsn;
     vs_d += -TRK_V2S_NS_V2 * vs_d * vs_d * (sp - sn) + TRK_VS2_NS2_V2 * vs_d * (sp - sn) * (sp - sn);
     dev_s = lag(dev, sp - sn, dt);
+    thr_s = thr;
     if (NOISE_UV_RMS > 0.0) vs_d += NOISE_UV_RMS * 1.0e-6 * ($dist_normal(nseed, 0, 1000000) / 1.0e6);
     // flip-around: the summing nodes end at -(vos + x(v_out)), which the output carries / BETA
     vt_d = vs_d;
-    for (int i = 0; i < 6; i++) vt_d = vs_d - (vos_eff_v() + x_in(vt_d)) / BETA;
+    for (int i = 0; i < 6; i++) vt_d = vs_d - (vos_eff_v() + x_in(vt_d, thr_s)) / BETA;
     t_hold = $realtime - SAMPLE_DELAY_NS;
   endtask
 
   // one side, t ns after the flip, from v0 to v1 (from VCMO): slewing at sr while the error
-  // exceeds sr tau (for t_ov ns), then a single pole
+  // exceeds sr tau (for t_ov ns), then a single pole; sr and tau those of the hold's bias
   function automatic real side(input real v0, input real v1, input real t);
-    real d, sr, ad, t_ov, e, sg;
+    real d, sr, ad, t_ov, e, sg, tau;
     d = v1 - v0;
     sg = (d < 0.0) ? -1.0 : 1.0;
-    sr = ((d > 0.0) ? SLEW_POS_V_US : SLEW_NEG_V_US) * 1.0e-3;  // V/ns
+    if (thr_s) sr = SLEW_T_V_US * 1.0e-3;  // V/ns
+    else sr = ((d > 0.0) ? SLEW_POS_V_US : SLEW_NEG_V_US) * 1.0e-3;
+    tau = thr_s ? TAU_T_NS : TAU_NS;
     ad = sg * d;
     if (t <= 0.0) return v0;
-    t_ov = (ad > sr * TAU_NS) ? (ad - sr * TAU_NS) / sr : 0.0;
+    t_ov = (ad > sr * tau) ? (ad - sr * tau) / sr : 0.0;
     if (t < t_ov) e = ad - sr * t;
-    else e = (ad - sr * t_ov) * $exp(-(t - t_ov) / TAU_NS);
+    else e = (ad - sr * t_ov) * $exp(-(t - t_ov) / tau);
     return v1 - sg * e;
   endfunction
   // t_h: ns after the hold edge
   function automatic real tail(input real v, input real d, input real t_h);
     if (t_h <= 0.0) return 0.0;
+    if (thr_s) return TAIL_T_C1 * v + TAIL_T_C3 * v * v * v
+                      + (TAIL_T_S1 * v + TAIL_T_S3 * v * v * v) * $exp(-(t_h - 440.0) / TAIL_T_TAU_NS);
     return (TAIL_S1 * v + TAIL_S3 * v * v * v + TAIL_S5 * v * v * v * v * v + TAIL_D1 * d
             + TAIL_D3 * d * v * v) * $exp(-(t_h - 55.0) / TAIL_TAU_NS);
   endfunction
@@ -287,12 +311,13 @@ module tempo_hold_model #(
   always @(posedge rst) if (!PD) begin holding = 1'b0; put(0.0); end
   always @(posedge strobe) put(vint_d($realtime - t_int));
   // hold: from the flip the outputs are evaluated in closed form each ns up to the read,
-  // 55 ns after the hold edge, whose value they keep until the next track
+  // 55 ns after the hold edge, whose value they keep until the next track; at the thermal
+  // bias each ns through the frame, whose tail runs to its end
   always @(posedge s2g) if (!PD) begin
     holding = 1'b1;
     t_flip = $realtime + FLIP_DELAY_NS;
     wait (sampled);
-    while (holding && ($realtime + 1.0) < (t_hold + 55.0)) begin
+    while (holding && (thr_s || ($realtime + 1.0) < (t_hold + 55.0))) begin
       put_hold($realtime - t_flip);
       #1;
     end

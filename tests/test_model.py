@@ -202,3 +202,111 @@ def test_check_post_script_fails_on_bad_input(tmp_path, text):
     out = run_check_post(tmp_path, text)
     assert out.returncode != 0
     assert "sfdr_db" not in out.stdout
+
+
+def pwl_points(text, name):
+    """The (time, value) points of the PWL source NAME in an include written by the bench."""
+    lines = text.splitlines()
+    i = next(k for k, line in enumerate(lines) if line.startswith(name + " "))
+    body = lines[i].split("pwl(", 1)[1]
+    for line in lines[i + 1:]:
+        if not line.startswith("+"):
+            break
+        body += " " + line[1:]
+    vals = body.rstrip(")").split()
+    return [(float(t), v) for t, v in zip(vals[0::2], vals[1::2])]
+
+
+def test_hold_input_is_the_tone_at_each_hold_edge(tmp_path):
+    """The 4 MS/s chain's input, a sine of a PWL argument: at each period's hold edge it is
+    the schedule's level, and its slope there the schedule's slope."""
+    tstop = run_model.write_hold_input(tmp_path)
+    pts = pwl_points((tmp_path / "hold_input.inc").read_text(), "VARG")
+    t = np.array([p[0] for p in pts])
+    arg = np.array([float(p[1]) for p in pts])
+    assert np.all(np.diff(t) > 0) and t[-1] >= tstop - run_model.PERIOD
+    for k, per in enumerate(run_model.hold_schedule()):
+        te = (run_model.WARMUP + k) * run_model.PERIOD + run_model.T_EDGE
+        a = per["a"]
+        v = a * np.sin(np.interp(te, t, arg))
+        dv = a * (np.sin(np.interp(te + 1e-10, t, arg)) - np.sin(np.interp(te - 1e-10, t, arg))) / 2e-10
+        assert v == pytest.approx(per["vd"], abs=1e-9)
+        assert dv == pytest.approx(per["s"], rel=1e-5, abs=1e-3)
+
+
+def test_thermal_input_frames(tmp_path):
+    """The thermal chain: THR high, SKIP high from each frame's first PH2 to its last, so
+    that only a frame's first period tracks, and each level in place before its track."""
+    tstop = run_model.write_hold_t_input(tmp_path)
+    text = (tmp_path / "hold_t_input.inc").read_text()
+    assert "VTHR thr 0 {vdd}" in text
+    skip = pwl_points(text, "VSKIP")
+    inp = pwl_points(text, "VINP")
+    t_in = np.array([p[0] for p in inp])
+    v_in = np.array([float(p[1]) for p in inp])
+
+    def high(tt):
+        level = "0"
+        for t, v in skip:
+            if t <= tt:
+                level = v
+        return level == "{vdd}"
+    frames = run_model.thermal_frames()
+    assert tstop == pytest.approx(frames[-1]["t0"] + run_model.FRAME_T * run_model.PERIOD)
+    for fr in frames:
+        t0 = fr["t0"]
+        assert not high(t0 + 60e-9)                        # the frame's track
+        for j in range(1, run_model.FRAME_T):
+            assert high(t0 + j * run_model.PERIOD + 60e-9)  # no track, flips held
+        assert not high(t0 + run_model.FRAME_T * run_model.PERIOD - 50e-9)
+        assert np.interp(t0 + 60e-9, t_in, v_in) == pytest.approx(0.9 + fr["vd"] / 2)
+
+
+def test_static_of_a_flat_gain_without_charge():
+    """No charge and a flat gain: the settled value is v / (1 + 1 / (A beta))."""
+    p = dict(Q_LIN_FC_V=0.0, Q_CUB_FC_V3=0.0, Q_QUIN_FC_V5=0.0, CS_PF=1.0, BETA=0.8)
+    v = np.linspace(-0.5, 0.5, 9)
+    assert np.allclose(run_model.static_d(v, p, 400.0, 400.0), v / (1 + 1 / (400.0 * 0.8)),
+                       rtol=1e-9)
+
+
+def test_thermal_tail_fit_recovers_its_terms():
+    """Reads made of the model's own settled value and a known tail are fitted back to it."""
+    p = dict(Q_LIN_FC_V=0.6, Q_CUB_FC_V3=-0.2, Q_QUIN_FC_V5=3.0, CS_PF=1.0, BETA=0.86,
+             FLIP_DELAY_NS=0.3)
+    loop = dict(gain_mid_t_db=51.7, gain_edge_t_db=51.4, tau_t_ns=11.5)
+    c1, c3, s1, s3, tau = 2e-6, -8e-6, -3e-6, 1e-5, 300.0
+    a = 10 ** (51.7 / 20)
+    e = 10 ** (51.4 / 20)
+    rows = []
+    for v in run_model.LEVELS_T:
+        vt = float(run_model.static_d(v, p, a, e))
+        row = dict(vd=v)
+        for key, t in run_model.READS_T:
+            decay = np.exp(-(t * 1e9 - 440.0) / tau)
+            row[key] = vt + c1 * vt + c3 * vt ** 3 + (s1 * vt + s3 * vt ** 3) * decay
+        rows.append(row)
+    pt, info = run_model.fit_thermal(p, loop, rows, dict(diff=4.6))
+    assert info["miss_uv"] < 0.01
+    assert pt["TAIL_T_TAU_NS"] == pytest.approx(tau, rel=0.05)
+    assert pt["TAIL_T_C1"] == pytest.approx(c1, rel=0.05, abs=2e-8)
+    assert pt["TAIL_T_S3"] == pytest.approx(s3, rel=0.05, abs=2e-8)
+    assert pt["SLEW_T_V_US"] == 4.6 and pt["TAU_T_NS"] == 11.5
+
+
+def test_model_thermal_static_transfer(tmp_path):
+    """At RATE = 1 the record holds one sample a frame at the nine DC levels, read 940 ns
+    after each hold edge: each within 0.5% of its level, their slope that of the default
+    (tt) linear hold-edge charge, the thermal gain and the thermal tail's settled linear
+    term (within 1e-4: the cubic and fifth-order terms and the gain's fall tilt the best
+    line by ~2e-5), and their deviation from a straight line below 0.1 mV."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    levels = np.linspace(-0.5, 0.5, run_model.N_INL)
+    x = run_model.run_model(tmp_path, {}, 1, 0, False, "t940", rate=1, levels=run_model.N_INL,
+                            t_read_ns=940.0)
+    assert np.allclose(x, levels, atol=5e-3 * 0.5)
+    slope = (1 - 0.6419 / 1040.0) / (1 + 1 / (10 ** (51.685 / 20) * 0.865)) * (1 + 5.7958e-4)
+    assert np.polyfit(levels, x, 1)[0] == pytest.approx(slope, rel=1e-4)
+    assert run_model.inl_mv(levels, x) < 0.1

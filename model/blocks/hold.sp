@@ -1,10 +1,12 @@
-tempo-hold model block: the hold chain of the blocks at sixteen phases of each of two tones
+tempo-hold model block: the hold chain of the blocks, clocked, its input and rate from INPUT
 * blocks wired as in tempo_hold_core; CAL_EN and CAL_FIRST low, as after a calibration
 * instrument: the trim code forced to 100000
-* hold_input.inc (written by model/run_model.py): a tone at one of sixteen phases each period
+* INPUT (written by model/run_model.py): the bench phases, the input pins VINP and VINN, SKIP
+* and THR: at 4 MS/s a tone at one of sixteen phases each period, SKIP and THR low; at the
+* thermal bias DC levels, one a frame, SKIP holding the flip switches through each frame
 .include header.spice
 .include cells.spice
-.include hold_input.inc
+.include INPUT
 VDD vdd 0 {vdd}
 IBB vdd ib 10u
 RSP sp inp 200
@@ -12,10 +14,8 @@ RSN sn inn 200
 VPD pd 0 0
 VCAL cal_en 0 0
 VCF cal_first 0 0
-* 4 MS/s: no frame, the 4 MS/s bias (THR = 0), VALID unused
-VSKIP skip 0 0
+* VALID unused
 VVEN ven 0 0
-VTHR thr 0 0
 VT5 t5 0 {vdd}
 VT4 t4 0 0
 VT3 t3 0 0
@@ -42,9 +42,9 @@ CWIRE_OUTN outn 0 20f
 set num_threads=1
 option reltol=1e-4
 save v(outp) v(outn) v(sump) v(sumn) v(vcmo) v(vdd) v(ph1e) v(ph2) v(s1e) v(s1eb) v(s2) v(s2b)
-tran 1n TSTOP 0 0.5n
-* the clock drivers' delays in the fifth period: PH1E's fall to the summing-node
-* switches' gates, PH2's rise to the flip switches' gates, at half the supply
+tran 1n TSTOP 0 TMAX
+* the clock drivers' delays in the first tracked period from TCLK: PH1E's fall to the
+* summing-node switches' gates, PH2's rise to the flip switches' gates, at half the supply
 let vh = v(vdd)[0]/2
 let tph1e = -1
 let ts1e = -1
@@ -52,14 +52,14 @@ let ts1eb = -1
 let tph2 = -1
 let ts2 = -1
 let ts2b = -1
-meas tran tph1e when v(ph1e)=vh fall=1 from=1u
-meas tran ts1e when v(s1e)=vh fall=1 from=1u
-meas tran ts1eb when v(s1eb)=vh rise=1 from=1u
-meas tran tph2 when v(ph2)=vh rise=1 from=1u
-meas tran ts2 when v(s2)=vh rise=1 from=1u
-meas tran ts2b when v(s2b)=vh fall=1 from=1u
+meas tran tph1e when v(ph1e)=vh fall=1 from=TCLK
+meas tran ts1e when v(s1e)=vh fall=1 from=TCLK
+meas tran ts1eb when v(s1eb)=vh rise=1 from=TCLK
+meas tran tph2 when v(ph2)=vh rise=1 from=TCLK
+meas tran ts2 when v(s2)=vh rise=1 from=TCLK
+meas tran ts2b when v(s2b)=vh fall=1 from=TCLK
 if ( tph1e < 0 or ts1e < 0 or ts1eb < 0 or tph2 < 0 or ts2 < 0 or ts2b < 0 )
-  echo "hold: a clock edge of the fifth period was not found"
+  echo "hold: a clock edge after TCLK was not found"
   quit 1
 end
 let s1e_delay_ns = (ts1e - tph1e)*1e9
@@ -72,7 +72,7 @@ echo "s2_delay_ns = $&s2_delay_ns"
 echo "s2b_delay_ns = $&s2b_delay_ns"
 set wr_singlescale
 set wr_vecnames
-wrdata hold_wave.txt v(outp) v(outn) v(sump) v(sumn) v(vcmo)
+wrdata WAVE v(outp) v(outn) v(sump) v(sumn) v(vcmo)
 quit 0
 .endc
 .end

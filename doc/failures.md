@@ -928,3 +928,42 @@ Cause: CAL_DONE is now a flip-flop's output, as fast as TRIM's, and the
 bench read TRIM in the time step where CAL_DONE rose.
 Fix: the benches read TRIM a settling time after CAL_DONE rises.
 Run: python3 rtl/logic_bench.py.
+
+## 2026-12-26 The model's thermal static transfer ran away
+What: the model's record at RATE = 1 over DC levels held values of 1e25 V.
+Cause: the model takes each pin as linear between its changes; a level set
+once and then constant left the step's slope (0.06 V/ns) in force, and the
+plates' tracking extrapolated it over the whole frame.
+Fix: the record bench moves each level from the last with a 20 ns time
+constant, so that the pins stop changing with no slope left (model/tb_model.sv).
+Run: python3 -m pytest tests/test_model.py -k thermal.
+
+## 2026-12-26 One decaying tail missed the thermal hold chain by 7.7 uV
+What: the thermal tail fit, (S1 v + S3 v^3) exp(-(t - 440 ns)/tau) from the
+reads at 440 and 940 ns, missed the chain's odd part by 7.7 uV, its time
+constant at the grid's end (10 us).
+Cause: the chain's held value creeps by 1.3 to 1.5 uV from 440 to 940 ns at
+both 0.25 and 0.5 V (slower than the frame), while the model's settled
+value (the 4 MS/s charge with the thermal gain) sits 4 to 8 uV from the
+chain's at 940 ns: one decaying term cannot carry both.
+Fix: a settled part C1 v + C3 v^3 beside the decaying one, fitted on reads at
+440, 690 and 940 ns (six reads, five terms): miss 0.10 uV at tt; the time
+constant still lands at the grid's end, so the decaying part is a creep
+slower than the frame.
+Run: signoff sim signoff/tempo_hold.toml model --corner tt.
+
+## 2026-12-26 Hold-chain trials outside signoff moved the model's SFDR by 1.7 dB
+What: four settings of model/blocks/hold.sp (largest step 0.5 or 1 ns, PWL
+input on a 2 ns grid or a sine of a PWL argument), run by hand on the cells
+of a tt run and fitted alike, gave sfdr_db 107.3 to 107.7 dB and a slew of
+40.4 to 40.8 V/us at tt against 105.83 dB and 43.4 V/us from the model
+bench, and seemed to show that any saving moves the SFDR by 1.7 dB.
+Cause: the trials ran ngspice without signoff's .spiceinit (ngbehavior=hsa,
+ng_nomodcheck, numdgt=10), which the model bench's decks run under; the
+hold chain's largest spur is 2.3 to 2.7 uV (5 ppm of the swing), which the
+simulator's settings move by ~0.4 uV.
+Fix: the settings judged by the model bench itself under signoff: the chain
+with a sine of a PWL argument (a 2 ns grid from 20 ns before to 60 ns after
+each hold edge, no breakpoints elsewhere) and 1 ns steps gives 106.17 dB
+and 43.14 V/us at tt, 28% less time in the chain.
+Run: signoff sim signoff/tempo_hold.toml model --corner tt, before and after.
