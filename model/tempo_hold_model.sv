@@ -56,7 +56,9 @@ module tempo_hold_model #(
   // its tau and the differential half-step's slew; the tail, on DC levels, from where the
   // hold ends (v): a settled part that the 4 MS/s charge and the thermal gain leave, and a
   // part that decays from the read 440 ns after the hold edge, differential:
-  // tail = C1 v + C3 v^3 + (S1 v + S3 v^3) exp(-(t - 440 ns) / TAIL_T_TAU_NS)
+  // tail = C1 v + C3 v^3 + (S1 v + S3 v^3) exp(-(t - 440 ns) / TAIL_T_TAU_NS), fitted from
+  // 440 ns on and held at its 440 ns value before (a time constant of tens of ns would
+  // otherwise grow without bound towards the flip)
   parameter real GAIN_MID_T_DB = 51.685,
   parameter real GAIN_EDGE_T_DB = 51.409,
   parameter real TAU_T_NS = 11.573,
@@ -281,8 +283,8 @@ module tempo_hold_model #(
   // t_h: ns after the hold edge
   function automatic real tail(input real v, input real d, input real t_h);
     if (t_h <= 0.0) return 0.0;
-    if (thr_s) return TAIL_T_C1 * v + TAIL_T_C3 * v * v * v
-                      + (TAIL_T_S1 * v + TAIL_T_S3 * v * v * v) * $exp(-(t_h - 440.0) / TAIL_T_TAU_NS);
+    if (thr_s) return TAIL_T_C1 * v + TAIL_T_C3 * v * v * v + (TAIL_T_S1 * v + TAIL_T_S3 * v * v * v)
+                      * $exp(-((t_h > 440.0) ? t_h - 440.0 : 0.0) / TAIL_T_TAU_NS);
     return (TAIL_S1 * v + TAIL_S3 * v * v * v + TAIL_S5 * v * v * v * v * v + TAIL_D1 * d
             + TAIL_D3 * d * v * v) * $exp(-(t_h - 55.0) / TAIL_TAU_NS);
   endfunction

@@ -310,3 +310,20 @@ def test_model_thermal_static_transfer(tmp_path):
     slope = (1 - 0.6419 / 1040.0) / (1 + 1 / (10 ** (51.685 / 20) * 0.865)) * (1 + 5.7958e-4)
     assert np.polyfit(levels, x, 1)[0] == pytest.approx(slope, rel=1e-4)
     assert run_model.inl_mv(levels, x) < 0.1
+
+
+def test_model_thermal_tail_bounded_before_its_first_read(tmp_path):
+    """A thermal tail fitted with a short time constant (tens of ns, as at ss_hot) holds its
+    440 ns value before 440 ns, so that a read 200 ns after the hold edge (the flip's slew
+    and pole settled to 0.2 uV) equals the 440 ns read instead of growing towards the flip."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            pytest.fail(f"{tool} is not on PATH")
+    params = dict(TAIL_T_C1=0.0, TAIL_T_C3=0.0, TAIL_T_S1=1e-4, TAIL_T_S3=0.0, TAIL_T_TAU_NS=10.0)
+    x200 = run_model.run_model(tmp_path, params, 1, 0, False, "t200", rate=1, levels=3,
+                               t_read_ns=200.0)
+    x440 = run_model.run_model(tmp_path, params, 1, 0, False, "t440", rate=1, levels=3,
+                               t_read_ns=440.0)
+    assert np.all(np.isfinite(x200))
+    assert np.allclose(x200, x440, atol=1e-6)
+    assert np.allclose(x440, [-0.5, 0.0, 0.5], atol=5e-3 * 0.5)
