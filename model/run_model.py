@@ -27,7 +27,7 @@ RS = 200.0
 T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
 # the hold chain's largest time step (ngspice's tran tmax) at 4 MS/s and at the thermal bias
 HOLD_TMAX = "1n"
-HOLD_T_TMAX = "5n"
+HOLD_T_TMAX = "20n"        # the thermal frames' long holds on DC levels are quiet
 EDGE_GRID_NS = (20, 60)     # the 4 MS/s input's 2 ns grid about the hold edge (before, after)
 # the thermal rate (RATE = 1): the hold chain at the thermal bias, DC levels (differential V)
 # one a frame of FRAME_T periods, the flip switches held by SKIP (five periods: the reads
@@ -35,7 +35,7 @@ EDGE_GRID_NS = (20, 60)     # the 4 MS/s input's 2 ns grid about the hold edge (
 # part at two amplitudes parts the tail's linear term from its cubic
 FRAME_T = 5
 LEVELS_T = (0.5, -0.5, 0.25, -0.25)
-WARMUP_T = 2
+WARMUP_T = 1
 T_READ_T, T_SETTLED_T = 440e-9, 940e-9
 READS_T = (("h440", T_READ_T), ("h690", 690e-9), ("h940", T_SETTLED_T))
 N_INL = 9                  # the static transfer's DC levels, -0.5 to 0.5 V (the thermal bench's)
@@ -748,7 +748,7 @@ def main():
                          most 1 ns a time step;
       model/blocks/hold.sp   again at the thermal bias (THR high), DC levels of +-0.5
                          and +-0.25 V, one a frame of five periods held by SKIP; read
-                         440, 690 and 940 ns after the hold edge, at most 5 ns a step.
+                         440, 690 and 940 ns after the hold edge, at most 20 ns a step.
     The fit splits each hold-chain sample into the model's terms: tracking (odd in
     the slope), finite gain (from the loop bench, with the network's beta) and the
     hold edge's charge (the rest of the static part), the outputs' deviation in
