@@ -22,7 +22,7 @@ PHASE_STEP = 7             # visited 7/16 of a cycle apart, as a tone near fs/2 
 # the hold chain's tones (differential peak V, Hz): the fitted tone, and the same level
 # at a sixteenth of its slope, so that the level's terms part from the slope's
 TONES = ((0.5, FIN), (0.5, FIN / 16))
-WARMUP = 2                 # periods at 0 V before the first phase
+WARMUP = 1                 # period at 0 V before the first phase
 RS = 200.0
 T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
 # the hold chain's largest time step (ngspice's tran tmax) at 4 MS/s and at the thermal bias
