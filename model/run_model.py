@@ -25,9 +25,11 @@ TONES = ((0.5, FIN), (0.5, FIN / 16))
 WARMUP = 1                 # period at 0 V before the first phase
 RS = 200.0
 T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
-# the hold chain's largest time step (ngspice's tran tmax) at 4 MS/s and at the thermal bias
-HOLD_TMAX = "1n"
-HOLD_T_TMAX = "20n"        # the thermal frames' long holds on DC levels are quiet
+# the hold chain's largest time step (ngspice's tran tmax) and its reltol at 4 MS/s and at
+# the thermal bias; at 4 MS/s reltol 2e-4 moves the chain's largest spur at tt by 0.05 uV
+# (of 2.6) and the model's SFDR by 0.2 dB against 1e-4, 5e-4 by 0.35 uV and 1.1 dB
+HOLD_TMAX, HOLD_RELTOL = "1n", "2e-4"
+HOLD_T_TMAX, HOLD_T_RELTOL = "20n", "1e-4"   # the thermal frames' long holds are quiet
 EDGE_GRID_NS = (20, 60)     # the 4 MS/s input's 2 ns grid about the hold edge (before, after)
 # the thermal rate (RATE = 1): the hold chain at the thermal bias, DC levels (differential V)
 # one a frame of FRAME_T periods, the flip switches held by SKIP (five periods: the reads
@@ -207,11 +209,11 @@ def deck_from(template, run_dir, subst=None):
 CLOCK_DELAYS = ["s1e_delay_ns", "s1eb_delay_ns", "s2_delay_ns", "s2b_delay_ns"]
 
 
-def hold_deck(run_dir, tag, inc, tstop, tmax, tclk):
+def hold_deck(run_dir, tag, inc, tstop, tmax, reltol, tclk):
     """model/blocks/hold.sp on the input INC; its wave and the clock drivers' delays."""
     wave = f"{tag}_wave.txt"
     deck = deck_from("hold.sp", run_dir, {"TSTOP": f"{tstop:.4e}", "TMAX": tmax, "TCLK": tclk,
-                                          "WAVE": wave, "INPUT": inc})
+                                          "RELTOL": reltol, "WAVE": wave, "INPUT": inc})
     deck = deck.rename(run_dir / f"{tag}.sp")
     text = ngspice(deck, run_dir, 900)
     clocks = figures(text, CLOCK_DELAYS)
@@ -223,7 +225,8 @@ def hold_deck(run_dir, tag, inc, tstop, tmax, tclk):
 
 def run_hold(run_dir):
     tstop = write_hold_input(run_dir)
-    (t, w), clocks = hold_deck(run_dir, "hold", "hold_input.inc", tstop, HOLD_TMAX, "1u")
+    (t, w), clocks = hold_deck(run_dir, "hold", "hold_input.inc", tstop, HOLD_TMAX, HOLD_RELTOL,
+                                "1u")
     rows = []
     for k, per in enumerate(hold_schedule()):
         t0 = (WARMUP + k) * PERIOD
@@ -246,7 +249,7 @@ def run_hold_t(run_dir):
     (dev) and at the reads READS_T after it."""
     tstop = write_hold_t_input(run_dir)
     (t, w), clocks = hold_deck(run_dir, "hold_t", "hold_t_input.inc", tstop, HOLD_T_TMAX,
-                               f"{PERIOD:.4e}")
+                               HOLD_T_RELTOL, f"{PERIOD:.4e}")
     rows = []
     for fr in thermal_frames():
         te = fr["t0"] + T_EDGE
@@ -745,7 +748,7 @@ def main():
                          hold edge and just before it (the outputs in track); and the
                          clock drivers' delays (the sample's and the flip's timing);
                          the tone a sine of an argument linear in each period, at
-                         most 1 ns a time step;
+                         most 1 ns a time step, reltol 2e-4;
       model/blocks/hold.sp   again at the thermal bias (THR high), DC levels of +-0.5
                          and +-0.25 V, one a frame of five periods held by SKIP; read
                          440, 690 and 940 ns after the hold edge, at most 20 ns a step.

@@ -40,7 +40,7 @@ CWIRE_OUTP outp 0 20f
 CWIRE_OUTN outn 0 20f
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=RELTOL
 save v(outp) v(outn) v(sump) v(sumn) v(vcmo) v(vdd) v(ph1e) v(ph2) v(s1e) v(s1eb) v(s2) v(s2b)
 tran 1n TSTOP 0 TMAX
 * the clock drivers' delays in the first tracked period from TCLK: PH1E's fall to the
