@@ -22,7 +22,8 @@ PHASE_STEP = 7             # visited 7/16 of a cycle apart, as a tone near fs/2 
 # the hold chain's tones (differential peak V, Hz): the fitted tone, and the same level
 # at a sixteenth of its slope, so that the level's terms part from the slope's
 TONES = ((0.5, FIN), (0.5, FIN / 16))
-WARMUP = 1                 # period at 0 V before the first phase
+WARMUP = 2                 # periods at 0 V before the first phase (one leaves ss_cold's
+                           # chain unsettled: its spur 61 to 76 uV, the SFDR -2.4 dB)
 RS = 200.0
 T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
 # the hold chain's largest time step (ngspice's tran tmax) and its reltol at 4 MS/s and at
@@ -748,7 +749,7 @@ def main():
                          hold edge and just before it (the outputs in track); and the
                          clock drivers' delays (the sample's and the flip's timing);
                          the tone a sine of an argument linear in each period, at
-                         most 1 ns a time step, reltol 2e-4;
+                         most 1 ns a time step;
       model/blocks/hold.sp   again at the thermal bias (THR high), DC levels of +-0.5
                          and +-0.25 V, one a frame of five periods held by SKIP; read
                          440, 690 and 940 ns after the hold edge, at most 20 ns a step.

@@ -947,10 +947,12 @@ both 0.25 and 0.5 V (slower than the frame), while the model's settled
 value (the 4 MS/s charge with the thermal gain) sits 4 to 8 uV from the
 chain's at 940 ns: one decaying term cannot carry both.
 Fix: a settled part C1 v + C3 v^3 beside the decaying one, fitted on reads at
-440, 690 and 940 ns (six reads, five terms): miss 0.10 uV at tt; the time
-constant still lands at the grid's end, so the decaying part is a creep
-slower than the frame.
-Run: signoff sim signoff/tempo_hold.toml model --corner tt.
+440, 690 and 940 ns (six reads, five terms): miss 0.14 uV at tt, 0.007 to
+1.1 uV at the other corners (limit 25 uV). The time constant lands at the
+grid's upper end at tt and ff_hot (a creep slower than the frame) and at its
+lower end at ss_cold and ss_hot (settled by 690 ns), so the model holds the
+decaying part at its 440 ns value before 440 ns.
+Run: signoff sim signoff/tempo_hold.toml model at the five corners.
 
 ## 2026-12-26 Hold-chain trials outside signoff moved the model's SFDR by 1.7 dB
 What: four settings of model/blocks/hold.sp (largest step 0.5 or 1 ns, PWL
@@ -962,8 +964,28 @@ Cause: the trials ran ngspice without signoff's .spiceinit (ngbehavior=hsa,
 ng_nomodcheck, numdgt=10), which the model bench's decks run under; the
 hold chain's largest spur is 2.3 to 2.7 uV (5 ppm of the swing), which the
 simulator's settings move by ~0.4 uV.
-Fix: the settings judged by the model bench itself under signoff: the chain
-with a sine of a PWL argument (a 2 ns grid from 20 ns before to 60 ns after
-each hold edge, no breakpoints elsewhere) and 1 ns steps gives 106.17 dB
-and 43.14 V/us at tt, 28% less time in the chain.
-Run: signoff sim signoff/tempo_hold.toml model --corner tt, before and after.
+Fix: the settings judged by the model bench itself under signoff, at tt and
+ss_cold (the largest spur). The chain's tone is a sine of a PWL argument (a
+2 ns grid from 20 ns before to 60 ns after each hold edge, no breakpoints
+elsewhere), at most 1 ns a step, reltol 2e-4: 114 to 118 s for the chain
+against 184 to 218 s. At tt sfdr_db 105.83 to 105.98 dB, sfdr64_db 105.81 to
+105.96, sfdr_0v8_db 110.25 to 110.23, sndr_db 64.156 to 64.157, the chain's
+spur 2.72 to 2.67 uV, slew_diff_v_us 43.40 to 43.16; at ss_cold sfdr_db
+79.72 to 79.97, sfdr_0v8_db 87.50 to 87.68, the spur 62.7 to 61.3 uV.
+Run: signoff sim signoff/tempo_hold.toml model --corner tt and ss_cold,
+before and after (and model/blocks/hold.sp by hand under the same
+.spiceinit).
+
+## 2026-12-26 One warm-up period moved ss_cold's model SFDR by 2.4 dB
+What: with one period at 0 V before the 4 MS/s hold chain's first phase
+instead of two, sfdr_db at ss_cold fell from 79.98 to 77.63 dB (the chain's
+spur 61 to 76 uV, the track fit's miss at the 5th and 7th 10.7 to 25.6 uV),
+while at tt it moved by 0.001 dB; a run at reltol 2e-4 alongside was at
+first blamed.
+Cause: at ss_cold the bias and CM loops are still settling from the
+operating point one period in, and the first phases carry it; the tt check
+alone could not show it.
+Fix: two warm-up periods again (model/run_model.py, WARMUP); with them
+reltol 2e-4 gives 79.97 dB at ss_cold.
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_cold with one
+and two warm-up periods, each at reltol 1e-4 and 2e-4.
