@@ -28,9 +28,12 @@ RS = 200.0
 T_PH2 = 3e-9              # bench clock: PH2 rises 3 ns after PH1E falls
 # the hold chain's largest time step (ngspice's tran tmax) and its reltol at 4 MS/s and at
 # the thermal bias; at 4 MS/s reltol 2e-4 moves the chain's largest spur at tt by 0.05 uV
-# (of 2.6) and the model's SFDR by 0.2 dB against 1e-4, 5e-4 by 0.35 uV and 1.1 dB
+# (of 2.6) and the model's SFDR by 0.2 dB against 1e-4 (0.01 dB at ss_cold), 5e-4 by
+# 0.35 uV and 1.1 dB at tt
 HOLD_TMAX, HOLD_RELTOL = "1n", "2e-4"
-HOLD_T_TMAX, HOLD_T_RELTOL = "20n", "1e-4"   # the thermal frames' long holds are quiet
+# the thermal chain at the thermal bench's 5 ns: at 20 ns with one warm-up period the
+# model's t_inl at ss_hot moved from 0.050 to 0.030 mV (its hold still settling at 440 ns)
+HOLD_T_TMAX, HOLD_T_RELTOL = "5n", "1e-4"
 EDGE_GRID_NS = (20, 60)     # the 4 MS/s input's 2 ns grid about the hold edge (before, after)
 # the thermal rate (RATE = 1): the hold chain at the thermal bias, DC levels (differential V)
 # one a frame of FRAME_T periods, the flip switches held by SKIP (five periods: the reads
@@ -38,7 +41,7 @@ EDGE_GRID_NS = (20, 60)     # the 4 MS/s input's 2 ns grid about the hold edge (
 # part at two amplitudes parts the tail's linear term from its cubic
 FRAME_T = 5
 LEVELS_T = (0.5, -0.5, 0.25, -0.25)
-WARMUP_T = 1
+WARMUP_T = 2
 T_READ_T, T_SETTLED_T = 440e-9, 940e-9
 READS_T = (("h440", T_READ_T), ("h690", 690e-9), ("h940", T_SETTLED_T))
 N_INL = 9                  # the static transfer's DC levels, -0.5 to 0.5 V (the thermal bench's)
@@ -752,7 +755,7 @@ def main():
                          most 1 ns a time step;
       model/blocks/hold.sp   again at the thermal bias (THR high), DC levels of +-0.5
                          and +-0.25 V, one a frame of five periods held by SKIP; read
-                         440, 690 and 940 ns after the hold edge, at most 20 ns a step.
+                         440, 690 and 940 ns after the hold edge, at most 5 ns a step.
     The fit splits each hold-chain sample into the model's terms: tracking (odd in
     the slope), finite gain (from the loop bench, with the network's beta) and the
     hold edge's charge (the rest of the static part), the outputs' deviation in

@@ -62,11 +62,11 @@ module tempo_hold_model #(
   parameter real GAIN_MID_T_DB = 51.685,
   parameter real GAIN_EDGE_T_DB = 51.409,
   parameter real TAU_T_NS = 11.573,
-  parameter real SLEW_T_V_US = 4.600,
-  parameter real TAIL_T_C1 = 5.7923e-04,
-  parameter real TAIL_T_C3 = -1.1378e-04,
-  parameter real TAIL_T_S1 = -5.9488e-05,
-  parameter real TAIL_T_S3 = 1.1895e-04,
+  parameter real SLEW_T_V_US = 4.599,
+  parameter real TAIL_T_C1 = 5.7936e-04,
+  parameter real TAIL_T_C3 = -1.1964e-04,
+  parameter real TAIL_T_S1 = -5.9694e-05,
+  parameter real TAIL_T_S3 = 1.2418e-04,
   parameter real TAIL_T_TAU_NS = 10000.0,  // slower than the frame: a creep
   // offset trim: I(FOLDN) - I(FOLDP) = 2 (c - 32) Iu, less Iu in calibration
   parameter real TRIM_STEP_MV = 0.2993,  // 2 Iu / gm, input-referred

@@ -307,7 +307,7 @@ def test_model_thermal_static_transfer(tmp_path):
     x = run_model.run_model(tmp_path, {}, 1, 0, False, "t940", rate=1, levels=run_model.N_INL,
                             t_read_ns=940.0)
     assert np.allclose(x, levels, atol=5e-3 * 0.5)
-    slope = (1 - 0.6419 / 1040.0) / (1 + 1 / (10 ** (51.685 / 20) * 0.865)) * (1 + 5.7923e-4)
+    slope = (1 - 0.6419 / 1040.0) / (1 + 1 / (10 ** (51.685 / 20) * 0.865)) * (1 + 5.7936e-4)
     assert np.polyfit(levels, x, 1)[0] == pytest.approx(slope, rel=1e-4)
     assert run_model.inl_mv(levels, x) < 0.1
 

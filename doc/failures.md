@@ -989,3 +989,14 @@ Fix: two warm-up periods again (model/run_model.py, WARMUP); with them
 reltol 2e-4 gives 79.97 dB at ss_cold.
 Run: signoff sim signoff/tempo_hold.toml model --corner ss_cold with one
 and two warm-up periods, each at reltol 1e-4 and 2e-4.
+
+## 2026-12-26 The thermal chain at 20 ns steps moved ss_hot's model t_inl by 40%
+What: the thermal hold chain at 20 ns steps after one warm-up period (8 s
+less a corner) moved its reads at tt by 0.4 uV or less, but gave the model's
+t_inl_mv 0.030 mV at ss_hot against 0.050 mV at 5 ns and two periods.
+Cause: at ss_hot the thermal hold is still settling at 440 ns (the chain's
+held value moves 163 uV from 440 to 940 ns), and the coarse steps change
+that settling; tt's reads hardly move.
+Fix: the thermal chain at the thermal bench's own 5 ns and two warm-up
+periods (model/run_model.py, HOLD_T_TMAX, WARMUP_T).
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_hot with both.
