@@ -942,3 +942,74 @@ line settles in ~35 ns. With eight diodes at 10 uA the wake was as good but
 the thermal rate's power rose to 0.209 mW against 0.2; with four, 0.189 mW.
 Run: signoff sim signoff/tempo_hold.toml wake_sleep --corner ss_hot (error
 0.22 mV), power --corner tt.
+## 2026-12-26 The model's thermal static transfer ran away
+What: the model's record at RATE = 1 over DC levels held values of 1e25 V.
+Cause: the model takes each pin as linear between its changes; a level set
+once and then constant left the step's slope (0.06 V/ns) in force, and the
+plates' tracking extrapolated it over the whole frame.
+Fix: the record bench moves each level from the last with a 20 ns time
+constant, so that the pins stop changing with no slope left (model/tb_model.sv).
+Run: python3 -m pytest tests/test_model.py -k thermal.
+
+## 2026-12-26 One decaying tail missed the thermal hold chain by 7.7 uV
+What: the thermal tail fit, (S1 v + S3 v^3) exp(-(t - 440 ns)/tau) from the
+reads at 440 and 940 ns, missed the chain's odd part by 7.7 uV, its time
+constant at the grid's end (10 us).
+Cause: the chain's held value creeps by 1.3 to 1.5 uV from 440 to 940 ns at
+both 0.25 and 0.5 V (slower than the frame), while the model's settled
+value (the 4 MS/s charge with the thermal gain) sits 4 to 8 uV from the
+chain's at 940 ns: one decaying term cannot carry both.
+Fix: a settled part C1 v + C3 v^3 beside the decaying one, fitted on reads at
+440, 690 and 940 ns (six reads, five terms): miss 0.14 uV at tt, 0.007 to
+1.1 uV at the other corners (limit 25 uV). The time constant lands at the
+grid's upper end at tt and ff_hot (a creep slower than the frame) and at its
+lower end at ss_cold and ss_hot (settled by 690 ns), so the model holds the
+decaying part at its 440 ns value before 440 ns.
+Run: signoff sim signoff/tempo_hold.toml model at the five corners.
+
+## 2026-12-26 Hold-chain trials outside signoff moved the model's SFDR by 1.7 dB
+What: four settings of model/blocks/hold.sp (largest step 0.5 or 1 ns, PWL
+input on a 2 ns grid or a sine of a PWL argument), run by hand on the cells
+of a tt run and fitted alike, gave sfdr_db 107.3 to 107.7 dB and a slew of
+40.4 to 40.8 V/us at tt against 105.83 dB and 43.4 V/us from the model
+bench, and seemed to show that any saving moves the SFDR by 1.7 dB.
+Cause: the trials ran ngspice without signoff's .spiceinit (ngbehavior=hsa,
+ng_nomodcheck, numdgt=10), which the model bench's decks run under; the
+hold chain's largest spur is 2.3 to 2.7 uV (5 ppm of the swing), which the
+simulator's settings move by ~0.4 uV.
+Fix: the settings judged by the model bench itself under signoff, at tt and
+ss_cold (the largest spur). The chain's tone is a sine of a PWL argument (a
+2 ns grid from 20 ns before to 60 ns after each hold edge, no breakpoints
+elsewhere), at most 1 ns a step, reltol 2e-4: 114 to 118 s for the chain
+against 184 to 218 s. At tt sfdr_db 105.83 to 105.98 dB, sfdr64_db 105.81 to
+105.96, sfdr_0v8_db 110.25 to 110.23, sndr_db 64.156 to 64.157, the chain's
+spur 2.72 to 2.67 uV, slew_diff_v_us 43.40 to 43.16; at ss_cold sfdr_db
+79.72 to 79.97, sfdr_0v8_db 87.50 to 87.68, the spur 62.7 to 61.3 uV.
+Run: signoff sim signoff/tempo_hold.toml model --corner tt and ss_cold,
+before and after (and model/blocks/hold.sp by hand under the same
+.spiceinit).
+
+## 2026-12-26 One warm-up period moved ss_cold's model SFDR by 2.4 dB
+What: with one period at 0 V before the 4 MS/s hold chain's first phase
+instead of two, sfdr_db at ss_cold fell from 79.98 to 77.63 dB (the chain's
+spur 61 to 76 uV, the track fit's miss at the 5th and 7th 10.7 to 25.6 uV),
+while at tt it moved by 0.001 dB; a run at reltol 2e-4 alongside was at
+first blamed.
+Cause: at ss_cold the bias and CM loops are still settling from the
+operating point one period in, and the first phases carry it; the tt check
+alone could not show it.
+Fix: two warm-up periods again (model/run_model.py, WARMUP); with them
+reltol 2e-4 gives 79.97 dB at ss_cold.
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_cold with one
+and two warm-up periods, each at reltol 1e-4 and 2e-4.
+
+## 2026-12-26 The thermal chain at 20 ns steps moved ss_hot's model t_inl by 40%
+What: the thermal hold chain at 20 ns steps after one warm-up period (8 s
+less a corner) moved its reads at tt by 0.4 uV or less, but gave the model's
+t_inl_mv 0.030 mV at ss_hot against 0.050 mV at 5 ns and two periods.
+Cause: at ss_hot the thermal hold is still settling at 440 ns (the chain's
+held value moves 163 uV from 440 to 940 ns), and the coarse steps change
+that settling; tt's reads hardly move.
+Fix: the thermal chain at the thermal bench's own 5 ns and two warm-up
+periods (model/run_model.py, HOLD_T_TMAX, WARMUP_T).
+Run: signoff sim signoff/tempo_hold.toml model --corner ss_hot with both.
