@@ -180,8 +180,71 @@ Design review of the signed-off circuit
      - Fix
      - Test or run
      - Latest result
+   * - E1 A CAL_START in power-down lost at power-up; CAL_DONE then on an uncalibrated code
+     - high
+     - PD presets the CAL_START edge store's acknowledge, so that no power-up state of it holds a request off; PD's old edge store is gone (PD presets a wait state, and a search that PD stopped is held at the first CLK fall after the wake and restarts whole); CAL_DONE a flip-flop of its own
+     - logic bench (row logic_bench): tests/cases/tb_powerup.sv on the RTL and the routed netlist: every state of the 14 registers that PD and CAL_START force (2^14, the other six random) holds its forced value after PD and the pulse; for all 2^6 states of the six free registers (k, r1, rq, hf) times 4 patterns of the forced ones, PD released at 8 phases, CAL_START given in PD before any clock edge: a whole search (7 strobes, CAL_DONE on the offset's code within 4.5 us, no unknown output)
+     - logic bench: 250,625 power-up checks and 0 failures on the RTL and the routed netlist (logic_bench 0, logic_reset 0, whole run); with the acknowledge's preset removed (a scratch copy, not kept) 16,203 failures, searches of 0 strobes ending on code 63 where 21 was expected. Left: with PD low and the clock already running at power-up, a stale acknowledge can still drop a CAL_START edge in the first period; the datasheet asks for CAL_START once supply and IBIAS are up
+   * - E2 The startup row passed the slow wakes its text rejected; the misuse rows could not fail
+     - medium
+     - The startup row states what it checks: every line within 2 mV by 1 us after release (the wake row's time; was 2.9 us), naming the line that misses; the architecture's 300 ns stays in the pending list (budget_bias_wake); make wakelines (benches/wake_lines.sp) shows why the wake row holds with VCMI at 0.71 us: from the second sample on, holding the CM references at their settled values moves the held sample by 15 uV or less. The misuse runs carry wake_sleep's declared offset (0.9 x IBIAS out of FOLDN), quit if the reference code lies within 8 codes of zero trim, and run at tt, ss_cold and ss_hot
+     - startup bench at ss_cold and ff_hot (row startup); misuse bench at tt, ss_cold and ss_hot (rows r8_*); make wakelines (doc/runs/wake_lines.txt)
+     - startup 1 at ss_cold and ff_hot, every line within 2 mV by 0.92 us at ss_cold (whole run); a copy with a 900 ns bound fails ("a line settles 915.9 ns after the release", not kept); misuse on a die 27 codes from zero trim: 7 strobes after each release, code error 0 at tt, ss_cold and ss_hot (whole run); make wakelines at ss_cold and ff_hot (doc/runs/wake_lines.txt)
+   * - E3 The oxide row left out the calibration and the first tracks after it; the wake bench's oxide judged by no row
+     - medium
+     - settle's oxide window runs from the CAL_START edge to the end; the wake bench's figure is the row oxide_wake; the thermal bench's window covers its search, its frames and its wakes (row t_oxide)
+     - settle (row oxide), wake (row oxide_wake), thermal (row t_oxide), every corner
+     - oxide 24.1 mV worst (ff_hot, XMCBB), 65.1 at ss_hot, 91.1 at ss_cold (was 24.9, 150.2 and 106.8 from the late window); oxide_wake 48.5 mV worst (ff_hot); t_oxide 20.4 mV worst (ff_hot, through the thermal rate's long holds) (whole run)
+   * - E4 The power-down margin rested on a logic leakage that the kit's Liberty puts 15 times higher
+     - medium
+     - The pd bench's post script benches/pd_liberty.py sums cell_leakage_power of every cell of the routed netlist at ff, 100 C, 1.95 V (and each cell's leakiest state, reported) and prints the power-down current with the logic's share so counted; the grown logic is held to few flip-flops and low-leakage cells (flow/leaky_cells.py keeps cells above 2.3 nA out), no clock tree
+     - pd bench at ff_hot (rows pd_current and pd_current_liberty); the datasheet's power-down table
+     - pd_current 0.454 uA (logic 0.029 uA as transistors); pd_current_liberty 0.900 uA with the logic's 0.475 uA by the Liberty (20 flip-flops, 80 other cells, no clock buffer); 1.28 uA if every cell sat in its leakiest state at once (reported, no row) (whole run, ff_hot)
    * - E5 Model agreed with the transistors partly by construction
      - medium
      - Cs, each plate's capacitance, beta and the integration gain from model/blocks/network.sp, and the sample's and flip's timing from the clock drivers in the hold chain, at each corner (the cap corner moves Cs); the hold chain at a second tone (1 Vpp at a sixteenth of 1.9375 MHz), which parts the level's terms from the slope's; each fit's miss, as it moves a harmonic at the held output, below a quarter of the hold chain's largest spur at that spur's harmonic and half of it at the 5th and 7th; the model compared at 15 cycles in 64 and 0.8 Vpp with a transistor deck of its own (benches/sfdr_0v8.sp)
      - model bench at every corner (it fails on a fit that misses); sfdr_0v8 bench and the model's sfdr_0v8_db at tt (rows sfdr_0v8_tt and sfdr_0v8_model_tt, goal model_sfdr_gap_0v8_db <= 3 dB); planted fault tests/faults/ota_pmos_cascode_min_length.patch on sfdr_model
      - Cs 0.915 to 1.173 pF, beta 0.845 to 0.881, integration gain 174 to 276 (was 1 pF, 0.75 and a 1.5 pF load at every corner); worst miss at the spur's harmonic 7.07 uV against 11.15 (ss_cold) and 0.37 against 0.81 uV (tt), at the 5th and 7th 7.47 against 22.29 (ss_cold) and 0.87 against 1.56 uV (ff_hot) (was 100 uV); at 0.8 Vpp transistors 108.55 dB, model 108.94 dB at tt (gap 0.39 dB), 96.55/97.30 at ss_hot, 93.90/92.42 at ss_cold; at the fitted tone the model within 1.92 dB of the transistors at every corner; the fault gives 61.38 dB at ff_hot and 61.36 dB at ss_hot against 62 (signoff sim at commit e916e64)
+   * - E6 Benches checked the calibration's end at the power-up edge
+     - medium
+     - settle, sfdr, pd, power (and the new thermal, switch and sfdr_0v8 benches) take CAL_DONE's rise after their own CAL_START edge and quit with a message if there is none or it comes after the first measured period
+     - the benches' cal_done_us at every corner they run; a copy of settle and pd with CAL_START moved to 1.3 us (not kept) stopped with the message
+     - cal_done_us 3.698 us at every corner in settle, sfdr, pd, power, thermal and switch (whole run)
+
+Design review of the modes
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - M1 At RATE = 1 the trim step fell to an eighth
+     - high
+     - Only the replica pair's tail scales with the OTA (on VBN); dV's current I_D, the current that XMDP puts back into VCMI (now a mirror of I_D itself, from VBPF), the cascode lines and the trim buffer's tail stay on the unscaled lines VBNF and VBPF; the replica pair at 30/2 um and the reference diode at 1.2/8 um, the buffer at L = 2 um, so that the units' current follows gm between the rates
+     - offset bench, 20 seeds at every corner: t_offset (the found code's offset at the thermal bias), t_step_ratio (the two rates' steps), vcmi_mv and vcmi_t_mv
+     - t_offset 0.64 mV worst over 20 seeds (tt; every corner in the next whole run); VCMI equal at both rates (1246.37 mV, tt seed 1); t_step_ratio 0.94 to 1.20 over 20 seeds at tt, out of its 5% (signoff/pending, three attempts in doc/runs/t_step_ratio/); before the fix the step fell to an eighth (whole run)
+   * - M2 The wake row could not hold at RATE = 1
+     - high
+     - A frame starts at the first CLK rise after a release, so that its period 0 begins with a track; the trim buffer's tail stays at full current on VBNF; VBP at the thermal bias from four diodes at 5 uA, so that the OTA's bias, the replica and the trim's gate line return in ~35 ns
+     - thermal bench: four power-downs at RATE = 1, entered in mid-frame, released at four phases (row t_wake, every corner); wake_sleep's RATE = 1 wake on a die ~25 codes out after a sleep of any length (row t_wake_sleep, tt, ss_hot, ff_hot)
+     - t_wake 0.771 us at every corner (all four phases within 0.19 mV at tt); t_wake_sleep 0.688 us at tt, ss_hot and ff_hot (0.08 to 0.22 mV off at the read; 1.1 to 1.6 mV with VBP's thermal diode at an eighth of the current, doc/failures.md) (whole run)
+   * - M3 VALID ignored the rate and the trim's return
+     - high
+     - VALID = VEN & hold in tempo_clocks, its rise delayed 32 to 47 ns by a copy of I_D charging a MIM: high from before the 55 ns read at RATE = 0 and from the second period's PH2 at RATE = 1 (285 to 300 ns after the hold edge) to the hold's end; the logic holds VEN low in a search, in PD, two periods after a wake and six after a change of rate or a search's end
+     - switch bench: every sample read while VALID is high through a search at RATE = 1, RATE changes both ways and a wake, die ~25 codes out (row t_valid at tt, t_switch at tt, ss_cold, ff_hot); settle (rows valid_read, valid_held_error) and thermal (row t_valid_held) at every corner; the logic bench's VALID period by period
+     - t_valid 0.371 mV (tt); t_switch 2.03 us (tt), 2.04 (ss_cold), 2.78 (ff_hot); valid_read 34.7 to 49.3 ns after the hold edge; valid_held_error 0.178 mV worst (ss_cold); t_valid_held 0.029 mV worst (ss_hot) (whole run); the logic bench's VALID checks, 0 failures
+   * - M4 A slot just after PD release moved the code outward
+     - high
+     - not built yet: background recalibration (BGCAL) comes after the thermal rate
+     - bg_wake on the whole circuit (tt, ss_hot) and 20 periodic bursts in the logic bench, when BGCAL is built
+     - not built yet
+   * - M5 The tracker wrapped at the ends of the code range
+     - medium
+     - not built yet: background recalibration (BGCAL)
+     - the logic bench with offsets at and past both ends of the reach, when BGCAL is built
+     - not built yet

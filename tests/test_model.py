@@ -180,7 +180,8 @@ def run_check_post(tmp_path, text):
     if text is not None:
         (tmp_path / "sfdr_0v8_samples.txt").write_text(text)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "sfdr_0v8.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "spectrum.py"),
+                           "sfdr_0v8_samples.txt", "15"],
                           env=env, capture_output=True, text=True)
 
 

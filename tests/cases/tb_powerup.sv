@@ -46,12 +46,7 @@ module tb_powerup;
   // a search's second period), a random bit at other falls.
   int off2 = 0, strobes = 0;
   int unsigned seed = 32'd20261226;
-  function automatic int expected_code(int o2);
-    int best;
-    best = 0;
-    for (int c = 0; c < 64; c++) if (o2 > 2 * c - 63) best = c;
-    return best;
-  endfunction
+  `include "expected_code.svh"
   always @(negedge CLK)
     if (CAL_EN === 1'b1 && CAL_FIRST === 1'b0) begin
       COMP <= (off2 - (2 * int'(TRIM) - 63)) > 0;

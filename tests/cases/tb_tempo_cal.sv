@@ -60,12 +60,7 @@ module tb_tempo_cal;
   // Offset model and comparator latch.
   int off2 = 0;
   int unsigned seed = 32'd20260101;
-  function automatic int expected_code(int o2);
-    int best;
-    best = 0;
-    for (int c = 0; c < 64; c++) if (o2 > 2 * c - 63) best = c;
-    return best;
-  endfunction
+  `include "expected_code.svh"
   always @(negedge CLK)
     if (CAL_EN && !CAL_FIRST) COMP <= (off2 - (2 * int'(TRIM) - 63)) > 0;
     else COMP <= $urandom(seed) & 1;

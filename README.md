@@ -190,10 +190,12 @@ cells), `make model` (the real-number model's bench at `CORNER`), `make
 layout` (the drawn core's GDS), `make plots WHOLE=DIR` (the datasheet's
 plots from a whole run under DIR), `make tables` (gm/ID tables into
 build/sizing), `python3 sizing/budget.py` (the error budget, trim step and
-reach at the five corners), `make r3` and `make r4` (design review runs)
-and `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges beyond the five corners), the last three recorded
-in doc/runs/.
+reach at the five corners), `make r3` and `make r4` (design review runs),
+`make crossings` (each block's shortest bench at the crossings of the
+specification's ranges beyond the five corners) and `make wakelines` (what
+the held sample waits for at a wake: one group of bias lines at a time held
+at its settled value), the last four recorded in doc/runs/, and `make -C
+rtl leakage` (the routed logic's leakage by the kit's Liberty).
 
 ## Benches (benches/, plain ngspice decks; figures printed `name = value`)
 
