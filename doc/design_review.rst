@@ -227,7 +227,7 @@ Design review of the modes
      - high
      - Only the replica pair's tail scales with the OTA (on VBN); dV's current I_D, the current that XMDP puts back into VCMI (now a mirror of I_D itself, from VBPF), the cascode lines and the trim buffer's tail stay on the unscaled lines VBNF and VBPF; the replica pair at 30/2 um and the reference diode at 1.2/8 um, the buffer at L = 2 um, so that the units' current follows gm between the rates
      - offset bench, 20 seeds at every corner: t_offset (the found code's offset at the thermal bias), t_step_ratio (the two rates' steps), vcmi_mv and vcmi_t_mv
-     - t_offset 0.64 mV worst over 20 seeds (tt; every corner in the next whole run); VCMI equal at both rates (1246.37 mV, tt seed 1); t_step_ratio 0.94 to 1.20 over 20 seeds at tt, out of its 5% (signoff/pending, three attempts in doc/runs/t_step_ratio/); before the fix the step fell to an eighth (whole run)
+     - t_offset 0.78 mV worst (ss_cold) over 20 seeds at each corner, 0.64 at tt; VCMI equal at both rates to the printed digit (1246.37 mV, tt seed 1); t_step_ratio 0.86 to 1.34 over the seeds and corners, out of its 5% (signoff/pending, three attempts in doc/runs/t_step_ratio/) (whole run); offset_cal_drift 3 sigma -0.72/+0.81 mV (was -0.36/+0.38), the replica pair's weaker inversion tracking gm less well over temperature
    * - M2 The wake row could not hold at RATE = 1
      - high
      - A frame starts at the first CLK rise after a release, so that its period 0 begins with a track; the trim buffer's tail stays at full current on VBNF; VBP at the thermal bias from four diodes at 5 uA, so that the OTA's bias, the replica and the trim's gate line return in ~35 ns

@@ -10,7 +10,8 @@ BEGIN = "<!-- results: written by scripts/results_table.py -->"
 # benches whose circuit holds the sampler, which signoff takes from the drawn
 # core's extraction; the other benches build their circuit from the blocks'
 # schematics alone
-WITH_SAMPLER = {"settle", "sfdr", "cal", "wake", "wake_sleep", "pd", "power", "misuse", "loop", "startup"}
+WITH_SAMPLER = {"settle", "sfdr", "cal", "wake", "wake_sleep", "pd", "power", "misuse", "loop", "startup",
+                "thermal", "switch", "sfdr_0v8"}
 # what the other benches judge
 SOURCE = {"model": "model (block simulations, extracted sampler)",
           "logic": "logic (RTL and routed netlist, Icarus)",

@@ -71,6 +71,32 @@ calibration, while the trim's gate line and the bias return. Every sample
 that you read while VALID is high lies within the held-error limit of its
 settled value (rows valid_held_error, t_valid_held, t_valid below).
 
+The thermal rate's figures, worst over the corners each row names (the
+whole run above, commit 4a5571e; the sampler extracted, the other blocks as
+schematics, the offset's short bench schematic):
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| held error 440 ns after the hold edge, full-scale step both ways (t_held_error) | 0.5 mV | 0.017 mV | ss_hot |
+| droop from 440 ns to the frame's end (t_droop) | 0.25 mV | 0.019 mV | ss_hot |
+| static transfer, largest deviation from the best line over nine levels (t_inl) | 0.5 mV | 0.073 mV | ss_hot |
+| gain error (reported) | | -0.31% | tt |
+| offset with the calibration's code, 20 seeds (t_offset) | 1 mV | 0.78 mV | ss_cold |
+| trim step against 4 MS/s's (t_step_ratio) | 0.95 to 1.05 | 0.86 to 1.34 | not met: see below |
+| wake, four release phases (t_wake) | 1 us | 0.77 us | every corner |
+| wake after a sleep of any length, die ~25 codes out (t_wake_sleep) | 1 us | 0.69 us | tt, ss_hot, ff_hot |
+| RATE change to the first good sample with VALID high (t_switch) | 3 us | 2.78 us | ff_hot |
+| every sample read while VALID is high (t_valid, t_valid_held) | 0.5 mV | 0.37 mV | tt |
+| hold-loop and CM-loop phase margin (t_loop_pm, t_cmfb_pm) | 60, 45 deg | 76.6, 82.1 deg | ss_cold |
+| oxide margin over the frames and wakes (t_oxide) | 0 mV | 20.4 mV | ff_hot |
+| active power at 500 kS/s (t_power) | 0.2 mW | 0.189 mW | tt |
+
+The trim step at the thermal bias differs from the 4 MS/s step by up to 34%
+over the seeds and corners (the trim DAC's units mirror its reference
+differently in weak inversion): a code found at 4 MS/s then leaves up to
+0.78 mV of offset at the thermal rate, within the 1 mV row, against ~0.2 mV
+at 4 MS/s.
+
 ![a RATE change and a wake with VALID](plots/rate.png)
 
 ## Calibration
@@ -96,25 +122,28 @@ release and runs whole.
 Raise PD at any phase of the clock; you may leave the clock running and turn
 IBIAS off. The core then draws under 1 uA at ff, 105 C, 1.98 V, whichever
 way the calibration logic's leakage is counted. The kit's data disagree on
-it: simulated as the kit's transistors the routed logic leaks 0.025 uA,
-while the kit's Liberty for the same cells bounds it at 0.430 uA (the sum
+it: simulated as the kit's transistors the routed logic leaks 0.029 uA,
+while the kit's Liberty for the same cells bounds it at 0.475 uA (the sum
 of each cell's cell_leakage_power at ff, 100 C, 1.95 V, divided by 1.95 V;
 tap and fill cells hold no device). Budget with the second figure:
 
 | the routed logic counted | logic | the whole core in power-down | row |
 |---|---|---|---|
-| as the kit's transistors (libs.tech/combined) | 0.025 uA | 0.442 uA | pd_current |
-| by the kit's Liberty, cell_leakage_power | 0.430 uA | 0.847 uA | pd_current_liberty |
-| by the kit's Liberty, each cell in its leakiest state at once | 0.597 uA | 1.014 uA | none: the logic's states need not allow it |
+| as the kit's transistors (libs.tech/combined) | 0.029 uA | 0.454 uA | pd_current |
+| by the kit's Liberty, cell_leakage_power | 0.475 uA | 0.900 uA | pd_current_liberty |
+| by the kit's Liberty, each cell in its leakiest state at once | 0.827 uA | 1.28 uA | none: the logic's states need not allow it |
 
-Figures of `signoff sim signoff/tempo_hold.toml pd --corner ff_hot` at
-commit 16004cd (extracted sampler, the other blocks as schematics, the
-logic as its routed netlist of 53 cells; the Liberty's figures by
-`benches/pd_liberty.py`, the pd bench's post script).
+Figures of the whole run above (`signoff run signoff/tempo_hold.toml`,
+bench pd at ff_hot, commit 4a5571e; extracted sampler, the other blocks as
+schematics, the logic as its routed netlist of 20 flip-flops and 80 other
+cells; the Liberty's figures by `benches/pd_liberty.py`, the pd bench's post
+script).
 
 Drop PD and restore IBIAS together: the first held sample that lands within
 0.5 mV of its settled value comes at most 1 us after the release, whatever
-its phase (0.44 us worst), with the trim code as it was. The outputs'
+its phase (0.37 us worst at 4 MS/s, 0.77 us at RATE = 1, where it is the
+first frame's sample read at 440 ns; after a sleep of any length on a die far
+from zero trim 0.55 and 0.69 us), with the trim code as it was. The outputs'
 common mode is then still settling: at ss_cold it is ~15 mV below its
 settled value at that sample, and within 2 mV of it 0.92 us after the
 release (`make wakelines`, doc/runs/wake_lines.txt, and the startup bench,
@@ -123,46 +152,69 @@ schematic with the extracted sampler, commit 16004cd).
 ## Performance
 
 <!-- results: written by scripts/results_table.py -->
-Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 29460d8, 2026-12-26`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them. The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), schematics only, the real-number model, or the logic.
+Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 4a5571e, 2026-12-26`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them; "no corner" marks a bench that no corner bears on (the logic's and the flow's). The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), schematics only, the real-number model, or the logic.
 
 | row | limit | at tt | worst | where | all met | source |
 |---|---|---|---|---|---|---|
-| held_error | <= 0.5 mV | 0.0011 | 0.0511 | ss_cold | yes | extracted sampler |
-| sfdr | >= 62 dB | 103.2 | 83.89 | ss_cold | yes | extracted sampler |
-| offset_cal | <= 1 mV | | 0.1843 | ss_hot sample 19 | yes | schematic |
-| trim_step | <= 0.5 mV | | 0.4127 | ss_cold sample 6 | yes | schematic |
-| trim_cover | >= -1 and <= 1  | | -0.4453 | ff_cold, 3sigma of 20 samples | yes | schematic |
+| held_error | <= 0.5 mV | 0.0037 | 0.0364 | ss_cold | yes | extracted sampler |
+| sfdr | >= 62 dB | 104.5 | 84.67 | ss_cold | yes | extracted sampler |
+| offset_cal | <= 1 mV | | 0.1889 | ff_hot sample 17 | yes | schematic |
+| trim_step | <= 0.5 mV | | 0.3611 | ff_hot sample 17 | yes | schematic |
+| trim_cover | >= -1 and <= 1  | | -0.5528 | ss_cold, 3sigma of 20 samples | yes | schematic |
 | cal_time | <= 10 us | 3.698 | 3.698 | ss_cold | yes | extracted sampler |
-| wake | <= 1 us | 0.436 | 0.436 | tt | yes | extracted sampler |
+| wake | <= 1 us | 0.366 | 0.366 | tt | yes | extracted sampler |
 | trim_kept | >= 1  | 1 | 1 | tt | yes | extracted sampler |
-| oxide | >= 0 mV | 195.4 | 24.92 | ff_hot | yes | extracted sampler |
-| pd_current | <= 1 uA | | 0.4422 | ff_hot | yes | extracted sampler |
-| active_power | <= 1.6 mW | 0.8045 | 0.8045 | tt | yes | extracted sampler |
-| hold_loop_pm | >= 60 deg | 70.96 | 66.94 | ss_cold | yes | extracted sampler |
-| cmfb_pm | >= 45 deg | 78.08 | 78.08 | tt | yes | extracted sampler |
-| sfdr_model | >= 62 dB | 104.4 | 86.77 | ss_cold | yes | model (block simulations, extracted sampler) |
-| logic_bench | <= 0  | 0 | 0 | tt | yes | logic (RTL and routed netlist, Icarus) |
-| logic_reset | <= 0  | 0 | 0 | tt | yes | logic (RTL and routed netlist, Icarus) |
-| flow_drc | <= 0  | 0 | 0 | tt | yes | routed logic (OpenROAD, OpenSTA) |
-| flow_setup | >= 0 ns | 0.205 | 0.205 | tt | yes | routed logic (OpenROAD, OpenSTA) |
-| flow_hold | >= 0 ns | 0.104 | 0.104 | tt | yes | routed logic (OpenROAD, OpenSTA) |
-| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1843 | ss_hot sample 19 | yes | schematic |
-| sndr_model (stretch) | >= 58 dB | 64.13 | 62.89 | ss_hot | yes | model (block simulations, extracted sampler) |
-| sfdr_tt (stretch) | >= 62  | 103.2 | 103.2 | tt | yes | extracted sampler |
-| sfdr64_model_tt (stretch) | >= 62  | 104.4 | 104.4 | tt | yes | model (block simulations, extracted sampler) |
-| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.3757 | tt, 3sigma of 20 samples | yes | schematic |
+| oxide | >= 0 mV | 114.3 | 24.12 | ff_hot | yes | extracted sampler |
+| pd_current | <= 1 uA | | 0.4536 | ff_hot | yes | extracted sampler |
+| active_power | <= 1.6 mW | 0.826 | 0.826 | tt | yes | extracted sampler |
+| hold_loop_pm | >= 60 deg | 70.71 | 65.84 | ss_cold | yes | extracted sampler |
+| cmfb_pm | >= 45 deg | 80.32 | 80.32 | tt | yes | extracted sampler |
+| sfdr_model | >= 62 dB | 105.1 | 84.13 | ss_cold | yes | model (block simulations, extracted sampler) |
+| logic_bench | <= 0  | | 0 | no corner | yes | logic (RTL and routed netlist, Icarus) |
+| logic_reset | <= 0  | | 0 | no corner | yes | logic (RTL and routed netlist, Icarus) |
+| flow_drc | <= 0  | | 0 | no corner | yes | routed logic (OpenROAD, OpenSTA) |
+| flow_setup | >= 0 ns | | 0.275 | no corner | yes | routed logic (OpenROAD, OpenSTA) |
+| flow_hold | >= 0 ns | | 0.12 | no corner | yes | routed logic (OpenROAD, OpenSTA) |
+| offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1889 | ff_hot sample 17 | yes | schematic |
+| sndr_model (stretch) | >= 58 dB | 64.16 | 62.89 | ss_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_tt (stretch) | >= 62  | 104.5 | 104.5 | tt | yes | extracted sampler |
+| sfdr64_model_tt (stretch) | >= 62  | 105.1 | 105.1 | tt | yes | model (block simulations, extracted sampler) |
+| offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.8069 | tt, 3sigma of 20 samples | yes | schematic |
 | r8_pd_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
 | r8_pd_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
 | r8_pdstart_reset (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
 | r8_pdstart_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
 | r8_pdstart_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
-| cmfb_pm_track (project's row) | >= 45 deg | 62.54 | 62.54 | tt | yes | extracted sampler |
-| cmfb_pm_cal (project's row) | >= 45 deg | 68.11 | 66.99 | ss_hot | yes | extracted sampler |
+| cmfb_pm_track (project's row) | >= 45 deg | 67.18 | 67.18 | tt | yes | extracted sampler |
+| cmfb_pm_cal (project's row) | >= 45 deg | 72.59 | 70.24 | ss_cold | yes | extracted sampler |
 | startup (project's row) | >= 1  | | 1 | ss_cold | yes | extracted sampler |
-| offset_cal_supply (project's row) | >= -1 and <= 1 mV | | 0.3823 | tt, 3sigma of 20 samples | yes | schematic |
-| wake_sleep (project's row) | <= 1 us | 0.553 | 0.553 | tt | yes | extracted sampler |
+| offset_cal_supply (project's row) | >= -1 and <= 1 mV | | -0.3818 | tt, 3sigma of 20 samples | yes | schematic |
+| wake_sleep (project's row) | <= 1 us | 0.436 | 0.553 | ff_hot | yes | extracted sampler |
 | wake_sleep_trim_kept (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
-| trim_buffer_pm (project's row) | >= 60 deg | 96.66 | 95.29 | ff_hot | yes | schematic |
+| oxide_wake (project's row) | >= 0 mV | 193.3 | 48.5 | ff_hot | yes | extracted sampler |
+| pd_current_liberty (project's row) | <= 1 uA | | 0.8996 | ff_hot | yes | extracted sampler, the logic's share by the kit's Liberty |
+| trim_buffer_pm (project's row) | >= 60 deg | 74.78 | 72.51 | ff_hot | yes | schematic |
+| valid_read (project's row) | <= 55 ns | 38.55 | 49.33 | ss_hot | yes | extracted sampler |
+| valid_held_error (project's row) | <= 0.5 mV | 0.0067 | 0.1783 | ss_cold | yes | extracted sampler |
+| t_held_error (project's row) | <= 0.5 mV | 0.0008 | 0.0173 | ss_hot | yes | extracted sampler |
+| t_droop (project's row) | <= 0.25 mV | 0.0019 | 0.0188 | ss_hot | yes | extracted sampler |
+| t_inl (project's row) | <= 0.5 mV | 0.004767 | 0.07275 | ss_hot | yes | extracted sampler |
+| t_oxide (project's row) | >= 0 mV | 114.3 | 20.42 | ff_hot | yes | extracted sampler |
+| t_valid_held (project's row) | <= 0.5 mV | 0.0012 | 0.0294 | ss_hot | yes | extracted sampler |
+| t_power (project's row) | <= 0.2 mW | 0.1888 | 0.1888 | tt | yes | extracted sampler |
+| t_offset (project's row) | <= 1 mV | | 0.7767 | ss_cold sample 18 | yes | schematic |
+| t_step_ratio (project's row) | >= 0.95 and <= 1.05  | | 1.34 | ff_hot sample 17 | no | schematic |
+| t_switch (project's row) | <= 3 us | 2.03 | 2.777 | ff_hot | yes | extracted sampler |
+| t_valid (project's row) | <= 0.5 mV | 0.3705 | 0.3705 | tt | yes | extracted sampler |
+| t_wake (project's row) | <= 1 us | 0.771 | 0.771 | tt | yes | extracted sampler |
+| t_wake_sleep (project's row) | <= 1 us | 0.688 | 0.688 | tt | yes | extracted sampler |
+| t_loop_pm (project's row) | >= 60 deg | 76.9 | 76.56 | ss_cold | yes | extracted sampler |
+| t_cmfb_pm (project's row) | >= 45 deg | 87.71 | 82.08 | ss_cold | yes | extracted sampler |
+| held_error_tt (project's row) | <= 0.5 mV | 0.0037 | 0.0037 | tt | yes | extracted sampler |
+| t_inl_model (stretch) (project's row) | <= 0.5 mV | 0.004882 | 0.04423 | ss_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_model_ff_hot (project's row) | >= 62 dB | | 104.7 | ff_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_0v8_tt (stretch) (project's row) | >= 62 dB | 109.7 | 109.7 | tt | yes | extracted sampler |
+| sfdr_0v8_model_tt (stretch) (project's row) | >= 62 dB | 109.4 | 109.4 | tt | yes | model (block simulations, extracted sampler) |
 <!-- end of results -->
 
 Noise is an estimate from .noise, not a transient noise run: 224 uV rms at
@@ -261,29 +313,36 @@ the same with the noise estimate for sndr_db, the transistor sfdr bench's
 leaves out even-order terms, memory between periods, mismatch other than
 the trim's, and clipping of the track deviation.
 
-The model against the transistors (dB). Model: `signoff sim
-signoff/tempo_hold.toml model --corner C` at commit e916e64.
-Transistors, 1 Vpp: the whole run above (commit 29460d8, the same
-circuits); 0.8 Vpp: `signoff sim signoff/tempo_hold.toml sfdr_0v8 --corner
-C` at commit e916e64 (a row at tt only; ss_cold and ss_hot run
-once). Transistors with the extracted sampler.
+The model against the transistors (dB), all of the whole run above
+(`signoff run signoff/tempo_hold.toml` in .ci/run, commit 4a5571e):
+transistors with the extracted sampler; the sfdr_0v8 bench at tt only. The
+fits' table above is of `signoff sim signoff/tempo_hold.toml model --corner
+C` at commit e916e64.
 
 | corner | sfdr, transistors (1 Vpp, 31 in 64) | sfdr64_db, model | sfdr_db, model (1024 points) | sfdr_0v8, transistors (0.8 Vpp, 15 in 64) | sfdr_0v8_db, model | sndr_db, model with the noise estimate |
 |---|---|---|---|---|---|---|
-| tt | 103.25 | 104.68 | 104.70 | 108.55 | 108.94 | 64.13 |
-| ss_cold | 83.89 | 81.97 | 81.92 | 93.90 | 92.42 | 64.71 |
-| ss_hot | 89.90 | 90.25 | 90.25 | 96.55 | 97.30 | 62.89 |
-| ff_cold | 113.30 | 113.99 | 114.02 | | 113.34 | 65.33 |
-| ff_hot | 103.73 | 104.47 | 104.50 | | 108.43 | 63.06 |
+| tt | 104.48 | 105.08 | 105.10 | 109.67 | 109.40 | 64.16 |
+| ss_cold | 84.67 | 84.14 | 84.13 | | 86.45 | 64.60 |
+| ss_hot | 88.08 | 88.32 | 88.31 | | 96.33 | 62.89 |
+| ff_cold | 115.96 | 111.95 | 111.98 | | 113.18 | 65.38 |
+| ff_hot | 104.56 | 104.66 | 104.69 | | 108.63 | 63.06 |
 
-At tt the gap is 1.43 dB at the fitted tone (goal model_sfdr_gap_db, 3 dB)
-and 0.39 dB at 0.8 Vpp (goal model_sfdr_gap_0v8_db, 3 dB); at every corner
-that was run the two agree within 1.9 dB. The planted fault
-tests/faults/ota_pmos_cascode_min_length.patch (the OTA's PMOS cascodes at
-the minimum length) gives sfdr_db = 61.38 dB at ff_hot and 61.36 dB at
-ss_hot against the row's 62 dB. In the model bench's hold chain at tt the
-third harmonic is -103.7 dBc read at 55 ns; the fit's static part gives
--104.0 dBc settled, and the tracking's level-dependent lag -130.6 dBc.
+At tt the gap is 0.60 dB at the fitted tone (goal model_sfdr_gap_db, 3 dB)
+and 0.27 dB at 0.8 Vpp (goal model_sfdr_gap_0v8_db, 3 dB); over the corners
+the model's 64 points stay within 4.0 dB of the transistors' (ff_cold, both
+above 110 dB). The planted fault tests/faults/ota_pmos_cascode_min_length.patch
+(the OTA's PMOS cascodes at the minimum length) gives sfdr_db = 61.69 dB at
+ff_hot against the row's 62 dB (the whole run's fault check); at ss_hot the
+faulty OTA's loop bench fails outright.
+
+At RATE = 1 the model takes a second parameter set from the same corner's
+block simulations at the thermal bias (the loop bench's thermal gain at
+mid-swing and at the swing's edge and tau; the slew and the tail of a thermal
+hold chain of DC frames held by SKIP) and holds its sample through the
+frame. Its static transfer over the thermal bench's nine levels
+(t_inl_model, a stretch row) is 0.0049 mV at tt, 0.044 mV at ss_hot and
+0.0069 mV at ff_hot, against the transistors' t_inl of 0.0048, 0.073 and
+0.0074 mV (the whole run above).
 
 ## The calibration logic
 
