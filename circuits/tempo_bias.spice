@@ -20,10 +20,9 @@ XMB0Q VBNF PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1
 * their density; under it a replica of the OTA's PMOS cascode, so that its
 * Vsd equals theirs. At the thermal bias (THR = 1) 5 uA (two VBNF units in
 * series) into four such diodes, an eighth of the density: VBP's line
-* (~4.5 pF) then settles in ~35 ns, not the ~110 ns of an eighth of the
-* current in one diode, which kept the trim's line 2.5 mV off at the first
-* frame after a wake. Each sink through a switch at its drain, where its
-* drop only shortens Vds
+* (~4.5 pF) settles in ~35 ns after a wake or a change of rate (~110 ns with
+* an eighth of the current in one diode). Each sink through a switch at its
+* drain, where its drop only shortens Vds
 XMB1 B1D VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.45 L=1 nf=1
 + ad=1 as=1 pd=7.5 ps=7.5
 XSW1 VBP THRB B1D VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
