@@ -34,7 +34,7 @@ def find(place, bench, corner, name):
 def held(plt, path, title):
     data = np.loadtxt(path)
     t, v = data[:, 0], data[:, 1]
-    keep = t >= 5.5e-6
+    keep = (t >= 5.5e-6) & (t <= 7.25e-6)
     fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     ax.plot(t[keep] * 1e6, v[keep], lw=0.8)
     for edge in (5.871, 6.621):

@@ -211,7 +211,7 @@ names the missing packages and the command that installs them (`python3 -m
 pip install ...`), so that your Python is changed only when you choose.
 
 `make main` first checks, then builds the logic's views through the OpenROAD
-flow (about a minute) and the drawn sampler, then runs settle (about 1 min
+flow (about a minute) and the drawn sampler, then runs settle (about 2 min
 on one core), sfdr (about 5 min) and cal (about 1 min) one at a time. Before
 each bench it prints a line `== make main: bench NAME at CORNER, N of 3
 (...)`, and after it the bench's figures and one line for each row it
@@ -242,7 +242,7 @@ OpenROAD flow included). The whole-circuit transients take steps of at most
 
 | bench | what it measures | simulated time | run time a corner |
 |---|---|---|---|
-| settle | whole circuit after calibration; held error 55 ns after the hold edge for -FS to +FS and back, VALID's rise and the sample there, oxide margin over every gate pair of both bootstraps from the CAL_START edge (`benches/oxide.inc`), summing-node CM, gain error | 7.25 us | 108 to 120 s |
+| settle | whole circuit after calibration; held error 55 ns after the hold edge for -FS to +FS and back, VALID's rise and the sample there; then twelve full-scale samples whose input steps 3 to 40 ns after their hold edge, read at 55 ns and at VALID's rise, and the main switches' opening against the flip's closing; oxide margin over every gate pair of both bootstraps from the CAL_START edge (`benches/oxide.inc`), summing-node CM, gain error | 10.25 us | 108 to 120 s |
 | sfdr | whole circuit after calibration; 64 coherent held samples of a 1.9375 MHz tone, spectrum by `benches/spectrum.py` | 20.75 us | 423 to 500 s |
 | offset | OTA, comparator, trim DAC, bias, clocks and logic: the search, then every code's offset by a nulling servo (R4), then the found code's offset and the step at the thermal bias (t_offset, t_step_ratio); 20 mismatch seeds at every corner | 3.81 us + 66 DC points | 19 to 45 s a seed |
 | offset_drift | as offset: the search at -40 C, then the found code's offset at 105 C (the project's row offset_cal_drift); 20 seeds at tt | 3.81 us + 2 DC points | 21 to 31 s a seed |
