@@ -70,16 +70,18 @@ XN1 S1N AB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.5
 XP1 S1N AB VHN VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * S1P: inverter whose NMOS source stands on a low-threshold diode; low in
 * hold and in PD, where the leaky XLP keeps it ~0.1 V up at ff_hot. XN2 and
-* the diode wide, so that X rises promptly at the hold edge. XCC (~20 fF from
-* A, one stage ahead of AB) cancels the kick of XN2's and XP2's gates at the
-* track start; XCP (18 fF) steadies it
+* the diode wide, so that X rises promptly at the hold edge (XN2 12 um: S1P
+* down ~1 ns after the edge at ss_cold; a wider diode would lower S1P's
+* level after a long sleep, XMXP's oxide margin). XCC (~20 fF from A, one
+* stage ahead of AB) cancels the kick of XN2's and XP2's gates at the track
+* start; XCP (8 fF) steadies it
 XDP VLP VLP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XN2 S1P AB VLP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2 S1P AB VLP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XP2 S1P AB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLP S1P VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC A S1P sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-* S1B: three stages into the two XMG2 gates and XRD, ~20 fF
+XCP S1P VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* S1B: three stages into the two XMG2 gates and XRD, ~40 fF
 XI3 VDD VSS A B1 tc_inv wn=0.5 wp=1
 XI4 VDD VSS B1 B2 tc_inv wn=1 wp=2
 XI5 VDD VSS B2 S1B tc_inv wn=2 wp=4

@@ -248,3 +248,21 @@ Design review of the modes
      - not built yet: background recalibration (BGCAL)
      - the logic bench with offsets at and past both ends of the reach, when BGCAL is built
      - not built yet
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 20 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Latest result
+   * - Input moving just after the hold edge
+     - medium
+     - Faster gate discharge and X pull-up
+     - settle: held_error_hold_step, switch_open_before_flip
+     - 0.010 mV worst; switches open 0.50 ns before the flip (ss_cold)

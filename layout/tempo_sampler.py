@@ -30,15 +30,15 @@ BOOT = {
     "MXD":  dict(kind="n", w=1, l=0.35, nf=1, lvt=True, d="X", g="X", s="XS"),
     "MX1":  dict(kind="n", w=1, l=0.15, nf=1, d="XS", g="S1N", s="CBB"),
     "MX2":  dict(kind="n", w=0.42, l=0.5, nf=1, d="X", g="G", s="CBB"),
-    "MXP":  dict(kind="p", w=2, l=0.35, nf=1, lvt=True, d="X", g="S1P", s="VDD"),
-    "MG1":  dict(kind="n", w=2, l=0.15, nf=1, d="G", g="VDD", s="GM"),
-    "MG2":  dict(kind="n", w=2, l=0.15, nf=1, d="GM", g="S1B", s="GS"),
-    "MGD":  dict(kind="n", w=4, l=0.15, nf=2, d="GS", g="GS", s="VSS"),
+    "MXP":  dict(kind="p", w=4, l=0.35, nf=2, lvt=True, d="X", g="S1P", s="VDD", outer="s"),
+    "MG1":  dict(kind="n", w=12, l=0.15, nf=6, lvt=True, d="G", g="VDD", s="GM", outer="s"),
+    "MG2":  dict(kind="n", w=8, l=0.15, nf=4, d="GM", g="S1B", s="GS"),
+    "MGD":  dict(kind="n", w=32, l=0.15, nf=16, d="GS", g="GS", s="VSS"),
     "MLG":  dict(kind="p", w=0.42, l=4, nf=1, lvt=True, d="GS", g="VDD", s="VDD"),
 }
 CB = 13.0        # boost capacitor XCB, square side (um)
 CX = 4.5         # XCX on the top PMOS's gate
-CG = 2.0         # XCG from S1N to GM
+CG = 6.0         # XCG from S1N to GM
 CS_UNIT = 11.0   # one of the four Cs units a side
 # Row from the outer edge inwards: the VDD well with its n-tap, the NMOS with
 # substrate taps ("T") between groups, then the floating (CBT) well and MIN

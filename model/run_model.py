@@ -400,12 +400,13 @@ def side(v0, v1, t, p):
     return v1 - sg * e
 
 
-TAIL_TERMS = ("TAIL_S1", "TAIL_S3", "TAIL_S5", "TAIL_D1", "TAIL_D3")
+TAIL_TERMS = ("TAIL_S1", "TAIL_S3", "TAIL_S5", "TAIL_D1", "TAIL_D3", "TAIL_DEV3")
 
 
 def tail_terms(v, dev):
-    """The slow tail's terms at the read: S1 v, S3 v^3, S5 v^5, D1 dev, D3 dev v^2."""
-    return [v, v ** 3, v ** 5, dev, dev * v ** 2]
+    """The slow tail's terms at the read: S1 v, S3 v^3, S5 v^5, D1 dev, D3 dev v^2,
+    DEV3 dev^3."""
+    return [v, v ** 3, v ** 5, dev, dev * v ** 2, dev ** 3]
 
 
 def odd_rows(rows):
@@ -514,18 +515,22 @@ def fit(ron, loop, net, clocks, rows, slews, noise):
         """x split into one column a tone, zero in the other tones' rows."""
         return [np.where(tone == k, x, 0.0) for k in range(n_tones)]
     # the held value, settled: a static part odd in the level, a tracking lag even in it
-    # and a part in v s^2, h = a1 v + a3 v^3 + a5 v^5 - (t0 + t2 v^2) s + k v s^2 (a1 and
-    # t0 a tone)
+    # and a part in v s^2, h = a1 v + a3 v^3 + a5 v^5 - (t0 + t2 v^2 + t4 v^4 + t6 v^6) s
+    # + k v s^2 (a1 and t0 a tone)
     basis = np.vstack(per_tone(vd) + per_tone(-sl)
-                      + [vd ** 3, vd ** 5, -sl * vd ** 2, vd * sl ** 2]).T
+                      + [vd ** 3, vd ** 5, -sl * vd ** 2, -sl * vd ** 4, -sl * vd ** 6,
+                         vd * sl ** 2]).T
+    i_a3 = 2 * n_tones
     c_set = np.linalg.lstsq(basis, hset, rcond=None)[0]
     c_55 = np.linalg.lstsq(basis, h55, rcond=None)[0]
     missed("track", basis @ c_set - hset)
-    t0_tone, t2 = c_set[n_tones:2 * n_tones], c_set[-2]  # ns, ns/V^2
-    p["TRK_VS2_NS2_V2"] = c_set[-1]
+    t0_tone = c_set[n_tones:2 * n_tones]                # ns
+    t2, t4, t6 = c_set[i_a3 + 2:i_a3 + 5]               # ns/V^2, ns/V^4, ns/V^6
+    p["TRK_VS2_NS2_V2"] = c_set[i_a3 + 5]
+    p["TRK_V4S_NS_V4"], p["TRK_V6S_NS_V6"] = t4, t6
     t0 = t0_tone[0]
-    static_coef = (c_set[0], c_set[-4], c_set[-3])      # a1 (tone 0), a3, a5
-    static55_coef = (c_55[0], c_55[-4], c_55[-3])
+    static_coef = (c_set[0], c_set[i_a3], c_set[i_a3 + 1])   # a1 (tone 0), a3, a5
+    static55_coef = (c_55[0], c_55[i_a3], c_55[i_a3 + 1])
     t_rc = (RS + ron["ron_mid"]) * net["c_plate_pf"] * 1e-3   # ns
     # the summing-node switches open at the later of their gates' edges; the rest of the
     # lag is the summing node's
@@ -545,7 +550,8 @@ def fit(ron, loop, net, clocks, rows, slews, noise):
     p["TAU_NS"] = loop["tau_ns"]
     # each settled sample less its tracking lag and the finite gain's part: what is left is
     # the hold edge's charge, q_d(v_d) = Q1 v + Q3 v^3 / 4 + Q5 v^5 / 16 (Q1 a tone)
-    static = hset + (t0_tone[tone] + t2 * vd ** 2) * sl - p["TRK_VS2_NS2_V2"] * vd * sl ** 2
+    static = (hset + (t0_tone[tone] + t2 * vd ** 2 + t4 * vd ** 4 + t6 * vd ** 6) * sl
+              - p["TRK_VS2_NS2_V2"] * vd * sl ** 2)
     resid = static - vd + x_in(static, a_mid, a_edge) / p["BETA"]
     qd = -resid * p["CS_PF"] * 1e3                      # fC
     qb = np.vstack(per_tone(vd) + [vd ** 3 / 4, vd ** 5 / 16]).T
@@ -583,13 +589,15 @@ def fit(ron, loop, net, clocks, rows, slews, noise):
         if best is None or err < best[0]:
             best = (err, tail_tau, k, m @ k - y)
     _, p["TAIL_TAU_NS"], k, tail_res = best
-    # the fitted tone's S1 and D1, and the shared S3, S5, D3
-    p.update(dict(zip(TAIL_TERMS, [k[0], k[n_tones], k[n_tones + 1], k[n_tones + 2], k[-1]])))
+    # the fitted tone's S1 and D1, and the shared S3, S5, D3, DEV3
+    p.update(dict(zip(TAIL_TERMS, [k[0], k[n_tones], k[n_tones + 1], k[n_tones + 2],
+                                   k[2 * n_tones + 2], k[2 * n_tones + 3]])))
     # the tail's miss at the read (55 ns, the first half of its rows); at 75 ns, the largest
     missed("tail", tail_res[:len(odd)])
     most["tail"] = float(np.max(np.abs(tail_res))) * 1e6
     # the deviation's miss, as the tail's dev terms carry it to the read
-    missed("dev", (p["TAIL_D1"] + p["TAIL_D3"] * hset ** 2) * (dev_model - dev))
+    missed("dev", (p["TAIL_D1"] + p["TAIL_D3"] * hset ** 2) * (dev_model - dev)
+           + p["TAIL_DEV3"] * (dev_model ** 3 - dev ** 3))
     p["TRIM_STEP_MV"] = noise["trim_step_mv"]
     p["INT_GAIN"] = net["int_gain"]
     p["NOISE_UV_RMS"] = float(np.hypot(noise["ktc_uv_rms"], noise["hold_noise_uv_rms"]))
@@ -847,7 +855,8 @@ def main():
         ("ron_ohm_mid", ron["ron_mid"]), ("ron_var_ohm", ron["ron_var"]),
         ("ron_slope_ohm_v", ron["ron_slope"]), ("ron_curv_ohm_v2", ron["ron_curv"]),
         ("sample_delay_ns", params["SAMPLE_DELAY_NS"]), ("sum_lag_ns", params["SUM_LAG_NS"]),
-        ("trk_v2s_ns_v2", params["TRK_V2S_NS_V2"]), ("trk_vs2_ns2_v2", params["TRK_VS2_NS2_V2"]),
+        ("trk_v2s_ns_v2", params["TRK_V2S_NS_V2"]), ("trk_v4s_ns_v4", params["TRK_V4S_NS_V4"]),
+        ("trk_v6s_ns_v6", params["TRK_V6S_NS_V6"]), ("trk_vs2_ns2_v2", params["TRK_VS2_NS2_V2"]),
         ("tau_trk_ns", info["t0"]), ("tau_trk_var_ps", info["t2"] * 0.25 * 1e3),
         ("q_lin_fc_v", params["Q_LIN_FC_V"]), ("q_cub_fc_v3", params["Q_CUB_FC_V3"]),
         ("q_quin_fc_v5", params["Q_QUIN_FC_V5"]), ("q_fit_err_uv", miss["charge"]),
@@ -861,7 +870,7 @@ def main():
         ("trk_dev_ns", params["TRK_DEV_NS"]), ("trk_dev_tau_ns", params["TRK_DEV_TAU_NS"]),
         ("tail_s1", params["TAIL_S1"]), ("tail_s3", params["TAIL_S3"]),
         ("tail_s5", params["TAIL_S5"]), ("tail_d1", params["TAIL_D1"]),
-        ("tail_d3", params["TAIL_D3"]),
+        ("tail_d3", params["TAIL_D3"]), ("tail_dev3", params["TAIL_DEV3"]),
         ("tail_tau_ns", params["TAIL_TAU_NS"]), ("tail_fit_err_uv", miss["tail"]),
         ("tail_fit_others_uv", others["tail"]), ("tail_fit_max_uv", most["tail"]),
         ("even_part_uv", info["even"] * 1e6),

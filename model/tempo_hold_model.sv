@@ -15,10 +15,12 @@ module tempo_hold_model #(
   // in track the plate's current through the summing-node switch moves the summing node:
   // the charge on Cs lags its plate by SUM_LAG_NS (that switch's resistance x Cs)
   parameter real SUM_LAG_NS = 1.663,
-  // the sampled value's parts in v^2 s and v s^2 (v differential, s its slope in V/ns):
-  // the lag's dependence on the level beyond Ron's, and a part that grows with the
-  // tone's frequency and that no term of the level alone carries
+  // the sampled value's parts in v^2 s, v^4 s, v^6 s and v s^2 (v differential, s its
+  // slope in V/ns): the lag's dependence on the level beyond Ron's, and a part that grows
+  // with the tone's frequency and that no term of the level alone carries
   parameter real TRK_V2S_NS_V2 = 0.0005155,
+  parameter real TRK_V4S_NS_V4 = 0.0,
+  parameter real TRK_V6S_NS_V6 = 0.0,
   parameter real TRK_VS2_NS2_V2 = -0.3261,
   // hold edge: charge left on a summing node, q(x) = Q0 + Q1 x + Q2 x^2 + Q3 x^3 + Q5 x^5,
   // x = v - 0.9 V (the residual of the static transfer once the finite gain is taken out)
@@ -45,12 +47,14 @@ module tempo_hold_model #(
   // the slow part of the hold's settling, from where it starts (dev) and ends (v), as it
   // stands at the read (55 ns after the hold edge) and decaying with TAIL_TAU_NS (CM loop,
   // R_CM taps, folding nodes after a kick), differential:
-  // tail = (S1 v + S3 v^3 + S5 v^5 + D1 dev + D3 dev v^2) exp(-(t - 55 ns) / TAIL_TAU_NS)
+  // tail = (S1 v + S3 v^3 + S5 v^5 + D1 dev + D3 dev v^2 + DEV3 dev^3)
+  //        x exp(-(t - 55 ns) / TAIL_TAU_NS)
   parameter real TAIL_S1 = 8.454e-06,
   parameter real TAIL_S3 = -1.883e-05,
   parameter real TAIL_S5 = -5.9e-07,
   parameter real TAIL_D1 = -0.0007133,
   parameter real TAIL_D3 = 0.001901,
+  parameter real TAIL_DEV3 = 0.0,
   parameter real TAIL_TAU_NS = 74.05,
   // the thermal bias (THR high, the OTA at an eighth of its current): the hold loop's gain,
   // its tau and the differential half-step's slew; the tail, on DC levels, from where the
@@ -254,7 +258,8 @@ module tempo_hold_model #(
     vsp = vsp - q_fc(vsp) / (CS_PF * 1.0e3);
     vsn = vsn - q_fc(vsn) / (CS_PF * 1.0e3);
     vs_d = vsp - vsn;
-    vs_d += -TRK_V2S_NS_V2 * vs_d * vs_d * (sp - sn) + TRK_VS2_NS2_V2 * vs_d * (sp - sn) * (sp - sn);
+    vs_d += -(TRK_V2S_NS_V2 + (TRK_V4S_NS_V4 + TRK_V6S_NS_V6 * vs_d * vs_d) * vs_d * vs_d)
+            * vs_d * vs_d * (sp - sn) + TRK_VS2_NS2_V2 * vs_d * (sp - sn) * (sp - sn);
     dev_s = lag(dev, sp - sn, dt);
     thr_s = thr;
     if (NOISE_UV_RMS > 0.0) vs_d += NOISE_UV_RMS * 1.0e-6 * ($dist_normal(nseed, 0, 1000000) / 1.0e6);
@@ -286,7 +291,7 @@ module tempo_hold_model #(
     if (thr_s) return TAIL_T_C1 * v + TAIL_T_C3 * v * v * v + (TAIL_T_S1 * v + TAIL_T_S3 * v * v * v)
                       * $exp(-((t_h > 440.0) ? t_h - 440.0 : 0.0) / TAIL_T_TAU_NS);
     return (TAIL_S1 * v + TAIL_S3 * v * v * v + TAIL_S5 * v * v * v * v * v + TAIL_D1 * d
-            + TAIL_D3 * d * v * v) * $exp(-(t_h - 55.0) / TAIL_TAU_NS);
+            + TAIL_D3 * d * v * v + TAIL_DEV3 * d * d * d) * $exp(-(t_h - 55.0) / TAIL_TAU_NS);
   endfunction
 
   // ---------------------------------------------------------------- calibration

@@ -1013,3 +1013,77 @@ that settling; tt's reads hardly move.
 Fix: the thermal chain at the thermal bench's own 5 ns and two warm-up
 periods (model/run_model.py, HOLD_T_TMAX, WARMUP_T).
 Run: signoff sim signoff/tempo_hold.toml model --corner ss_hot with both.
+
+## 2026-12-26 Held error 0.54 mV at ss_cold where the input moves just after the hold edge
+What: on the whole circuit with the extracted sampler, samples whose input
+stepped full scale 3 to 9 ns after their hold edge were 0.34 to 0.535 mV
+from their settled value 55 ns after it at ss_cold, and up to 1.18 mV at
+VALID's rise; with the input still through track and hold, 0.036 mV.
+Cause: at 1.62 V and -40 C the gate discharged through XMG1 (gate on VDD)
+and XMG2 into the XMGD diode, with XMG1's gate-source only VDD less the
+diode and XMG2's drop; while X was still low XMTOP kept the boost capacitor
+on the gate, and MIN held its bottom plate on the input. The main switches
+opened ~30 ns after the hold edge, ~26 ns after the flip switches closed,
+and a step in that window drove the flipped plate through 200 ohm and the
+switch. The benches had moved the input only where the switches were long
+open.
+Fix: XMG1 a low-threshold device of 12 um, XMG2 8 um, XMGD 32 um (its drop
+~0.7 V at the discharge's peak current), XCG 6 x 6 um (at the hold start
+S1N's fall pulls GM down), XMXP 4 um, and in tempo_clocks S1P's pull-down
+XN2 12 um with XCP 2 x 2 um, so that X rises and XMTOP lets go of the gate
+within ~1.5 ns. The switches open 0.50 ns before the flip switches close at
+ss_cold and 1.43 to 1.81 ns before elsewhere (row switch_open_before_flip);
+held_error_hold_step 0.010 mV worst (ss_cold), valid_held_error 0.008 mV,
+held_error 0.010 mV; sfdr at ss_cold 92.2 dB (84.7 before); the switch's
+on-resistance at ss_hot 140.4 ohm (127.7 before) against 150, its spread
+22.1 ohm (15.9) against 30.
+Run: signoff sim signoff/tempo_hold.toml settle --corner C at the five
+corners, sfdr at tt and ss_cold; signoff run signoff/tempo_sampler.toml.
+
+## 2026-12-26 A low-threshold discharge diode put the gate's low level under ground at 105 C
+What: with XMGD a low-threshold device (8 to 16 um) and XMG2 8 to 16 um,
+the oxide margin was -200 mV (XMLG) at ff_hot and -100 mV at ss_hot in the
+settle bench, on the extracted netlist with those devices scaled, while the
+switches opened 2.5 ns after the hold edge at ss_cold.
+Cause: the low-threshold diode sets the gate's low level ~0.1 V lower after
+a long hold at 105 C, and XMG2's wider gate kicks GS and GM down at the
+track start, past ground.
+Fix: XMGD standard-threshold and wide (32 um) for its drop at the discharge
+current; XCG 6 x 6 um on GM. After a 40 us power-down at ss_hot the least
+margin is 33 mV (XMXP; 28 mV with the old sizes).
+Run: the settle deck on the extracted netlist with the devices scaled, and
+a short deck of tempo_clocks, the sampler and tempo_flip with ideal outputs
+and a 2 us or 40 us power-down (neither kept).
+
+## 2026-12-26 The first drawn cut of the faster discharge opened after the flip at ss_cold
+What: sized on the extracted netlist with the devices scaled (1.1 ns before
+the flip at ss_cold), the redrawn sampler opened 2.4 ns after it, and the
+switch's on-resistance at ss_hot rose from 127.7 to 148.1 ohm.
+Cause: the new routes on G, GM and GS; and at each track start XMG1 (low
+threshold) charges GM from the boosted gate up to VDD less its threshold,
+so GM's new capacitance took charge from the boost.
+Fix: XMG1's source on its outer strips (G on its inner ones), XCG 6 x 6 um,
+whose kick at the track start precharges GM; XMXP 4 um and S1P's faster
+pull-down (note above). 0.5 ns before the flip at ss_cold, 140.4 ohm at
+ss_hot. A wider S1P diode (18 um) gained 0.3 ns more but left XMXP 6 mV of
+margin after a long power-down at ss_hot, and was left out.
+Run: signoff run signoff/tempo_sampler.toml; the short deck (not kept).
+
+## 2026-12-26 Model bench's track and tail fits missed once the hold chain's spur fell
+What: with the switches open before the flip, the model bench stopped at
+ss_cold: the track fit's miss moved the 5th harmonic by 11.4 uV at the held
+output, against half of the hold chain's largest spur (16.4 uV; 31.4 uV
+before the change); with that mended, the tail fit's miss moved the 3rd by
+4.64 uV against a quarter of it.
+Cause: the tracking lag's level dependence was fitted to v^2 alone, and the
+slow tail had no term in the track's deviation beyond dev v^2; the track
+fit's misses at the 5th and 7th (10.8 and 8.8 uV before the change) had
+stood under the larger spur's limits.
+Fix: the lag's level dependence to v^6 (TRK_V4S_NS_V4, TRK_V6S_NS_V6) and a
+tail term in dev^3 (TAIL_DEV3), in the fit and in the model. At ss_cold the
+track fit misses by 0.95 uV, the tail by 2.72 uV and the deviation, as the
+tail carries it, by 3.57 uV against 4.09; the model's SFDR is 90.7 dB there
+against the transistors' 92.2 dB, and 104.1 against 104.2 dB at tt.
+Run: signoff sim signoff/tempo_hold.toml model --corner C at the five
+corners, before and after; the fit run again offline on the first run's
+folder.
