@@ -48,7 +48,7 @@ main:
 	@$(MAKE) --no-print-directory logic layout
 	@set -e; n=0; for b in $(MAIN_BENCHES); do n=$$((n + 1)); \
 	  case $$b in \
-	    settle) what="held error after full-scale steps, oxide margin; 10.25 us simulated, about 2 min";; \
+	    settle) what="held error after full-scale steps, oxide margin; 10.25 us simulated, about 3 min";; \
 	    sfdr) what="64 held samples of a 1.9375 MHz tone; 20.75 us simulated, about 5 min";; \
 	    cal) what="CAL_START to CAL_DONE; 9.6 us simulated, about 1 min";; \
 	    *) what="";; \

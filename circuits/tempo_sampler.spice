@@ -49,7 +49,8 @@ XCXP XBSP_X VSS sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 * drain below VDD while the gate is boosted. The path opens the main switch
 * ~0.5 ns before the flip switches close at ss_cold, where XMG1's gate-source
 * is only VDD less the diode: XMG1 a low-threshold device, XMGD wide so that
-* its drop stays ~0.7 V at the discharge's peak current
+* its drop stays ~0.7 V at the discharge's peak current, XMG2 8 um so that
+* its own drop there stays ~0.13 V
 XMG1P XBSP_G VDD XBSP_GM VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=6 ad=1.8 as=1.8 pd=18 ps=18
 XMG2P XBSP_GM S1B XBSP_GS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.2 as=1.2 pd=12 ps=12
 * wide and standard-threshold: a low-threshold diode left the gate's low

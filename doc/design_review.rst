@@ -50,7 +50,7 @@ Design review of the plan
      - high
      - First good sample at the third hold edge at latest; clock gates reopen only while their phase is low
      - wake bench: four release phases, worst wake_us
-     - wake_us 0.436 us worst (tt, ss_cold, ss_hot, ff_hot), 0.366 at ff_cold; all four phases measured at every corner (whole run)
+     - wake_us 0.436 us worst (ss_cold, released 10 ns before a PH1 rise: the first sample after the release 113 mV off, the second good), 0.366 at the other corners; all four phases measured at every corner (whole run)
    * - R7 CM sense memory after power-down
      - medium
      - Outputs and CM sense node tied to VCMO in PD and each PH1
@@ -70,12 +70,12 @@ Design review of the plan
      - medium
      - tau <= 5 ns at ss_hot with the real load
      - loop bench: tau_ns; row held_error at every corner
-     - tau_ns 1.31 (ff_cold) to 1.97 (ss_hot); held_error 0.051 mV worst (ss_cold) (whole run)
+     - tau_ns 1.30 (ff_cold) to 1.92 (ss_hot); held_error 0.010 mV worst (ss_cold) (whole run)
    * - R11 SFDR allocations summed in phase to -62.3 dBc
      - medium
      - Tracking and injection <= -80 dBc, gain and settling <= -78 dBc
      - sfdr bench at every corner; the model's 1024-point record (row sfdr_model)
-     - sfdr 83.9 dB worst (ss_cold), 103.2 dB at tt, on the extracted core; the model 86.8 dB worst (ss_cold), 104.4 dB at tt (whole run)
+     - sfdr 88.4 dB worst (ss_hot), 104.2 dB at tt, on the extracted core; the model 88.7 dB worst (ss_hot), 104.1 dB at tt (whole run)
    * - R12 Power-down budget left out the drivers
      - medium
      - <= 13 flip-flops and <= 25 other cells; stacked or long off devices in the drivers; the pd bench counts the logic's routed netlist
@@ -103,7 +103,7 @@ Second review of the plan
      - high
      - In power-down each Cs input plate is tied to its own output, in calibration to VCMO
      - wake bench: vox_margin_mv through four power-downs; wake_sleep bench
-     - wake bench vox_margin_mv 48.5 mV worst (ff_hot) through four power-downs; wake_sleep after a sleep of any length (whole run)
+     - wake bench vox_margin_mv 50.8 mV worst (ff_hot) through four power-downs; wake_sleep after a sleep of any length (whole run)
    * - 3 CAL_START held high kept the search in reset
      - medium
      - The search starts on CAL_START's rising edge
@@ -136,7 +136,7 @@ Design review of the first cut
      - medium
      - The figure counts every MOS device of both switches and each gate pair (gs, gd, gb); the rail-bound gates swing a diode drop short of one rail (S1N, S1P, S1BD), capacitors from the drivers' inputs cancel the edge kicks, leaky holders keep the levels through a power-down; the departure and the vox_rail_margin row are gone
      - settle and wake benches: vox_margin_mv (row oxide), each device's margin vox_DEVICE_mv, the MIMs' vox_mim_mv (reported)
-     - vox_margin_mv over every gate pair: 24.9 mV worst (ff_hot, XMCBB), 106.8 to 230.4 elsewhere (settle); wake 48.5 mV worst (ff_hot) (whole run). Before: -96 mV at ss_cold. The MIMs hold the supply plus up to 39 mV (vox_mim_mv, reported)
+     - vox_margin_mv over every gate pair: 26.3 mV worst (ff_hot, XMCBB), 66.3 to 159.2 elsewhere (settle); wake 50.8 mV worst (ff_hot) (whole run). Before: -96 mV at ss_cold. The MIMs hold the supply plus up to 71 mV (vox_mim_mv, reported; XCX, from the kick through the wider XMXP)
    * - D4 Junction areas and resistor body capacitance missing
      - medium
      - Areas on every device of tempo_clocks; edge capacitance (0.111 fF/um, the part that the kit's res_high_po model leaves out) on R_CM, the VCMR divider and the S1BD delay resistor, with MIM compensation of R_CM's taps
@@ -161,12 +161,12 @@ Design review of the first cut
      - medium
      - Folding sources 18 fingers and sinks 10 units (the cascodes at the same current density): folding over tail 1.24 (ff_hot) to 1.46 (ss_cold); not clamps, which leave the starved side's cascode without current
      - model bench: slew_pos_v_us and slew_neg_v_us from a flip step of the hold chain of the blocks, fed to the model; loop bench (gain, margins, iq_ua); held_error at every corner
-     - folding-node dip at a full-scale flip 51 (ss_cold) to 188 mV (ff_hot), was 66 to 329 mV (a flip step of the hold loop of the blocks, not kept); model bench per-side slews rising/falling 44.7/41.7 V/us at tt, 48.7/45.6 ff_cold, 48.0/43.7 ff_hot, 92.6/8.2 ss_cold and 104.1/19.8 ss_hot, where the main switch is still on into the flip and the output CM moves; held_error 0.051 mV worst; the slew budget (50 V/us a side) and the OTA current (368 uA at tt against 340) stay unmet (signoff/pending budget_ota_slew, budget_ota_current) (whole run)
+     - folding-node dip at a full-scale flip 51 (ss_cold) to 188 mV (ff_hot), was 66 to 329 mV (a flip step of the hold loop of the blocks, not kept); model bench per-side slews rising/falling 43.7/43.7 V/us at tt, 46.6/48.4 ff_cold, 43.8/45.8 ff_hot, 44.9/41.1 ss_cold and 41.3/38.6 ss_hot; held_error 0.010 mV worst; the slew budget (50 V/us a side) and the OTA current (368 uA at tt against 340) stay unmet (signoff/pending budget_ota_slew, budget_ota_current) (whole run)
    * - D9 S1BD lags S1B on both edges
      - low
      - S1BD's rise keeps its RC delay (the gate discharged before the plate is grounded); at the track start it falls as S1N rises (XNS), ~2 ns after S1B at tt and ~8 ns at ss_cold; the sampler's comment corrected
      - settle bench (oxide, held error) and sfdr bench at every corner; the charge conducted from the input to ground through XMCBB at the track start (a run of the bootstrap alone, not kept)
-     - charge through XMCBB 57 to 72 fC at every corner (was 350 to 821 fC at tt, ss_hot and the ff corners), the rest X's own discharge; the bootstrap turns on ~10 ns after the track start at ss_cold on the extracted core (was 30 to 46 ns): sfdr there 83.9 dB (was 72.9); oxide 24.9 mV worst (ff_hot) (whole run)
+     - charge through XMCBB 57 to 72 fC at every corner (was 350 to 821 fC at tt, ss_hot and the ff corners), the rest X's own discharge; the gate is up (VIN + 0.7 VDD) ~18 ns after the track start at ss_cold on the extracted core (a short deck of tempo_clocks, the sampler and tempo_flip, not kept; ~11 ns before the larger XCG, 30 to 46 ns before this fix): sfdr there 92.2 dB; oxide 26.3 mV worst (ff_hot) (whole run)
 
 Design review of the signed-off circuit
 ---------------------------------------
@@ -194,7 +194,7 @@ Design review of the signed-off circuit
      - medium
      - settle's oxide window runs from the CAL_START edge to the end; the wake bench's figure is the row oxide_wake; the thermal bench's window covers its search, its frames and its wakes (row t_oxide)
      - settle (row oxide), wake (row oxide_wake), thermal (row t_oxide), every corner
-     - oxide 24.1 mV worst (ff_hot, XMCBB), 65.1 at ss_hot, 91.1 at ss_cold (was 24.9, 150.2 and 106.8 from the late window); oxide_wake 48.5 mV worst (ff_hot); t_oxide 20.4 mV worst (ff_hot, through the thermal rate's long holds) (whole run)
+     - oxide 26.3 mV worst (ff_hot, XMCBB), 66.3 at ss_hot, 123.2 at ss_cold (24.9, 150.2 and 106.8 over the late window before this fix); oxide_wake 50.8 mV worst (ff_hot); t_oxide 20.5 mV worst (ff_hot, through the thermal rate's long holds) (whole run)
    * - E4 The power-down margin rested on a logic leakage that the kit's Liberty puts 15 times higher
      - medium
      - The pd bench's post script benches/pd_liberty.py sums cell_leakage_power of every cell of the routed netlist at ff, 100 C, 1.95 V (and each cell's leakiest state, reported) and prints the power-down current with the logic's share so counted; the grown logic is held to few flip-flops and low-leakage cells (flow/leaky_cells.py keeps cells above 2.3 nA out), no clock tree
@@ -237,7 +237,7 @@ Design review of the modes
      - high
      - VALID = VEN & hold in tempo_clocks, its rise delayed 32 to 47 ns by a copy of I_D charging a MIM: high from before the 55 ns read at RATE = 0 and from the second period's PH2 at RATE = 1 (285 to 300 ns after the hold edge) to the hold's end; the logic holds VEN low in a search, in PD, two periods after a wake and six after a change of rate or a search's end
      - switch bench: every sample read while VALID is high through a search at RATE = 1, RATE changes both ways and a wake, die ~25 codes out (row t_valid at tt, t_switch at tt, ss_cold, ff_hot); settle (rows valid_read, valid_held_error) and thermal (row t_valid_held) at every corner; the logic bench's VALID period by period
-     - t_valid 0.371 mV (tt); t_switch 2.03 us (tt), 2.04 (ss_cold), 2.78 (ff_hot); valid_read 34.7 to 49.3 ns after the hold edge; valid_held_error 0.178 mV worst (ss_cold); t_valid_held 0.029 mV worst (ss_hot) (whole run); the logic bench's VALID checks, 0 failures
+     - t_valid 0.368 mV (tt); t_switch 2.03 us (tt), 2.04 (ss_cold), 2.03 (ff_hot); valid_read 34.8 to 49.3 ns after the hold edge; valid_held_error 0.008 mV worst (ff_hot, with the held_error_hold_step row's samples); t_valid_held 0.026 mV worst (ss_hot) (whole run); the logic bench's VALID checks, 0 failures
    * - M4 A slot just after PD release moved the code outward
      - high
      - not built yet: background recalibration (BGCAL) comes after the thermal rate
@@ -265,4 +265,4 @@ Found after the reviews
      - medium
      - Faster gate discharge and X pull-up
      - settle: held_error_hold_step, switch_open_before_flip
-     - 0.010 mV worst; switches open 0.50 ns before the flip (ss_cold)
+     - 0.010 mV worst; switches open 0.50 ns before the flip (ss_cold) (whole run)

@@ -39,7 +39,12 @@ One period is 250 ns, counted from a PH1 rise, with 100 ps edges:
 | PH2 | 124 to 248 ns | each sampling capacitor flips across the amplifier: the outputs move to the held value |
 
 Read the held value from 176 ns (121 + 55 ns) to the end of PH2 at 248 ns.
-The outputs are not valid during PH1.
+The outputs are not valid during PH1. The input switches open 1.5 to 3.1 ns
+after the PH1E fall, before the capacitors flip, at every corner: the input
+may move to the next sample's level at any time after the PH1E fall (a
+full-scale step 3 to 40 ns after it leaves the held value within 0.010 mV
+of its settled value; rows held_error_hold_step and
+switch_open_before_flip, whole run below).
 
 ## The thermal rate (RATE) and VALID
 
@@ -72,23 +77,23 @@ that you read while VALID is high lies within the held-error limit of its
 settled value (rows valid_held_error, t_valid_held, t_valid below).
 
 The thermal rate's figures, worst over the corners each row names (the
-whole run above, commit 4a5571e; the sampler extracted, the other blocks as
+whole run below, commit dd3752d; the sampler extracted, the other blocks as
 schematics, the offset's short bench schematic):
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| held error 440 ns after the hold edge, full-scale step both ways (t_held_error) | 0.5 mV | 0.017 mV | ss_hot |
+| held error 440 ns after the hold edge, full-scale step both ways (t_held_error) | 0.5 mV | 0.018 mV | ss_hot |
 | droop from 440 ns to the frame's end (t_droop) | 0.25 mV | 0.019 mV | ss_hot |
-| static transfer, largest deviation from the best line over nine levels (t_inl) | 0.5 mV | 0.073 mV | ss_hot |
-| gain error (reported) | | -0.31% | tt |
+| static transfer, largest deviation from the best line over nine levels (t_inl) | 0.5 mV | 0.076 mV | ss_hot |
+| gain error (reported) | | -0.29% | tt |
 | offset with the calibration's code, 20 seeds (t_offset) | 1 mV | 0.78 mV | ss_cold |
 | trim step against 4 MS/s's (t_step_ratio) | 0.95 to 1.05 | 0.86 to 1.34 | not met: see below |
 | wake, four release phases (t_wake) | 1 us | 0.77 us | every corner |
 | wake after a sleep of any length, die ~25 codes out (t_wake_sleep) | 1 us | 0.69 us | tt, ss_hot, ff_hot |
-| RATE change to the first good sample with VALID high (t_switch) | 3 us | 2.78 us | ff_hot |
+| RATE change to the first good sample with VALID high (t_switch) | 3 us | 2.04 us | ss_cold |
 | every sample read while VALID is high (t_valid, t_valid_held) | 0.5 mV | 0.37 mV | tt |
 | hold-loop and CM-loop phase margin (t_loop_pm, t_cmfb_pm) | 60, 45 deg | 76.6, 82.1 deg | ss_cold |
-| oxide margin over the frames and wakes (t_oxide) | 0 mV | 20.4 mV | ff_hot |
+| oxide margin over the frames and wakes (t_oxide) | 0 mV | 20.5 mV | ff_hot |
 | active power at 500 kS/s (t_power) | 0.2 mW | 0.189 mW | tt |
 
 The trim step at the thermal bias differs from the 4 MS/s step by up to 34%
@@ -129,19 +134,22 @@ tap and fill cells hold no device). Budget with the second figure:
 
 | the routed logic counted | logic | the whole core in power-down | row |
 |---|---|---|---|
-| as the kit's transistors (libs.tech/combined) | 0.029 uA | 0.454 uA | pd_current |
-| by the kit's Liberty, cell_leakage_power | 0.475 uA | 0.900 uA | pd_current_liberty |
-| by the kit's Liberty, each cell in its leakiest state at once | 0.827 uA | 1.28 uA | none: the logic's states need not allow it |
+| as the kit's transistors (libs.tech/combined) | 0.029 uA | 0.455 uA | pd_current |
+| by the kit's Liberty, cell_leakage_power | 0.475 uA | 0.901 uA | pd_current_liberty |
+| by the kit's Liberty, each cell in its leakiest state at once | 0.827 uA | 1.25 uA | none: the logic's states need not allow it |
 
-Figures of the whole run above (`signoff run signoff/tempo_hold.toml`,
-bench pd at ff_hot, commit 4a5571e; extracted sampler, the other blocks as
+Figures of the whole run below (`signoff run signoff/tempo_hold.toml`,
+bench pd at ff_hot, commit dd3752d; extracted sampler, the other blocks as
 schematics, the logic as its routed netlist of 20 flip-flops and 80 other
 cells; the Liberty's figures by `benches/pd_liberty.py`, the pd bench's post
 script).
 
 Drop PD and restore IBIAS together: the first held sample that lands within
 0.5 mV of its settled value comes at most 1 us after the release, whatever
-its phase (0.37 us worst at 4 MS/s, 0.77 us at RATE = 1, where it is the
+its phase (0.44 us worst at 4 MS/s, at ss_cold released 10 ns before a PH1
+rise, where the first sample after the release is still 113 mV off in the
+wake bench's record of the whole run below; 0.37 us at the other corners;
+0.77 us at RATE = 1, where it is the
 first frame's sample read at 440 ns; after a sleep of any length on a die far
 from zero trim 0.55 and 0.69 us), with the trim code as it was. The outputs'
 common mode is then still settling: at ss_cold it is ~15 mV below its
@@ -152,24 +160,24 @@ schematic with the extracted sampler, commit 16004cd).
 ## Performance
 
 <!-- results: written by scripts/results_table.py -->
-Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 4a5571e, 2026-12-26`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them; "no corner" marks a bench that no corner bears on (the logic's and the flow's). The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), schematics only, the real-number model, or the logic.
+Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit dd3752d, 2026-12-26`. Worst is over the corners the row names, and over the 20 mismatch seeds where it has them; "no corner" marks a bench that no corner bears on (the logic's and the flow's). The last column says what the row's bench simulates: a circuit with the sampler as its extracted layout (the other blocks as schematics), schematics only, the real-number model, or the logic.
 
 | row | limit | at tt | worst | where | all met | source |
 |---|---|---|---|---|---|---|
-| held_error | <= 0.5 mV | 0.0037 | 0.0364 | ss_cold | yes | extracted sampler |
-| sfdr | >= 62 dB | 104.5 | 84.67 | ss_cold | yes | extracted sampler |
+| held_error | <= 0.5 mV | 0.0031 | 0.0099 | ss_cold | yes | extracted sampler |
+| sfdr | >= 62 dB | 104.2 | 88.41 | ss_hot | yes | extracted sampler |
 | offset_cal | <= 1 mV | | 0.1889 | ff_hot sample 17 | yes | schematic |
 | trim_step | <= 0.5 mV | | 0.3611 | ff_hot sample 17 | yes | schematic |
 | trim_cover | >= -1 and <= 1  | | -0.5528 | ss_cold, 3sigma of 20 samples | yes | schematic |
 | cal_time | <= 10 us | 3.698 | 3.698 | ss_cold | yes | extracted sampler |
-| wake | <= 1 us | 0.366 | 0.366 | tt | yes | extracted sampler |
+| wake | <= 1 us | 0.366 | 0.436 | ss_cold | yes | extracted sampler |
 | trim_kept | >= 1  | 1 | 1 | tt | yes | extracted sampler |
-| oxide | >= 0 mV | 114.3 | 24.12 | ff_hot | yes | extracted sampler |
-| pd_current | <= 1 uA | | 0.4536 | ff_hot | yes | extracted sampler |
-| active_power | <= 1.6 mW | 0.826 | 0.826 | tt | yes | extracted sampler |
+| oxide | >= 0 mV | 115.9 | 26.34 | ff_hot | yes | extracted sampler |
+| pd_current | <= 1 uA | | 0.4551 | ff_hot | yes | extracted sampler |
+| active_power | <= 1.6 mW | 0.8267 | 0.8267 | tt | yes | extracted sampler |
 | hold_loop_pm | >= 60 deg | 70.71 | 65.84 | ss_cold | yes | extracted sampler |
 | cmfb_pm | >= 45 deg | 80.32 | 80.32 | tt | yes | extracted sampler |
-| sfdr_model | >= 62 dB | 105.1 | 84.13 | ss_cold | yes | model (block simulations, extracted sampler) |
+| sfdr_model | >= 62 dB | 104.1 | 88.67 | ss_hot | yes | model (block simulations, extracted sampler) |
 | logic_bench | <= 0  | | 0 | no corner | yes | logic (RTL and routed netlist, Icarus) |
 | logic_reset | <= 0  | | 0 | no corner | yes | logic (RTL and routed netlist, Icarus) |
 | flow_drc | <= 0  | | 0 | no corner | yes | routed logic (OpenROAD, OpenSTA) |
@@ -177,8 +185,8 @@ Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 4a5571e, 2026
 | flow_hold | >= 0 ns | | 0.12 | no corner | yes | routed logic (OpenROAD, OpenSTA) |
 | offset_cal_stretch (stretch) | <= 0.5 mV | | 0.1889 | ff_hot sample 17 | yes | schematic |
 | sndr_model (stretch) | >= 58 dB | 64.16 | 62.89 | ss_hot | yes | model (block simulations, extracted sampler) |
-| sfdr_tt (stretch) | >= 62  | 104.5 | 104.5 | tt | yes | extracted sampler |
-| sfdr64_model_tt (stretch) | >= 62  | 105.1 | 105.1 | tt | yes | model (block simulations, extracted sampler) |
+| sfdr_tt (stretch) | >= 62  | 104.2 | 104.2 | tt | yes | extracted sampler |
+| sfdr64_model_tt (stretch) | >= 62  | 104.2 | 104.2 | tt | yes | model (block simulations, extracted sampler) |
 | offset_cal_drift (project's row) | >= -1 and <= 1 mV | | 0.8069 | tt, 3sigma of 20 samples | yes | schematic |
 | r8_pd_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
 | r8_pd_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
@@ -186,40 +194,42 @@ Figures of `signoff run signoff/tempo_hold.toml in .ci/run, commit 4a5571e, 2026
 | r8_pdstart_restart (project's row) | >= 7 and <= 7  | 7 | 7 | tt | yes | extracted sampler |
 | r8_pdstart_code (project's row) | >= -1 and <= 1  | 0 | 0 | tt | yes | extracted sampler |
 | cmfb_pm_track (project's row) | >= 45 deg | 67.18 | 67.18 | tt | yes | extracted sampler |
-| cmfb_pm_cal (project's row) | >= 45 deg | 72.59 | 70.24 | ss_cold | yes | extracted sampler |
+| cmfb_pm_cal (project's row) | >= 45 deg | 72.6 | 70.24 | ss_cold | yes | extracted sampler |
 | startup (project's row) | >= 1  | | 1 | ss_cold | yes | extracted sampler |
 | offset_cal_supply (project's row) | >= -1 and <= 1 mV | | -0.3818 | tt, 3sigma of 20 samples | yes | schematic |
 | wake_sleep (project's row) | <= 1 us | 0.436 | 0.553 | ff_hot | yes | extracted sampler |
 | wake_sleep_trim_kept (project's row) | >= 1  | 1 | 1 | tt | yes | extracted sampler |
-| oxide_wake (project's row) | >= 0 mV | 193.3 | 48.5 | ff_hot | yes | extracted sampler |
-| pd_current_liberty (project's row) | <= 1 uA | | 0.8996 | ff_hot | yes | extracted sampler, the logic's share by the kit's Liberty |
+| oxide_wake (project's row) | >= 0 mV | 201.1 | 50.78 | ff_hot | yes | extracted sampler |
+| pd_current_liberty (project's row) | <= 1 uA | | 0.9012 | ff_hot | yes | extracted sampler, the logic's share by the kit's Liberty |
 | trim_buffer_pm (project's row) | >= 60 deg | 74.78 | 72.51 | ff_hot | yes | schematic |
 | valid_read (project's row) | <= 55 ns | 38.55 | 49.33 | ss_hot | yes | extracted sampler |
-| valid_held_error (project's row) | <= 0.5 mV | 0.0067 | 0.1783 | ss_cold | yes | extracted sampler |
-| t_held_error (project's row) | <= 0.5 mV | 0.0008 | 0.0173 | ss_hot | yes | extracted sampler |
-| t_droop (project's row) | <= 0.25 mV | 0.0019 | 0.0188 | ss_hot | yes | extracted sampler |
-| t_inl (project's row) | <= 0.5 mV | 0.004767 | 0.07275 | ss_hot | yes | extracted sampler |
-| t_oxide (project's row) | >= 0 mV | 114.3 | 20.42 | ff_hot | yes | extracted sampler |
-| t_valid_held (project's row) | <= 0.5 mV | 0.0012 | 0.0294 | ss_hot | yes | extracted sampler |
-| t_power (project's row) | <= 0.2 mW | 0.1888 | 0.1888 | tt | yes | extracted sampler |
+| valid_held_error (project's row) | <= 0.5 mV | 0.0064 | 0.008 | ff_hot | yes | extracted sampler |
+| held_error_hold_step (project's row) | <= 0.5 mV | 0.0038 | 0.01 | ss_cold | yes | extracted sampler |
+| switch_open_before_flip (project's row) | >= 0 ns | 1.708 | 0.499 | ss_cold | yes | extracted sampler |
+| t_held_error (project's row) | <= 0.5 mV | 0.0008 | 0.0179 | ss_hot | yes | extracted sampler |
+| t_droop (project's row) | <= 0.25 mV | 0.0019 | 0.019 | ss_hot | yes | extracted sampler |
+| t_inl (project's row) | <= 0.5 mV | 0.004847 | 0.07585 | ss_hot | yes | extracted sampler |
+| t_oxide (project's row) | >= 0 mV | 115.9 | 20.46 | ff_hot | yes | extracted sampler |
+| t_valid_held (project's row) | <= 0.5 mV | 0.0011 | 0.026 | ss_hot | yes | extracted sampler |
+| t_power (project's row) | <= 0.2 mW | 0.1889 | 0.1889 | tt | yes | extracted sampler |
 | t_offset (project's row) | <= 1 mV | | 0.7767 | ss_cold sample 18 | yes | schematic |
 | t_step_ratio (project's row) | >= 0.95 and <= 1.05  | | 1.34 | ff_hot sample 17 | no | schematic |
-| t_switch (project's row) | <= 3 us | 2.03 | 2.777 | ff_hot | yes | extracted sampler |
-| t_valid (project's row) | <= 0.5 mV | 0.3705 | 0.3705 | tt | yes | extracted sampler |
+| t_switch (project's row) | <= 3 us | 2.03 | 2.04 | ss_cold | yes | extracted sampler |
+| t_valid (project's row) | <= 0.5 mV | 0.3684 | 0.3684 | tt | yes | extracted sampler |
 | t_wake (project's row) | <= 1 us | 0.771 | 0.771 | tt | yes | extracted sampler |
 | t_wake_sleep (project's row) | <= 1 us | 0.688 | 0.688 | tt | yes | extracted sampler |
 | t_loop_pm (project's row) | >= 60 deg | 76.9 | 76.56 | ss_cold | yes | extracted sampler |
 | t_cmfb_pm (project's row) | >= 45 deg | 87.71 | 82.08 | ss_cold | yes | extracted sampler |
-| held_error_tt (project's row) | <= 0.5 mV | 0.0037 | 0.0037 | tt | yes | extracted sampler |
-| t_inl_model (stretch) (project's row) | <= 0.5 mV | 0.004882 | 0.04423 | ss_hot | yes | model (block simulations, extracted sampler) |
-| sfdr_model_ff_hot (project's row) | >= 62 dB | | 104.7 | ff_hot | yes | model (block simulations, extracted sampler) |
-| sfdr_0v8_tt (stretch) (project's row) | >= 62 dB | 109.7 | 109.7 | tt | yes | extracted sampler |
-| sfdr_0v8_model_tt (stretch) (project's row) | >= 62 dB | 109.4 | 109.4 | tt | yes | model (block simulations, extracted sampler) |
+| held_error_tt (project's row) | <= 0.5 mV | 0.0031 | 0.0031 | tt | yes | extracted sampler |
+| t_inl_model (stretch) (project's row) | <= 0.5 mV | 0.005006 | 0.04818 | ss_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_model_ff_hot (project's row) | >= 62 dB | | 104.6 | ff_hot | yes | model (block simulations, extracted sampler) |
+| sfdr_0v8_tt (stretch) (project's row) | >= 62 dB | 109.2 | 109.2 | tt | yes | extracted sampler |
+| sfdr_0v8_model_tt (stretch) (project's row) | >= 62 dB | 109.3 | 109.3 | tt | yes | model (block simulations, extracted sampler) |
 <!-- end of results -->
 
-Noise is an estimate from .noise, not a transient noise run: 224 uV rms at
-the held output at tt (kT/C on Cs 79 uV, the hold loop 209 uV), 195 to
-257 uV over the corners, which gives the model's SNDR of 64.1 dB at tt and
+Noise is an estimate from .noise, not a transient noise run: 223 uV rms at
+the held output at tt (kT/C on Cs 79 uV, the hold loop 209 uV), 194 to
+257 uV over the corners, which gives the model's SNDR of 64.2 dB at tt and
 62.9 dB at worst (ss_hot) (model bench, whole run above).
 
 ## Main curves
@@ -246,8 +256,9 @@ form:
 - tracking: each input plate follows its pin through (200 ohm + Ron(v))
   into Cs and the plate's own capacitance; the charge on Cs lags its plate
   by the summing node's own lag (the summing-node switch's resistance times
-  Cs), and the sampled value carries the fitted lag's level dependence and
-  a part in v s^2 (v the level, s its slope);
+  Cs), and the sampled value carries the fitted lag's level dependence (in
+  v^2, v^4 and v^6 beyond Ron's) and a part in v s^2 (v the level, s its
+  slope);
 - the sample: the summing-node switches open at the drivers' delay after
   PH1E falls, and leave a charge q(v) = Q1 x + Q3 x^3 + Q5 x^5 on each
   summing node (x = v - 0.9 V);
@@ -256,7 +267,7 @@ form:
 - settling in hold: from the flip switches' edge, slewing at the
   differential output's measured rate, then the loop's pole, plus a slow
   tail read at 55 ns that depends on where the hold started (the outputs'
-  deviation in track) and on the level;
+  deviation in track, to its cube) and on the level;
 - the offset and the trim: code to unit currents to input-referred offset,
   with the step's spread, and the calibration's open-loop integration and
   comparator;
@@ -282,13 +293,13 @@ part once for both.
 | from block simulations | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Cs (pF) | 1.040 | 1.173 | 1.173 | 0.915 | 0.915 |
-| plate's own capacitance in track (pF) | 0.063 | 0.064 | 0.064 | 0.062 | 0.077 |
-| beta | 0.865 | 0.877 | 0.881 | 0.845 | 0.851 |
-| integration gain (V/V over 250 ns) | 219.1 | 222.9 | 174.3 | 276.5 | 210.5 |
+| plate's own capacitance in track (pF) | 0.062 | 0.064 | 0.063 | 0.063 | 0.071 |
+| beta | 0.865 | 0.876 | 0.881 | 0.845 | 0.851 |
+| integration gain (V/V over 250 ns) | 222.9 | 241.0 | 179.3 | 279.2 | 207.2 |
 | its load, gm x 250 ns / gain (pF) | 1.42 | 1.46 | 1.47 | 1.38 | 1.39 |
-| PH1E to the summing-node switches (ns) | 0.33 | 0.50 | 0.48 | 0.26 | 0.28 |
-| PH2 to the flip switches (ns) | 0.27 | 0.43 | 0.38 | 0.23 | 0.24 |
-| differential slew (V/us) | 42.9 | 57.4 | 62.8 | 46.9 | 45.8 |
+| PH1E to the summing-node switches (ns) | 0.33 | 0.51 | 0.48 | 0.26 | 0.28 |
+| PH2 to the flip switches (ns) | 0.38 | 0.60 | 0.54 | 0.30 | 0.32 |
+| differential slew (V/us) | 43.5 | 42.5 | 39.7 | 47.6 | 45.1 |
 
 Each fit must hold its data: its miss, as it moves a harmonic of a tone at
 the held output, stays below a quarter of the largest spur of the hold
@@ -299,11 +310,11 @@ misses fails the bench.
 
 | fits (uV at the held output) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| largest spur of the hold chain | 3.26 | 44.58 | 15.19 | 1.10 | 3.11 |
-| limit at its harmonic (a quarter) | 0.81 | 11.15 | 3.80 | 0.27 | 0.78 |
-| worst miss there (the fit) | 0.37 (tail) | 7.07 (tail) | 0.45 (tail) | 0.19 (tail) | 0.11 (tail) |
-| limit at the 5th and 7th (a half) | 1.63 | 22.29 | 7.59 | 0.55 | 1.56 |
-| worst miss there (the fit) | 0.17 (track) | 7.47 (track) | 3.59 (track) | 0.07 (track) | 0.87 (track) |
+| largest spur of the hold chain | 3.19 | 16.36 | 18.60 | 1.57 | 3.03 |
+| limit at its harmonic (a quarter) | 0.80 | 4.09 | 4.65 | 0.39 | 0.76 |
+| worst miss there (the fit) | 0.54 (ron) | 3.57 (dev) | 0.40 (ron) | 0.11 (tail) | 0.46 (ron) |
+| limit at the 5th and 7th (a half) | 1.59 | 8.18 | 9.30 | 0.79 | 1.52 |
+| worst miss there (the fit) | 0.21 (tail) | 3.62 (tail) | 1.01 (tail) | 0.24 (charge) | 0.37 (tail) |
 
 The bench prints every fitted parameter and each fit's misses, then runs
 the model in Icarus: a 1024-point coherent record (499 cycles) for sfdr_db,
@@ -314,24 +325,23 @@ leaves out even-order terms, memory between periods, mismatch other than
 the trim's, and clipping of the track deviation.
 
 The model against the transistors (dB), all of the whole run above
-(`signoff run signoff/tempo_hold.toml` in .ci/run, commit 4a5571e):
+(`signoff run signoff/tempo_hold.toml` in .ci/run, commit dd3752d):
 transistors with the extracted sampler; the sfdr_0v8 bench at tt only. The
-fits' table above is of `signoff sim signoff/tempo_hold.toml model --corner
-C` at commit e916e64.
+two tables of block simulations and fits above are of the same run.
 
 | corner | sfdr, transistors (1 Vpp, 31 in 64) | sfdr64_db, model | sfdr_db, model (1024 points) | sfdr_0v8, transistors (0.8 Vpp, 15 in 64) | sfdr_0v8_db, model | sndr_db, model with the noise estimate |
 |---|---|---|---|---|---|---|
-| tt | 104.48 | 105.08 | 105.10 | 109.67 | 109.40 | 64.16 |
-| ss_cold | 84.67 | 84.14 | 84.13 | | 86.45 | 64.60 |
-| ss_hot | 88.08 | 88.32 | 88.31 | | 96.33 | 62.89 |
-| ff_cold | 115.96 | 111.95 | 111.98 | | 113.18 | 65.38 |
-| ff_hot | 104.56 | 104.66 | 104.69 | | 108.63 | 63.06 |
+| tt | 104.24 | 104.17 | 104.12 | 109.24 | 109.29 | 64.16 |
+| ss_cold | 92.17 | 90.77 | 90.71 | | 95.41 | 64.64 |
+| ss_hot | 88.41 | 88.67 | 88.67 | | 96.16 | 62.89 |
+| ff_cold | 114.43 | 110.38 | 110.31 | | 116.39 | 65.38 |
+| ff_hot | 104.49 | 104.54 | 104.55 | | 108.59 | 63.06 |
 
-At tt the gap is 0.60 dB at the fitted tone (goal model_sfdr_gap_db, 3 dB)
-and 0.27 dB at 0.8 Vpp (goal model_sfdr_gap_0v8_db, 3 dB); over the corners
-the model's 64 points stay within 4.0 dB of the transistors' (ff_cold, both
+At tt the gap is 0.07 dB at the fitted tone (goal model_sfdr_gap_db, 3 dB)
+and 0.05 dB at 0.8 Vpp (goal model_sfdr_gap_0v8_db, 3 dB); over the corners
+the model's 64 points stay within 4.1 dB of the transistors' (ff_cold, both
 above 110 dB). The planted fault tests/faults/ota_pmos_cascode_min_length.patch
-(the OTA's PMOS cascodes at the minimum length) gives sfdr_db = 61.69 dB at
+(the OTA's PMOS cascodes at the minimum length) gives sfdr_db = 61.70 dB at
 ff_hot against the row's 62 dB (the whole run's fault check); at ss_hot the
 faulty OTA's loop bench fails outright.
 
@@ -340,9 +350,9 @@ block simulations at the thermal bias (the loop bench's thermal gain at
 mid-swing and at the swing's edge and tau; the slew and the tail of a thermal
 hold chain of DC frames held by SKIP) and holds its sample through the
 frame. Its static transfer over the thermal bench's nine levels
-(t_inl_model, a stretch row) is 0.0049 mV at tt, 0.044 mV at ss_hot and
-0.0069 mV at ff_hot, against the transistors' t_inl of 0.0048, 0.073 and
-0.0074 mV (the whole run above).
+(t_inl_model, a stretch row) is 0.0050 mV at tt, 0.048 mV at ss_hot and
+0.0070 mV at ff_hot, against the transistors' t_inl of 0.0048, 0.076 and
+0.0068 mV (the whole run above).
 
 ## The calibration logic
 
