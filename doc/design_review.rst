@@ -166,7 +166,7 @@ Design review of the first cut
      - low
      - S1BD's rise keeps its RC delay (the gate discharged before the plate is grounded); at the track start it falls as S1N rises (XNS), ~2 ns after S1B at tt and ~8 ns at ss_cold; the sampler's comment corrected
      - settle bench (oxide, held error) and sfdr bench at every corner; the charge conducted from the input to ground through XMCBB at the track start (a run of the bootstrap alone, not kept)
-     - charge through XMCBB 57 to 72 fC at every corner (was 350 to 821 fC at tt, ss_hot and the ff corners), the rest X's own discharge; the gate is up (VIN + 0.7 VDD) ~18 ns after the track start at ss_cold on the extracted core (a short deck of tempo_clocks, the sampler and tempo_flip, not kept; ~11 ns before the larger XCG, 30 to 46 ns before this fix): sfdr there 92.2 dB; oxide 26.3 mV worst (ff_hot) (whole run)
+     - charge through XMCBB 57 to 72 fC at every corner (was 350 to 821 fC at tt, ss_hot and the ff corners), the rest X's own discharge; sfdr at ss_cold 92.2 dB (72.9 before this fix) on the extracted core; oxide 26.3 mV worst (ff_hot) (whole run)
 
 Design review of the signed-off circuit
 ---------------------------------------
